@@ -1,0 +1,2 @@
+package ifneeded hipla::params 0.1 [list source [file join $dir params.tcl]]
+package ifneeded hipla::netlist 0.1 [list source [file join $dir netlist.tcl]]
