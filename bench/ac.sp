@@ -1,0 +1,38 @@
+Log pixel column, small-signal bandwidth of pixel 3 at 10 nA
+
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS {ibias}
+Cload COL 0 10p
+
+Vsel0 SEL0 0 0
+Vsel1 SEL1 0 0
+Vsel2 SEL2 0 0
+Vsel3 SEL3 0 {vdd}
+Vsel4 SEL4 0 0
+Vsel5 SEL5 0 0
+Vsel6 SEL6 0 0
+Vsel7 SEL7 0 0
+
+* photocurrents, cathode to ground, with the small signal on pixel 3
+Iph0 xdut.pd0 0 500p
+Iph1 xdut.pd1 0 500p
+Iph2 xdut.pd2 0 500p
+Iph3 xdut.pd3 0 dc 10n ac 1n
+Iph4 xdut.pd4 0 500p
+Iph5 xdut.pd5 0 500p
+Iph6 xdut.pd6 0 500p
+Iph7 xdut.pd7 0 500p
+
+xdut VDD 0 IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
+
+.control
+ac dec 50 10 100meg
+
+* find where the response is 3 dB under its low-frequency value
+let gain = vdb(col)
+let target = gain[0] - 3
+meas ac fcorner when vdb(col)=$&target fall=1
+let f3db = fcorner / 1000
+echo "f3db = $&f3db"
+.endc
+.end

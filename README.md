@@ -1,0 +1,37 @@
+# Hipla
+
+Hipla sizes, draws and signs off logarithmic photodiode pixels and their column read-out on SKY130. The first block is `column8`, a column of eight log pixels between two dummy pixels, with its current-mirror column bias. Its first user is a line-scan laser Doppler blood-flow imager, where the pixels' fixed-pattern noise must stay well under the Doppler signal.
+
+## Setting up and running
+
+You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
+
+Build the netlists and the layout:
+
+    make
+
+Run the tests:
+
+    make test
+
+Sign the column off:
+
+    make signoff
+
+## Sign-off
+
+The project needs the `signoff` tool. It judges the layouts, netlists and benches that the project builds against the locked specification in `signoff/column8.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has open items, and each of them is listed with its reason in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `design/` | the parameter file, `column8.params` |
+| `tcl/hipla/` | the Tcl package (parameter reader and netlist writer) |
+| `bin/` | the `hipla` command |
+| `cells/` | schematics written by `bin/hipla netlist` |
+| `layout/` | the Magic generator |
+| `bench/` | ngspice testbenches |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tcltest suites and their inputs |
+| `doc/` | design notes and studies |
