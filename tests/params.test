@@ -76,6 +76,10 @@ test params-4.2 {a text that is not a dict fails} -body {
     ::hipla::params::read [case not_dict]
 } -returnCodes error -match glob -result {*not a Tcl dict*}
 
+test params-4.3 {a folder given as the file is named} -constraints knownMiss -body {
+    ::hipla::params::read [file join $root tests cases]
+} -returnCodes error -match glob -result {*tests/cases*}
+
 # Size limits
 test params-5.1 {a zero width fails} -body {
     ::hipla::params::read [case zero_width]
