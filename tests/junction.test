@@ -5,7 +5,6 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-testConstraint knownMiss 0
 configure -verbose {start pass skip body error}
 configure {*}$argv
 

@@ -7,7 +7,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hipla::params
 
-testConstraint knownMiss 0
 configure -verbose {start pass skip body error}
 configure {*}$argv
 
@@ -155,12 +154,12 @@ test netlist-2.4 {a resized parameter file changes the bench current} -body {
     same [param_ibias [file join $folder signoff column8.param]] 3.5e-6
 } -result 1
 
-test netlist-2.5 {a seven-digit width reaches the netlist unrounded} -constraints knownMiss -body {
+test netlist-2.5 {a seven-digit width reaches the netlist unrounded} -body {
     set folder [netlist_case long_width]
     size_check [::hipla::params::read [file join $folder long_width.params]] $folder
 } -result {checked 10 mismatches {}}
 
-test netlist-2.6 {a mirror ratio of 010 is ten devices or refused} -constraints knownMiss -body {
+test netlist-2.6 {a mirror ratio of 010 is ten devices or refused} -body {
     if {[catch {netlist_case ratio_leading_zero} folder]} {
         return refused
     }

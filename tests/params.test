@@ -7,7 +7,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hipla::params
 
-testConstraint knownMiss 0
 configure -verbose {start pass skip body error}
 configure {*}$argv
 
@@ -42,7 +41,7 @@ test params-2.5 {an unknown field is named} -body {
     ::hipla::params::read [case unknown_field]
 } -returnCodes error -match glob -result {*unknown key 'follower.nf'*}
 
-test params-2.6 {a repeated key fails} -constraints knownMiss -body {
+test params-2.6 {a repeated key fails} -body {
     ::hipla::params::read [case repeated_key]
 } -returnCodes error -match glob -result {*'load'*}
 
@@ -55,11 +54,11 @@ test params-3.2 {a bias current with a unit suffix is named} -body {
     ::hipla::params::read [case garbled_ibias]
 } -returnCodes error -match regexp -result {key 'ibias' .*'2uA'}
 
-test params-3.3 {a size that is not a number fails} -constraints knownMiss -body {
+test params-3.3 {a size that is not a number fails} -body {
     ::hipla::params::read [case nan_width]
 } -returnCodes error -match glob -result {*'photodiode.width'*}
 
-test params-3.4 {an infinite size fails} -constraints knownMiss -body {
+test params-3.4 {an infinite size fails} -body {
     ::hipla::params::read [case inf_width]
 } -returnCodes error -match glob -result {*'photodiode.width'*}
 
@@ -76,7 +75,7 @@ test params-4.2 {a text that is not a dict fails} -body {
     ::hipla::params::read [case not_dict]
 } -returnCodes error -match glob -result {*not a Tcl dict*}
 
-test params-4.3 {a folder given as the file is named} -constraints knownMiss -body {
+test params-4.3 {a folder given as the file is named} -body {
     ::hipla::params::read [file join $root tests cases]
 } -returnCodes error -match glob -result {*tests/cases*}
 

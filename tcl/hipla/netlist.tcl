@@ -11,7 +11,7 @@ namespace eval ::hipla::netlist {
 
 # Format a number without trailing noise
 proc ::hipla::netlist::num {value} {
-    return [format %.6g $value]
+    return [format %.12g $value]
 }
 
 proc ::hipla::netlist::header {source} {

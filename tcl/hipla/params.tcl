@@ -14,7 +14,7 @@ namespace eval ::hipla::params {
 
 # Read and validate a parameter file
 proc ::hipla::params::read {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "params: cannot read $path"
     }
     set channel [open $path r]
@@ -36,6 +36,7 @@ proc ::hipla::params::parse {text {source "params"}} {
     if {[catch {dict size $body} message]} {
         error "$source: not a Tcl dict ($message)"
     }
+    check_unique $source "" $body
 
     # Check keys in both directions
     dict for {key value} $body {
@@ -55,6 +56,7 @@ proc ::hipla::params::parse {text {source "params"}} {
         if {[catch {dict size $value}]} {
             error "$source: key '$key' is not a dict of [join $fields {, }]"
         }
+        check_unique $source $key. $value
         dict for {field number} $value {
             if {$field ni $fields} {
                 error "$source: unknown key '$key.$field'"
@@ -70,14 +72,27 @@ proc ::hipla::params::parse {text {source "params"}} {
 
     # Mirror ratio is a device count
     set ratio [dict get $body mirror ratio]
-    if {![string is integer -strict $ratio]} {
+    if {![regexp {^[1-9][0-9]*$} $ratio]} {
         error "$source: key 'mirror.ratio' must be a whole number, got '$ratio'"
     }
     return $body
 }
 
+# Refuse a key given twice, which a dict would silently collapse
+proc ::hipla::params::check_unique {source prefix pairs} {
+    set seen {}
+    foreach {key value} $pairs {
+        if {$key in $seen} {
+            error "$source: key '$prefix$key' is given twice"
+        }
+        lappend seen $key
+    }
+}
+
+# Accept plain decimal numbers only, so NaN, Inf and hex fail
 proc ::hipla::params::check_number {source key value} {
-    if {![string is double -strict $value] || $value <= 0} {
+    set decimal {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $decimal $value] || $value <= 0} {
         error "$source: key '$key' must be a positive number, got '$value'"
     }
 }
