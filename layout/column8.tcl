@@ -1,0 +1,33 @@
+# Column slice layout
+
+if {[info script] ne {}} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+} else {
+    set root [pwd]
+}
+cd $root
+lappend auto_path [file join $root tcl]
+
+if {[catch {
+    package require hipla::params
+    source [file join $root layout draw.tcl]
+    source [file join $root layout pixel.tcl]
+    source [file join $root layout bias.tcl]
+    source [file join $root layout column.tcl]
+    set params [::hipla::params::read design/column8.params]
+    file mkdir [file join build gds]
+
+    ::layout::pixel logpixel $params 0
+    ::layout::pixel logpixel_dummy $params 1
+    ::layout::bias column_bias $params
+    ::layout::column column8
+    foreach cell {logpixel logpixel_dummy column_bias column8} {
+        ::layout::write_gds $cell
+    }
+} message]} {
+    puts stderr "layout: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+puts "layout: done"
+quit -noprompt

@@ -1,0 +1,203 @@
+# Log pixel
+
+namespace eval ::layout {
+    # Pixel pitch and the fixed tracks that join pixels by abutment
+    variable pitch_x 36.0
+    variable pitch_y 40.0
+    variable vdd_rail {0.4 1.4}
+    variable gnd_rail {38.6 39.6}
+    variable col_track {35.0 35.5}
+    variable gnd_strap {0.3 1.1}
+}
+
+# Draw logpixel, or logpixel_dummy with SEL tied to GND inside the cell
+proc ::layout::pixel {name params dummy} {
+    variable pitch_x
+    variable pitch_y
+    variable vdd_rail
+    variable gnd_rail
+    variable col_track
+    variable gnd_strap
+
+    puts "layout: drawing $name"
+    cellname create $name
+    load $name
+    units microns noprint
+
+    set diode_w [dict get $params photodiode width]
+    set diode_h [dict get $params photodiode height]
+    lassign [list [dict get $params load w] [dict get $params load l]] load_w load_l
+    lassign [list [dict get $params follower w] [dict get $params follower l]] foll_w foll_l
+    lassign [list [dict get $params select w] [dict get $params select l]] sel_w sel_l
+    lassign $vdd_rail vdd_y1 vdd_y2
+    lassign $gnd_rail gnd_y1 gnd_y2
+    lassign $col_track col_x1 col_x2
+    lassign $gnd_strap strap_x1 strap_x2
+
+    # Draw the supply rails across the full width
+    rect metal1 0 $vdd_y1 $pitch_x $vdd_y2
+    rect metal1 0 $gnd_y1 $pitch_x $gnd_y2
+
+    # Draw the photodiode and its p+ guard ring
+    set ring_w 0.5
+    set ring_gap 0.3
+    set ring_x1 0.4
+    set ring_y1 [expr {$vdd_y2 + 0.5}]
+    set diode_x1 [expr {$ring_x1 + $ring_w + $ring_gap}]
+    set diode_y1 [expr {$ring_y1 + $ring_w + $ring_gap}]
+    set diode_x2 [expr {$diode_x1 + $diode_w}]
+    set diode_y2 [expr {$diode_y1 + $diode_h}]
+    set ring_x2 [expr {$diode_x2 + $ring_gap + $ring_w}]
+    set ring_y2 [expr {$diode_y2 + $ring_gap + $ring_w}]
+    rect ndiode $diode_x1 $diode_y1 $diode_x2 $diode_y2
+    tap_ring psd psc $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_w
+
+    # Tie the ring to the GND rail and the GND strap
+    rect metal1 $ring_x1 [expr {$ring_y2 - $ring_w}] [expr {$ring_x1 + 1.0}] [expr {$gnd_y1 + 0.1}]
+    rect metal3 $strap_x1 0 $strap_x2 $pitch_y
+    rail_to_strap 1.9 [expr {($strap_x1 + $strap_x2) / 2.0}] [expr {($gnd_y1 + $gnd_y2) / 2.0}]
+
+    # Place the load beside the diode, with its ring bridged to the diode's ring in li
+    set load_x [expr {$ring_x2 + 0.3 + $load_l / 2.0 + 0.8}]
+    set load_y [expr {$ring_y1 + 0.5 + $load_w / 2.0 + 0.8}]
+    set load [nfet XML $load_x $load_y $load_w $load_l bottom]
+    rect locali [expr {$ring_x2 - 0.2}] [expr {$load_y - 1.0}] \
+        [expr {$load_x - $load_l / 2.0 - 0.7}] [expr {$load_y + 1.0}]
+
+    # Tie the load's gate and drain to the VDD rail
+    lassign [nfet_shape $load pad] pad_x1 pad_y1 pad_x2 pad_y2
+    lassign [nfet_shape $load right] drain_x1 drain_y1 drain_x2 drain_y2
+    rect metal1 $pad_x1 [expr {$vdd_y2 - 0.2}] $drain_x2 $pad_y2
+    rect metal1 $drain_x1 [expr {$pad_y2 - 0.1}] $drain_x2 [expr {$drain_y1 + 0.3}]
+
+    # Place the follower in its deep n-well pocket
+    set hole_x [expr {$foll_l / 2.0 + 0.98 + 0.12}]
+    set hole_y [expr {$foll_w / 2.0 + 0.895 + 0.105}]
+    set deep_x [expr {$hole_x + 1.03}]
+    set deep_y [expr {$hole_y + 1.03}]
+    set well_x [expr {$deep_x + 0.4}]
+    set well_y [expr {$deep_y + 0.4}]
+    set foll_x [expr {$load_x + $load_l / 2.0 + 0.8 + 0.7 + $well_x}]
+    set foll_y $load_y
+    rect dnwell [expr {$foll_x - $deep_x}] [expr {$foll_y - $deep_y}] \
+        [expr {$foll_x + $deep_x}] [expr {$foll_y + $deep_y}]
+    rect nwell [expr {$foll_x - $well_x}] [expr {$foll_y - $well_y}] \
+        [expr {$foll_x + $well_x}] [expr {$foll_y + $well_y}]
+    clear nwell [expr {$foll_x - $hole_x}] [expr {$foll_y - $hole_y}] \
+        [expr {$foll_x + $hole_x}] [expr {$foll_y + $hole_y}]
+    rect pwell [expr {$foll_x - $hole_x}] [expr {$foll_y - $hole_y}] \
+        [expr {$foll_x + $hole_x}] [expr {$foll_y + $hole_y}]
+    set foll [nfet XMF $foll_x $foll_y $foll_w $foll_l top]
+
+    # Tap the n-well ring on its lower side and tie it to the VDD rail
+    set tap_y1 [expr {$foll_y - $well_y + 0.2}]
+    set tap_y2 [expr {$foll_y - $hole_y - 0.33}]
+    set tap_x1 [expr {$foll_x - $well_x + 0.6}]
+    set tap_x2 [expr {$foll_x + $well_x - 0.6}]
+    tap_strip nsd nsc $tap_x1 $tap_y1 $tap_x2 $tap_y2
+    rect metal1 $tap_x1 [expr {$vdd_y2 - 0.2}] [expr {$tap_x1 + 0.7}] [expr {$tap_y1 + 0.1}]
+
+    # Tie the follower's drain down to the n-well tap
+    lassign [nfet_shape $foll left] fd_x1 fd_y1 fd_x2 fd_y2
+    rect metal1 $fd_x1 [expr {$tap_y2 - 0.1}] $fd_x2 [expr {$fd_y1 + 0.3}]
+
+    # Tie the follower's source to its own p-well tap (body to source)
+    lassign [nfet_shape $foll right] fs_x1 fs_y1 fs_x2 fs_y2
+    lassign [nfet_shape $foll ring] fr_x1 fr_y1 fr_x2 fr_y2
+    rect mcon [expr {$fr_x2 - 0.085}] [expr {$foll_y - 0.3}] [expr {$fr_x2 + 0.085}] [expr {$foll_y + 0.3}]
+    rect metal1 $fs_x1 [expr {$foll_y - 0.4}] [expr {$fr_x2 + 0.3}] [expr {$foll_y + 0.4}]
+    set s_x1 [expr {$fr_x2 - 0.115}]
+    set s_x2 [expr {$fr_x2 + 0.3}]
+
+    # Route PD in metal2 from the diode to the load's source and the follower's gate
+    lassign [nfet_shape $foll pad] fg_x1 fg_y1 fg_x2 fg_y2
+    set pd_y [expr {$fg_y1 + 0.27}]
+    rect metal1 $fg_x1 $fg_y1 $fg_x2 [expr {$fg_y1 + 0.42}]
+    via1 $foll_x $pd_y
+    set contact_x1 [expr {$diode_x2 - 0.5}]
+    set contact_x2 [expr {$diode_x2 - 0.25}]
+    rect ndic $contact_x1 [expr {$pd_y - 0.4}] $contact_x2 [expr {$pd_y + 0.4}]
+    rect locali [expr {$contact_x1 - 0.08}] [expr {$pd_y - 0.48}] [expr {$contact_x2 + 0.08}] [expr {$pd_y + 0.48}]
+    rect mcon $contact_x1 [expr {$pd_y - 0.3}] $contact_x2 [expr {$pd_y + 0.3}]
+    rect metal1 [expr {$contact_x1 - 0.08}] [expr {$pd_y - 0.48}] [expr {$contact_x2 + 0.08}] [expr {$pd_y + 0.48}]
+    set diode_via_x [expr {($contact_x1 + $contact_x2) / 2.0}]
+    via1 $diode_via_x $pd_y
+    lassign [nfet_shape $load left] ls_x1 ls_y1 ls_x2 ls_y2
+    if {$pd_y < $ls_y1 + 0.5 || $pd_y > $ls_y2 - 0.5} {
+        error "layout: PD track at $pd_y misses the load's source strip"
+    }
+    set load_via_x [expr {$ls_x1 + 0.13}]
+    rect metal1 [expr {$ls_x1 - 0.04}] [expr {$pd_y - 0.4}] [expr {$ls_x1 + 0.32}] [expr {$pd_y + 0.4}]
+    via1 $load_via_x $pd_y
+    rect metal2 [expr {$diode_via_x - 0.2}] [expr {$pd_y - 0.2}] [expr {$foll_x + 0.2}] [expr {$pd_y + 0.2}]
+
+    # Place the select switch near the column track
+    set sel_x [expr {$col_x1 - 1.2 - $sel_l / 2.0 - 0.8}]
+    set sel_y [expr {$ring_y2 + 2.5}]
+    set select [nfet XMS $sel_x $sel_y $sel_w $sel_l bottom]
+    lassign [nfet_shape $select left] sd_x1 sd_y1 sd_x2 sd_y2
+    lassign [nfet_shape $select right] sc_x1 sc_y1 sc_x2 sc_y2
+    lassign [nfet_shape $select pad] sg_x1 sg_y1 sg_x2 sg_y2
+    lassign [nfet_shape $select ring] sr_x1 sr_y1 sr_x2 sr_y2
+    if {$s_x2 + 0.3 > $sr_x1 - 0.1} {
+        error "layout: select switch overlaps the S route"
+    }
+
+    # Route S up from the follower to the switch's drain
+    set s_y1 [expr {$sel_y - 0.2}]
+    set s_y2 [expr {$sel_y + 0.2}]
+    rect metal1 $s_x1 [expr {$foll_y - 0.4}] $s_x2 $s_y2
+    rect metal1 $s_x1 $s_y1 $sd_x2 $s_y2
+
+    # Join the switch's source to the COL track
+    rect metal1 $sc_x1 $s_y1 [expr {$col_x2 - 0.05}] $s_y2
+    via1 [expr {($col_x1 + $col_x2) / 2.0}] $sel_y
+    rect metal2 $col_x1 0 $col_x2 $pitch_y
+
+    # Tie the switch's guard ring to the GND rail
+    rect mcon [expr {$sel_x - 0.3}] [expr {$sr_y2 - 0.085}] [expr {$sel_x + 0.3}] [expr {$sr_y2 + 0.085}]
+    rect metal1 [expr {$sel_x - 0.36}] [expr {$sr_y2 - 0.145}] [expr {$sel_x + 0.36}] [expr {$gnd_y1 + 0.1}]
+
+    # Route SEL in metal2 from the left edge to the switch's gate
+    set sel_track [expr {$sg_y2 - 0.33}]
+    rect metal1 [expr {$sel_x - 0.18}] [expr {$sg_y2 - 0.52}] [expr {$sel_x + 0.18}] $sg_y2
+    via1 $sel_x $sel_track
+    rect metal2 0 [expr {$sel_track - 0.2}] [expr {$sel_x + 0.2}] [expr {$sel_track + 0.2}]
+    if {$dummy} {
+        via1 [expr {$ring_x1 + 0.5}] $sel_track
+    }
+
+    # Strap VDD in metal3 over the pocket, which also shields it from light
+    set vdd_x1 [expr {$foll_x - $well_x - 0.1}]
+    set vdd_x2 [expr {$foll_x + $well_x + 0.1}]
+    rect metal3 $vdd_x1 0 $vdd_x2 $pitch_y
+    rail_to_strap [expr {$vdd_x1 + 2.0}] [expr {$vdd_x1 + 1.0}] [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+
+    # Check that everything stays inside the pitch
+    if {$ring_y2 > $sel_y - 1.5 || $sel_y + 2.0 > $gnd_y1 || $vdd_x2 > $col_x1 + 0.2 \
+            || $foll_y + $well_y > $sel_y - 1.5} {
+        error "layout: $name does not fit the pitch with these sizes"
+    }
+
+    # Label the ports
+    set mid_vdd [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+    set mid_gnd [expr {($gnd_y1 + $gnd_y2) / 2.0}]
+    pin VDD metal1 0 [expr {$mid_vdd - 0.2}] 0.4 [expr {$mid_vdd + 0.2}] 1
+    pin GND metal1 0 [expr {$mid_gnd - 0.2}] 0.4 [expr {$mid_gnd + 0.2}] 2
+    if {$dummy} {
+        pin COL metal2 $col_x1 [expr {$pitch_y - 0.4}] $col_x2 $pitch_y 3
+    } else {
+        pin SEL metal2 0 [expr {$sel_track - 0.2}] 0.4 [expr {$sel_track + 0.2}] 3
+        pin COL metal2 $col_x1 [expr {$pitch_y - 0.4}] $col_x2 $pitch_y 4
+        pin PD metal2 [expr {$diode_via_x + 0.4}] [expr {$pd_y - 0.2}] [expr {$diode_via_x + 0.8}] [expr {$pd_y + 0.2}] 5
+    }
+
+    # Keep the PD location for the labels of the column
+    variable pd_point [list [expr {$diode_via_x + 0.6}] $pd_y]
+    variable sel_point [list 0.2 $sel_track]
+    variable vdd_strap [list $vdd_x1 $vdd_x2]
+
+    units microns noprint
+    select top cell
+    return $name
+}
