@@ -17,6 +17,11 @@ if {[catch {
     set params [::hipla::params::read design/column8.params]
     file mkdir [file join build gds]
 
+    # Remove old output so that a failed run leaves nothing stale behind
+    foreach cell {logpixel logpixel_dummy column_bias column8} {
+        file delete -force [file join build gds $cell.gds]
+    }
+
     ::layout::pixel logpixel $params 0
     ::layout::pixel logpixel_dummy $params 1
     ::layout::bias column_bias $params
@@ -25,7 +30,6 @@ if {[catch {
         ::layout::write_gds $cell
     }
 } message]} {
-    puts stderr "layout: $message"
     puts stderr $::errorInfo
     exit 1
 }
