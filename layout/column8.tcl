@@ -29,6 +29,7 @@ if {[catch {
     foreach cell {logpixel logpixel_dummy column_bias column8} {
         ::layout::write_gds $cell
     }
+    ::layout::write_lef column8
 } message]} {
     puts stderr $::errorInfo
     exit 1
