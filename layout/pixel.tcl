@@ -102,15 +102,18 @@ proc ::layout::pixel {name params dummy} {
     rect metal1 $fd_x1 [expr {$tap_y2 - 0.1}] $fd_x2 [expr {$fd_y1 + 0.3}]
 
     # Tie the follower's source to its own p-well tap (body to source)
+    # A narrow follower puts its gate pad within 0.4 um of the centre, so the
+    # strap stops one metal1 space under the pad to keep S off PD.
     lassign [nfet_shape $foll right] fs_x1 fs_y1 fs_x2 fs_y2
     lassign [nfet_shape $foll ring] fr_x1 fr_y1 fr_x2 fr_y2
-    rect mcon [expr {$fr_x2 - 0.085}] [expr {$foll_y - 0.3}] [expr {$fr_x2 + 0.085}] [expr {$foll_y + 0.3}]
-    rect metal1 $fs_x1 [expr {$foll_y - 0.4}] [expr {$fr_x2 + 0.3}] [expr {$foll_y + 0.4}]
+    lassign [nfet_shape $foll pad] fg_x1 fg_y1 fg_x2 fg_y2
+    set strap_top [expr {min($foll_y + 0.4, $fg_y1 - 0.14)}]
+    rect mcon [expr {$fr_x2 - 0.085}] [expr {$foll_y - 0.3}] [expr {$fr_x2 + 0.085}] [expr {min($foll_y + 0.3, $strap_top - 0.06)}]
+    rect metal1 $fs_x1 [expr {$foll_y - 0.4}] [expr {$fr_x2 + 0.3}] $strap_top
     set s_x1 [expr {$fr_x2 - 0.115}]
     set s_x2 [expr {$fr_x2 + 0.3}]
 
     # Route PD in metal2 from the diode to the load's source and the follower's gate
-    lassign [nfet_shape $foll pad] fg_x1 fg_y1 fg_x2 fg_y2
     set pd_y [expr {$fg_y1 + 0.27}]
     rect metal1 $fg_x1 $fg_y1 $fg_x2 [expr {$fg_y1 + 0.42}]
     via1 $foll_x $pd_y
