@@ -1,0 +1,4 @@
+# A fault without its patch
+[[fault]]
+name = "lonely"
+fails = "spec:fpn"
