@@ -60,6 +60,6 @@ test faultcopy-2.3 {a missing patch fails} -body {
 test faultcopy-2.4 {a failing build fails} -body {
     set fault [dict create name broken patch tests/faults/follower_min_area.patch build false]
     ::hipla::faultcopy::check $root signoff/column8.toml $fault [file join $work broken]
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*exited abnormally*}
 
 cleanupTests
