@@ -22,6 +22,7 @@ if {[catch {
         file delete -force [file join build gds $cell.gds]
     }
 
+    ::layout::set_pitch $params
     ::layout::pixel logpixel $params 0
     ::layout::pixel logpixel_dummy $params 1
     ::layout::bias column_bias $params

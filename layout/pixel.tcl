@@ -10,6 +10,21 @@ namespace eval ::layout {
     variable gnd_strap {0.3 1.1}
 }
 
+# Grow the pitch with a photodiode larger than 20 x 20 um
+# The 20 x 20 um diode keeps the 36 x 40 um pitch, and the rails and the
+# column track follow the top and right edges.
+proc ::layout::set_pitch {params} {
+    variable pitch_x
+    variable pitch_y
+    variable gnd_rail
+    variable col_track
+
+    set pitch_x [expr {36.0 + max(0.0, [dict get $params photodiode width] - 20.0)}]
+    set pitch_y [expr {40.0 + max(0.0, [dict get $params photodiode height] - 20.0)}]
+    set gnd_rail [list [expr {$pitch_y - 1.4}] [expr {$pitch_y - 0.4}]]
+    set col_track [list [expr {$pitch_x - 1.0}] [expr {$pitch_x - 0.5}]]
+}
+
 # Draw logpixel, or logpixel_dummy with SEL tied to GND inside the cell
 proc ::layout::pixel {name params dummy} {
     variable pitch_x
