@@ -7,7 +7,8 @@ Cload COL 0 10p
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
-Vsel3 SEL3 0 {vdd}
+* the select driver's high level is VDD, so it carries the ripple too
+Vsel3 SEL3 VDD 0
 Vsel4 SEL4 0 0
 Vsel5 SEL5 0 0
 Vsel6 SEL6 0 0

@@ -43,20 +43,39 @@ Cases of the second review
 Both cases were run as the shortest schematic simulation that shows them.
 
 **Supply rejection with the load gate on VDD (still open).** With ML's gate
-and drain on VDD the ripple reaches PD almost unattenuated, and the psrr
-bench reads 1.30 to 1.47 dB at tt for 500 pA to 50 nA
-(``signoff sim signoff/column8.toml psrr --schematic --corner tt --at
-iph=500p,10n,50n``). A quiet gate line was tried in
-``doc/studies/psrr_quiet_gate.sp``, where a diode-connected high-Vt pfet and
-a 10 x 10 um MOS capacitor low-pass filter VDD inside the column, so no port
-is added and the gate stays at VDD at DC. It reads 29.2 to 32.0 dB at tt,
-24.6 dB at ss_hot and 26.1 dB at ff_hot for 500 pA, so the 30 dB row is
-still missed at the hot corners. The remaining ripple enters through the
-drains of ML and MF, so a cure also needs less drain sensitivity in that
-path (longer devices or a cascode), which trades against the settling row.
-The row is a stretch row, so it gates no release, and the psrr bench keeps
-printing it as unmet in every sign-off run. Run the study at one corner
-with::
+and drain on VDD the ripple reaches PD almost unattenuated. The psrr bench,
+which puts the ripple on the select line too because its driver's high level
+is VDD, reads 1.33 to 1.40 dB at ss_hot on the extracted column
+(``signoff sim signoff/column8.toml psrr --corner ss_hot --at
+iph=500p,10n,50n``).
+
+Three schematic runs show what a cure needs.
+
+1. With ML's gate on an ideal quiet line, ``ngspice -b
+   doc/studies/psrr_paths.sp`` splits the remaining ripple at ss_hot and
+   500 pA by branch. The load's drain gives -45.2 dB and the follower's
+   drain -45.2 dB, but the select gate gives -27.8 dB. The 2 uA column
+   current flows through MS, whose on-resistance moves with its gate
+   voltage, so a cure must also widen MS.
+2. ``doc/studies/psrr_quiet_gate.sp`` filters the gate line inside the
+   column with a diode-connected high-Vt pfet (0.42 / 4 um) and a 10 x 10 um
+   MOS capacitor, so no port is added and the line sits at VDD at DC. With
+   MS at 1 / 0.15 um it reads 24.6 dB at ss_hot and 26.1 dB at ff_hot for
+   500 pA. With MS at 4 / 0.15 um it reads 31.7 to 33.9 dB at every corner
+   and current, which meets the row.
+3. ``doc/studies/gate_filter_startup.sp`` shows why that filter cannot be
+   kept. Its resistance is a leakage current, so the line needs 2.5 to
+   3.0 s after power-up to come within 10 mV of VDD (ss_cold 2.99 s, tt
+   2.79 s, ff_hot 2.48 s). A leakier pfet starts faster, but the leakage
+   moves by about four decades over the corners. A low-Vt 0.42 / 0.5 um pfet
+   starts in 2.3 ms at tt and no longer filters at ff_hot.
+
+A quiet gate line therefore needs its own port, driven from a reference
+that is filtered outside the column, together with a wider select switch.
+That changes the port list of ``column8``, which is fixed at present, so
+the change waits for a decision on the ports. The row is a stretch row, so
+it gates no release, and the psrr bench prints it as unmet in every
+sign-off run. Run a study deck at one corner with::
 
     sed 's/CORNER/ss/; s/VDDV/1.62/; s/TEMPV/85/' doc/studies/psrr_quiet_gate.sp > /tmp/psrr.sp
     ngspice -b /tmp/psrr.sp
