@@ -30,7 +30,7 @@ xdut VDD 0 IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 let points = 21
 let vout = vector(21)
-let vpd = vector(21)
+let level = vector(2)
 let step = 0
 
 * sweep the photocurrent a tenth of a decade at a time
@@ -39,15 +39,19 @@ while step < points
   alter iph3 dc = current
   op
   let vout[step] = v(col)
-  let vpd[step] = v(xdut.pd3)
   let step = step + 1
 end
+
+* read the output at 10 nA, which lies between sweep points
+alter iph3 dc = 10e-9
+op
+let level[0] = v(col)
 
 * local slopes in mV/dec, output falls as current rises
 let slope = (vout[0,19] - vout[1,20]) / 0.1 * 1000
 let slope_min = vecmin(slope)
 let slope_max = vecmax(slope)
-let vout_10n = vout[10] * 1000
+let vout_10n = level[0] * 1000
 let vcol_min = vout[20] * 1000
 let swing = (vout[0] - vout[20]) * 1000
 

@@ -18,6 +18,8 @@ Sign the column off:
 
     make signoff
 
+`bin/hipla fault-copies` builds a copy of the project for each planted fault in `signoff/column8.toml` and requires it to pass DRC and LVS. CI runs it before sign-off.
+
 ## Sign-off
 
 The project needs the `signoff` tool. It judges the layouts, netlists and benches that the project builds against the locked specification in `signoff/column8.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has open items, and each of them is listed with its reason in `signoff/pending`.
@@ -32,6 +34,7 @@ The project needs the `signoff` tool. It judges the layouts, netlists and benche
 | `cells/` | schematics written by `bin/hipla netlist` |
 | `layout/` | the Magic generator |
 | `bench/` | ngspice testbenches |
+| `lef/` | the LEF abstract of `column8`, written by the layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites and their inputs |
-| `doc/` | design notes and studies |
+| `doc/` | the column's user guide (`column8.md`), the design review and its studies |
