@@ -53,13 +53,15 @@ These figures come from `signoff run signoff/column8.toml -v` on the extracted n
 | least slope (mV/dec) | 63.29 | 53.50 | 50.34 | 50.38 | 54.26 | at least 45 |
 | greatest slope (mV/dec) | 69.06 | 80.10 | 55.78 | 56.09 | 80.32 | at most 90 |
 | bandwidth at 10 nA (kHz) | 135.0 | 99.78 | 144.9 | 202.0 | 140.5 | at least 20 |
-| output at 10 nA (mV) | 606.9 | 513.4 | 305.7 | 680.3 | 888.2 | |
+| output at 10 nA (mV) | 587.1 | 490.9 | 289.9 | 664.4 | 865.6 | |
 | COL at 50 nA (mV) | 539.8 | 436.3 | 251.9 | 626.3 | 810.8 | |
 | supply at 1.8 V (uA) | 4.384 | 4.391 | 4.362 | 4.373 | 4.399 | at most 10 |
 | reach swing (mV) | 131.4 | 141.8 | 104.8 | 105.1 | 142.8 | at least 90 |
 | supply rejection at 1 kHz (dB, least) | 1.24 | 1.33 | 1.32 | 1.15 | 1.19 | at least 30 (stretch) |
 
-With 40 mismatch samples at tt, the least slope lies between 62.93 and 63.59 mV/dec, the greatest between 68.94 and 69.15 mV/dec and the bandwidth between 134.5 and 135.4 kHz. The sigma of the output at 10 nA is 2.571 mV against 8 mV. The pixel's bounding box is 1440 um2 against 1600 um2. The supply rejection misses its stretch row, and `doc/design_review.rst` explains what a cure needs.
+With 40 mismatch samples at tt, the least slope lies between 62.93 and 63.59 mV/dec, the greatest between 68.94 and 69.15 mV/dec and the bandwidth between 134.5 and 135.4 kHz. The sigma of the output at 10 nA is 2.565 mV against 8 mV. The pixel's bounding box is 1440 um2 against 1600 um2. The supply rejection misses its stretch row, and `doc/design_review.rst` explains what a cure needs.
+
+`tests/bench.test` runs every bench deck on a behavioural stand-in for `column8` (`tests/cases/column8_stub.spice`) with known slopes, a 100 kHz pole and known supply currents, and compares each printed figure with its hand value.
 
 The photodiode capacitance at 1 V reverse bias, computed from the kit's junction parameters, is 372.16 fF. An ngspice AC run of the diode alone gives 372.16 fF (`tclsh tests/junction.test`).
 
@@ -69,7 +71,7 @@ Each fault is a patch under `tests/faults/` that signoff plants in a copy of the
 
 | fault | row | result |
 |---|---|---|
-| `follower_min_area`, MF at 0.42 / 0.15 um | `fpn` | caught, 51.01 mV sigma |
+| `follower_min_area`, MF at 0.42 / 0.15 um | `fpn` | caught, 51.05 mV sigma |
 | `photodiode_4x_slope`, D at 40 x 40 um | `slope_min_corners` | caught, 31.85 mV/dec at ss_hot |
 | `photodiode_4x_bandwidth`, the same patch | `bandwidth_corners` | not caught, a listed miss |
 
