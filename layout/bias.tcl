@@ -12,10 +12,7 @@ proc ::layout::bias {name params} {
     variable vdd_rail
     variable bias_height
 
-    puts "layout: drawing $name"
-    cellname create $name
-    load $name
-    units microns noprint
+    start_cell $name
 
     set w [dict get $params mirror w]
     set l [dict get $params mirror l]

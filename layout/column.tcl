@@ -12,10 +12,7 @@ proc ::layout::column {name} {
     variable ibias_point
     variable vdd_strap
 
-    puts "layout: drawing $name"
-    cellname create $name
-    load $name
-    units microns noprint
+    start_cell $name
     box position 0 0
 
     set rows [list XDT logpixel_dummy]

@@ -4,6 +4,14 @@ namespace eval ::layout {
     variable grid 0.005
 }
 
+# Create a cell and make it the one being edited
+proc ::layout::start_cell {name} {
+    puts "layout: drawing $name"
+    cellname create $name
+    load $name
+    units microns noprint
+}
+
 # Snap a length in um to the manufacturing grid
 proc ::layout::snap {value} {
     variable grid

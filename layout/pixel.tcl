@@ -34,10 +34,7 @@ proc ::layout::pixel {name params dummy} {
     variable col_track
     variable gnd_strap
 
-    puts "layout: drawing $name"
-    cellname create $name
-    load $name
-    units microns noprint
+    start_cell $name
 
     set diode_w [dict get $params photodiode width]
     set diode_h [dict get $params photodiode height]
