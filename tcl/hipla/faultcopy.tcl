@@ -44,7 +44,7 @@ proc ::hipla::faultcopy::faults {config} {
     return $faults
 }
 
-# Build one patched copy and return the last line of its DRC and LVS run
+# Build one patched copy and require DRC and LVS to pass on it
 proc ::hipla::faultcopy::check {root config fault folder} {
     set name [dict get $fault name]
     set patch [file join $root [dict get $fault patch]]
@@ -62,9 +62,10 @@ proc ::hipla::faultcopy::check {root config fault folder} {
     if {[dict exists $fault build]} {
         exec sh -c "cd '$folder' && [dict get $fault build]" >@ stdout 2>@ stderr
     }
-    set status [catch {
+    # A failing run exits non-zero, so its output is judged below either way
+    catch {
         exec sh -c "cd '$folder' && signoff run $config --only drc,lvs" 2>@1
-    } output]
+    } output
     set lines [split [string trim $output] \n]
     set verdict [lindex $lines end]
     set drc [lsearch -inline -regexp $lines {^\S+\s+drc\s}]
