@@ -4,6 +4,19 @@ Vdd VDD 0 dc {vdd} ac 1
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
+* load gate through a 10 Hz filter from VDD
+Rfilter VDD VLOAD 1meg
+Cfilter VLOAD 0 16n
+
+* light on a pixel: photocurrent from PD, and the pocket's share of it from
+* VDD into S, across the pocket's junction to VDD
+.subckt light pd s vdd iph=500p iac=0
+Vsense pd ph 0
+Iph ph 0 dc {iph} ac {iac}
+Fpocket vdd s Vsense {pocket_share}
+Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
+.ends light
+
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -14,17 +27,18 @@ Vsel5 SEL5 0 0
 Vsel6 SEL6 0 0
 Vsel7 SEL7 0 0
 
-* photocurrents, cathode to ground
-Iph0 xdut.pd0 0 500p
-Iph1 xdut.pd1 0 500p
-Iph2 xdut.pd2 0 500p
-Iph3 xdut.pd3 0 {iph}
-Iph4 xdut.pd4 0 500p
-Iph5 xdut.pd5 0 500p
-Iph6 xdut.pd6 0 500p
-Iph7 xdut.pd7 0 500p
+Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p
+Xlight1 xdut.pd1 xdut.x1.s VDD light iph=500p
+Xlight2 xdut.pd2 xdut.x2.s VDD light iph=500p
+Xlight3 xdut.pd3 xdut.x3.s VDD light iph={iph}
+Xlight4 xdut.pd4 xdut.x4.s VDD light iph=500p
+Xlight5 xdut.pd5 xdut.x5.s VDD light iph=500p
+Xlight6 xdut.pd6 xdut.x6.s VDD light iph=500p
+Xlight7 xdut.pd7 xdut.x7.s VDD light iph=500p
+Dpocket_top xdut.sdt VDD hipla_pocket area={pocket_area} pj={pocket_perim}
+Dpocket_bottom xdut.sdb VDD hipla_pocket area={pocket_area} pj={pocket_perim}
 
-xdut VDD 0 IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
+xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 
 .control
 ac dec 10 100 10k

@@ -8,9 +8,11 @@ proc ::layout::column {name} {
     variable col_track
     variable gnd_strap
     variable pd_point
+    variable source_point
     variable sel_point
     variable ibias_point
     variable vdd_strap
+    variable vload_track
 
     start_cell $name
     box position 0 0
@@ -44,10 +46,15 @@ proc ::layout::column {name} {
     rect metal3 $gx1 [expr {$top - 1.5}] $gx2 [expr {$top - 0.5}]
     pin GND metal3 $gx1 [expr {$top - 1.5}] $gx2 [expr {$top - 0.5}] 2
 
+    # Pin VLOAD at the top of its track
+    lassign $vload_track lx1 lx2
+    rect metal3 $lx1 [expr {$top - 1.5}] $lx2 [expr {$top - 0.5}]
+    pin VLOAD metal3 $lx1 [expr {$top - 1.5}] $lx2 [expr {$top - 0.5}] 3
+
     # Pin IBIAS on the bias cell's gate line
     lassign $ibias_point ix iy
     rect metal1 [expr {$ix - 0.2}] [expr {$iy - 0.1}] [expr {$ix + 0.2}] [expr {$iy + 0.1}]
-    pin IBIAS metal1 [expr {$ix - 0.2}] [expr {$iy - 0.1}] [expr {$ix + 0.2}] [expr {$iy + 0.1}] 3
+    pin IBIAS metal1 [expr {$ix - 0.2}] [expr {$iy - 0.1}] [expr {$ix + 0.2}] [expr {$iy + 0.1}] 4
 
     # Pin each select line at the left edge and label each photodiode
     lassign $sel_point sx sy
@@ -56,16 +63,24 @@ proc ::layout::column {name} {
         set y [dict get $row_y X$row]
         set y_sel [expr {$y + $sy}]
         rect metal2 [expr {$sx - 0.2}] [expr {$y_sel - 0.2}] [expr {$sx + 0.2}] [expr {$y_sel + 0.2}]
-        pin SEL$row metal2 [expr {$sx - 0.2}] [expr {$y_sel - 0.2}] [expr {$sx + 0.2}] [expr {$y_sel + 0.2}] [expr {4 + $row}]
+        pin SEL$row metal2 [expr {$sx - 0.2}] [expr {$y_sel - 0.2}] [expr {$sx + 0.2}] [expr {$y_sel + 0.2}] [expr {5 + $row}]
         set y_pd [expr {$y + $py}]
         rect metal2 [expr {$px - 0.2}] [expr {$y_pd - 0.2}] [expr {$px + 0.2}] [expr {$y_pd + 0.2}]
         pin pd$row metal2 [expr {$px - 0.2}] [expr {$y_pd - 0.2}] [expr {$px + 0.2}] [expr {$y_pd + 0.2}]
     }
 
+    # Label the dummies' sources, which benches reach as sdt and sdb
+    lassign $source_point ox oy
+    foreach {instance label} {XDT sdt XDB sdb} {
+        set y_source [expr {[dict get $row_y $instance] + $oy}]
+        rect metal1 [expr {$ox - 0.1}] [expr {$y_source - 0.2}] [expr {$ox + 0.1}] [expr {$y_source + 0.2}]
+        pin $label metal1 [expr {$ox - 0.1}] [expr {$y_source - 0.2}] [expr {$ox + 0.1}] [expr {$y_source + 0.2}]
+    }
+
     # Pin COL at the top of the column track
     lassign $col_track cx1 cx2
     rect metal2 $cx1 [expr {$top - 0.4}] $cx2 $top
-    pin COL metal2 $cx1 [expr {$top - 0.4}] $cx2 $top 12
+    pin COL metal2 $cx1 [expr {$top - 0.4}] $cx2 $top 13
 
     select top cell
     return $name

@@ -10,6 +10,7 @@ lappend auto_path [file join $root tcl]
 
 if {[catch {
     package require hipla::params
+    package require hipla::pocket
     source [file join $root layout draw.tcl]
     source [file join $root layout pixel.tcl]
     source [file join $root layout bias.tcl]

@@ -65,8 +65,8 @@ proc ::layout::via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Join a metal1 rail to a metal3 strap through via1, a metal2 jog and via2
-proc ::layout::rail_to_strap {x_via1 x_via2 y} {
+# Join metal1 to a metal3 strap through via1, a metal2 jog and via2
+proc ::layout::metal1_to_metal3 {x_via1 x_via2 y} {
     via1 $x_via1 $y
     via2 $x_via2 $y
     rect metal2 [expr {min($x_via1, $x_via2) - 0.25}] [expr {$y - 0.25}] \

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
+package require hipla::toml
 package require hipla::faultcopy
 
 configure -verbose {start pass skip body error}
@@ -13,6 +14,30 @@ configure {*}$argv
 proc case {name} {
     return [file join $::root tests cases $name]
 }
+
+# Reading TOML
+test toml-1.1 {a missing file fails and is named} -body {
+    ::hipla::toml::read [case nothing_here.toml]
+} -returnCodes error -match glob -result {cannot read */nothing_here.toml: *}
+
+test toml-1.2 {a syntax error fails and is named} -body {
+    ::hipla::toml::read [case fault_garbled.toml]
+} -returnCodes error -match glob -result {cannot read */fault_garbled.toml: TOML syntax error*}
+
+test toml-1.3 {the committed configuration reads with its fault list} -body {
+    set data [::hipla::toml::read [file join $root signoff column8.toml]]
+    set fault [lindex [dict get $data fault] 0]
+    list [dict get $data include] [dict get $fault name] [dict get $fault patch]
+} -result {signoff/column8.limits.toml follower_min_area tests/faults/follower_min_area.patch}
+
+test toml-1.4 {a missing python3 fails} -setup {
+    set path $env(PATH)
+    set env(PATH) ""
+} -body {
+    ::hipla::toml::read [file join $root signoff column8.toml]
+} -cleanup {
+    set env(PATH) $path
+} -returnCodes error -match glob -result {cannot read */column8.toml: *python3*}
 
 # Reading the configuration
 test faultcopy-1.1 {every fault is read, in order, past other tables} -body {
@@ -32,7 +57,7 @@ test faultcopy-1.3 {a fault without a patch fails} -body {
 
 test faultcopy-1.4 {an unquoted value fails} -body {
     ::hipla::faultcopy::faults [case fault_garbled.toml]
-} -returnCodes error -match glob -result {*cannot read the line*}
+} -returnCodes error -match glob -result {*fault_garbled.toml: TOML syntax error*}
 
 test faultcopy-1.5 {a missing configuration fails} -body {
     ::hipla::faultcopy::faults [case nothing_here.toml]
@@ -61,5 +86,34 @@ test faultcopy-2.4 {a failing build fails} -body {
     set fault [dict create name broken patch tests/faults/follower_min_area.patch build false]
     ::hipla::faultcopy::check $root signoff/column8.toml $fault [file join $work broken]
 } -returnCodes error -match glob -result {*exited abnormally*}
+
+# Judging reports
+test faultcopy-3.1 {a report with DRC and LVS passing passes} -body {
+    ::hipla::faultcopy::judge [case report_pass.json] sample
+} -result {sample: drc and lvs pass on the patched copy}
+
+test faultcopy-3.2 {a DRC failure fails and lists its items} -body {
+    ::hipla::faultcopy::judge [case report_drc_fail.json] sample
+} -returnCodes error -match glob -result {*sample: the patched copy fails DRC or LVS (drc is fail)*m1.2 spacing*}
+
+test faultcopy-3.3 {a report without LVS fails} -body {
+    ::hipla::faultcopy::judge [case report_no_lvs.json] sample
+} -returnCodes error -match glob -result {*sample: *report_no_lvs.json has no checks.lvs.status}
+
+test faultcopy-3.4 {a report that is not JSON fails} -body {
+    ::hipla::faultcopy::judge [case report_not_json.json] sample
+} -returnCodes error -match glob -result {*sample: cannot parse *report_not_json.json as JSON*}
+
+test faultcopy-3.5 {a missing report fails} -body {
+    ::hipla::faultcopy::judge [case report_nothing_here.json] sample
+} -returnCodes error -match glob -result {*sample: no report *report_nothing_here.json}
+
+test faultcopy-3.6 {text after the object fails} -body {
+    ::hipla::faultcopy::decode {{"verdict": "PARTIAL"} trailing}
+} -returnCodes error -result {not a JSON object}
+
+test faultcopy-3.7 {a second value fails} -body {
+    ::hipla::faultcopy::decode {{"verdict": "PARTIAL"} {"verdict": "FAIL"}}
+} -returnCodes error -result {2 JSON values instead of one}
 
 cleanupTests

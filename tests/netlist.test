@@ -16,7 +16,7 @@ file mkdir $run
 
 set generated {
     cells/column8.spice cells/column_bias.spice cells/logpixel.spice
-    cells/logpixel_dummy.spice signoff/column8.param
+    cells/logpixel_dummy.spice signoff/column8.param signoff/pocket.spice
 }
 
 proc slurp {path} {
@@ -72,7 +72,7 @@ proc same {value expected} {
 
 # Check every device size in folder against params
 proc size_check {params folder} {
-    set groups {XML load XMF follower XMS select XMREF mirror}
+    set groups {XML load XMF follower XMS select XMK keeper XMREF mirror}
     set width [dict get $params photodiode width]
     set height [dict get $params photodiode height]
     set checked 0
@@ -119,11 +119,37 @@ proc count_devices {folder prefix} {
     return $count
 }
 
-proc param_ibias {path} {
-    if {![regexp -line {^\.param\s+ibias\s*=\s*(\S+)\s*$} [slurp $path] -> value]} {
-        error "$path: no .param ibias line"
+proc param_value {path name} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" [slurp $path] -> value]} {
+        error "$path: no .param $name line"
     }
     return $value
+}
+
+proc param_ibias {path} {
+    param_value $path ibias
+}
+
+# Pocket hole of half sizes l/2 + 1.1 and w/2 + 1.0 um around the follower
+proc hand_pocket {params} {
+    set half_x [expr {[dict get $params follower l] / 2.0 + 1.1}]
+    set half_y [expr {[dict get $params follower w] / 2.0 + 1.0}]
+    set area [expr {4 * $half_x * $half_y}]
+    set diode [expr {[dict get $params photodiode width] * [dict get $params photodiode height]}]
+    return [list $area [expr {4 * ($half_x + $half_y)}] [expr {$area / $diode}]]
+}
+
+proc param_pocket {path} {
+    lmap name {pocket_area pocket_perim pocket_share} {param_value $path $name}
+}
+
+proc all_same {values expected} {
+    foreach value $values number $expected {
+        if {![same $value $number]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 set design [::hipla::params::read [file join $root design column8.params]]
@@ -132,17 +158,38 @@ set design [::hipla::params::read [file join $root design column8.params]]
 test netlist-1.1 {column8 port order} -body {
     regexp -line {^\.subckt column8 (.*)$} [slurp [file join $root cells column8.spice]] -> ports
     set ports
-} -result {VDD GND IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL}
+} -result {VDD GND VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL}
+
+test netlist-1.2 {pixel port order} -body {
+    set result {}
+    foreach cell {logpixel logpixel_dummy} {
+        regexp -line "^\\.subckt $cell (.*)\$" [slurp [file join $root cells $cell.spice]] -> ports
+        lappend result $ports
+    }
+    set result
+} -result {{VDD GND VLOAD VKEEP SEL COL PD} {VDD GND VLOAD VKEEP COL}}
+
+test netlist-1.3 {the load gate is on VLOAD and the keeper's gate on VKEEP} -body {
+    set result {}
+    foreach cell {logpixel logpixel_dummy} {
+        foreach line [split [slurp [file join $root cells $cell.spice]] \n] {
+            if {[lindex $line 0] in {XML XMK}} {
+                lappend result $cell [lrange $line 0 4]
+            }
+        }
+    }
+    set result
+} -result {logpixel {XML VDD VLOAD PD GND} logpixel {XMK S VKEEP GND GND} logpixel_dummy {XML VDD VLOAD PD GND} logpixel_dummy {XMK S VKEEP GND GND}}
 
 # Device sizes
 test netlist-2.1 {committed netlists carry the design sizes} -body {
     size_check $design $root
-} -result {checked 10 mismatches {}}
+} -result {checked 12 mismatches {}}
 
 test netlist-2.2 {a resized parameter file resizes every device} -body {
     set folder [netlist_case variant]
     size_check [::hipla::params::read [file join $folder variant.params]] $folder
-} -result {checked 12 mismatches {}}
+} -result {checked 14 mismatches {}}
 
 test netlist-2.3 {a mirror ratio of three gives three output devices} -body {
     set folder [netlist_case variant]
@@ -157,7 +204,7 @@ test netlist-2.4 {a resized parameter file changes the bench current} -body {
 test netlist-2.5 {a seven-digit width reaches the netlist unrounded} -body {
     set folder [netlist_case long_width]
     size_check [::hipla::params::read [file join $folder long_width.params]] $folder
-} -result {checked 10 mismatches {}}
+} -result {checked 12 mismatches {}}
 
 test netlist-2.6 {a mirror ratio of 010 is ten devices or refused} -body {
     if {[catch {netlist_case ratio_leading_zero} folder]} {
@@ -176,6 +223,22 @@ test netlist-2.7 {a garbled parameter file writes nothing} -body {
 test netlist-3.1 {signoff/column8.param carries the design bias current} -body {
     same [param_ibias [file join $root signoff column8.param]] [dict get $design ibias]
 } -result 1
+
+test netlist-3.2 {signoff/column8.param carries the committed follower pocket} -body {
+    set values [param_pocket [file join $root signoff column8.param]]
+    puts "netlist: committed pocket area, perimeter and share $values"
+    list [all_same $values {19.2 18.4 0.048}] [all_same $values [hand_pocket $design]]
+} -result {1 1}
+
+test netlist-3.3 {a resized follower and photodiode change the pocket} -body {
+    set folder [netlist_case variant]
+    set values [param_pocket [file join $folder signoff column8.param]]
+    puts "netlist: variant pocket area, perimeter and share $values"
+
+    # Follower 3 x 0.5 um in a 25 x 15 um photodiode
+    list [all_same $values {13.5 15.4 0.036}] \
+        [all_same $values [hand_pocket [::hipla::params::read [file join $folder variant.params]]]]
+} -result {1 1}
 
 # Generated files
 test netlist-4.1 {committed files match a fresh netlist} -body {

@@ -1,47 +1,90 @@
 # Patched copies of the registered faults
 
+package require json
+package require hipla::toml
+
 namespace eval ::hipla::faultcopy {}
 
 # Read the name, patch and build of every [[fault]] in a configuration
 proc ::hipla::faultcopy::faults {config} {
-    if {![file isfile $config]} {
-        error "fault-copies: cannot read $config"
+    if {[catch {::hipla::toml::read $config} data]} {
+        error "fault-copies: $data"
     }
-    set channel [open $config r]
-    set lines [split [read $channel] \n]
-    close $channel
+    if {![dict exists $data fault]} {
+        return {}
+    }
 
     set faults {}
-    set current {}
-    set inside 0
-    foreach line $lines {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend faults $current
-            }
-            set inside [expr {$line eq {[[fault]]}}]
-            set current {}
-            continue
+    foreach entry [dict get $data fault] {
+        if {[catch {dict size $entry}]} {
+            error "fault-copies: a fault in $config is not a table"
         }
-        if {!$inside || $line eq {} || [string match #* $line]} continue
-        if {![regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            error "fault-copies: cannot read the line '$line' of $config"
-        }
-        dict set current $key $value
-    }
-    if {$inside} {
-        lappend faults $current
-    }
-
-    foreach fault $faults {
-        foreach key {name patch} {
-            if {![dict exists $fault $key]} {
+        set fault {}
+        foreach key {name patch build} {
+            if {[dict exists $entry $key]} {
+                dict set fault $key [dict get $entry $key]
+            } elseif {$key ne "build"} {
                 error "fault-copies: a fault in $config has no $key"
             }
         }
+        lappend faults $fault
     }
     return $faults
+}
+
+# Parse a JSON text that holds exactly one object
+proc ::hipla::faultcopy::decode {text} {
+    # Check the first brace, the tokens and the number of values, because the
+    # tcllib parser ignores whatever follows the first value
+    if {[string index [string trimleft $text] 0] ne "\{" || ![::json::validate $text]} {
+        error "not a JSON object"
+    }
+    set values [::json::many-json2dict $text]
+    if {[llength $values] != 1} {
+        error "[llength $values] JSON values instead of one"
+    }
+    return [lindex $values 0]
+}
+
+# Require DRC and LVS to pass in a report of a run limited to them
+proc ::hipla::faultcopy::judge {report name} {
+    # Read and parse the report
+    if {![file isfile $report]} {
+        error "fault-copies: $name: no report $report"
+    }
+    set channel [open $report r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    if {[catch {decode $text} data]} {
+        error "fault-copies: $name: cannot parse $report as JSON ($data)"
+    }
+
+    # Check each status, then the verdict
+    foreach check {drc lvs} {
+        if {[catch {dict get $data checks $check status} status]} {
+            error "fault-copies: $name: $report has no checks.$check.status"
+        }
+        if {$status eq "pass"} continue
+
+        # List the items that did not pass
+        set details {}
+        if {![catch {dict get $data checks $check items} items]} {
+            foreach item $items {
+                if {[catch {dict get $item status} itemStatus] || $itemStatus ne "pass"} {
+                    catch {lappend details "  [dict get $item name]: [dict get $item text]"}
+                }
+            }
+        }
+        error [join [list "fault-copies: $name: the patched copy fails DRC or LVS ($check is $status)" {*}$details] \n]
+    }
+    if {[catch {dict get $data verdict} verdict]} {
+        error "fault-copies: $name: $report has no verdict"
+    }
+    if {$verdict ne "PARTIAL"} {
+        error "fault-copies: $name: unexpected verdict '$verdict' in $report"
+    }
+    return "$name: drc and lvs pass on the patched copy"
 }
 
 # Build one patched copy and require DRC and LVS to pass on it
@@ -58,25 +101,23 @@ proc ::hipla::faultcopy::check {root config fault folder} {
     exec git -C $root archive HEAD | tar -x -C $folder
     exec patch -s -p1 -d $folder -i $patch
 
-    # Build the copy and judge it with the sign-off tool
+    # Build the copy
     if {[dict exists $fault build]} {
         exec sh -c "cd '$folder' && [dict get $fault build]" >@ stdout 2>@ stderr
     }
-    # A failing run exits non-zero, so its output is judged below either way
+
+    # Remove any earlier report, so only this run's report is judged
+    set report [file join $folder build signoff [file rootname [file tail $config]] report.json]
+    file delete $report
+
+    # Run DRC and LVS, which exits non-zero on a failure, so the report decides
     catch {
-        exec sh -c "cd '$folder' && signoff run $config --only drc,lvs" 2>@1
+        exec sh -c "cd '$folder' && signoff run '$config' --only drc,lvs" 2>@1
     } output
-    set lines [split [string trim $output] \n]
-    set verdict [lindex $lines end]
-    set drc [lsearch -inline -regexp $lines {^\S+\s+drc\s}]
-    set lvs [lsearch -inline -regexp $lines {^\S+\s+lvs\s}]
-    if {![string match "PASS*" $drc] || ![string match "PASS*" $lvs]} {
-        error "fault-copies: $name: the patched copy fails DRC or LVS\n$output"
+    if {[catch {judge $report $name} message]} {
+        error "$message\n$output"
     }
-    if {![string match "SIGNOFF PARTIAL*" $verdict]} {
-        error "fault-copies: $name: unexpected verdict '$verdict'"
-    }
-    return "$name: drc and lvs pass on the patched copy"
+    return $message
 }
 
 package provide hipla::faultcopy 0.1

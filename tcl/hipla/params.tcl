@@ -7,6 +7,7 @@ namespace eval ::hipla::params {
         load {w l}
         follower {w l}
         select {w l}
+        keeper {w l}
         mirror {w l ratio}
         ibias {}
     }

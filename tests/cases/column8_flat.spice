@@ -2,8 +2,16 @@
 * COL follows the selected pixel's current with slope_low (V/dec) up to 5 nA
 * and slope_high above, scaled by 1 + tilt * (k - 3.5) for pixel k, plus
 * half of VDD. A 1 Ohm output resistor leaves the bench's 10 pF with a pole
-* far above the AC sweep. VDD feeds every photodiode and a 1 MOhm load.
-.subckt column8 VDD GND IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL
+* far above the AC sweep. VDD feeds every photodiode and a 1 MOhm load, and
+* VLOAD is left unloaded. The source S of pixel k sits at source_k
+* (source_top and source_bottom for the dummies) behind 1 kOhm, which sinks
+* the pocket current.
+.subckt column8_source GND level=0
+Vlevel held GND {level}
+Rsource s held 1k
+.ends column8_source
+
+.subckt column8 VDD GND VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL
 Rbias IBIAS GND 100k
 Rload VDD GND 1meg
 Vs0 VDD pd0 0
@@ -14,6 +22,18 @@ Vs4 VDD pd4 0
 Vs5 VDD pd5 0
 Vs6 VDD pd6 0
 Vs7 VDD pd7 0
+Vsdt sdt_held GND {source_top}
+Rsdt sdt sdt_held 1k
+x0 GND column8_source level={source0}
+x1 GND column8_source level={source1}
+x2 GND column8_source level={source2}
+x3 GND column8_source level={source3}
+x4 GND column8_source level={source4}
+x5 GND column8_source level={source5}
+x6 GND column8_source level={source6}
+x7 GND column8_source level={source7}
+Vsdb sdb_held GND {source_bottom}
+Rsdb sdb sdb_held 1k
 .func drop(current) {current < 5e-9 ? slope_low * log10(current / 500e-12) : slope_low + slope_high * log10(current / 5e-9)}
 .func weight(k) {1 + tilt * (k - 3.5)}
 Bout OUT GND V = 0.5 * v(VDD) + 1.0

@@ -1,0 +1,85 @@
+Log pixel column, settling after a select change
+* Pixel 3 is selected from the DC operating point and pixel 4 takes over
+* at 2 us, so pixel 4 starts as a pixel deselected for ever. The first run
+* selects a 500 pA pixel after a 50 nA one, the second swaps the currents.
+
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS {ibias}
+Cload COL 0 10p
+
+* load gate through a 10 Hz filter from VDD
+Rfilter VDD VLOAD 1meg
+Cfilter VLOAD 0 16n
+
+* light on a pixel: photocurrent from PD, and the pocket's share of it from
+* VDD into S, across the pocket's junction to VDD
+.subckt light pd s vdd iph=500p iac=0
+Vsense pd ph 0
+Iph ph 0 dc {iph} ac {iac}
+Fpocket vdd s Vsense {pocket_share}
+Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
+.ends light
+
+* selects: dc levels give the final state for op, the ramps the change for tran
+Vsel0 SEL0 0 0
+Vsel1 SEL1 0 0
+Vsel2 SEL2 0 0
+Vsel3 SEL3 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+Vsel4 SEL4 0 dc {vdd} pwl(0 0 2u 0 2.01u {vdd})
+Vsel5 SEL5 0 0
+Vsel6 SEL6 0 0
+Vsel7 SEL7 0 0
+
+Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p
+Xlight1 xdut.pd1 xdut.x1.s VDD light iph=500p
+Xlight2 xdut.pd2 xdut.x2.s VDD light iph=500p
+Xlight3 xdut.pd3 xdut.x3.s VDD light iph=50n
+Xlight4 xdut.pd4 xdut.x4.s VDD light iph=500p
+Xlight5 xdut.pd5 xdut.x5.s VDD light iph=500p
+Xlight6 xdut.pd6 xdut.x6.s VDD light iph=500p
+Xlight7 xdut.pd7 xdut.x7.s VDD light iph=500p
+Dpocket_top xdut.sdt VDD hipla_pocket area={pocket_area} pj={pocket_perim}
+Dpocket_bottom xdut.sdb VDD hipla_pocket area={pocket_area} pj={pocket_perim}
+
+xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
+
+.control
+let settle = vector(2)
+let run = 0
+
+foreach low 500e-12 50e-9
+  if run = 1
+    alter i.xlight3.iph dc = 500e-12
+    alter i.xlight4.iph dc = 50e-9
+  end
+
+  * final level with pixel 4 selected
+  op
+  let final = v(col)
+  set final = "$&final"
+
+  * last time the column is more than 2 mV off its final level
+  tran 20n 152u 0 50n
+  let miss = abs(v(col) - $final)
+  meas tran last_miss when miss = 2m cross=last
+  let settled = miss[length(miss) - 1] lt 2m
+  if settled
+    let settle[run] = (last_miss - 2u) * 1e6
+  else
+    echo "settle: the column is still more than 2 mV off at the end of run $&run"
+    let settle[run] = -1
+  end
+  let run = run + 1
+end
+
+* worse of the two directions, in us
+let t_settle = vecmax(settle)
+let t_down = settle[0]
+let t_up = settle[1]
+if vecmin(settle) ge 0
+  echo "t_settle = $&t_settle"
+  echo "t_to_dim = $&t_down"
+  echo "t_to_bright = $&t_up"
+end
+.endc
+.end

@@ -1,0 +1,572 @@
+# Device tables for gm/ID sizing
+
+package require hipla::spec
+package require hipla::kit
+package require hipla::spice
+
+namespace eval ::hipla::gmid {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable title "hipla::gmid 0.1 table"
+    variable devices {nfet_01v8 pfet_01v8}
+    variable polarity {nfet_01v8 1 pfet_01v8 -1}
+    variable lengths {0.15 0.25 0.5 1 2 4}
+    variable width 1
+
+    # Bias grid in V, pfet values mirrored
+    # The 10 mV gate step puts six or more points in every decade of weak-inversion current.
+    variable gate {0 1.8 0.01}
+    variable drain {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.5 1.8}
+    variable body {0 0.3 0.6 0.9 1.2}
+
+    variable bias_columns {nfet_01v8 {vgs vds vsb} pfet_01v8 {vsg vsd vbs}}
+    variable quantities {id gm gds gmb cgg cgs cgd vth n}
+    variable per_width {id gm gds gmb cgg cgs cgd}
+    variable model_vectors {id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth}
+
+    # Boltzmann constant over the electron charge in V/K
+    variable k_over_q 8.617333262e-5
+
+    # Slack on the grid edges, in V and um
+    variable slack 1e-9
+
+    # Plain decimal number with at most a two-digit exponent, so never infinite
+    variable real {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d{1,2})?}
+}
+
+proc ::hipla::gmid::is_number {value} {
+    variable real
+    return [regexp "^${real}\$" $value]
+}
+
+# Table file name, for example gmid_nfet_01v8_tt_l0.15.txt
+proc ::hipla::gmid::file_name {device corner length} {
+    return gmid_${device}_${corner}_l$length.txt
+}
+
+# Device, corner and length from a table file name
+proc ::hipla::gmid::parse_name {path} {
+    variable devices
+    set pattern "^gmid_([join $devices |])_(\\w+)_l(\[0-9.\]+)\\.txt\$"
+    if {![regexp $pattern [file tail $path] -> device corner length]
+            || ![string is double -strict $length] || $length < 0.15} {
+        error "gmid: '[file tail $path]' is not a table name (gmid_DEVICE_CORNER_lLENGTH.txt with\
+            DEVICE one of [join $devices {, }] and LENGTH at least 0.15 um)"
+    }
+    return [list $device $corner $length]
+}
+
+# Every table file name for the corners of a limits file
+proc ::hipla::gmid::expected {{limits {}}} {
+    variable root
+    variable devices
+    variable lengths
+    if {$limits eq {}} {
+        set limits [file join $root signoff column8.limits.toml]
+    }
+    set spec [::hipla::spec::read $limits]
+    set names {}
+    foreach device $devices {
+        foreach corner [::hipla::spec::corner_names $spec] {
+            foreach length $lengths {
+                lappend names [file_name $device $corner $length]
+            }
+        }
+    }
+    return $names
+}
+
+# Gate voltages of the sweep, rounded to the step
+proc ::hipla::gmid::gate_axis {} {
+    variable gate
+    lassign $gate start stop step
+    set count [expr {round(($stop - $start) / $step) + 1}]
+    set axis {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend axis [expr {double(round(($start + $index * $step) * 1e6)) / 1e6}]
+    }
+    return $axis
+}
+
+proc ::hipla::gmid::instance {device} {
+    return m.xm.msky130_fd_pr__$device
+}
+
+# SPICE deck that sweeps one device at one corner and length
+proc ::hipla::gmid::deck {kit device corner length} {
+    variable width
+    variable gate
+    variable drain
+    variable body
+    variable polarity
+    variable model_vectors
+    set sign [dict get $polarity $device]
+    set vectors [lmap name $model_vectors {format {@%s[%s]} [instance $device] $name}]
+    lassign $gate start stop step
+
+    set lines [list "* hipla::gmid sweep of sky130_fd_pr__$device at [dict get $corner name],\
+        L $length um, W $width um"]
+    lappend lines {*}[::hipla::kit::corner_lines $kit $corner]
+    lappend lines "Vd d 0 dc 0" "Vg g 0 dc 0" "Vb b 0 dc 0"
+    lappend lines "XM d g 0 b sky130_fd_pr__$device w=$width l=$length"
+    lappend lines .control "save v(d) v(b) [join $vectors]" "set wr_singlescale" "set wr_vecnames"
+
+    # Sweep the gate at every drain and body bias, one data file a sweep
+    set gate_sweep [lmap value [list $start $stop $step] {expr {$sign * $value}}]
+    set sweeps 0
+    foreach vsb $body {
+        foreach vds $drain {
+            lappend lines "alter Vd dc=[expr {$sign * $vds}]" "alter Vb dc=[expr {-$sign * $vsb}]"
+            lappend lines "dc Vg [join $gate_sweep]"
+            lappend lines "wrdata sweep$sweeps.data v(d) v(b) [join $vectors]"
+            lappend lines "destroy all"
+            incr sweeps
+        }
+    }
+    lappend lines "echo sweeps = $sweeps" .endc .end
+    return "[join $lines \n]\n"
+}
+
+# Sweep one device in its own run folder and return the table
+proc ::hipla::gmid::simulate {folder kit device corner length} {
+    variable width
+    variable drain
+    variable body
+    variable polarity
+    variable k_over_q
+    variable quantities
+    set sign [dict get $polarity $device]
+    set temp [dict get $corner temp]
+    set ut [expr {$k_over_q * ($temp + 273.15)}]
+    set gates [gate_axis]
+
+    set figures [::hipla::spice::run $folder [deck $kit $device $corner $length] {sweeps}]
+    set sweeps [expr {[llength $drain] * [llength $body]}]
+    if {[dict get $figures sweeps] != $sweeps} {
+        error "gmid: $folder ran [dict get $figures sweeps] sweeps, not $sweeps"
+    }
+
+    # Refuse errors that ngspice prints after a carriage return, which the line check misses
+    set log [::hipla::spice::slurp [file join $folder run.log]]
+    if {[regexp {(?:^|[\r\n])[ \t]*((?:Error|ERROR)\M[^\r\n]*)} $log -> line]} {
+        error "gmid: '$line' in [file join $folder run.log]"
+    }
+
+    set data [dict create]
+    foreach quantity $quantities {
+        dict set data $quantity {}
+    }
+    set sweep 0
+    foreach vsb $body {
+        foreach vds $drain {
+            set path [file join $folder sweep$sweep.data]
+            set points [dict get [::hipla::spice::read_data $path] rows]
+            if {[llength $points] != [llength $gates]} {
+                error "gmid: $path has [llength $points] points, not [llength $gates]"
+            }
+            foreach row $points vgs $gates {
+                lassign $row scale vd vb id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth
+
+                # Check the bias against the grid
+                if {abs($sign * $scale - $vgs) > 1e-6 || abs($sign * $vd - $vds) > 1e-6
+                        || abs(-$sign * $vb - $vsb) > 1e-6} {
+                    error "gmid: $path has a point at V_G $scale, V_D $vd, V_B $vb off the grid"
+                }
+                if {$gm <= 0} {
+                    error "gmid: gm is $gm at V_GS $vgs, V_DS $vds, V_SB $vsb in $path,\
+                        so n is undefined"
+                }
+
+                # Add the overlap charges to the intrinsic gate capacitances
+                set values [list $id $gm $gds $gmbs \
+                    [expr {$cgg + $cgso + $cgdo + $cgbo}] \
+                    [expr {$cgso - $cgs}] [expr {$cgdo - $cgd}]]
+                set values [lmap value $values {expr {$value / $width}}]
+                lappend values $vth [expr {$id / ($gm * $ut)}]
+                foreach quantity $quantities value $values {
+                    dict lappend data $quantity $value
+                }
+            }
+            incr sweep
+        }
+    }
+
+    # The model gives pfet currents in the mirrored sign, so a negative current is a sign error
+    set strongest [lindex [dict get $data id] [expr {[llength $gates] * [llength $drain] - 1}]]
+    if {$strongest <= 0} {
+        error "gmid: $device at full bias carries $strongest A in $folder"
+    }
+
+    return [dict create device $device corner [dict get $corner name] \
+        process [dict get $corner process] temp $temp length $length width $width ut $ut \
+        axes [list $gates $drain $body] data $data]
+}
+
+# Table text: title, units, column header, rows, end line
+proc ::hipla::gmid::format_table {table} {
+    variable title
+    variable bias_columns
+    variable quantities
+    dict with table {}
+    lassign $axes gates drains bodies
+    set lines [list [format "# %s device=%s corner=%s process=%s temp=%s l=%s w=%s ut=%.7g" \
+        $title $device $corner $process $temp $length $width $ut]]
+    lappend lines "# per um of width: id in A, gm gds gmb in S, cgg cgs cgd in F with overlap,\
+        vth in V, weak-inversion slope factor n = id / (gm * ut)"
+    lappend lines [join [concat [dict get $bias_columns $device] $quantities]]
+
+    set columns [lmap quantity $quantities {dict get $data $quantity}]
+    set index 0
+    foreach vsb $bodies {
+        foreach vds $drains {
+            foreach vgs $gates {
+                set row [lmap value [list $vgs $vds $vsb] {format %.6g $value}]
+                foreach column $columns {
+                    lappend row [format %.6g [lindex $column $index]]
+                }
+                lappend lines [join $row]
+                incr index
+            }
+        }
+    }
+    lappend lines "# end $index rows"
+    return "[join $lines \n]\n"
+}
+
+# Write a table through a temporary file and read it back
+proc ::hipla::gmid::write_table {path table} {
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts -nonewline $channel [format_table $table]
+    close $channel
+    if {[catch {read_table $temporary} message]} {
+        file delete $temporary
+        error $message
+    }
+    file rename -force $temporary $path
+}
+
+# Read and check one table
+proc ::hipla::gmid::read_table {path} {
+    variable title
+    variable bias_columns
+    variable quantities
+    if {![file isfile $path]} {
+        error "gmid: no table $path (make tables builds it)"
+    }
+    set lines [split [::hipla::spice::slurp $path] \n]
+    while {[llength $lines] > 0 && [string trim [lindex $lines end]] eq {}} {
+        set lines [lrange $lines 0 end-1]
+    }
+
+    # Check the title line and its fields
+    set first [lindex $lines 0]
+    if {![string match "# $title *" $first]} {
+        error "gmid: $path does not begin with '# $title'"
+    }
+    set table {}
+    foreach field [lrange [regexp -all -inline {\S+} $first] [llength $title]+1 end] {
+        if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
+            error "gmid: cannot read '$field' in the title of $path"
+        }
+        dict set table $key $value
+    }
+    foreach key {device corner process temp l w ut} {
+        if {![dict exists $table $key]} {
+            error "gmid: the title of $path has no $key"
+        }
+    }
+    foreach key {temp l w ut} {
+        if {![is_number [dict get $table $key]]} {
+            error "gmid: $key in the title of $path is not a number"
+        }
+    }
+    foreach key {l w ut} {
+        if {[dict get $table $key] <= 0} {
+            error "gmid: $key in the title of $path is not positive"
+        }
+    }
+    set device [dict get $table device]
+    if {![dict exists $bias_columns $device]} {
+        error "gmid: $path is for the unknown device '$device'"
+    }
+    dict set table length [dict get $table l]
+    dict set table width [dict get $table w]
+    dict unset table l
+    dict unset table w
+
+    # Find the column header after the comment lines
+    set columns [concat [dict get $bias_columns $device] $quantities]
+    set number 1
+    while {$number < [llength $lines] && [string match #* [lindex $lines $number]]} {
+        incr number
+    }
+    if {[regexp -all -inline {\S+} [lindex $lines $number]] ne $columns} {
+        error "gmid: $path has no column header '$columns' after its comments"
+    }
+
+    # Require the end line that the writer puts last
+    if {![regexp {^# end (\d+) rows$} [lindex $lines end] -> count]} {
+        error "gmid: $path is truncated (no end line)"
+    }
+    set rows [lrange $lines $number+1 end-1]
+    if {[llength $rows] != $count} {
+        error "gmid: $path has [llength $rows] rows and its end line says $count"
+    }
+
+    # Read the rows as plain decimal numbers
+    # A character check and string is double stand in for a full number pattern,
+    # which takes twice as long on a 9050-row table.
+    set parsed {}
+    set column_count [llength $columns]
+    set number [expr {$number + 1}]
+    foreach line $rows {
+        incr number
+        if {[regexp {[^-+.0-9eE \t]|[eE][-+]?\d{3}} $line] || [llength $line] != $column_count} {
+            error "gmid: line $number of $path is not $column_count numbers: '$line'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "gmid: line $number of $path has '$value', which is not a number"
+            }
+        }
+        lappend parsed $line
+    }
+    if {$count == 0} {
+        error "gmid: $path has no rows"
+    }
+
+    # Find the bias axes and check that every grid point is there once
+    set axes {}
+    foreach column {0 1 2} {
+        set axis [lsort -real -unique [lmap row $parsed {expr {double([lindex $row $column])}}]]
+        if {[llength $axis] < 2} {
+            error "gmid: $path has a single [lindex $columns $column] value"
+        }
+        lappend axes $axis
+    }
+    lassign [lmap axis $axes {llength $axis}] gates drains bodies
+    if {$gates * $drains * $bodies != $count} {
+        error "gmid: $path has $count rows for a grid of $gates x $drains x $bodies"
+    }
+    set positions {}
+    foreach axis $axes {
+        set position {}
+        set index 0
+        foreach value $axis {
+            dict set position $value $index
+            incr index
+        }
+        lappend positions $position
+    }
+    set slots [lrepeat $count {}]
+    foreach row $parsed {
+        set keys [lmap value [lrange $row 0 2] {expr {double($value)}}]
+        lassign [lmap key $keys position $positions {dict get $position $key}] gate drain body
+        set index [expr {($body * $drains + $drain) * $gates + $gate}]
+        if {[lindex $slots $index] ne {}} {
+            error "gmid: $path gives the point [join [lrange $row 0 2] {, }] twice"
+        }
+        lset slots $index [lrange $row 3 end]
+    }
+    set data {}
+    foreach quantity $quantities index [lsearch -all $quantities *] {
+        dict set data $quantity [lmap slot $slots {lindex $slot $index}]
+    }
+    dict set table axes $axes
+    dict set table data $data
+    return $table
+}
+
+# Tables of one device and corner at every length
+proc ::hipla::gmid::load {device corner {folder {}} {lengths {}}} {
+    variable root
+    variable devices
+    if {$folder eq {}} {
+        set folder [file join $root build tables]
+    }
+    if {$lengths eq {}} {
+        set lengths $::hipla::gmid::lengths
+    }
+    if {$device ni $devices} {
+        error "gmid: unknown device '$device' (known: [join $devices {, }])"
+    }
+    foreach length $lengths {
+        if {![is_number $length]} {
+            error "gmid: length '$length' is not a number"
+        }
+    }
+    set tables {}
+    foreach length [lsort -real -unique $lengths] {
+        set path [file join $folder [file_name $device $corner $length]]
+        set table [read_table $path]
+        foreach key {device corner} expected [list $device $corner] {
+            if {[dict get $table $key] ne $expected} {
+                error "gmid: $path holds $key '[dict get $table $key]', not '$expected'"
+            }
+        }
+        if {[dict get $table length] != $length} {
+            error "gmid: $path holds L [dict get $table length], not $length"
+        }
+        if {[dict size $tables] > 0} {
+            set shortest [lindex [dict values $tables] 0]
+            foreach key {process temp} {
+                if {[dict get $table $key] ne [dict get $shortest $key]} {
+                    error "gmid: $path has $key [dict get $table $key],\
+                        and the shorter tables [dict get $shortest $key]"
+                }
+            }
+        }
+        dict set tables $length $table
+    }
+    return [dict create device $device corner $corner lengths [dict keys $tables] tables $tables]
+}
+
+# Lower grid index and fraction of a value on an axis
+proc ::hipla::gmid::bracket {axis value name} {
+    variable slack
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    if {$value < $first - $slack || $value > $last + $slack} {
+        error "gmid: $name $value is outside the table ($first to $last)"
+    }
+    set index 0
+    while {$index < [llength $axis] - 2 && $value > [lindex $axis $index+1]} {
+        incr index
+    }
+    set low [lindex $axis $index]
+    set fraction [expr {($value - $low) / ([lindex $axis $index+1] - $low)}]
+    return [list $index [expr {min(1.0, max(0.0, $fraction))}]]
+}
+
+# Interpolate between two values, on a log scale when both are positive
+# Currents rise exponentially with gate voltage in weak inversion and scale
+# roughly as 1/L, so a log scale keeps the error small between grid points.
+# V_th and any pair that changes sign (C_gd of the short pfet) stay linear.
+proc ::hipla::gmid::blend {quantity low high fraction} {
+    if {$quantity ne "vth" && $low > 0 && $high > 0} {
+        return [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+    }
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
+# Quantities of one table at a bias, per um of width
+proc ::hipla::gmid::table_point {table vgs vds vsb} {
+    variable quantities
+    set device [dict get $table device]
+    lassign [dict get $::hipla::gmid::bias_columns $device] gate_name drain_name body_name
+    lassign [dict get $table axes] gates drains bodies
+    lassign [bracket $gates $vgs $gate_name] gate gate_fraction
+    lassign [bracket $drains $vds $drain_name] drain drain_fraction
+    lassign [bracket $bodies $vsb $body_name] body body_fraction
+    set gate_count [llength $gates]
+    set drain_count [llength $drains]
+
+    set result {}
+    foreach quantity $quantities {
+        set column [dict get $table data $quantity]
+        set body_values {}
+        foreach body_index [list $body [expr {$body + 1}]] {
+            set drain_values {}
+            foreach drain_index [list $drain [expr {$drain + 1}]] {
+                set start [expr {($body_index * $drain_count + $drain_index) * $gate_count + $gate}]
+                lappend drain_values [blend $quantity [lindex $column $start] \
+                    [lindex $column $start+1] $gate_fraction]
+            }
+            lappend body_values [blend $quantity {*}$drain_values $drain_fraction]
+        }
+        dict set result $quantity [blend $quantity {*}$body_values $body_fraction]
+    }
+    return $result
+}
+
+# Quantities of a device of width W and length L at a bias, pfet bias mirrored (V_SG, V_SD, V_BS)
+# Scaling by width ignores the kit's width terms. The nfet_01v8 current per um
+# moves by about 10 % from W = 1 to 2 um, but the pfet_01v8 current per um falls
+# by half or more, so a pfet point is only as good as its width is close to the table's.
+proc ::hipla::gmid::point {tables device corner width length vgs vds vsb} {
+    variable per_width
+    variable quantities
+    variable slack
+    foreach key {device corner} value [list $device $corner] {
+        if {[dict get $tables $key] ne $value} {
+            error "gmid: the tables are for $key '[dict get $tables $key]', not '$value'"
+        }
+    }
+    foreach name {width length vgs vds vsb} {
+        set value [set $name]
+        if {![is_number $value]} {
+            error "gmid: $name '$value' is not a number"
+        }
+    }
+    if {$width <= 0} {
+        error "gmid: width $width is not positive"
+    }
+
+    # Pick the two table lengths around L and interpolate in log L
+    set lengths [dict get $tables lengths]
+    set shortest [lindex $lengths 0]
+    set longest [lindex $lengths end]
+    if {$length < $shortest - $slack || $length > $longest + $slack} {
+        error "gmid: L $length is outside the tables ($shortest to $longest um)"
+    }
+    set exact {}
+    foreach table_length $lengths {
+        if {abs($length - $table_length) <= $slack} {
+            set exact $table_length
+        }
+    }
+    if {$exact ne {}} {
+        set values [table_point [dict get $tables tables $exact] $vgs $vds $vsb]
+    } else {
+        set index 0
+        while {$length > [lindex $lengths $index+1]} {
+            incr index
+        }
+        set low [lindex $lengths $index]
+        set high [lindex $lengths $index+1]
+        set low_point [table_point [dict get $tables tables $low] $vgs $vds $vsb]
+        set high_point [table_point [dict get $tables tables $high] $vgs $vds $vsb]
+        set fraction [expr {min(1.0, max(0.0, log($length / $low) / log($high / $low)))}]
+        set values {}
+        foreach quantity $quantities {
+            dict set values $quantity [blend $quantity [dict get $low_point $quantity] \
+                [dict get $high_point $quantity] $fraction]
+        }
+    }
+
+    # Scale by width
+    foreach quantity $per_width {
+        dict set values $quantity [expr {[dict get $values $quantity] * $width}]
+    }
+    # Add gm/ID where the current is positive
+    if {[dict get $values id] > 0} {
+        dict set values gmid [expr {[dict get $values gm] / [dict get $values id]}]
+    }
+    return $values
+}
+
+# Build one table in its run folder and return its size and time
+proc ::hipla::gmid::build {path {runs {}} {limits {}}} {
+    variable root
+    if {$runs eq {}} {
+        set runs [file join $root build run tables]
+    }
+    if {$limits eq {}} {
+        set limits [file join $root signoff column8.limits.toml]
+    }
+    set start [clock milliseconds]
+    lassign [parse_name $path] device corner_name length
+    set spec [::hipla::spec::read $limits]
+    set corner [::hipla::spec::corner $spec $corner_name]
+    set kit [::hipla::kit::root]
+
+    set folder [file join $runs [file rootname [file tail $path]]]
+    set table [simulate $folder $kit $device $corner $length]
+    write_table $path $table
+    set rows [llength [dict get $table data id]]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return [dict create path $path rows $rows seconds $seconds]
+}
+
+package provide hipla::gmid 0.1

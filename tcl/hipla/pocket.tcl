@@ -1,0 +1,30 @@
+# Follower pocket geometry
+
+namespace eval ::hipla::pocket {
+    # Rules around the follower inside its deep n-well pocket, in um
+    variable device_margin_x 0.98
+    variable device_margin_y 0.895
+    variable well_gap_x 0.12
+    variable well_gap_y 0.105
+}
+
+# Half sizes of the isolated p-well that holds the follower
+proc ::hipla::pocket::hole {follower} {
+    variable device_margin_x
+    variable device_margin_y
+    variable well_gap_x
+    variable well_gap_y
+    set half_x [expr {[dict get $follower l] / 2.0 + $device_margin_x + $well_gap_x}]
+    set half_y [expr {[dict get $follower w] / 2.0 + $device_margin_y + $well_gap_y}]
+    return [list $half_x $half_y]
+}
+
+# Area in um2 and perimeter in um of the p-well to deep n-well junction
+proc ::hipla::pocket::junction {params} {
+    lassign [hole [dict get $params follower]] half_x half_y
+    set area [expr {4.0 * $half_x * $half_y}]
+    set perim [expr {4.0 * ($half_x + $half_y)}]
+    return [dict create area $area perim $perim]
+}
+
+package provide hipla::pocket 0.1

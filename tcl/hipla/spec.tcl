@@ -1,0 +1,84 @@
+# Specification reader
+
+package require hipla::toml
+
+namespace eval ::hipla::spec {
+    variable kits {sky130}
+}
+
+# Read a limits file and check its kit and corners
+proc ::hipla::spec::read {path} {
+    variable kits
+    if {[catch {::hipla::toml::read $path} data]} {
+        error "spec: $data"
+    }
+    foreach key {kit corner spec} {
+        if {![dict exists $data $key]} {
+            error "spec: $path has no $key"
+        }
+    }
+    set kit [dict get $data kit]
+    if {$kit ni $kits} {
+        error "spec: $path names the kit '$kit', and only [join $kits {, }] is known"
+    }
+
+    # Check every corner's fields
+    set names {}
+    foreach corner [dict get $data corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "spec: a corner in $path has no $key"
+            }
+        }
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "spec: corner '$name' is given twice in $path"
+        }
+        lappend names $name
+        if {[dict get $corner process] ni {tt ss ff sf fs}} {
+            error "spec: corner '$name' in $path has the unknown process '[dict get $corner process]'"
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                error "spec: corner '$name' in $path has a $key that is not a number"
+            }
+        }
+        foreach key {res cap} {
+            if {[dict exists $corner $key] && [dict get $corner $key] ni {high low nom}} {
+                error "spec: corner '$name' in $path has $key '[dict get $corner $key]'"
+            }
+        }
+    }
+    return $data
+}
+
+# Names of the corners, in file order
+proc ::hipla::spec::corner_names {spec} {
+    return [lmap corner [dict get $spec corner] {dict get $corner name}]
+}
+
+# One corner by name, with res and cap filled in
+proc ::hipla::spec::corner {spec name} {
+    foreach corner [dict get $spec corner] {
+        if {[dict get $corner name] ne $name} continue
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} {
+                dict set corner $key nom
+            }
+        }
+        return $corner
+    }
+    error "spec: no corner '$name' (known: [join [corner_names $spec] {, }])"
+}
+
+# One row by name
+proc ::hipla::spec::row {spec name} {
+    foreach row [dict get $spec spec] {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "spec: no row '$name'"
+}
+
+package provide hipla::spec 0.1

@@ -1,0 +1,114 @@
+# ngspice runner
+
+namespace eval ::hipla::spice {
+    variable seed 1
+    # Iteration counts for the DC point and DC sweeps; a run past them fails
+    variable limits {itl1 200 itl2 100}
+    variable fatal {
+        {^\s*Error\M}
+        {^\s*ERROR\M}
+        {[Ss]imulation interrupted}
+        {[Tt]imestep too small}
+        {[Nn]o convergence}
+        {[Ii]teration limit reached}
+        {singular matrix}
+        {[Cc]ould not find a valid modelname}
+    }
+}
+
+proc ::hipla::spice::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a deck into its own folder, run it on one thread and return its name = value figures
+proc ::hipla::spice::run {folder deck {required {}}} {
+    variable seed
+    variable limits
+    variable fatal
+
+    # Put one thread, the seed and the iteration counts into the control block
+    set start [string first "\n.control\n" $deck]
+    if {$start < 0} {
+        error "spice: the deck for $folder has no .control block"
+    }
+    set head [string range $deck 0 [expr {$start}]]
+    set tail [string range $deck [expr {$start + 10}] end]
+    set options [join [lmap {name value} $limits {format "%s=%s" $name $value}]]
+    set deck "$head.option $options\n.control\nset num_threads=1\nset rndseed=$seed\n$tail"
+
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set log [file join $folder run.log]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    # Run in the folder so that every file ngspice writes stays there
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    cd $here
+    if {![file exists $log]} {
+        error "spice: ngspice did not run ($message); see $path"
+    }
+    set output [slurp $log]
+    if {$failed} {
+        error "spice: ngspice failed ([string trim $message]); see $log"
+    }
+
+    # Refuse any error line, then read the figures
+    set figures {}
+    foreach line [split $output "\n\r"] {
+        foreach pattern $fatal {
+            if {[regexp -- $pattern $line]} {
+                error "spice: '[string trim $line]' in $log"
+            }
+        }
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "spice: figure $name is '$value' in $log"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $required {
+        if {![dict exists $figures $name]} {
+            error "spice: no figure $name in $log"
+        }
+    }
+    return $figures
+}
+
+# Read a wrdata file written with wr_vecnames and wr_singlescale into its names and rows
+proc ::hipla::spice::read_data {path} {
+    if {![file isfile $path]} {
+        error "spice: no data file $path"
+    }
+    set lines [split [string trim [slurp $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0 || [string is double -strict [lindex $names 0]]} {
+        error "spice: $path has no vector names"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != [llength $names]} {
+            error "spice: line $number of $path has [llength $row] values for [llength $names] vectors"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf|x} $value]} {
+                error "spice: line $number of $path has the value '$value'"
+            }
+        }
+        lappend rows $row
+    }
+    return [dict create names $names rows $rows]
+}
+
+package provide hipla::spice 0.1

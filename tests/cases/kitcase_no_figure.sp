@@ -1,0 +1,9 @@
+* Deck that prints one figure of two
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+let current = -i(V1)
+print current
+.endc
+.end

@@ -1,0 +1,1 @@
+* Library stub of a kit that lacks its model files
