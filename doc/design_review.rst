@@ -14,7 +14,7 @@ id     finding                                                        status
 R1     Feedback pair of the front-end sized at nominal                not built yet
 R2     Corners without the resistor and capacitor corners             handled
 R3     Photodiode fault cannot fail the bandwidth row                 handled
-R4     Plain Pelgrom fit low at small sizes                           not built yet
+R4     Plain Pelgrom fit low at small sizes                           handled
 R5     Pixel area without margin                                      handled
 R6     Tightest headroom point never measured                         handled
 R7     Sized bias current never reached the benches                   handled
@@ -23,16 +23,26 @@ R8     Behavioural view without the column pole                       not built 
 
 R2 is handled by signoff itself, which builds each corner from the process
 section, the resistor and capacitor corners and the temperature that
-``signoff/column8.limits.toml`` states. The sizing tool's own corner reader
-does not exist yet.
+``signoff/column8.limits.toml`` states. The tool's own corner reader
+(``tcl/hipla/kit.tcl``) composes a corner the same way, and
+``tests/kitread.test`` shows that an xhigh_po resistor reads 2000 Ohm/sq at
+tt and 2300 Ohm/sq at ss_hot, so a corner that dropped the resistor files
+would fail.
 
 R3 is handled by two fault entries with one patch,
 ``tests/faults/photodiode_4x.patch``, which draws a 40 x 40 um diode at a
-56 x 60 um pitch. The slope entry is caught at 31.85 mV/dec at ss_hot. The
-bandwidth entry is not caught, because the column still reaches 28.4 kHz at
-ss_hot, and it stays on the pending list as a miss. Both entries name the
-corner rows, because the locked slope row is judged with 40 samples at tt
-only, where the 500 pA slope hardly moves.
+56 x 60 um pitch. The entries name the locked extreme-corner rows
+(``slope_min_extremes`` and ``bandwidth_extremes``), because the tt rows
+cannot see the dark current. The slope entry is caught and the bandwidth
+entry is not, and it stays on the pending list as a miss. The figures of the
+last run are in ``doc/column8.md``.
+
+R4 is handled by ``tcl/hipla/mismatch.tcl``, which reads the kit's own
+mismatch expressions from ``models_fet.spice`` at run time. The law and a
+400-sample Monte Carlo of single devices agree within 3 standard errors
+(10.6%) at 0.42 / 0.15, 2 / 0.5 and 10 / 1 um (``tclsh
+tests/mismatch.test``): for nfet_01v8 the law gives 55.45, 4.31 and 1.114 mV,
+and the samples 53.99, 4.27 and 1.111 mV.
 
 R5 is handled by the layout generator, which keeps every layer of a pixel
 inside a 36 x 40 um pitch. The area row reads the bounding box of all
@@ -50,7 +60,7 @@ Cases of the second review
 
 Both cases were run as the shortest schematic simulation that shows them.
 
-**Supply rejection with the load gate on VDD (still open).** With ML's gate
+**Supply rejection with the load gate on VDD (met).** With ML's gate
 and drain on VDD the ripple reaches PD almost unattenuated. The psrr bench,
 which puts the ripple on the select line too because its driver's high level
 is VDD, reads 1.33 to 1.40 dB at ss_hot on the extracted column
@@ -80,20 +90,66 @@ Three schematic runs show what a cure needs.
 
 A quiet gate line therefore needs its own port, driven from a reference
 that is filtered outside the column, together with a wider select switch.
-That changes the port list of ``column8``, which is fixed at present, so
-the change waits for a decision on the ports. The row is a stretch row, so
-it gates no release, and the psrr bench prints it as unmet in every
-sign-off run. Run a study deck at one corner with::
+``column8`` now has that port, VLOAD, and MS is 4 / 0.15 um. With VLOAD
+behind a 10 Hz filter from VDD, the extracted column reads 34.33 dB at
+ss_hot and 500 pA and at least that everywhere else (``signoff run
+signoff/column8.toml -v``). Run a study deck at one corner with::
 
     sed 's/CORNER/ss/; s/VDDV/1.62/; s/TEMPV/85/' doc/studies/psrr_quiet_gate.sp > /tmp/psrr.sp
     ngspice -b /tmp/psrr.sp
 
-**Pocket junction lifts a deselected follower (not built yet).** MF's p-well
+**Pocket junction lifts a deselected follower (built).** MF's p-well
 to deep n-well junction is a photodiode of its own, which charges a
 deselected follower source above VDD. ``ngspice -b
 doc/studies/settle_pocket.sp`` models it as 17 pA across 20 fF at ss_hot.
 The settling time from a 50 nA pixel to a 500 pA pixel grows from 40.9 us to
 49.5 us, against the 50 us limit. The layout covers the pocket with metal.
-The settle bench is not built yet. It must start from a pixel that has been
-deselected for a full scan, with the pocket junction and its photocurrent in
-the netlist, and its row stays on the pending list until then.
+The settle bench now starts from the DC point of a pixel deselected for
+ever, with every pocket junction and its photocurrent in the netlist, and
+with the keeper of R10 the extracted column settles in at most 31.88 us
+(ss, 1.62 V, 60 C).
+
+Findings of the review of the quiet load gate and settle bench
+--------------------------------------------------------------
+
+=====  =============================================================  ==============
+id     finding                                                        status
+=====  =============================================================  ==============
+R9     Settling is slowest inside the temperature range               handled
+R10    A deselected follower's source floats above VDD                handled
+R11    The psrr bench takes credit for an ideal VLOAD                 handled
+=====  =============================================================  ==============
+
+**R9.** With the pocket junction in, the slow process at 1.62 V settles
+more slowly at 27 to 60 C than at either table temperature, because at
+85 C the dark current speeds the recovery of PD. The locked row
+``settling_midrange`` holds ss at 1.62 V at 0, 27, 45 and 60 C with 40
+samples, and the settle bench runs it in every sign-off run. On the
+extracted column the slowest sample is at 60 C (see the results in
+``doc/column8.md``). The sizing model must cover the same points, and the
+fast process at mid temperatures goes into the crossing study, which is not
+run yet.
+
+**R10.** Without a path to ground, a deselected follower's source is charged
+by the pocket's photocurrent above VDD and forward-biases the pocket
+junction. Every pixel and dummy now has a keeper MK (0.42 / 8 um) whose gate
+hangs on the mirror's gate line, so it sinks 19.3 to 35.9 nA over the five
+corners with the mirror at 10 / 2 um and 2 uA (``doc/studies/keeper_current.sp``,
+run with the sed line below). The dc bench prints the highest deselected
+source (``source_max``) and its distance to VDD (``source_room``), and the
+project row ``source_room`` requires it to stay above zero at every corner.
+The dummies' sources are labelled ``sdt`` and ``sdb`` in the top cell so
+that the benches reach them on the extracted netlist, where the layout's
+own names for those nets are not stable.
+
+**R11.** Every bench now drives VLOAD through 1 MOhm and 16 nF (9.95 Hz)
+from its own VDD source, so the psrr bench sees the filter's residual
+ripple as well as the select line's. ``tests/bench.test`` holds a stand-in
+whose output follows VLOAD and reads 40.05 dB at 1 kHz, which shows that
+the filter is in the bench.
+
+Run a study deck at one corner with::
+
+    cd doc/studies
+    sed 's/CORNER/ss/; s/VDDV/1.62/; s/TEMPV/85/' keeper_current.sp > keeper_ss_hot.sp
+    ngspice -b keeper_ss_hot.sp

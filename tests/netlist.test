@@ -167,7 +167,7 @@ test netlist-1.2 {pixel port order} -body {
         lappend result $ports
     }
     set result
-} -result {{VDD GND VLOAD VKEEP SEL COL PD} {VDD GND VLOAD VKEEP COL}}
+} -result {{VDD GND VLOAD VKEEP SEL COL PD} {VDD GND VLOAD VKEEP COL S}}
 
 test netlist-1.3 {the load gate is on VLOAD and the keeper's gate on VKEEP} -body {
     set result {}

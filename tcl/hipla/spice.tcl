@@ -29,7 +29,8 @@ proc ::hipla::spice::run {folder deck {required {}}} {
     variable limits
     variable fatal
 
-    # Put one thread, the seed and the iteration counts into the control block
+    # Set the seed as an option, because mismatch is drawn while the deck is
+    # read, and put one thread into the control block
     set start [string first "\n.control\n" $deck]
     if {$start < 0} {
         error "spice: the deck for $folder has no .control block"
@@ -37,7 +38,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
     set head [string range $deck 0 [expr {$start}]]
     set tail [string range $deck [expr {$start + 10}] end]
     set options [join [lmap {name value} $limits {format "%s=%s" $name $value}]]
-    set deck "$head.option $options\n.control\nset num_threads=1\nset rndseed=$seed\n$tail"
+    set deck "$head.option $options seed=$seed\n.control\nset num_threads=1\nset rndseed=$seed\n$tail"
 
     file delete -force $folder
     file mkdir $folder

@@ -4,11 +4,15 @@ Hipla sizes, draws and signs off logarithmic photodiode pixels and their column 
 
 ## Setting up and running
 
-You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
+You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, Python 3.11 or later (its tomllib reads the TOML files), and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
 
 Build the netlists and the layout:
 
     make
+
+Build the device tables of the PDK (nfet_01v8 and pfet_01v8 at every corner of the limits file, into `build/tables/`) with one ngspice job a table:
+
+    make -j8 tables
 
 Run the tests:
 
@@ -18,7 +22,7 @@ Sign the column off:
 
     make signoff
 
-`bin/hipla fault-copies` builds a copy of the project for each planted fault in `signoff/column8.toml` and requires it to pass DRC and LVS. CI runs it before sign-off.
+`bin/hipla mismatch W L` prints the PDK's threshold mismatch law at a size, and `bin/hipla junction DIODE BIAS TEMP CORNER` the capacitance and dark current of a junction. `bin/hipla fault-copies` builds a copy of the project for each planted fault in `signoff/column8.toml` and requires it to pass DRC and LVS. CI runs it before sign-off.
 
 ## Sign-off
 
@@ -29,7 +33,7 @@ The project needs the `signoff` tool. It judges the layouts, netlists and benche
 | folder | holds |
 |---|---|
 | `design/` | the parameter file, `column8.params` |
-| `tcl/hipla/` | the Tcl package (parameter reader and netlist writer) |
+| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, ngspice runner, device tables, mismatch law, junction data, pocket geometry, netlist writer, fault copies) |
 | `bin/` | the `hipla` command |
 | `cells/` | schematics written by `bin/hipla netlist` |
 | `layout/` | the Magic generator |
