@@ -16,7 +16,7 @@ namespace eval ::hipla::gmid {
     # The 10 mV gate step puts six or more points in every decade of weak-inversion current.
     variable gate {0 1.8 0.01}
     variable drain {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.5 1.8}
-    variable body {0 0.3 0.6 0.9 1.2}
+    variable body {0 0.3 0.6 0.9 1.2 1.5 1.8}
 
     variable bias_columns {nfet_01v8 {vgs vds vsb} pfet_01v8 {vsg vsd vbs}}
     variable quantities {id gm gds gmb cgg cgs cgd vth n}
