@@ -162,6 +162,18 @@ test gmid-2.7 {the table edges are inside} -body {
     list [check_point $low {id 1e-08}] [check_point $high {id 1.21e-08}]
 } -result {match match}
 
+test gmid-2.8 {named quantities alone come back with the full point's values} -body {
+    set set [good_set]
+    set full [::hipla::gmid::point $set nfet_01v8 good 2 [expr {sqrt(0.5)}] 0.45 0.45 0.15]
+    set some [::hipla::gmid::point $set nfet_01v8 good 2 [expr {sqrt(0.5)}] 0.45 0.45 0.15 {id gds}]
+    list [dict keys $some] [expr {[dict get $some id] == [dict get $full id]}] \
+        [expr {[dict get $some gds] == [dict get $full gds]}]
+} -result {{id gds} 1 1}
+
+test gmid-2.9 {an unknown quantity fails} -body {
+    ::hipla::gmid::point [good_set] nfet_01v8 good 1 1 0.5 0.3 0 {id gain}
+} -returnCodes error -result {gmid: no quantity 'gain' in the tables}
+
 # Points outside the tables
 foreach {number label arguments pattern} {
     1 {L just below the shortest}   {1 0.49 0.5 0.3 0}    {*L 0.49 is outside the tables (0.5 to 1 um)}
@@ -196,11 +208,27 @@ test gmid-3.15 {tables of another corner fail} -body {
 } -returnCodes error -result {gmid: the tables are for corner 'good', not 'tt'}
 
 # Table names and the build list
-test gmid-4.1 {the limits file asks for 60 tables} -body {
+test gmid-4.1 {the limits file asks for 84 tables, nfet tables at four inner temperatures among them} -body {
     set names [::hipla::gmid::expected]
     puts "gmid: [llength $names] tables, first [lindex $names 0], last [lindex $names end]"
-    list [llength $names] [lindex $names 0] [lindex $names end]
-} -result {60 gmid_nfet_01v8_tt_l0.15.txt gmid_pfet_01v8_ff_hot_l4.txt}
+    list [llength $names] [lindex $names 0] [lindex $names end] \
+        [llength [lsearch -all $names gmid_nfet_01v8_ss_hot_t*]] [llength [lsearch -all $names gmid_pfet_01v8_ss_hot_t*]]
+} -result {84 gmid_nfet_01v8_tt_l0.15.txt gmid_pfet_01v8_ff_hot_l4.txt 24 0}
+
+test gmid-4.10 {an inner temperature is the row's corner at that temperature} -body {
+    set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
+    set corner [::hipla::gmid::corner $spec ss_hot_t45]
+    list [::hipla::gmid::inner_corners $spec] [dict get $corner name] [dict get $corner process] \
+        [dict get $corner vdd] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]
+} -result {{ss_hot_t0 ss_hot_t27 ss_hot_t45 ss_hot_t60} ss_hot_t45 ss 1.62 45 high high}
+
+test gmid-4.11 {a temperature that no row sweeps is no corner} -body {
+    ::hipla::gmid::corner [::hipla::spec::read [file join $root signoff column8.limits.toml]] ss_hot_t50
+} -returnCodes error -match glob -result {spec: no corner 'ss_hot_t50'*}
+
+test gmid-4.12 {names of temperatures below zero and a fraction of a degree} -body {
+    list [::hipla::gmid::temp_name ss_cold -10] [catch {::hipla::gmid::temp_name tt 27.5} message] $message
+} -result {ss_cold_tm10 1 {gmid: the temperature '27.5' of corner tt is not a whole number of degrees}}
 
 test gmid-4.2 {a missing limits file fails} -body {
     ::hipla::gmid::expected [file join $cases gmid_missing.limits.toml]
@@ -315,6 +343,6 @@ test gmid-5.3 {a built table names its generator and holds the full grid} -body 
     puts "gmid: $first"
     list [string match "# hipla::gmid 0.1 table device=nfet_01v8 corner=tt *" $first] \
         [lmap axis [dict get $table axes] {llength $axis}]
-} -result {1 {181 10 5}}
+} -result {1 {181 10 7}}
 
 cleanupTests

@@ -227,7 +227,7 @@ test netlist-3.1 {signoff/column8.param carries the design bias current} -body {
 test netlist-3.2 {signoff/column8.param carries the committed follower pocket} -body {
     set values [param_pocket [file join $root signoff column8.param]]
     puts "netlist: committed pocket area, perimeter and share $values"
-    list [all_same $values {19.2 18.4 0.048}] [all_same $values [hand_pocket $design]]
+    list [all_same $values {21.616 19.91 0.05404}] [all_same $values [hand_pocket $design]]
 } -result {1 1}
 
 test netlist-3.3 {a resized follower and photodiode change the pocket} -body {

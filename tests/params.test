@@ -6,6 +6,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hipla::params
+package require hipla::netlist
+package require hipla::spice
 
 configure -verbose {start pass skip body error}
 configure {*}$argv
@@ -15,10 +17,11 @@ proc case {name} {
 }
 
 # Committed design
-test params-1.1 {design/column8.params parses} -body {
+test params-1.1 {design/column8.params parses with its predicted section} -body {
     set params [::hipla::params::read [file join $root design column8.params]]
-    list [dict get $params photodiode width] [dict get $params mirror ratio] [dict get $params ibias]
-} -result {20 1 2e-6}
+    list [dict get $params photodiode width] [dict get $params mirror ratio] [dict get $params ibias] \
+        [dict exists $params predicted slope_max_extremes ss_hot margin]
+} -result {20 1 4e-6 1}
 
 # Missing and unknown keys
 test params-2.1 {a missing top-level key is named} -body {
@@ -104,5 +107,43 @@ test params-6.2 {a fractional mirror ratio fails} -body {
 test params-6.3 {a ratio of three passes} -body {
     dict get [::hipla::params::read [case variant]] mirror ratio
 } -result 3
+
+# Predicted section
+test params-7.1 {a predicted section passes with a negative margin and a comment inside} -body {
+    set params [::hipla::params::read [case size_predicted]]
+    list [dict get $params predicted slope_min_extremes ss_cold margin] \
+        [dict get $params predicted headroom tt margin] [dict size [dict get $params predicted]]
+} -result {0.0844 -0.0125 3}
+
+test params-7.2 {a predicted figure with a unit suffix fails} -body {
+    ::hipla::params::read [case size_predicted_garbled]
+} -returnCodes error -match glob -result {*key 'predicted.slope_min.tt.figure' must be a number, got '61.05mV'}
+
+test params-7.3 {a predicted margin that is not a number fails} -body {
+    ::hipla::params::read [case size_predicted_nan]
+} -returnCodes error -match glob -result {*key 'predicted.fpn.tt.margin' must be a number, got 'nan'}
+
+test params-7.4 {a predicted entry without its margin fails} -body {
+    ::hipla::params::read [case size_predicted_no_margin]
+} -returnCodes error -match glob -result {*missing key 'predicted.slope_min.tt.margin'}
+
+test params-7.5 {an unknown field in a predicted entry fails} -body {
+    ::hipla::params::read [case size_predicted_unknown_field]
+} -returnCodes error -match glob -result {*unknown key 'predicted.slope_min.tt.sigma'}
+
+test params-7.6 {a predicted row that is not a dict of corners fails} -body {
+    ::hipla::params::read [case size_predicted_not_dict]
+} -returnCodes error -match glob -result {*key 'predicted.slope_min' is not a dict of corners}
+
+test params-7.7 {an empty predicted section fails} -body {
+    ::hipla::params::parse "[::hipla::spice::slurp [case variant]]\npredicted {}\n"
+} -returnCodes error -match glob -result {*key 'predicted' is not a dict of rows}
+
+test params-7.8 {the netlist ignores the predicted section} -body {
+    set plain [::hipla::params::read [case size_predicted]]
+    set netlist [::hipla::netlist::logpixel $plain x]
+    dict unset plain predicted
+    expr {$netlist eq [::hipla::netlist::logpixel $plain x]}
+} -result 1
 
 cleanupTests

@@ -22,10 +22,10 @@ set params [::hipla::params::read [file join $root design column8.params]]
 # Figures of `signoff sim signoff/column8.toml dc --schematic` and
 # `... supply --schematic --samples 0` and `... settle --schematic --samples 0`
 # for the committed sizes
-set signoff_fpn_tt 1.962746e-3
-set signoff_vcol_min {tt 541.93e-3 ss_hot 440.28e-3 ss_cold 255.09e-3}
-set signoff_idd_ff_hot 4.7304e-6
-set signoff_settle_tt 28.205e-6
+set signoff_fpn_tt 2.39894e-3
+set signoff_vcol_min {tt 513.86e-3 ss_hot 409.89e-3 ss_cold 233.34e-3}
+set signoff_idd_ff_hot 8.7254e-6
+set signoff_settle_tt 34.712e-6
 
 # One model a corner, built once
 proc model_at {name} {
@@ -340,10 +340,10 @@ test pixel-8.4 {the settling estimate at tt is within 20 % of the settle bench, 
 
 test pixel-8.5 {the slopes over the dc grid span the dc bench's least and greatest slope at tt} -body {
     set range [::hipla::pixel::slope_range [model_at tt]]
-    puts [format "pixel: tt slopes %.2f to %.2f mV/dec, signoff 63.96 to 69.07 mV/dec" \
+    puts [format "pixel: tt slopes %.2f to %.2f mV/dec, signoff 63.47 to 68.59 mV/dec" \
         [dict get $range min] [dict get $range max]]
-    list [llength [dict get $range slopes]] [within [dict get $range min] 63.964 0.10] \
-        [within [dict get $range max] 69.066 0.10]
+    list [llength [dict get $range slopes]] [within [dict get $range min] 63.466 0.10] \
+        [within [dict get $range max] 68.592 0.10]
 } -result {20 1 1}
 
 # Predict bench

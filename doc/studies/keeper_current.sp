@@ -1,14 +1,15 @@
 Keeper current against the column bias
-* The mirror master of column_bias carries IBIAS and its gate line biases
+* The mirror master of column_bias carries ibias and its gate line biases
 * every keeper. The keeper's drain sits at 0.8 V, inside the range of a
 * deselected follower's source. Replace CORNER, VDDV and TEMPV first.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .include ../../cells/column_bias.spice
+.include ../../signoff/column8.param
 .param vdd=VDDV
 .temp TEMPV
 
 Vdd VDD 0 {vdd}
-Ibias VDD IBIAS 2u
+Ibias VDD IBIAS {ibias}
 Vcol COL 0 0.5
 XBIAS 0 IBIAS COL column_bias
 Vdrain S 0 0.8

@@ -56,6 +56,8 @@ proc ::hipla::gmid::parse_name {path} {
 }
 
 # Every table file name for the corners of a limits file
+# The inner temperatures that rows sweep at a corner get nfet tables only,
+# because the pixel model is the only reader at those points.
 proc ::hipla::gmid::expected {{limits {}}} {
     variable root
     variable devices
@@ -64,15 +66,69 @@ proc ::hipla::gmid::expected {{limits {}}} {
         set limits [file join $root signoff column8.limits.toml]
     }
     set spec [::hipla::spec::read $limits]
+    set inner [inner_corners $spec]
     set names {}
     foreach device $devices {
-        foreach corner [::hipla::spec::corner_names $spec] {
+        set corners [::hipla::spec::corner_names $spec]
+        if {$device eq "nfet_01v8"} {
+            lappend corners {*}$inner
+        }
+        foreach corner $corners {
             foreach length $lengths {
                 lappend names [file_name $device $corner $length]
             }
         }
     }
     return $names
+}
+
+# Name of a corner held at another temperature, for example ss_hot_t45 or ss_cold_tm10
+proc ::hipla::gmid::temp_name {corner temp} {
+    if {![string is integer -strict $temp]} {
+        error "gmid: the temperature '$temp' of corner $corner is not a whole number of degrees"
+    }
+    set text [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    return ${corner}_t$text
+}
+
+# Corners at the temperatures that the limits file's rows sweep, in row order
+proc ::hipla::gmid::inner_corners {spec} {
+    set names {}
+    foreach row [dict get $spec spec] {
+        if {![dict exists $row at temp]} continue
+        set corners [::hipla::spec::corner_names $spec]
+        if {[dict exists $row corners]} {
+            set corners [dict get $row corners]
+        }
+        foreach corner $corners {
+            ::hipla::spec::corner $spec $corner
+            foreach temp [dict get $row at temp] {
+                set name [temp_name $corner $temp]
+                if {$name ni $names} {
+                    lappend names $name
+                }
+            }
+        }
+    }
+    return $names
+}
+
+# Corner of the limits file by name, or a corner held at an inner temperature
+proc ::hipla::gmid::corner {spec name} {
+    if {$name in [::hipla::spec::corner_names $spec]} {
+        return [::hipla::spec::corner $spec $name]
+    }
+    if {[regexp {^(\w+)_t(m?)(\d+)$} $name -> base sign degrees]
+            && $base in [::hipla::spec::corner_names $spec]} {
+        set temp [expr {$sign eq "m" ? -$degrees : $degrees}]
+        if {$name in [inner_corners $spec]} {
+            set corner [::hipla::spec::corner $spec $base]
+            dict set corner name $name
+            dict set corner temp $temp
+            return $corner
+        }
+    }
+    return [::hipla::spec::corner $spec $name]
 }
 
 # Gate voltages of the sweep, rounded to the step
@@ -430,9 +486,17 @@ proc ::hipla::gmid::bracket {axis value name} {
     if {$value < $first - $slack || $value > $last + $slack} {
         error "gmid: $name $value is outside the table ($first to $last)"
     }
+    # Halve the search for the first node at or above the value, which the
+    # 181-point gate axis needs on every table read
     set index 0
-    while {$index < [llength $axis] - 2 && $value > [lindex $axis $index+1]} {
-        incr index
+    set top [expr {[llength $axis] - 2}]
+    while {$index < $top} {
+        set middle [expr {($index + $top) / 2}]
+        if {$value > [lindex $axis $middle+1]} {
+            set index [expr {$middle + 1}]
+        } else {
+            set top $middle
+        }
     }
     set low [lindex $axis $index]
     set fraction [expr {($value - $low) / ([lindex $axis $index+1] - $low)}]
@@ -450,9 +514,12 @@ proc ::hipla::gmid::blend {quantity low high fraction} {
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
-# Quantities of one table at a bias, per um of width
-proc ::hipla::gmid::table_point {table vgs vds vsb} {
-    variable quantities
+# Quantities of one table at a bias, per um of width, all of them or the named ones
+proc ::hipla::gmid::table_point {table vgs vds vsb {only {}}} {
+    set wanted $only
+    if {$wanted eq {}} {
+        set wanted $::hipla::gmid::quantities
+    }
     set device [dict get $table device]
     lassign [dict get $::hipla::gmid::bias_columns $device] gate_name drain_name body_name
     lassign [dict get $table axes] gates drains bodies
@@ -463,7 +530,7 @@ proc ::hipla::gmid::table_point {table vgs vds vsb} {
     set drain_count [llength $drains]
 
     set result {}
-    foreach quantity $quantities {
+    foreach quantity $wanted {
         set column [dict get $table data $quantity]
         set body_values {}
         foreach body_index [list $body [expr {$body + 1}]] {
@@ -484,10 +551,19 @@ proc ::hipla::gmid::table_point {table vgs vds vsb} {
 # Scaling by width ignores the kit's width terms. The nfet_01v8 current per um
 # moves by about 10 % from W = 1 to 2 um, but the pfet_01v8 current per um falls
 # by half or more, so a pfet point is only as good as its width is close to the table's.
-proc ::hipla::gmid::point {tables device corner width length vgs vds vsb} {
+# A list of quantities as the last argument limits the work to those.
+proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {}}} {
     variable per_width
-    variable quantities
     variable slack
+    set wanted $only
+    if {$wanted eq {}} {
+        set wanted $::hipla::gmid::quantities
+    }
+    foreach quantity $wanted {
+        if {$quantity ni $::hipla::gmid::quantities} {
+            error "gmid: no quantity '$quantity' in the tables"
+        }
+    }
     foreach key {device corner} value [list $device $corner] {
         if {[dict get $tables $key] ne $value} {
             error "gmid: the tables are for $key '[dict get $tables $key]', not '$value'"
@@ -517,7 +593,7 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb} {
         }
     }
     if {$exact ne {}} {
-        set values [table_point [dict get $tables tables $exact] $vgs $vds $vsb]
+        set values [table_point [dict get $tables tables $exact] $vgs $vds $vsb $only]
     } else {
         set index 0
         while {$length > [lindex $lengths $index+1]} {
@@ -525,11 +601,11 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb} {
         }
         set low [lindex $lengths $index]
         set high [lindex $lengths $index+1]
-        set low_point [table_point [dict get $tables tables $low] $vgs $vds $vsb]
-        set high_point [table_point [dict get $tables tables $high] $vgs $vds $vsb]
+        set low_point [table_point [dict get $tables tables $low] $vgs $vds $vsb $only]
+        set high_point [table_point [dict get $tables tables $high] $vgs $vds $vsb $only]
         set fraction [expr {min(1.0, max(0.0, log($length / $low) / log($high / $low)))}]
         set values {}
-        foreach quantity $quantities {
+        foreach quantity $wanted {
             dict set values $quantity [blend $quantity [dict get $low_point $quantity] \
                 [dict get $high_point $quantity] $fraction]
         }
@@ -537,10 +613,12 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb} {
 
     # Scale by width
     foreach quantity $per_width {
-        dict set values $quantity [expr {[dict get $values $quantity] * $width}]
+        if {$quantity in $wanted} {
+            dict set values $quantity [expr {[dict get $values $quantity] * $width}]
+        }
     }
     # Add gm/ID where the current is positive
-    if {[dict get $values id] > 0} {
+    if {"gm" in $wanted && "id" in $wanted && [dict get $values id] > 0} {
         dict set values gmid [expr {[dict get $values gm] / [dict get $values id]}]
     }
     return $values
@@ -558,7 +636,7 @@ proc ::hipla::gmid::build {path {runs {}} {limits {}}} {
     set start [clock milliseconds]
     lassign [parse_name $path] device corner_name length
     set spec [::hipla::spec::read $limits]
-    set corner [::hipla::spec::corner $spec $corner_name]
+    set corner [corner $spec $corner_name]
     set kit [::hipla::kit::root]
 
     set folder [file join $runs [file rootname [file tail $path]]]

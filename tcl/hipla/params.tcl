@@ -11,6 +11,10 @@ namespace eval ::hipla::params {
         mirror {w l ratio}
         ibias {}
     }
+
+    # Optional keys, which the netlist and the layout do not read
+    variable optional {predicted}
+    variable predicted_fields {figure held margin}
 }
 
 # Read and validate a parameter file
@@ -40,8 +44,9 @@ proc ::hipla::params::parse {text {source "params"}} {
     check_unique $source "" $body
 
     # Check keys in both directions
+    variable optional
     dict for {key value} $body {
-        if {![dict exists $schema $key]} {
+        if {![dict exists $schema $key] && $key ni $optional} {
             error "$source: unknown key '$key'"
         }
     }
@@ -76,7 +81,54 @@ proc ::hipla::params::parse {text {source "params"}} {
     if {![regexp {^[1-9][0-9]*$} $ratio]} {
         error "$source: key 'mirror.ratio' must be a whole number, got '$ratio'"
     }
+
+    if {[dict exists $body predicted]} {
+        check_predicted $source [dict get $body predicted]
+    }
     return $body
+}
+
+# Check the predicted section: row, then corner, then figure, held figure and margin
+proc ::hipla::params::check_predicted {source predicted} {
+    variable predicted_fields
+    set real {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {[catch {dict size $predicted}] || [dict size $predicted] == 0} {
+        error "$source: key 'predicted' is not a dict of rows"
+    }
+    check_unique $source predicted. $predicted
+    dict for {row corners} $predicted {
+        if {![regexp {^\w+$} $row]} {
+            error "$source: key 'predicted.$row' is not a row name"
+        }
+        if {[catch {dict size $corners}] || [dict size $corners] == 0} {
+            error "$source: key 'predicted.$row' is not a dict of corners"
+        }
+        check_unique $source predicted.$row. $corners
+        dict for {corner entry} $corners {
+            set key predicted.$row.$corner
+            if {![regexp {^\w+$} $corner]} {
+                error "$source: key '$key' is not a corner name"
+            }
+            if {[catch {dict size $entry}]} {
+                error "$source: key '$key' is not a dict of [join $predicted_fields {, }]"
+            }
+            check_unique $source $key. $entry
+            dict for {field value} $entry {
+                if {$field ni $predicted_fields} {
+                    error "$source: unknown key '$key.$field'"
+                }
+            }
+            foreach field $predicted_fields {
+                if {![dict exists $entry $field]} {
+                    error "$source: missing key '$key.$field'"
+                }
+                set value [dict get $entry $field]
+                if {![regexp $real $value]} {
+                    error "$source: key '$key.$field' must be a number, got '$value'"
+                }
+            }
+        }
+    }
 }
 
 # Refuse a key given twice, which a dict would silently collapse

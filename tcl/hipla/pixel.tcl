@@ -225,7 +225,8 @@ proc ::hipla::pixel::size {model role} {
 }
 
 # Quantities at a length, extrapolated in log L past the longest table by at most a factor of two
-proc ::hipla::pixel::length_point {model width length vgs vds vsb} {
+# Every quantity, or only those named in the last argument.
+proc ::hipla::pixel::length_point {model width length vgs vds vsb {only {}}} {
     variable device
     variable slack
     set tables [dict get $model tables]
@@ -233,14 +234,14 @@ proc ::hipla::pixel::length_point {model width length vgs vds vsb} {
     set lengths [dict get $tables lengths]
     set longest [lindex $lengths end]
     if {$length <= $longest + $slack} {
-        return [::hipla::gmid::point $tables $device $corner $width $length $vgs $vds $vsb]
+        return [::hipla::gmid::point $tables $device $corner $width $length $vgs $vds $vsb $only]
     }
     if {$length > 2.0 * $longest + $slack || [llength $lengths] < 2} {
         error "pixel: L $length um is more than twice the longest table ($longest um)"
     }
     set shorter [lindex $lengths end-1]
-    set near [::hipla::gmid::point $tables $device $corner $width $longest $vgs $vds $vsb]
-    set far [::hipla::gmid::point $tables $device $corner $width $shorter $vgs $vds $vsb]
+    set near [::hipla::gmid::point $tables $device $corner $width $longest $vgs $vds $vsb $only]
+    set far [::hipla::gmid::point $tables $device $corner $width $shorter $vgs $vds $vsb $only]
     set fraction [expr {log($length / $longest) / log($longest / $shorter)}]
     set result {}
     dict for {quantity value} $near {
@@ -251,7 +252,9 @@ proc ::hipla::pixel::length_point {model width length vgs vds vsb} {
             dict set result $quantity [expr {$value + ($value - $other) * $fraction}]
         }
     }
-    dict set result gmid [expr {[dict get $result gm] / [dict get $result id]}]
+    if {[dict exists $result gm] && [dict exists $result id]} {
+        dict set result gmid [expr {[dict get $result gm] / [dict get $result id]}]
+    }
     return $result
 }
 
@@ -264,7 +267,7 @@ proc ::hipla::pixel::body_reach {model} {
 # Quantities interpolated on a parabola through three body nodes
 # The tables' body axis is coarse (0.3 V), and a straight line between two
 # nodes misses the body effect's curvature.
-proc ::hipla::pixel::body_point {model width length vgs vds vsb} {
+proc ::hipla::pixel::body_point {model width length vgs vds vsb {only {}}} {
     variable slack
     set bodies [lindex [dict get $model axes] 2]
     set count [llength $bodies]
@@ -276,11 +279,11 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb} {
     }
     foreach node $bodies {
         if {abs($vsb - $node) <= $slack} {
-            return [length_point $model $width $length $vgs $vds $node]
+            return [length_point $model $width $length $vgs $vds $node $only]
         }
     }
     if {$count < 3} {
-        return [length_point $model $width $length $vgs $vds $vsb]
+        return [length_point $model $width $length $vgs $vds $vsb $only]
     }
 
     # Pick the three nodes nearest the bias
@@ -296,7 +299,7 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb} {
     set start [expr {max(0, min($count - 3, $start))}]
     set nodes [lrange $bodies $start $start+2]
 
-    set points [lmap node $nodes {length_point $model $width $length $vgs $vds $node}]
+    set points [lmap node $nodes {length_point $model $width $length $vgs $vds $node $only}]
     set weights {}
     foreach node $nodes {
         set weight 1.0
@@ -322,24 +325,39 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb} {
         }
         dict set result $quantity [expr {$positive ? exp($sum) : $sum}]
     }
-    dict set result gmid [expr {[dict get $result gm] / [dict get $result id]}]
+    if {[dict exists $result gm] && [dict exists $result id]} {
+        dict set result gmid [expr {[dict get $result gm] / [dict get $result id]}]
+    }
     return $result
 }
 
 # Quantities of a device role at a bias
 # Below the first drain node the current is taken as aV + bV^2 through the
 # origin with the current and g_ds of that node, which fits a device in triode.
-proc ::hipla::pixel::device {model role vgs vds vsb} {
+# A model with a threshold shift for the role (key shift, a dict of role and
+# volts) reads the tables at V_GS less the shift. The shifted V_GS is held on
+# the tables' gate axis, which only the end points of a bisection reach.
+proc ::hipla::pixel::device {model role vgs vds vsb {only {}}} {
     variable slack
     lassign [size $model $role] width length
+    if {[dict exists $model shift $role]} {
+        set gates [lindex [dict get $model axes] 0]
+        set vgs [expr {min([lindex $gates end], max([lindex $gates 0], $vgs - [dict get $model shift $role]))}]
+    }
+    if {$only ne {} && "id" ni $only} {
+        error "pixel: a device read needs its current, not only '$only'"
+    }
     set first [lindex [dict get $model axes] 1 0]
     if {$vds >= $first - $slack} {
-        return [body_point $model $width $length $vgs $vds $vsb]
+        return [body_point $model $width $length $vgs $vds $vsb $only]
     }
     if {$vds < 0} {
         error "pixel: V_DS [format %.4f $vds] V of the $role is negative"
     }
-    set edge [body_point $model $width $length $vgs $first $vsb]
+    if {$only ne {} && "gds" ni $only} {
+        lappend only gds
+    }
+    set edge [body_point $model $width $length $vgs $first $vsb $only]
     set current [dict get $edge id]
     set conductance [dict get $edge gds]
     set quadratic [expr {($conductance - $current / $first) / $first}]
@@ -347,16 +365,19 @@ proc ::hipla::pixel::device {model role vgs vds vsb} {
     dict set edge id [expr {$linear * $vds + $quadratic * $vds * $vds}]
     dict set edge gds [expr {$linear + 2.0 * $quadratic * $vds}]
     foreach quantity {gm gmb} {
-        dict set edge $quantity [expr {[dict get $edge $quantity] * $vds / $first}]
+        if {[dict exists $edge $quantity]} {
+            dict set edge $quantity [expr {[dict get $edge $quantity] * $vds / $first}]
+        }
     }
-    if {[dict get $edge id] > 0} {
+    if {[dict exists $edge gm] && [dict get $edge id] > 0} {
         dict set edge gmid [expr {[dict get $edge gm] / [dict get $edge id]}]
     }
     return $edge
 }
 
+# Drain current alone, which needs neither the conductances nor the capacitances
 proc ::hipla::pixel::current {model role vgs vds vsb} {
-    return [dict get [device $model $role $vgs $vds $vsb] id]
+    return [dict get [device $model $role $vgs $vds $vsb {id gds}] id]
 }
 
 # Operating point

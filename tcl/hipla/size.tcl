@@ -1,0 +1,1364 @@
+# Device sizing search
+
+# A worker process starts from this file alone, so the package folder goes on the path
+if {[file dirname [file dirname [file normalize [info script]]]] ni $::auto_path} {
+    lappend ::auto_path [file dirname [file dirname [file normalize [info script]]]]
+}
+
+package require hipla::spec
+package require hipla::kit
+package require hipla::params
+package require hipla::gmid
+package require hipla::pixel
+package require hipla::mismatch
+package require hipla::junction
+package require hipla::toml
+
+namespace eval ::hipla::size {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable script [file normalize [info script]]
+    variable generator "bin/hipla size"
+
+    # Hand-picked sizes of the first layout, where every search starts, so that
+    # a run from the same limits and tables always ends at the same sizes
+    variable start {
+        photodiode {width 20 height 20}
+        load {w 10 l 1}
+        follower {w 4 l 1}
+        select {w 4 l 0.15}
+        keeper {w 0.42 l 8}
+        mirror {w 10 l 2 ratio 1}
+        ibias 2e-6
+    }
+
+    # Search axes with their least and greatest value, in um and A
+    # MS stays at W >= 4 um and L = 0.15 um, because the supply rejection row
+    # needs an on-resistance no higher than 4 / 0.15 um gives, and the model does
+    # not predict rejection. A switch of 4 / 0.6 um read 29.2 dB at ff_hot in
+    # `signoff sim signoff/column8.toml psrr --schematic --samples 0`.
+    # Lengths past the longest table (4 um) are extrapolated, up to 8 um.
+    # The keeper keeps the kit's least width and only its length is searched.
+    variable axes {
+        load.w       {0.42 20}
+        load.l       {0.15 8}
+        follower.w   {0.42 10}
+        follower.l   {0.15 4}
+        select.w     {4 10}
+        select.l     {0.15 0.15}
+        keeper.l     {0.15 8}
+        mirror.w     {0.42 20}
+        mirror.l     {0.15 8}
+        mirror.ratio {1 4}
+        ibias        {0.25e-6 4e-6}
+    }
+
+    # Ladder places per octave, and the coarse-to-fine moves in ladder places
+    variable steps 4
+    variable levels {4 2 1}
+    variable moves 12
+    variable grid 0.005
+
+    # Rows with samples are held at the nominal figure plus or minus this many sigma
+    variable sigmas 3
+
+    # The model reads settling low: against `signoff sim signoff/column8.toml settle
+    # --schematic --samples 0` on the hand-picked sizes it gives 0.857 to 0.912 of the
+    # bench at the five corners and 0.857 to 0.859 at the four inner temperatures,
+    # so settling is held at the model's figure times 1.17.
+    variable settle_factor 1.17
+
+    # The model reads the local slope low by the same share at both ends of the
+    # window: against `signoff sim signoff/column8.toml dc --schematic --samples 0`
+    # on the hand-picked sizes it gives 48.78 for 50.39 mV/dec at ff_cold and 78.20
+    # for 80.69 mV/dec at ss_hot. Without the correction the search centres the
+    # window 3 % low and gives away margin on the greatest slope.
+    variable slope_factor 1.032
+
+    # Keeper current at every corner, and the mirror slave's room above V_DSsat, in A and V
+    variable keeper_window {10e-9 50e-9}
+    variable headroom 0.05
+
+    # Figures the model predicts, by the limits file's figure: model figure, scale from SI, unit
+    variable figures {
+        dc.slope_min      {slope_min 1.0 mV/dec}
+        dc.slope_max      {slope_max 1.0 mV/dec}
+        ac.f3db           {bandwidth 1e-3 kHz}
+        dc.vout_10n       {fpn 1e3 mV}
+        settle.t_settle   {settling 1e6 us}
+        supply.idd        {supply 1e6 uA}
+        logpixel.area_um2 {area 1.0 um2}
+    }
+
+    # Benches that check a candidate in ngspice, and candidates checked at most
+    variable benches {dc ac settle}
+    variable attempts 3
+
+    # Worker pool state, and the count of models built in this process
+    variable token 0
+    variable pool {}
+    variable queue {}
+    variable replies {}
+    variable waiting 0
+}
+
+# Margins
+
+# Relative margin of a value against a lower or an upper bound
+proc ::hipla::size::margin {value bound limit} {
+    foreach {name number} [list value $value limit $limit] {
+        if {![string is double -strict $number] || [regexp -nocase {nan|inf} $number]} {
+            error "size: the $name '$number' is not a number"
+        }
+    }
+    if {$limit == 0} {
+        error "size: a limit of zero has no relative margin"
+    }
+    switch -- $bound {
+        min {return [expr {($value - $limit) / abs($limit)}]}
+        max {return [expr {($limit - $value) / abs($limit)}]}
+    }
+    error "size: unknown bound '$bound' (min or max)"
+}
+
+# Entry with the least margin, the first of equals
+proc ::hipla::size::least {entries} {
+    if {[llength $entries] == 0} {
+        error "size: no margins to take the least of"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[dict get $entry margin] < [dict get $best margin]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+# Whether score a ranks above score b: a candidate that meets the constraints
+# first, then the greater least margin, and the earlier of equals
+proc ::hipla::size::better {a b} {
+    if {[dict get $a ok] != [dict get $b ok]} {
+        return [expr {[dict get $a ok] > [dict get $b ok]}]
+    }
+    return [expr {[dict get $a least] > [dict get $b least]}]
+}
+
+# Grid
+
+proc ::hipla::size::snap {value} {
+    variable grid
+    set snapped [expr {round($value / $grid) * $grid}]
+    return [trim [format %.3f $snapped]]
+}
+
+# Plain decimal text without trailing zeros
+proc ::hipla::size::trim {text} {
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+# Current on a ladder, three significant figures, written as a multiple of 1e-6
+proc ::hipla::size::current_text {value} {
+    return "[trim [format %.4f [format %.3g [expr {$value * 1e6}]]]]e-6"
+}
+
+# Values of one axis: a geometric ladder through the start value, steps places
+# an octave, snapped to the kit's grid, with the bounds themselves on it
+proc ::hipla::size::ladder {axis start} {
+    variable axes
+    variable steps
+    lassign [dict get $axes $axis] low high
+    if {$start < $low - 1e-12 || $start > $high + 1e-12} {
+        error "size: the start value $start of $axis lies outside $low to $high"
+    }
+    if {$axis eq "mirror.ratio"} {
+        set values {}
+        for {set ratio $low} {$ratio <= $high} {incr ratio} {
+            lappend values $ratio
+        }
+        return $values
+    }
+    set values {}
+    set count [expr {int(ceil($steps * log(double($high) / $low) / log(2.0))) + 1}]
+    for {set place -$count} {$place <= $count} {incr place} {
+        set value [expr {$start * 2.0 ** (double($place) / $steps)}]
+        if {$value < $low * (1 - 1e-9) || $value > $high * (1 + 1e-9)} continue
+        lappend values [text_of $axis $value]
+    }
+    lappend values [text_of $axis $low] [text_of $axis $high] [text_of $axis $start]
+    return [lsort -real -unique $values]
+}
+
+proc ::hipla::size::text_of {axis value} {
+    if {$axis eq "ibias"} {
+        return [current_text $value]
+    }
+    if {$axis eq "mirror.ratio"} {
+        return [expr {int($value)}]
+    }
+    return [snap $value]
+}
+
+# Sizes and bias of a parameter dict alone, each group a plain dict
+proc ::hipla::size::sizes {params} {
+    set result {}
+    foreach key {photodiode load follower select keeper mirror} {
+        dict set result $key [dict create {*}[dict get $params $key]]
+    }
+    dict set result ibias [dict get $params ibias]
+    return $result
+}
+
+# Read and write one axis of a parameter dict
+proc ::hipla::size::get {params axis} {
+    return [dict get $params {*}[split $axis .]]
+}
+
+proc ::hipla::size::put {params axis value} {
+    dict set params {*}[split $axis .] $value
+    return $params
+}
+
+# Ladders of every axis, each holding the start's value
+proc ::hipla::size::ladders {start} {
+    variable axes
+    set result {}
+    foreach axis [dict keys $axes] {
+        dict set result $axis [ladder $axis [get $start $axis]]
+    }
+    return $result
+}
+
+# Place of the start's value on each ladder
+proc ::hipla::size::places {ladders params} {
+    set result {}
+    dict for {axis values} $ladders {
+        set value [get $params $axis]
+        set place [lsearch -real $values $value]
+        if {$place < 0} {
+            error "size: $axis = $value is not on its ladder"
+        }
+        dict set result $axis $place
+    }
+    return $result
+}
+
+proc ::hipla::size::candidate {start ladders places} {
+    set params $start
+    dict for {axis place} $places {
+        set params [put $params $axis [lindex [dict get $ladders $axis] $place]]
+    }
+    return $params
+}
+
+# Sizes as one line, the candidate's name in caches and logs
+proc ::hipla::size::key {params} {
+    variable axes
+    return [join [lmap axis [dict keys $axes] {format %s=%s $axis [get $params $axis]}]]
+}
+
+# Rows and points
+
+# Rows of a limits file that the model predicts, and the points they need
+# Each row gets its model figure, bound, limit, unit and list of points; a
+# point is a corner, the corner at a row's temperature (ss_hot_t45), or the
+# corner at a row's supply.
+proc ::hipla::size::plan {spec} {
+    variable figures
+    set names [::hipla::spec::corner_names $spec]
+    set rows {}
+    set points {}
+    set skipped {}
+    foreach row [dict get $spec spec] {
+        set name [dict get $row name]
+        set figure [dict get $row figure]
+        if {[dict exists $row stretch] && [dict get $row stretch]} {
+            lappend skipped $name
+            continue
+        }
+        if {![dict exists $figures $figure]} {
+            lappend skipped $name
+            continue
+        }
+        lassign [dict get $figures $figure] model scale unit
+        if {![dict exists $row unit] || [dict get $row unit] ne $unit} {
+            error "size: row $name gives its limit in '[expr {[dict exists $row unit] ? [dict get $row unit] : {}}]',\
+                and the model predicts $figure in $unit"
+        }
+        set bounds [lmap bound {min max} {expr {[dict exists $row $bound] ? $bound : [continue]}}]
+        if {[llength $bounds] != 1} {
+            error "size: row $name needs exactly one of min and max"
+        }
+        set bound [lindex $bounds 0]
+        set limit [dict get $row $bound]
+        if {![string is double -strict $limit]} {
+            error "size: row $name has the limit '$limit'"
+        }
+        set samples [expr {[dict exists $row samples] ? [dict get $row samples] : 0}]
+        if {[dict exists $row statistic] && $samples > 0} {
+            if {$model ne "fpn" || [dict get $row statistic] ne "sigma"} {
+                error "size: row $name takes the statistic '[dict get $row statistic]' of $figure,\
+                    which the model does not predict"
+            }
+        } elseif {$model eq "fpn"} {
+            error "size: row $name must hold the sigma of $figure over samples"
+        }
+
+        # Corners: the row's own, else tt for rows with samples, else every corner
+        if {[dict exists $row corners]} {
+            set corners [dict get $row corners]
+        } elseif {$samples > 0} {
+            set corners [list tt]
+        } else {
+            set corners $names
+        }
+        set at [expr {[dict exists $row at] ? [dict get $row at] : {}}]
+        dict for {key value} $at {
+            if {$key ni {temp vdd}} {
+                error "size: row $name sweeps '$key', which the model does not"
+            }
+        }
+        if {[dict exists $at vdd] && [llength [dict get $at vdd]] != 1} {
+            error "size: row $name sweeps the supply, and the model takes one supply a row"
+        }
+
+        set labels {}
+        foreach corner_name $corners {
+            set corner [::hipla::spec::corner $spec $corner_name]
+            set temps [list {}]
+            if {[dict exists $at temp]} {
+                set temps [dict get $at temp]
+            }
+            foreach temp $temps {
+                set point [dict create label $corner_name tables $corner_name corner $corner]
+                if {$temp ne {}} {
+                    set inner [::hipla::gmid::temp_name $corner_name $temp]
+                    dict set point label $inner
+                    dict set point tables $inner
+                    dict set point corner [::hipla::gmid::corner $spec $inner]
+                }
+                set key [dict get $point label]
+                if {[dict exists $at vdd] && [dict get $at vdd] != [dict get $point corner vdd]} {
+                    set vdd [dict get $at vdd]
+                    dict set point corner vdd $vdd
+                    set key ${key}_vdd$vdd
+                }
+                if {![dict exists $points $key]} {
+                    dict set point figures {}
+                    dict set points $key $point
+                }
+                set wanted [dict get $points $key figures]
+                if {$model ni $wanted} {
+                    dict set points $key figures [linsert $wanted end $model]
+                }
+                lappend labels [list $key [dict get $point label]]
+            }
+        }
+        lappend rows [dict create name $name figure $model bound $bound limit $limit unit $unit \
+            scale $scale samples $samples points $labels]
+    }
+
+    # Headroom and keeper current at every corner of the limits file
+    foreach name $names {
+        if {![dict exists $points $name]} {
+            dict set points $name [dict create label $name tables $name \
+                corner [::hipla::spec::corner $spec $name] figures {}]
+        }
+        dict set points $name figures [concat [dict get $points $name figures] headroom keeper]
+    }
+    return [dict create rows $rows points $points skipped $skipped corners $names]
+}
+
+# Refuse windows that no design can meet before any search
+# The greatest local slope is never below the least one.
+proc ::hipla::size::check_windows {plan} {
+    set lower {}
+    set upper {}
+    foreach row [dict get $plan rows] {
+        if {[dict get $row figure] eq "slope_min" && [dict get $row bound] eq "min"} {
+            lappend lower $row
+        }
+        if {[dict get $row figure] eq "slope_max" && [dict get $row bound] eq "max"} {
+            lappend upper $row
+        }
+    }
+    foreach high $upper {
+        foreach low $lower {
+            set shared [lmap point [dict get $high points] {
+                expr {$point in [dict get $low points] ? [lindex $point 1] : [continue]}
+            }]
+            if {[llength $shared] == 0 || [dict get $high limit] >= [dict get $low limit]} continue
+            error "size: row [dict get $high name] allows at most [dict get $high limit] [dict get $high unit]\
+                and row [dict get $low name] needs at least [dict get $low limit] [dict get $low unit] at\
+                [join $shared {, }], so no load can meet [dict get $high name]: the greatest local slope\
+                is never below the least"
+        }
+    }
+}
+
+# Model figures
+
+# Kit's threshold sigma of a device role at a corner, in V
+proc ::hipla::size::law {model role} {
+    lassign [::hipla::pixel::size $model $role] width length
+    set law [::hipla::mismatch::sigma nfet_01v8 $width $length -kit [dict get $model kit] \
+        -corner [dict get $model corner]]
+    return [dict get $law vth]
+}
+
+# Model with the load's or the follower's threshold moved by its sigma
+proc ::hipla::size::shifted {model role} {
+    dict set model shift $role [law $model $role]
+    return $model
+}
+
+# Sigma of a figure from its shifts by the load's and the follower's threshold sigma
+proc ::hipla::size::spread {nominal load follower} {
+    return [expr {hypot($load - $nominal, $follower - $nominal)}]
+}
+
+# Model figures of one candidate at one point, in SI units
+# Errors in reading the tables or the kit are marked so that the search stops on
+# them; a bias that the model cannot solve only rules out the candidate.
+proc ::hipla::size::measure {params point tables} {
+    variable keeper_window
+    variable headroom
+    variable token
+    set corner [dict get $point corner]
+    if {[catch {
+        ::hipla::gmid::load nfet_01v8 [dict get $corner name] $tables
+        set kit [::hipla::kit::root]
+        foreach diode {pw2nd pw2dn} {
+            ::hipla::junction::parameters $kit $corner $diode
+        }
+    } message]} {
+        return -code error -errorcode {HIPLA SIZE SETUP} $message
+    }
+    set model [::hipla::pixel::model $params $corner -tables $tables]
+    array unset ::hipla::size::operating
+    dict set model token [incr token]
+    set wanted [dict get $point figures]
+    set result {}
+    set load [shifted $model load]
+    set follower [shifted $model follower]
+
+    if {"slope_min" in $wanted || "slope_max" in $wanted} {
+        set range [::hipla::pixel::slope_range $model]
+        set half [expr {10 ** ($::hipla::pixel::grid_step / 2.0)}]
+        foreach {name at} {min min_at max max_at} {
+            set nominal [dict get $range $name]
+            set centre [expr {[dict get $range $at] * $half}]
+            set sigma [spread $nominal [::hipla::pixel::slope $load $centre] \
+                [::hipla::pixel::slope $follower $centre]]
+            dict set result slope_$name [dict create value $nominal sigma $sigma]
+        }
+    }
+    if {"bandwidth" in $wanted} {
+        set values [lmap each [list $model $load $follower] {
+            dict get [::hipla::pixel::bandwidth $each 10e-9] f3db
+        }]
+        dict set result bandwidth [dict create value [lindex $values 0] sigma [spread {*}$values]]
+    }
+    if {"fpn" in $wanted} {
+        dict set result fpn [dict create value [dict get [::hipla::pixel::fpn $model] sigma] sigma 0.0]
+    }
+    if {"settling" in $wanted} {
+        set values [lmap each [list $model $load $follower] {
+            dict get [::hipla::pixel::settle $each] t_settle
+        }]
+        dict set result settling [dict create value [lindex $values 0] sigma [spread {*}$values]]
+    }
+    if {"supply" in $wanted} {
+        dict set result supply [dict create value [dict get [::hipla::pixel::supply $model] idd] sigma 0.0]
+    }
+    if {"area" in $wanted} {
+        dict set result area [dict create value [::hipla::pixel::area $params] sigma 0.0]
+    }
+
+    # Mirror slave at the lowest column voltage, V_DSsat taken as 2 I_D / g_m
+    if {"headroom" in $wanted} {
+        set point50 [::hipla::pixel::operating $model 50e-9]
+        set vcol [dict get $point50 vcol]
+        set slave [::hipla::pixel::device $model slave [dict get $point50 gate] $vcol 0.0]
+        set saturation [expr {2.0 * [dict get $slave id] / [dict get $slave gm]}]
+        dict set result headroom [dict create value $vcol limit [expr {$saturation + $headroom}]]
+    }
+
+    # Keeper current in the selected pixel and in a deselected one, dim and bright
+    if {"keeper" in $wanted} {
+        set currents [list [dict get [::hipla::pixel::operating $model 50e-9] keeper]]
+        foreach iph {500e-12 50e-9} {
+            lappend currents [dict get [::hipla::pixel::deselected $model $iph] keeper]
+        }
+        dict set result keeper [dict create low [::tcl::mathfunc::min {*}$currents] \
+            high [::tcl::mathfunc::max {*}$currents]]
+    }
+    return $result
+}
+
+# Margin table of one candidate: every row at every point, then the constraints
+proc ::hipla::size::table {plan results} {
+    variable sigmas
+    variable settle_factor
+    variable slope_factor
+    variable keeper_window
+    set entries {}
+    foreach row [dict get $plan rows] {
+        dict with row {}
+        foreach pair $points {
+            lassign $pair key label
+            set figures [dict get $results $key $figure]
+            set value [expr {[dict get $figures value] * $scale}]
+            set held $value
+            if {$samples > 0} {
+                set sign [expr {$bound eq "min" ? -1 : 1}]
+                set held [expr {$held + $sign * $sigmas * [dict get $figures sigma] * $scale}]
+            }
+            if {$figure eq "settling"} {
+                set held [expr {$held * $settle_factor}]
+            }
+            if {$figure in {slope_min slope_max}} {
+                set held [expr {$held * $slope_factor}]
+            }
+            lappend entries [dict create row $name corner $label figure $value held $held \
+                margin [margin $held $bound $limit] bound $bound limit $limit unit $unit kind row]
+        }
+    }
+
+    # Constraints of the project at every corner
+    lassign $keeper_window keeper_low keeper_high
+    foreach name [dict get $plan corners] {
+        set headroom [dict get $results $name headroom]
+        set vcol [expr {[dict get $headroom value] * 1e3}]
+        set need [expr {[dict get $headroom limit] * 1e3}]
+        lappend entries [dict create row headroom corner $name figure $vcol held $vcol \
+            margin [margin $vcol min $need] bound min limit $need unit mV kind constraint]
+        set keeper [dict get $results $name keeper]
+        foreach {row bound limit side} [list keeper_low min $keeper_low low keeper_high max $keeper_high high] {
+            set value [expr {[dict get $keeper $side] * 1e9}]
+            lappend entries [dict create row $row corner $name figure $value held $value \
+                margin [margin $value $bound [expr {$limit * 1e9}]] bound $bound \
+                limit [expr {$limit * 1e9}] unit nA kind constraint]
+        }
+    }
+    return $entries
+}
+
+# Score of a margin table: the least margin of the rows whose figure the sizes
+# move, and whether every constraint holds
+# The area is fixed by the pixel pitch and stays in the table.
+proc ::hipla::size::score {entries} {
+    set rows {}
+    set constraints {}
+    foreach entry $entries {
+        if {[dict get $entry kind] eq "constraint"} {
+            lappend constraints $entry
+        } elseif {[dict get $entry row] ni {area}} {
+            lappend rows $entry
+        }
+    }
+    set worst [least $rows]
+    set ok 1
+    if {[llength $constraints] > 0 && [dict get [least $constraints] margin] < 0} {
+        set ok 0
+        set worst [least $constraints]
+    }
+    return [dict create ok $ok least [dict get $worst margin] worst $worst]
+}
+
+# Text of a margin table, one line an entry
+proc ::hipla::size::table_text {entries} {
+    set lines {}
+    foreach entry $entries {
+        dict with entry {}
+        set word [expr {$bound eq "min" ? "at least" : "at most"}]
+        lappend lines [format "%-20s %-12s %10s %10s %s %s %-7s margin %s" $row $corner [number $figure] \
+            [number $held] $word [number $limit] $unit [format %.4f $margin]]
+    }
+    return [join $lines \n]
+}
+
+# Four significant figures in plain text
+proc ::hipla::size::number {value} {
+    set text [format %.4g $value]
+    if {[string first e $text] >= 0} {
+        set text [trim [format %.6f $value]]
+    }
+    return $text
+}
+
+# Layout fit
+
+# Run the layout generator's own placement and its fit checks without Magic
+# Magic's commands become stubs in a separate interpreter, so every check in
+# layout/pixel.tcl and layout/bias.tcl that does not need a drawn shape runs
+# as it does in `make layout`.
+proc ::hipla::size::fits {params} {
+    variable root
+    variable layout
+    if {![info exists layout] || ![interp exists $layout]} {
+        set layout [interp create]
+        $layout eval {
+            rename puts {}
+            proc puts {args} {}
+            foreach command {cellname load units box paint erase label port select getcell identify} {
+                proc $command {args} {}
+            }
+            namespace eval ::magic {
+                proc gencell_makecell {args} {return nfet}
+            }
+        }
+        $layout eval [list lappend auto_path [file join $root tcl]]
+        $layout eval {package require hipla::pocket}
+        foreach name {draw pixel bias} {
+            $layout eval [list source [file join $root layout $name.tcl]]
+        }
+    }
+    set status [catch {
+        $layout eval [list ::layout::set_pitch $params]
+        $layout eval [list ::layout::pixel logpixel $params 0]
+        $layout eval [list ::layout::pixel logpixel_dummy $params 1]
+        $layout eval [list ::layout::bias column_bias $params]
+    } message]
+    if {$status} {
+        return [list 0 $message]
+    }
+    return [list 1 {}]
+}
+
+# Worker pool
+
+# Keep the answers of a command that reads files which do not change during a search
+proc ::hipla::size::remember {command} {
+    set direct ${command}_direct
+    if {[info commands $direct] ne {}} return
+    rename $command $direct
+    proc $command {args} [format {
+        set key [list %s $args]
+        if {![info exists ::hipla::size::memory($key)]} {
+            set ::hipla::size::memory($key) [%s {*}$args]
+        }
+        return $::hipla::size::memory($key)
+    } $command $direct]
+}
+
+proc ::hipla::size::remember_inputs {} {
+    remember ::hipla::gmid::load
+    remember ::hipla::mismatch::sigma
+    remember ::hipla::junction::parameters
+
+    # Keep the operating points of one candidate at one point, which the
+    # figures share, for a model that carries a token
+    foreach command {::hipla::pixel::operating ::hipla::pixel::deselected} {
+        set direct ${command}_direct
+        if {[info commands $direct] ne {}} continue
+        rename $command $direct
+        proc $command {model iph} [format {
+            if {![dict exists $model token]} {
+                return [%1$s $model $iph]
+            }
+            set shift [expr {[dict exists $model shift] ? [dict get $model shift] : {}}]
+            set key [list %2$s [dict get $model token] [dict get $model vdd] $shift $iph]
+            if {![info exists ::hipla::size::operating($key)]} {
+                set ::hipla::size::operating($key) [%1$s $model $iph]
+            }
+            return $::hipla::size::operating($key)
+        } $direct $command]
+    }
+}
+
+# Answer jobs on standard input, one line a job and one line a reply
+proc ::hipla::size::serve {} {
+    remember_inputs
+    fconfigure stdout -buffering line
+    while {[gets stdin line] >= 0} {
+        if {[catch {lassign $line word id params point tables} message] || $word ne "job"} {
+            puts [list reply ? fatal "size: a worker cannot read the job '[string range $line 0 80]'"]
+            continue
+        }
+        if {[catch {measure $params $point $tables} result options]} {
+            set kind fail
+            if {[lindex [dict get $options -errorcode] 2] eq "SETUP"} {
+                set kind fatal
+            }
+            set result [string map {\n " "} $result]
+        } else {
+            set kind ok
+        }
+        puts [list reply $id $kind $result]
+    }
+}
+
+proc ::hipla::size::pool_start {count} {
+    variable script
+    variable pool
+    pool_stop
+    for {set index 0} {$index < $count} {incr index} {
+        set channel [open |[list [info nameofexecutable] $script serve] r+]
+        fconfigure $channel -buffering line -blocking 1
+        dict set pool $channel {busy {} tables {}}
+    }
+}
+
+proc ::hipla::size::pool_stop {} {
+    variable pool
+    dict for {channel state} $pool {
+        catch {close $channel}
+    }
+    set pool {}
+}
+
+# Run jobs on the pool and return their replies by id
+# A free worker takes a job whose tables it has read already, if one waits.
+proc ::hipla::size::run_jobs {jobs} {
+    variable pool
+    variable queue
+    variable replies
+    variable waiting
+    set queue $jobs
+    set replies {}
+    set waiting [llength $jobs]
+    dict for {channel state} $pool {
+        fileevent $channel readable [list ::hipla::size::collect $channel]
+        dispatch $channel
+    }
+    while {$waiting > 0} {
+        vwait ::hipla::size::waiting
+    }
+    dict for {channel state} $pool {
+        fileevent $channel readable {}
+    }
+    if {[dict exists $replies error]} {
+        error [dict get $replies error]
+    }
+    return $replies
+}
+
+proc ::hipla::size::dispatch {channel} {
+    variable pool
+    variable queue
+    if {[llength $queue] == 0} return
+    set known [dict get $pool $channel tables]
+    set pick 0
+    set index 0
+    foreach job $queue {
+        if {[dict get [lindex $job 2] tables] in $known} {
+            set pick $index
+            break
+        }
+        incr index
+    }
+    set job [lindex $queue $pick]
+    set queue [lreplace $queue $pick $pick]
+    lassign $job id params point tables
+    dict set pool $channel busy $id
+    if {[dict get $point tables] ni $known} {
+        dict lappend pool $channel tables [dict get $point tables]
+    }
+    set line [list job $id $params $point $tables]
+    if {[string first \n $line] >= 0} {
+        error "size: the job $id does not fit on one line"
+    }
+    puts $channel $line
+    flush $channel
+}
+
+proc ::hipla::size::collect {channel} {
+    variable pool
+    variable replies
+    variable waiting
+    if {[gets $channel line] < 0} {
+        if {[eof $channel]} {
+            fileevent $channel readable {}
+            dict set replies error "size: a worker stopped while it ran job [dict get $pool $channel busy]"
+            set waiting 0
+        }
+        return
+    }
+    if {[catch {lassign $line word id kind result}] || $word ne "reply" || $kind ni {ok fail fatal}} {
+        dict set replies error "size: a worker replied '[string range $line 0 120]'"
+        set waiting 0
+        return
+    }
+    if {$kind eq "fatal"} {
+        dict set replies error $result
+        set waiting 0
+        return
+    }
+    dict set replies $id [list $kind $result]
+    dict set pool $channel busy {}
+    incr waiting -1
+    dispatch $channel
+}
+
+# Search
+
+# Evaluate candidates that are not in the cache yet, on the pool or in this process
+# The cache maps a candidate's key to its score and table, or to the reason it was ruled out.
+proc ::hipla::size::evaluate {candidates plan tables cacheName {evaluator {}}} {
+    upvar 1 $cacheName cache
+    variable pool
+    set jobs {}
+    set fresh {}
+    foreach params $candidates {
+        set key [key $params]
+        if {[dict exists $cache $key] || $key in $fresh} continue
+        lassign [fits $params] fit reason
+        if {!$fit} {
+            dict set cache $key [dict create params $params ok -1 least -Inf reason "layout: $reason"]
+            continue
+        }
+        lappend fresh $key
+        dict for {point_key point} [dict get $plan points] {
+            lappend jobs [list [list $key $point_key] $params $point_key $point $tables]
+        }
+    }
+
+    # Hand out the corners with slopes first, so the short jobs fill the end
+    set long {}
+    set short {}
+    foreach job $jobs {
+        if {"slope_min" in [dict get [lindex $job 3] figures]} {
+            lappend long $job
+        } else {
+            lappend short $job
+        }
+    }
+    set jobs [concat $long $short]
+
+    # Run the jobs
+    set replies {}
+    if {$evaluator ne {}} {
+        foreach job $jobs {
+            lassign $job id params point_key point
+            if {[catch {{*}$evaluator $params $point} result]} {
+                dict set replies $id [list fail $result]
+            } else {
+                dict set replies $id [list ok $result]
+            }
+        }
+    } elseif {[dict size $pool] > 0} {
+        set replies [run_jobs [lmap job $jobs {lreplace $job 2 2}]]
+    } else {
+        remember_inputs
+        foreach job $jobs {
+            lassign $job id params point_key point
+            if {[catch {measure $params $point $tables} result options]} {
+                if {[lindex [dict get $options -errorcode] 2] eq "SETUP"} {
+                    error $result
+                }
+                dict set replies $id [list fail $result]
+            } else {
+                dict set replies $id [list ok $result]
+            }
+        }
+    }
+
+    # Score each fresh candidate
+    foreach key $fresh {
+        set results {}
+        set reason {}
+        dict for {point_key point} [dict get $plan points] {
+            lassign [dict get $replies [list $key $point_key]] kind result
+            if {$kind ne "ok"} {
+                set reason "model at [dict get $point label]: $result"
+                break
+            }
+            dict set results $point_key $result
+        }
+        set params [candidate_params $candidates $key]
+        if {$reason ne {}} {
+            dict set cache $key [dict create params $params ok -1 least -Inf reason $reason]
+            continue
+        }
+        set entries [table $plan $results]
+        dict set cache $key [dict merge [score $entries] [dict create params $params entries $entries]]
+    }
+    return [llength $fresh]
+}
+
+proc ::hipla::size::candidate_params {candidates key} {
+    foreach params $candidates {
+        if {[key $params] eq $key} {
+            return $params
+        }
+    }
+    error "size: no candidate $key"
+}
+
+# One line about a scored candidate
+proc ::hipla::size::describe {entry} {
+    if {[dict get $entry ok] < 0} {
+        return "ruled out ([dict get $entry reason])"
+    }
+    set worst [dict get $entry worst]
+    set text [format "least margin %.4f (%s at %s)" [dict get $entry least] [dict get $worst row] \
+        [dict get $worst corner]]
+    if {![dict get $entry ok]} {
+        append text ", a constraint fails"
+    }
+    return $text
+}
+
+# Score of a margin table with the entries moved by a sum of changes
+proc ::hipla::size::score_moved {entries changes} {
+    set moved {}
+    foreach entry $entries change $changes {
+        lappend moved [dict replace $entry margin [expr {[dict get $entry margin] + $change}]]
+    }
+    return [score $moved]
+}
+
+# Compound move predicted from the single moves' margin changes
+# Margins are taken to add up along the axes. Moves are added one at a time,
+# each time the one whose predicted score gains most, one move an axis.
+proc ::hipla::size::compound {current singles} {
+    set entries [dict get $current entries]
+    set total [lrepeat [llength $entries] 0.0]
+    set chosen {}
+    set best [score_moved $entries $total]
+    while 1 {
+        set pick {}
+        foreach single $singles {
+            lassign $single axis next changes
+            if {[dict exists $chosen $axis]} continue
+            set sum [lmap a $total b $changes {expr {$a + $b}}]
+            set guess [score_moved $entries $sum]
+            if {[better $guess $best] && [dict get $guess least] > [dict get $best least] + 1e-6} {
+                set best $guess
+                set pick [list $axis $next $sum]
+            }
+        }
+        if {$pick eq {}} break
+        lassign $pick axis next total
+        dict set chosen $axis $next
+    }
+    return $chosen
+}
+
+# Coordinate search from the start over the ladders, coarse to fine
+# At each level every axis is moved one level up and down. The best of those
+# neighbours and of one compound move, which joins the single moves whose
+# predicted margins add up to a better score, is taken while it beats the
+# current point. A level ends when none does or after the given number of
+# moves. Returns the cache and the counts.
+proc ::hipla::size::search {start plan tables args} {
+    variable levels
+    variable moves
+    set options [dict merge [dict create -levels $levels -moves $moves -evaluator {} -report puts] $args]
+    set report [dict get $options -report]
+    set evaluator [dict get $options -evaluator]
+    set start [sizes $start]
+    set ladders [ladders $start]
+    set places [places $ladders $start]
+    set cache {}
+    set evaluated [evaluate [list $start] $plan $tables cache $evaluator]
+    set current [key $start]
+    if {[dict get $cache $current ok] < 0} {
+        error "size: the start point is [describe [dict get $cache $current]]"
+    }
+    {*}$report "size: start, [describe [dict get $cache $current]]"
+
+    set step 0
+    foreach level [dict get $options -levels] {
+        for {set move 0} {$move < [dict get $options -moves]} {incr move} {
+            incr step
+
+            # Neighbours along every axis, down before up
+            set neighbours {}
+            set neighbour_places {}
+            dict for {axis place} $places {
+                set last [expr {[llength [dict get $ladders $axis]] - 1}]
+                foreach direction {-1 1} {
+                    set next [expr {max(0, min($last, $place + $direction * $level))}]
+                    if {$next == $place} continue
+                    set moved [dict replace $places $axis $next]
+                    lappend neighbours [candidate $start $ladders $moved]
+                    lappend neighbour_places $moved
+                }
+            }
+            incr evaluated [evaluate $neighbours $plan $tables cache $evaluator]
+
+            # Join the single moves that the linear prediction favours
+            set singles {}
+            set here [dict get $cache $current]
+            foreach params $neighbours moved $neighbour_places {
+                set entry [dict get $cache [key $params]]
+                if {[dict get $entry ok] < 0} continue
+                dict for {axis place} $moved {
+                    if {$place != [dict get $places $axis]} break
+                }
+                set changes [lmap after [dict get $entry entries] before [dict get $here entries] {
+                    expr {[dict get $after margin] - [dict get $before margin]}
+                }]
+                lappend singles [list $axis $place $changes]
+            }
+            set joined [compound $here $singles]
+            if {[dict size $joined] > 1} {
+                set moved [dict merge $places $joined]
+                set params [candidate $start $ladders $moved]
+                incr evaluated [evaluate [list $params] $plan $tables cache $evaluator]
+                lappend neighbours $params
+                lappend neighbour_places $moved
+            }
+
+            # Take the best neighbour that beats the current point
+            set best $current
+            set best_places $places
+            foreach params $neighbours moved $neighbour_places {
+                set key [key $params]
+                if {[better [dict get $cache $key] [dict get $cache $best]]} {
+                    set best $key
+                    set best_places $moved
+                }
+            }
+            {*}$report [format "size: step %d, moves of %d ladder places, %d candidates evaluated, best %s" \
+                $step $level $evaluated [describe [dict get $cache $best]]]
+            if {$best eq $current} break
+            set current $best
+            set places $best_places
+        }
+    }
+    return [dict create cache $cache best $current evaluated $evaluated steps $step ladders $ladders]
+}
+
+# Candidates of a cache, best first
+proc ::hipla::size::ranked {cache} {
+    set keys [dict keys $cache]
+    set order {}
+    foreach key $keys {
+        set placed 0
+        set index 0
+        foreach other $order {
+            if {[better [dict get $cache $key] [dict get $cache $other]]} {
+                set order [linsert $order $index $key]
+                set placed 1
+                break
+            }
+            incr index
+        }
+        if {!$placed} {
+            lappend order $key
+        }
+    }
+    return $order
+}
+
+# Refuse a best candidate that misses a row or a constraint, naming it
+proc ::hipla::size::require_feasible {entry count} {
+    if {[dict get $entry ok] < 0} {
+        error "size: no candidate of $count could be evaluated; the best was [describe $entry]"
+    }
+    set worst [dict get $entry worst]
+    if {[dict get $entry ok] && [dict get $entry least] >= 0} return
+    dict with worst {}
+    set word [expr {$bound eq "min" ? "at least" : "at most"}]
+    error [format "size: no candidate meets %s: the best of %d holds %s %s at %s against %s %s %s (margin %.4f)" \
+        $row $count [number $held] $unit $corner $word [number $limit] $unit $margin]
+}
+
+# Checking a candidate in ngspice
+
+# Rows of a signoff configuration and its included limits that a bench's figures decide
+proc ::hipla::size::bench_rows {folder config bench} {
+    set data [::hipla::toml::read [file join $folder $config]]
+    set rows {}
+    if {[dict exists $data include]} {
+        foreach path [dict get $data include] {
+            set included [::hipla::toml::read [file join $folder $path]]
+            if {[dict exists $included spec]} {
+                lappend rows {*}[dict get $included spec]
+            }
+        }
+    }
+    if {[dict exists $data spec]} {
+        lappend rows {*}[dict get $data spec]
+    }
+    set names {}
+    foreach row $rows {
+        if {[dict exists $row stretch] && [dict get $row stretch]} continue
+        if {[string match $bench.* [dict get $row figure]]} {
+            lappend names [dict get $row name]
+        }
+    }
+    return $names
+}
+
+# Read the row lines of `signoff sim`; every expected row must be printed as met
+proc ::hipla::size::read_sim {output expected} {
+    set found {}
+    set missed {}
+    foreach line [split $output \n] {
+        if {![string match "row *" $line]} continue
+        if {![regexp {^row (\w+), ([a-z ]+?)( on the schematic)?: (.*)$} $line -> name status where text]} {
+            error "size: cannot read the signoff line '$line'"
+        }
+        dict set found $name [list $status $text]
+        if {$status ne "met"} {
+            lappend missed "$name $status: $text"
+        }
+    }
+    foreach name $expected {
+        if {![dict exists $found $name]} {
+            lappend missed "$name was not printed"
+        }
+    }
+    return [dict create rows $found missed $missed]
+}
+
+# Parameter file with the sizes alone, which every version of the reader takes
+proc ::hipla::size::sizes_text {params header} {
+    set lines [list $header "# Widths and lengths in um, currents in A" ""]
+    foreach key {photodiode load follower select keeper mirror} {
+        lappend lines "$key {[dict get $params $key]}"
+    }
+    lappend lines "ibias [dict get $params ibias]"
+    return "[join $lines \n]\n"
+}
+
+# Check a candidate in a copy of the committed project: netlist, layout, then the
+# dc, ac and settle benches on the schematic at the rows' own corners and samples
+proc ::hipla::size::verify {params folder args} {
+    variable root
+    variable benches
+    variable generator
+    set options [dict merge [dict create -config signoff/column8.toml -jobs 8 -report puts] $args]
+    set report [dict get $options -report]
+    set config [dict get $options -config]
+
+    file delete -force $folder
+    file mkdir $folder
+    exec git -C $root archive HEAD | tar -x -C $folder
+    set channel [open [file join $folder design column8.params] w]
+    puts -nonewline $channel [sizes_text $params "# Candidate of $generator"]
+    close $channel
+
+    # Netlist and layout of the copy
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        exec [info nameofexecutable] bin/hipla netlist 2>@1
+        exec make layout 2>@1
+    } message]
+    cd $here
+    if {$failed} {
+        return [dict create passed 0 runs 0 reasons [list "the copy does not build: [lindex [split $message \n] end]"] rows {}]
+    }
+    foreach cell {logpixel logpixel_dummy column_bias column8} {
+        if {![file isfile [file join $folder build gds $cell.gds]]} {
+            return [dict create passed 0 runs 0 reasons [list "make layout wrote no $cell.gds"] rows {}]
+        }
+    }
+    {*}$report "size: the copy in [file tail $folder] builds its netlist and layout"
+
+    # Benches, one signoff run each
+    set runs 0
+    set reasons {}
+    set rows {}
+    foreach bench $benches {
+        set out build/verify/$bench
+        cd $folder
+        set code [catch {exec signoff sim $config $bench --schematic -j [dict get $options -jobs] \
+            --out $out 2>@1} output]
+        cd $here
+        set folders [glob -nocomplain -types d [file join $folder $out spec $bench *]]
+        incr runs [llength $folders]
+        if {[catch {read_sim $output [bench_rows $folder $config $bench]} read]} {
+            lappend reasons $read
+            continue
+        }
+        set rows [dict merge $rows [dict get $read rows]]
+        lappend reasons {*}[dict get $read missed]
+        if {$code && [llength [dict get $read missed]] == 0} {
+            lappend reasons "signoff sim $bench failed: [lindex [split [string trim $output] \n] end]"
+        }
+        {*}$report "size: $bench bench, [llength $folders] ngspice runs,\
+            [expr {[llength [dict get $read missed]] == 0 && !$code ? "every row met" : "refused"}]"
+    }
+    return [dict create passed [expr {[llength $reasons] == 0}] runs $runs reasons $reasons rows $rows]
+}
+
+# Least relative margin of the rows that ngspice met, from their worst values
+# A row whose limit is zero has no relative margin and is left out.
+proc ::hipla::size::checked_margin {rows} {
+    set entries {}
+    dict for {name row} $rows {
+        lassign $row status text
+        if {![regexp {^([-+0-9.eE]+)} $text -> value]} {
+            error "size: cannot read the value of row $name in '$text'"
+        }
+        set bounds [regexp -all -inline {at (least|most) ([-+0-9.eE]+)} $text]
+        if {[llength $bounds] == 0} {
+            error "size: cannot read the limit of row $name in '$text'"
+        }
+        foreach {all word limit} $bounds {
+            if {$limit == 0} continue
+            set bound [expr {$word eq "least" ? "min" : "max"}]
+            lappend entries [dict create row $name value $value margin [margin $value $bound $limit]]
+        }
+    }
+    set worst [least $entries]
+    return [dict create least [dict get $worst margin] row [dict get $worst row] value [dict get $worst value]]
+}
+
+proc ::hipla::size::report_checked {report entry} {
+    set checked [dict get $entry checked]
+    {*}$report [format "size: every row met in ngspice, least margin %.4f (%s, %s)" [dict get $checked least] \
+        [dict get $checked row] [dict get $checked value]]
+}
+
+# Parameter file
+
+proc ::hipla::size::params_text {params entries source least} {
+    variable generator
+    variable sigmas
+    variable settle_factor
+    variable slope_factor
+    set text [sizes_text $params "# Generated by $generator from $source; do not edit"]
+    set worst [dict get $least worst]
+    append text "\n# Figures of the pixel model at each row's corners, in the limits file's units:\n"
+    append text "# the nominal figure, the figure held against the limit ($sigmas sigma of mismatch\n"
+    append text "# on rows with samples, slopes times $slope_factor and settling times $settle_factor for\n"
+    append text "# the model's error) and the relative margin. Headroom and the keeper's current are\n"
+    append text "# the project's own rows. The model does not predict supply rejection, which\n"
+    append text "# holds MS at 4 / 0.15 um or wider.\n"
+    append text [format "# Least margin %.4f, %s at %s.\n" [dict get $least least] [dict get $worst row] \
+        [dict get $worst corner]]
+    if {[dict exists $least checked]} {
+        set checked [dict get $least checked]
+        append text [format "# In ngspice on the schematic with the rows' own samples: least margin %.4f, %s.\n" \
+            [dict get $checked least] [dict get $checked row]]
+    }
+    append text "predicted \{\n"
+    set rows {}
+    foreach entry $entries {
+        dict lappend rows [dict get $entry row] $entry
+    }
+    dict for {row list} $rows {
+        append text "    $row \{\n"
+        foreach entry $list {
+            append text [format "        %s {figure %s held %s margin %s}\n" [dict get $entry corner] \
+                [number [dict get $entry figure]] [number [dict get $entry held]] \
+                [format %.4f [dict get $entry margin]]]
+        }
+        append text "    \}\n"
+    }
+    append text "\}\n"
+    return $text
+}
+
+# Whole run: search, check the best candidates in ngspice, write the parameter file
+# Nothing is written unless a candidate passes.
+proc ::hipla::size::run {args} {
+    variable root
+    variable start
+    variable attempts
+    set options [dict merge [dict create -limits signoff/column8.limits.toml -config signoff/column8.toml \
+        -params design/column8.params -start {} -tables [file join $root build tables] -jobs 8 \
+        -levels $::hipla::size::levels -report puts -folder [file join $root build size]] $args]
+    set report [dict get $options -report]
+    set limits [dict get $options -limits]
+
+    set spec [::hipla::spec::read [file join $root $limits]]
+    set plan [plan $spec]
+    check_windows $plan
+    set first $start
+    if {[dict get $options -start] ne {}} {
+        set first [::hipla::params::read [dict get $options -start]]
+    }
+    {*}$report "size: [llength [dict get $plan rows]] rows of $limits at [dict size [dict get $plan points]]\
+        points; not predicted: [join [dict get $plan skipped] {, }]"
+
+    # Search on the worker pool
+    pool_start [dict get $options -jobs]
+    set status [catch {
+        search $first $plan [dict get $options -tables] -levels [dict get $options -levels] -report $report
+    } result]
+    pool_stop
+    if {$status} {
+        return -code error $result
+    }
+    set cache [dict get $result cache]
+    set count [dict get $result evaluated]
+    set order [ranked $cache]
+    require_feasible [dict get $cache [lindex $order 0]] $count
+
+    # Check the best candidates in ngspice until one passes, then the start
+    # point, and keep the one with the greater least margin in ngspice
+    set runs 0
+    set chosen {}
+    set refusals {}
+    set checks 0
+    set folder [file join [dict get $options -folder] check]
+    set check_options [list -config [dict get $options -config] -jobs [dict get $options -jobs] -report $report]
+    foreach key [lrange $order 0 [expr {$attempts - 1}]] {
+        set entry [dict get $cache $key]
+        if {[dict get $entry ok] != 1 || [dict get $entry least] < 0} break
+        {*}$report "size: checking $key in ngspice, model [describe $entry]"
+        incr checks
+        set check [verify [dict get $entry params] $folder$checks {*}$check_options]
+        incr runs [dict get $check runs]
+        if {![info exists per_point]} {
+            set per_point [dict get $check runs]
+        }
+        if {[dict get $check passed]} {
+            set chosen [dict merge $entry [dict create checked [checked_margin [dict get $check rows]]]]
+            break
+        }
+        lappend refusals "$key: [join [dict get $check reasons] {; }]"
+        {*}$report "size: refused, [join [dict get $check reasons] {; }]"
+    }
+    if {$chosen eq {}} {
+        error "size: no candidate passed ngspice after $runs runs: [join $refusals { | }]"
+    }
+    report_checked $report $chosen
+    set first_key [key [sizes $first]]
+    if {[key [dict get $chosen params]] ne $first_key && [dict get $cache $first_key ok] == 1} {
+        set entry [dict get $cache $first_key]
+        {*}$report "size: checking the start point $first_key in ngspice, model [describe $entry]"
+        incr checks
+        set check [verify [dict get $entry params] $folder$checks {*}$check_options]
+        incr runs [dict get $check runs]
+        if {[dict get $check passed]} {
+            set entry [dict merge $entry [dict create checked [checked_margin [dict get $check rows]]]]
+            report_checked $report $entry
+            if {[dict get $entry checked least] > [dict get $chosen checked least]} {
+                {*}$report "size: the start point keeps more margin in ngspice"
+                set chosen $entry
+            }
+        } else {
+            {*}$report "size: the start point is refused, [join [dict get $check reasons] {; }]"
+        }
+    }
+
+    # Write the parameter file through a temporary file
+    set path [dict get $options -params]
+    set text [params_text [dict get $chosen params] [dict get $chosen entries] $limits $chosen]
+    ::hipla::params::parse $text $path
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+
+    # Counts: tables the model read, and a plain grid over the same ladders
+    set grid 1
+    dict for {axis values} [dict get $result ladders] {
+        set grid [expr {wide($grid) * [llength $values]}]
+    }
+    set corners [lsort -unique [lmap point [dict values [dict get $plan points]] {dict get $point tables}]]
+    set tables [expr {[llength $corners] * [llength $::hipla::gmid::lengths]}]
+    return [dict create params [dict get $chosen params] least [dict get $chosen least] \
+        worst [dict get $chosen worst] evaluated $count steps [dict get $result steps] \
+        runs $runs per_point $per_point tables $tables grid $grid attempts $checks \
+        checked [dict get $chosen checked]]
+}
+
+package provide hipla::size 0.1
+
+# Worker process
+if {[info exists ::argv0] && [file normalize $::argv0] eq $::hipla::size::script && [lindex $::argv 0] eq "serve"} {
+    ::hipla::size::serve
+}
