@@ -93,7 +93,8 @@ that is filtered outside the column, together with a wider select switch.
 ``column8`` now has that port, VLOAD, and MS is 4 / 0.15 um. With VLOAD
 behind a 10 Hz filter from VDD, the extracted column reads 34.33 dB at
 ss_hot and 500 pA and at least that everywhere else (``signoff run
-signoff/column8.toml -v``). Run a study deck at one corner with::
+signoff/column8.toml -v`` on the hand-picked sizes). The sized column
+reads 33.19 dB there. Run a study deck at one corner with::
 
     sed 's/CORNER/ss/; s/VDDV/1.62/; s/TEMPV/85/' doc/studies/psrr_quiet_gate.sp > /tmp/psrr.sp
     ngspice -b /tmp/psrr.sp
@@ -106,8 +107,8 @@ The settling time from a 50 nA pixel to a 500 pA pixel grows from 40.9 us to
 49.5 us, against the 50 us limit. The layout covers the pocket with metal.
 The settle bench now starts from the DC point of a pixel deselected for
 ever, with every pocket junction and its photocurrent in the netlist, and
-with the keeper of R10 the extracted column settles in at most 31.88 us
-(ss, 1.62 V, 60 C).
+with the keeper of R10 the extracted column settles in at most 41.61 us
+(ss, 1.62 V, 60 C) with the sized devices.
 
 Findings of the review of the quiet load gate and settle bench
 --------------------------------------------------------------
@@ -133,8 +134,9 @@ run yet.
 **R10.** Without a path to ground, a deselected follower's source is charged
 by the pocket's photocurrent above VDD and forward-biases the pocket
 junction. Every pixel and dummy now has a keeper MK (0.42 / 8 um) whose gate
-hangs on the mirror's gate line, so it sinks 19.3 to 35.9 nA over the five
-corners with the mirror at 10 / 2 um and 2 uA (``doc/studies/keeper_current.sp``,
+hangs on the mirror's gate line, so it sinks 15.2 to 29.6 nA over the five
+corners with the sized mirror at 20 / 0.5 um and 4 uA, and sank 19.3 to
+35.9 nA with the hand-picked 10 / 2 um and 2 uA (``doc/studies/keeper_current.sp``,
 run with the sed line below). The dc bench prints the highest deselected
 source (``source_max``) and its distance to VDD (``source_room``), and the
 project row ``source_room`` requires it to stay above zero at every corner.

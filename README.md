@@ -14,6 +14,14 @@ Build the device tables of the PDK (nfet_01v8 and pfet_01v8 at every corner of t
 
     make -j8 tables
 
+Size the column from the limits file (about 25 minutes on 8 cores, most of it the ngspice check of the best candidate), which rewrites `design/column8.params`:
+
+    make size
+
+Run 500 mismatch samples of the dc, ac and settle benches at tt and write `doc/mc500.md`:
+
+    make mc500
+
 Run the tests:
 
     make test

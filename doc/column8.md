@@ -19,24 +19,24 @@ The photodiode nets carry the labels `pd0` to `pd7` in the top cell, and the dum
 
 ## Devices
 
-The sizes are picked by hand in `design/column8.params` until the sizing search replaces them. `bin/hipla netlist` writes the schematics in `cells/`, `signoff/column8.param` and `signoff/pocket.spice` from that file and the PDK.
+The sizes come from the sizing search, `bin/hipla size`, which writes `design/column8.params` from the limits file, the device tables, the mismatch law and the pixel model. `bin/hipla netlist` writes the schematics in `cells/`, `signoff/column8.param` and `signoff/pocket.spice` from that file and the PDK.
 
 | device | cell | W / L (um) | connection |
 |---|---|---|---|
 | D | logpixel | 20 x 20 photodiode (pw2nd) | anode GND, cathode PD |
 | ML | logpixel | 10 / 1 | drain VDD, gate VLOAD, source PD, body GND |
-| MF | logpixel | 4 / 1 | drain VDD, gate PD, source S, body S (deep n-well pocket) |
+| MF | logpixel | 4.755 / 1 | drain VDD, gate PD, source S, body S (deep n-well pocket) |
 | MS | logpixel | 4 / 0.15 | drain S, gate SEL, source COL, body GND |
 | MK | logpixel | 0.42 / 8 | drain S, gate IBIAS line, source and body GND |
-| MREF, MOUT0 | column_bias | 10 / 2 | mirror master and slave, 2 uA |
+| MREF, MOUT0 | column_bias | 20 / 0.5 | mirror master and slave, 4 uA |
 
-The dummy pixel is the same cell with MS's gate on GND. MK mirrors off the master, so its current follows IBIAS at a ratio of about 1:100. With 2 uA it sinks 19.3 nA at ss_hot, 21.1 nA at ss_cold, 25.7 nA at tt, 29.9 nA at ff_hot and 35.9 nA at ff_cold (`doc/studies/keeper_current.sp`, with the sed line in `doc/design_review.rst`). Ten keepers draw about 0.26 uA at tt.
+The reference current is 4 uA (`ibias` in `signoff/column8.param`). The dummy pixel is the same cell with MS's gate on GND. MK mirrors off the master, so its current follows IBIAS. With 4 uA it sinks 15.2 nA at ss_hot, 18.1 nA at ss_cold, 20.4 nA at tt, 22.5 nA at ff_hot and 29.6 nA at ff_cold (`doc/studies/keeper_current.sp`, with the sed line in `doc/design_review.rst`). Ten keepers draw about 0.2 uA at tt.
 
-The follower's p-well to deep n-well junction is a photodiode of its own. Its area and perimeter (19.2 um2 and 18.4 um with MF at 4 / 1) come from the same formula that draws the pocket (`tcl/hipla/pocket.tcl`), and `signoff/column8.param` gives them to the benches together with the pocket's share of the photodiode area (0.048).
+The follower's p-well to deep n-well junction is a photodiode of its own. Its area and perimeter (21.616 um2 and 19.91 um with MF at 4.755 / 1) come from the same formula that draws the pocket (`tcl/hipla/pocket.tcl`), and `signoff/column8.param` gives them to the benches together with the pocket's share of the photodiode area (0.05404).
 
 ## Layout
 
-`layout/column8.tcl` draws the four cells with Magic and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light. VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge, VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch. The bias cell's height follows the mirror's width (14.03 um for 10 / 2 um), so `column8` is 36 x 414.03 um. The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
+`layout/column8.tcl` draws the four cells with Magic and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light. VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge, VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch. The bias cell's height follows the mirror's width (24.03 um for 20 / 0.5 um), so `column8` is 36 x 424.03 um. The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
 
 ## Testbenches
 
@@ -59,38 +59,42 @@ The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, whi
 
 ## Results
 
-These figures come from `signoff run signoff/column8.toml -v` on the extracted netlists with wire resistance (`parasitics = "rc"`). The verdict is SIGNOFF OPEN, because the predict, scan and behavioural-view rows have no bench yet (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner.
+These figures come from `signoff run signoff/column8.toml -v` on the extracted netlists with wire resistance (`parasitics = "rc"`). The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least slope (mV/dec) | 63.94 | 55.46 | 50.46 | 50.39 | 55.48 | at least 45 |
-| greatest slope (mV/dec) | 69.07 | 80.69 | 55.75 | 55.88 | 80.56 | at most 90 |
-| bandwidth at 10 nA (kHz) | 135.2 | 99.94 | 144.5 | 202.2 | 141.2 | at least 20 |
-| fixed-pattern noise (mV, sigma) | 2.444 | 2.435 | 2.452 | 2.452 | 2.438 | at most 8 |
-| settling (us) | 25.59 | 26.76 | 18.77 | 15.47 | 21.65 | at most 50 |
-| COL at 50 nA (mV) | 541.8 | 440.1 | 254.9 | 627.0 | 811.7 | |
-| highest deselected source (mV) | 1001.9 | 859.3 | 643.0 | 994.6 | 1212.0 | below VDD |
-| supply at 1.8 V (uA) | 4.647 | 4.604 | 4.537 | 4.714 | 4.731 | at most 10 |
-| reach swing (mV) | 132.0 | 144.5 | 104.9 | 104.9 | 144.4 | at least 90 |
-| supply rejection at 1 kHz (dB, least of three currents) | 36.47 | 34.33 | 37.09 | 36.99 | 34.72 | at least 30 (stretch) |
+| least slope (mV/dec) | 63.43 | 54.82 | 50.00 | 50.07 | 54.97 | at least 45 |
+| greatest slope (mV/dec) | 68.61 | 80.01 | 55.22 | 55.57 | 80.08 | at most 90 |
+| bandwidth at 10 nA (kHz) | 139.5 | 102.2 | 148.8 | 213.1 | 147.1 | at least 20 |
+| fixed-pattern noise (mV, sigma) | 2.472 | 2.438 | 2.480 | 2.500 | 2.445 | at most 8 |
+| settling (us) | 33.77 | 34.50 | 25.87 | 20.93 | 27.36 | at most 50 |
+| COL at 50 nA (mV) | 513.3 | 409.3 | 232.8 | 601.7 | 778.1 | |
+| highest deselected source (mV) | 1017.5 | 880.0 | 652.7 | 1004.7 | 1233.2 | below VDD |
+| supply at 1.8 V (uA) | 8.556 | 8.570 | 8.326 | 8.534 | 8.726 | at most 10 |
+| reach swing (mV) | 131.1 | 143.1 | 103.9 | 104.3 | 143.4 | at least 90 |
+| model slope error (%, worst of three currents) | | | 6.95 | | | at most 25 |
+| model bandwidth error (%, worst of three currents) | | | 6.20 | | | at most 25 |
+| supply rejection at 1 kHz (dB, least of three currents) | 35.74 | 33.19 | 36.92 | 36.89 | 33.69 | at least 30 (stretch) |
 
-The slow process at 1.62 V settles in at most 24.09 us at 0 C, 28.06 us at 27 C, 30.60 us at 45 C and 31.88 us at 60 C (`settling_midrange`), which is the slowest case of the column. Settling towards the brighter pixel takes 1.2 to 1.7 us at every corner, so the dim direction always sets `t_settle`. The pixel's bounding box is 1440 um2 against 1600 um2.
+The model errors are given at their worst corner only (ss_cold at 50 nA for both). The slow process at 1.62 V settles in at most 32.53 us at 0 C, 37.30 us at 27 C, 40.27 us at 45 C and 41.61 us at 60 C (`settling_midrange`), which is the slowest case of the column. Settling towards the brighter pixel takes under 2 us at every corner, so the dim direction always sets `t_settle`. The pixel's bounding box is 1440 um2 against 1600 um2.
 
-LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. The extracted wiring is 59.68 fF in `logpixel`, 56.44 fF in `logpixel_dummy`, 11.75 fF in `column_bias` and 600.2 fF in `column8`.
+LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the same benches at tt with 500 samples.
 
 `tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value.
 
-## Hand sizing of this change
+## Sizing
 
-Three sizes changed by hand in this change, each against one row, and the sizing search will replace them.
+`bin/hipla size` (or `make size`) starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time along geometric ladders, in steps of four, two and then one ladder place, keeping the candidate with the greatest least margin. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch, slopes are scaled by 1.032 and settling times by 1.17 for the model's measured error, MS keeps W of at least 4 um because the model does not predict supply rejection, and the keeper must carry 10 to 50 nA at every corner. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, and the one with the greater least margin in ngspice is written, together with the model's figure and margin of every row at every corner.
 
-| attempt | change | figure | source |
-|---|---|---|---|
-| 1 | MS 1 / 0.15 to 4 / 0.15, VLOAD through 10 Hz | supply rejection 34.23 to 37.32 dB on the schematic, 34.33 to 37.52 dB extracted | `signoff sim signoff/column8.toml psrr --schematic --samples 0`, then the sign-off run |
-| 2 | keeper 0.42 / 8 on the mirror's gate, mirror 2 / 4 to 10 / 2 | keeper 19.3 to 35.9 nA; with the mirror at 2 / 4 the same keeper would carry 166 to 230 nA | `doc/studies/keeper_current.sp` |
-| 3 | MF kept at 4 / 1 | settling 31.88 us worst (ss, 1.62 V, 60 C), fixed-pattern noise 2.45 mV worst | the sign-off run |
+| figure | hand-picked | sized |
+|---|---|---|
+| least margin, model | 0.1032 | 0.1099 |
+| least margin, ngspice on the schematic | 0.1033 | 0.1101 |
+| least margin, extracted sign-off | 0.103 (slope_max, 80.69 mV/dec at ss_hot) | 0.110 (slope_max, 80.08 mV/dec at ff_hot) |
+| supply, worst (uA) | 4.731 | 8.726 |
+| settling, worst (us) | 31.88 | 41.61 |
 
-MF at 4 / 1 meets both rows that bound it, so it was not changed. Settling bounds its gate area from above and the fixed-pattern noise rows bound it from below.
+The search gains 0.007 on the binding slope window and pays for it with the supply and settling margins, which fall from 0.53 to 0.13 and from 0.36 to 0.17. The least-margin goal asks for exactly that, but a goal that weighed power would keep the 2 uA bias. The search evaluated 133 candidates in 9 steps and took 865 to 1256 s on 8 cores, most of it the two ngspice checks (1530 runs) and the 54 table runs of the model. A plain grid over the same ladders would need 1.2e15 runs to find a design by simulation alone (1.5e12 points of 765 runs each). A second run wrote a byte-identical file. CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it.
 
 ## Faults
 
