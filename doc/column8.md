@@ -102,8 +102,8 @@ Each fault is a patch under `tests/faults/` that signoff plants in a copy of the
 
 | fault | row | result |
 |---|---|---|
-| `follower_min_area`, MF at 0.42 / 0.15 um | `fpn` | caught, 60.42 mV sigma |
-| `photodiode_4x_slope`, D at 40 x 40 um | `slope_min_extremes` | caught, 32.76 mV/dec at ss_hot |
-| `photodiode_4x_bandwidth`, the same patch | `bandwidth_extremes` | not caught, 28.40 kHz at ss_hot, a listed miss |
+| `follower_min_area`, MF at 0.42 / 0.15 um | `fpn` | caught, 55.50 mV sigma |
+| `photodiode_4x_slope`, D at 40 x 40 um | `slope_min_extremes` | caught, 32.43 mV/dec at ss_hot |
+| `photodiode_4x_bandwidth`, the same patch | `bandwidth_extremes` | not caught, 28.43 kHz at ss_hot, a listed miss |
 
 signoff's faults check judges only the named row on a patched copy. `bin/hipla fault-copies` builds each copy again, runs `signoff run --only drc,lvs` in it and reads the copy's `build/signoff/column8/report.json`, and it fails unless drc and lvs both pass, because a copy with broken wiring can fail a row for the wrong reason.
