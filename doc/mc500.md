@@ -7,7 +7,7 @@ The column slice is simulated on its extracted netlists with 500 fixed-seed mism
     signoff sim signoff/column8.toml ac --samples 500 --corner tt --at temp=27
     signoff sim signoff/column8.toml settle --samples 500 --corner tt --at temp=27
 
-The row settling_midrange is swept over 0, 27, 45, 60 C, which would add these temperatures to the corner. Every bench is therefore held at the corner's own temperature with `--at`, so that each sample is run once.
+The row settling_midrange is run at 0, 27, 45 and 60 C, which would add these temperatures to the corner. Every bench is therefore held at the corner's own temperature with `--at`, so that each sample is run once.
 
 The figures are read from every sample's `run.log`, 500 samples a bench:
 
@@ -15,18 +15,20 @@ The figures are read from every sample's `run.log`, 500 samples a bench:
 - `build/signoff/column8.sim.ac/spec/ac/tt_temp_27.0_sample_N/run.log`
 - `build/signoff/column8.sim.settle/spec/settle/tt_temp_27.0_sample_N/run.log`
 
+You regenerate this page with `make mc500`.
+
 ## Limits
 
-Each row is judged on its worst sample, the one with the least margin to the limit, unless it is a sigma row.
+Each row is judged on its worst sample, the one with the least margin to the limit, unless it is a sigma row. Rows that name other corners or a sweep are left out.
 
 | Row | Figure | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| source_room | dc.source_room | at least 0 | 788.5 | mV | sample 465 | met |
-| slope_min | dc.slope_min | at least 45 | 63.931 | mV/dec | sample 113 | met |
-| slope_max | dc.slope_max | at most 90 | 69.076 | mV/dec | sample 82 | met |
-| fpn | dc.vout_10n | sigma at most 8 | 2.3311 | mV | sigma of 500 samples | met |
-| bandwidth | ac.f3db | at least 20 | 134.97 | kHz | sample 328 | met |
-| settling | settle.t_settle | at most 50 | 25.692 | us | sample 219 | met |
+| source_room | dc.source_room | at least 0 | 774.1 | mV | sample 276 | met |
+| slope_min | dc.slope_min | at least 45 | 63.406 | mV/dec | sample 61 | met |
+| slope_max | dc.slope_max | at most 90 | 68.626 | mV/dec | sample 133 | met |
+| fpn | dc.vout_10n | sigma at most 8 | 2.839 | mV | sigma of 500 samples | met |
+| bandwidth | ac.f3db | at least 20 | 139.27 | kHz | sample 89 | met |
+| settling | settle.t_settle | at most 50 | 34.152 | us | sample 201 | met |
 
 ## Figures
 
@@ -34,14 +36,14 @@ Sample numbers are given in parentheses.
 
 | Figure | Unit | Samples | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|---|
-| dc.slope_min | mV/dec | 500 | 63.963 | 0.010632 | 63.931 (113) | 63.994 (225) |
-| dc.slope_max | mV/dec | 500 | 69.066 | 0.0040554 | 69.044 (305) | 69.076 (82) |
-| dc.vout_10n | mV | 500 | 589.19 | 2.3311 | 582.29 (9) | 597.13 (311) |
-| dc.vcol_min | mV | 500 | 541.82 | 2.3319 | 534.9 (9) | 549.76 (311) |
-| dc.swing | mV | 500 | 132.05 | 0.01235 | 132.01 (113) | 132.09 (117) |
-| dc.source_max | mV | 500 | 1003.5 | 2.4533 | 997.35 (369) | 1011.5 (465) |
-| dc.source_room | mV | 500 | 796.5 | 2.453 | 788.5 (465) | 802.65 (369) |
-| ac.f3db | kHz | 500 | 135.58 | 0.20338 | 134.97 (328) | 136.14 (475) |
-| settle.t_settle | us | 500 | 25.009 | 0.24715 | 24.172 (330) | 25.692 (219) |
-| settle.t_to_dim | us | 500 | 25.009 | 0.24715 | 24.172 (330) | 25.692 (219) |
-| settle.t_to_bright | us | 500 | 1.3831 | 0.031672 | 1.2949 (478) | 1.4763 (311) |
+| dc.slope_min | mV/dec | 500 | 63.465 | 0.019158 | 63.406 (61) | 63.532 (133) |
+| dc.slope_max | mV/dec | 500 | 68.59 | 0.0097872 | 68.559 (61) | 68.626 (133) |
+| dc.vout_10n | mV | 500 | 560.24 | 2.839 | 551.78 (127) | 568.03 (157) |
+| dc.vcol_min | mV | 500 | 513.2 | 2.8345 | 504.76 (127) | 520.98 (157) |
+| dc.swing | mV | 500 | 131.07 | 0.02768 | 130.98 (61) | 131.17 (133) |
+| dc.source_max | mV | 500 | 1018.9 | 2.4583 | 1011.5 (274) | 1025.9 (276) |
+| dc.source_room | mV | 500 | 781.11 | 2.4585 | 774.1 (276) | 788.54 (274) |
+| ac.f3db | kHz | 500 | 139.73 | 0.1119 | 139.27 (89) | 140.01 (65) |
+| settle.t_settle | us | 500 | 33.478 | 0.21861 | 32.829 (416) | 34.152 (201) |
+| settle.t_to_dim | us | 500 | 33.478 | 0.21861 | 32.829 (416) | 34.152 (201) |
+| settle.t_to_bright | us | 500 | 0.67239 | 0.026059 | 0.59854 (201) | 0.77225 (89) |
