@@ -29,15 +29,6 @@ namespace eval ::hipla::junction {
     variable gmin 1e-15
 }
 
-# Kit folder under PDK_ROOT
-proc ::hipla::junction::kit {} {
-    set pdk /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
-        set pdk $::env(PDK_ROOT)
-    }
-    return [file join $pdk sky130A]
-}
-
 proc ::hipla::junction::models_file {kit} {
     return [file join $kit libs.tech combined continuous models_diodes.spice]
 }

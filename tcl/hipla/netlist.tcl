@@ -3,6 +3,7 @@
 package require hipla::params
 package require hipla::pocket
 package require hipla::junction
+package require hipla::kit
 
 namespace eval ::hipla::netlist {
     variable generator "bin/hipla netlist"
@@ -117,7 +118,7 @@ proc ::hipla::netlist::write_all {params source root} {
         cells/column_bias.spice [column_bias $params $source] \
         cells/column8.spice [column8 $params $source] \
         signoff/column8.param [bench_params $params $source] \
-        signoff/pocket.spice [pocket_model [::hipla::junction::kit]]]
+        signoff/pocket.spice [pocket_model [::hipla::kit::root]]]
     dict for {path text} $outputs {
         set target [file join $root $path]
         file mkdir [file dirname $target]
