@@ -21,7 +21,7 @@ $(GDS) &: design/column8.params $(wildcard layout/*.tcl) tcl/hipla/params.tcl tc
 	mkdir -p build/gds
 	$(MAGIC) layout/column8.tcl < /dev/null
 
-test:
+test: tables
 	tclsh tests/all.tcl
 
 signoff: all
@@ -30,23 +30,21 @@ signoff: all
 clean:
 	rm -rf build
 
-# Device tables, one ngspice job a table
-TABLE_DEVICES = nfet_01v8 pfet_01v8
-TABLE_CORNERS = tt ss_hot ss_cold ff_cold ff_hot
-TABLE_LENGTHS = 0.15 0.25 0.5 1 2 4
-# The settling_midrange row's inner temperatures need the nfet at the slow corner only
-TABLE_INNER = ss_hot_t0 ss_hot_t27 ss_hot_t45 ss_hot_t60
-TABLES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),\
-	$(foreach length,$(TABLE_LENGTHS),build/tables/gmid_$(device)_$(corner)_l$(length).txt))) \
-	$(foreach corner,$(TABLE_INNER),$(foreach length,$(TABLE_LENGTHS),build/tables/gmid_nfet_01v8_$(corner)_l$(length).txt))
+# Device tables, one ngspice job a table: the nfet at each committed size and
+# corner point, and for the sizing search the whole size grid
+TABLES := $(shell tclsh bin/hipla tables -list)
+GRID := $(shell tclsh bin/hipla tables -grid -list)
 TABLE_SOURCES = signoff/column8.limits.toml tcl/hipla/gmid.tcl tcl/hipla/kit.tcl \
 	tcl/hipla/spec.tcl tcl/hipla/spice.tcl tcl/hipla/toml.tcl
 
-.PHONY: tables
+.PHONY: tables grid
 
-# Check the list against the limits file once every table is there
+# Check each list against the parameter and limits files once every table is there
 tables: $(TABLES)
 	@bin/hipla tables -check $(TABLES)
+
+grid: $(GRID)
+	@bin/hipla tables -grid -check $(GRID)
 
 build/tables/%.txt: $(TABLE_SOURCES)
 	bin/hipla tables $@
@@ -55,7 +53,7 @@ build/tables/%.txt: $(TABLE_SOURCES)
 # candidate checked in ngspice before the file is written
 .PHONY: size
 
-size: tables
+size: grid
 	bin/hipla size
 
 # Mismatch at the typical corner, 500 samples a bench on the extracted netlists

@@ -9,8 +9,13 @@ namespace eval ::hipla::gmid {
     variable title "hipla::gmid 0.1 table"
     variable devices {nfet_01v8 pfet_01v8}
     variable polarity {nfet_01v8 1 pfet_01v8 -1}
-    variable lengths {0.15 0.25 0.5 1 2 4}
-    variable width 1
+    # Grid of device sizes in um, two places an octave with the kit's width and
+    # length bin edges on it (W 0.55, 1, 3, 5, 7 and L 0.18, 0.25, 0.5, 1, 2, 4, 8)
+    variable widths {0.42 0.55 0.75 1 1.4 2 3 4 5 7 10 14 20}
+    variable lengths {0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
+
+    # Devices of the pixel and its column bias by their parameter file keys
+    variable roles {load follower select keeper mirror}
 
     # Bias grid in V, pfet values mirrored
     # The 10 mV gate step puts six or more points in every decade of weak-inversion current.
@@ -38,44 +43,85 @@ proc ::hipla::gmid::is_number {value} {
     return [regexp "^${real}\$" $value]
 }
 
-# Table file name, for example gmid_nfet_01v8_tt_l0.15.txt
-proc ::hipla::gmid::file_name {device corner length} {
-    return gmid_${device}_${corner}_l$length.txt
+# Size as written in a table name, plain decimal without trailing zeros
+proc ::hipla::gmid::size_text {value} {
+    if {![is_number $value] || $value <= 0} {
+        error "gmid: the size '$value' is not a positive number"
+    }
+    set text [format %.4f $value]
+    return [string trimright [string trimright $text 0] .]
 }
 
-# Device, corner and length from a table file name
+# Table file name, for example gmid_nfet_01v8_tt_w4_l0.15.txt
+proc ::hipla::gmid::file_name {device corner width length} {
+    return gmid_${device}_${corner}_w[size_text $width]_l[size_text $length].txt
+}
+
+# Device, corner, width and length from a table file name
 proc ::hipla::gmid::parse_name {path} {
     variable devices
-    set pattern "^gmid_([join $devices |])_(\\w+)_l(\[0-9.\]+)\\.txt\$"
-    if {![regexp $pattern [file tail $path] -> device corner length]
-            || ![string is double -strict $length] || $length < 0.15} {
-        error "gmid: '[file tail $path]' is not a table name (gmid_DEVICE_CORNER_lLENGTH.txt with\
-            DEVICE one of [join $devices {, }] and LENGTH at least 0.15 um)"
+    set pattern "^gmid_([join $devices |])_(\\w+?)_w(\[0-9.\]+)_l(\[0-9.\]+)\\.txt\$"
+    if {![regexp $pattern [file tail $path] -> device corner width length]
+            || ![string is double -strict $width] || ![string is double -strict $length]
+            || $width < 0.42 || $length < 0.15} {
+        error "gmid: '[file tail $path]' is not a table name (gmid_DEVICE_CORNER_wWIDTH_lLENGTH.txt\
+            with DEVICE one of [join $devices {, }], WIDTH at least 0.42 um and LENGTH at least 0.15 um)"
     }
-    return [list $device $corner $length]
+    return [list $device $corner $width $length]
 }
 
-# Every table file name for the corners of a limits file
-# The inner temperatures that rows sweep at a corner get nfet tables only,
-# because the pixel model is the only reader at those points.
-proc ::hipla::gmid::expected {{limits {}}} {
+# Corner points of a limits file: its corners, then the inner temperatures
+# that rows sweep, which the pixel model reads too
+proc ::hipla::gmid::points {spec} {
+    return [concat [::hipla::spec::corner_names $spec] [inner_corners $spec]]
+}
+
+proc ::hipla::gmid::default_limits {limits} {
     variable root
-    variable devices
-    variable lengths
     if {$limits eq {}} {
-        set limits [file join $root signoff column8.limits.toml]
+        return [file join $root signoff column8.limits.toml]
     }
-    set spec [::hipla::spec::read $limits]
-    set inner [inner_corners $spec]
-    set names {}
-    foreach device $devices {
-        set corners [::hipla::spec::corner_names $spec]
-        if {$device eq "nfet_01v8"} {
-            lappend corners {*}$inner
+    return $limits
+}
+
+# Sizes of the devices in a parameter dict, each once, as W L pairs
+proc ::hipla::gmid::sizes {params} {
+    variable roles
+    set pairs {}
+    foreach role $roles {
+        if {![dict exists $params $role w] || ![dict exists $params $role l]} {
+            error "gmid: the parameters give no size of the $role"
         }
-        foreach corner $corners {
+        set pair [list [size_text [dict get $params $role w]] [size_text [dict get $params $role l]]]
+        if {$pair ni $pairs} {
+            lappend pairs $pair
+        }
+    }
+    return $pairs
+}
+
+# Table names of the nfet at the committed sizes, one a device and corner point
+proc ::hipla::gmid::committed {params {limits {}}} {
+    set spec [::hipla::spec::read [default_limits $limits]]
+    set names {}
+    foreach corner [points $spec] {
+        foreach pair [sizes $params] {
+            lappend names [file_name nfet_01v8 $corner {*}$pair]
+        }
+    }
+    return $names
+}
+
+# Table names of the nfet over the whole size grid at every corner point
+proc ::hipla::gmid::grid {{limits {}}} {
+    variable widths
+    variable lengths
+    set spec [::hipla::spec::read [default_limits $limits]]
+    set names {}
+    foreach corner [points $spec] {
+        foreach width $widths {
             foreach length $lengths {
-                lappend names [file_name $device $corner $length]
+                lappend names [file_name nfet_01v8 $corner $width $length]
             }
         }
     }
@@ -147,9 +193,8 @@ proc ::hipla::gmid::instance {device} {
     return m.xm.msky130_fd_pr__$device
 }
 
-# SPICE deck that sweeps one device at one corner and length
-proc ::hipla::gmid::deck {kit device corner length} {
-    variable width
+# SPICE deck that sweeps one device at one corner and size
+proc ::hipla::gmid::deck {kit device corner width length} {
     variable gate
     variable drain
     variable body
@@ -183,8 +228,7 @@ proc ::hipla::gmid::deck {kit device corner length} {
 }
 
 # Sweep one device in its own run folder and return the table
-proc ::hipla::gmid::simulate {folder kit device corner length} {
-    variable width
+proc ::hipla::gmid::simulate {folder kit device corner width length} {
     variable drain
     variable body
     variable polarity
@@ -195,7 +239,7 @@ proc ::hipla::gmid::simulate {folder kit device corner length} {
     set ut [expr {$k_over_q * ($temp + 273.15)}]
     set gates [gate_axis]
 
-    set figures [::hipla::spice::run $folder [deck $kit $device $corner $length] {sweeps}]
+    set figures [::hipla::spice::run $folder [deck $kit $device $corner $width $length] {sweeps}]
     set sweeps [expr {[llength $drain] * [llength $body]}]
     if {[dict get $figures sweeps] != $sweeps} {
         error "gmid: $folder ran [dict get $figures sweeps] sweeps, not $sweeps"
@@ -634,13 +678,13 @@ proc ::hipla::gmid::build {path {runs {}} {limits {}}} {
         set limits [file join $root signoff column8.limits.toml]
     }
     set start [clock milliseconds]
-    lassign [parse_name $path] device corner_name length
+    lassign [parse_name $path] device corner_name width length
     set spec [::hipla::spec::read $limits]
     set corner [corner $spec $corner_name]
     set kit [::hipla::kit::root]
 
     set folder [file join $runs [file rootname [file tail $path]]]
-    set table [simulate $folder $kit $device $corner $length]
+    set table [simulate $folder $kit $device $corner $width $length]
     write_table $path $table
     set rows [llength [dict get $table data id]]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
