@@ -99,17 +99,17 @@ test size-2.3 {no margins fail} -body {
     ::hipla::size::least {}
 } -returnCodes error -result {size: no margins to take the least of}
 
-test size-2.4 {a candidate that meets the constraints ranks first, in both orders} -body {
+test size-2.4 {without an admitted candidate, one that meets the constraints comes closer, in both orders} -body {
     set kept {ok 1 least 0.05}
     set broken {ok 0 least 0.30}
-    list [::hipla::size::better $kept $broken] [::hipla::size::better $broken $kept]
+    list [::hipla::size::closer $kept $broken] [::hipla::size::closer $broken $kept]
 } -result {1 0}
 
-test size-2.5 {the greater least margin ranks first, in both orders, and equals do not} -body {
-    set lower {ok 1 least 0.08}
-    set higher {ok 1 least 0.11}
-    list [::hipla::size::better $higher $lower] [::hipla::size::better $lower $higher] \
-        [::hipla::size::better $lower $lower]
+test size-2.5 {without an admitted candidate, the greater least margin comes closer, in both orders} -body {
+    set lower {ok 1 least -0.08}
+    set higher {ok 1 least -0.01}
+    list [::hipla::size::closer $higher $lower] [::hipla::size::closer $lower $higher] \
+        [::hipla::size::closer $lower $lower]
 } -result {1 0 0}
 
 test size-2.6 {the score leaves the area out and falls to a broken constraint} -body {
@@ -122,6 +122,138 @@ test size-2.6 {the score leaves the area out and falls to a broken constraint} -
     set kept [::hipla::size::score [lrange $entries 0 1]]
     list [dict get $score ok] [dict get $score worst row] [dict get $kept ok] [dict get $kept least]
 } -result {0 keeper_high 1 0.30}
+
+# Ranking by sorted margins
+# Score of a candidate from plain margins, each row with the same error band
+proc margins_score {margins {band 0.03} {constraint 0.5}} {
+    set entries {}
+    set index 0
+    foreach margin $margins {
+        lappend entries [dict create row row$index corner tt margin $margin kind row band $band]
+        incr index
+    }
+    lappend entries [dict create row area corner tt margin 0.1 kind row band 0.0]
+    lappend entries [dict create row headroom corner tt margin $constraint kind constraint]
+    return [::hipla::size::score $entries]
+}
+
+proc choose_of {scores} {
+    return [::hipla::size::choose $scores [::hipla::size::anchor $scores]]
+}
+
+test size-2.7 {a candidate just under zero on one row is refused however good its other margins} -body {
+    set under [margins_score {-0.001 0.9 0.9 0.9}]
+    set plain [margins_score {0.05 0.06 0.07 0.08}]
+    list [choose_of [list $under $plain]] [choose_of [list $plain $under]] \
+        [::hipla::size::admitted $under [::hipla::size::anchor [list $under $plain]]]
+} -result {1 0 0}
+
+test size-2.8 {a constraint just under zero or an area under zero is refused} -body {
+    set broken [margins_score {0.2 0.9 0.9 0.9} 0.03 -0.001]
+    set plain [margins_score {0.05 0.06 0.07 0.08}]
+    set entries [dict get [margins_score {0.2 0.9}] margins]
+    set area [::hipla::size::score [list {row row0 corner tt margin 0.2 kind row band 0.0} \
+        {row area corner tt margin -0.01 kind row band 0.0}]]
+    list [choose_of [list $broken $plain]] [::hipla::size::held $area] [choose_of [list $area $plain]]
+} -result {1 0 1}
+
+test size-2.9 {two margin lists that differ only in their second least entry, in both orders} -body {
+    set low [margins_score {0.10 0.20 0.40 0.50}]
+    set high [margins_score {0.10 0.30 0.40 0.50}]
+    list [choose_of [list $low $high]] [choose_of [list $high $low]]
+} -result {1 0}
+
+test size-2.10 {the least margin within the model's error ties and the next margins decide} -body {
+    set binding [margins_score {0.110 0.13 0.15 0.20}]
+    set roomy [margins_score {0.085 0.13 0.30 0.50}]
+    set far [margins_score {0.075 0.13 0.60 0.90}]
+    list [choose_of [list $binding $roomy]] [choose_of [list $roomy $binding]] \
+        [choose_of [list $binding $far]] [choose_of [list $far $binding]]
+} -result {1 0 0 1}
+
+test size-2.11 {a second margin within its band falls through to the third, in both orders} -body {
+    set first [margins_score {0.10 0.21 0.30 0.60}]
+    set second [margins_score {0.10 0.20 0.50 0.60}]
+    list [choose_of [list $first $second]] [choose_of [list $second $first]]
+} -result {1 0}
+
+test size-2.12 {margins level at every place go to the greater sorted list, in both orders} -body {
+    set first [margins_score {0.100 0.20 0.30}]
+    set second [margins_score {0.101 0.20 0.30}]
+    list [choose_of [list $first $second]] [choose_of [list $second $first]]
+} -result {1 0}
+
+test size-2.13 {without a candidate that holds every margin, the closest ranks first} -body {
+    set near [margins_score {-0.01 0.5}]
+    set far [margins_score {-0.20 0.9}]
+    list [choose_of [list $far $near]] [choose_of [list $near $far]] [::hipla::size::anchor [list $far $near]]
+} -result {1 0 {}}
+
+test size-2.14 {the anchor is the best held least margin with its band, in both orders} -body {
+    set low [margins_score {0.08 0.5} 0.02]
+    set high [margins_score {0.11 0.5} 0.04]
+    set unheld [margins_score {0.30 0.5} 0.01 -0.1]
+    list [::hipla::size::anchor [list $low $high $unheld]] [::hipla::size::anchor [list $unheld $high $low]]
+} -result {{least 0.11 band 0.04 row row0} {least 0.11 band 0.04 row row0}}
+
+test size-2.15 {the model's error of a figure in margin units, and an unknown figure fails} -body {
+    list [format %.4f [::hipla::size::error_band slope_max 80.0 90]] \
+        [catch {::hipla::size::error_band vout 1.0 2.0} message] $message
+} -result {0.0329 1 {size: no model error is known for the figure vout}}
+
+test size-2.16 {margin lists of different lengths cannot be ranked} -body {
+    choose_of [list [margins_score {0.1 0.2}] [margins_score {0.1 0.2 0.3}]]
+} -returnCodes error -result {size: the candidates to choose from hold different numbers of margins}
+
+# Stand-in where each ibias step gives 0.02 of slope margin (0.6 of its band)
+# for 0.08 of settling margin: pairwise near-ties would walk up every step
+proc walk {params point} {
+    set step [expr {round(4.0 * log([dict get $params ibias] / 2e-6) / log(2.0))}]
+    set figures [dict create slope_min {value 60.0 sigma 0.0} \
+        slope_max [list value [expr {80.0 + 1.8 * $step}] sigma 0.0] \
+        bandwidth {value 100e3 sigma 0.0} fpn {value 2e-3 sigma 0.0} \
+        settling [list value [expr {(40.0 - 4.0 * $step) * 1e-6}] sigma 0.0] \
+        supply {value 5e-6 sigma 0.0} area {value 1440.0 sigma 0.0} headroom {value 0.4 limit 0.15} \
+        keeper {low 20e-9 high 30e-9}]
+    set result {}
+    foreach figure [dict get $point figures] {
+        dict set result $figure [dict get $figures $figure]
+    }
+    return $result
+}
+
+test size-2.17 {a chain of near-ties does not walk the least margin down} -body {
+    set saved [list $::hipla::size::axes $::hipla::size::slope_factor $::hipla::size::settle_factor]
+    set axes {}
+    dict for {axis range} $::hipla::size::axes {
+        set value [::hipla::size::get $::start $axis]
+        dict set axes $axis [list $value $value]
+    }
+    dict set axes ibias {2e-6 4e-6}
+    set ::hipla::size::axes $axes
+    set ::hipla::size::slope_factor 1.0
+    set ::hipla::size::settle_factor 1.0
+    set result [::hipla::size::search $start $plan $tables -evaluator walk -levels {2 1} \
+        -report {apply {{line} {puts $line}}}]
+    lassign $saved ::hipla::size::axes ::hipla::size::slope_factor ::hipla::size::settle_factor
+    set cache [dict get $result cache]
+    set best [dict get $cache [dict get $result best]]
+    set first [dict get $cache [lindex [::hipla::size::ranked $cache] 0]]
+    list [dict get $best params ibias] [format %.4f [dict get $best least]] \
+        [expr {[dict get $first params ibias] eq [dict get $best params ibias]}]
+} -result {2.38e-6 0.0911 1}
+
+test size-2.18 {ngspice margins carry the model's error of their row and rank by the same rule} -body {
+    set tight [dict create slope_max_extremes {met {80.10 mV/dec (at most 90) at ss_hot sample 3}} \
+        settling_midrange {met {41.0 us (at most 50) at ss_hot sample 1}}]
+    set roomy [dict create slope_max_extremes {met {81.50 mV/dec (at most 90) at ss_hot sample 3}} \
+        settling_midrange {met {33.0 us (at most 50) at ss_hot sample 1}}]
+    set scores [lmap rows [list $tight $roomy] {
+        ::hipla::size::score [::hipla::size::checked_entries $rows $plan]
+    }]
+    set bands [lmap entry [dict get [lindex $scores 0] margins] {format %.4f [lindex $entry 1]}]
+    list $bands [choose_of $scores] [choose_of [lreverse $scores]]
+} -result {{0.0329 0.0549} 1 0}
 
 # Grid
 test size-3.0 {the search starts from the hand-picked sizes} -body {

@@ -74,6 +74,25 @@ namespace eval ::hipla::size {
     # window 3 % low and gives away margin on the greatest slope.
     variable slope_factor 1.032
 
+    # The model's error per figure, as a share of the held figure. Two candidates
+    # whose margins differ by less than it are not told apart. Slopes: the
+    # extracted sign-off of the sized column read 80.08 mV/dec at ff_hot where
+    # the model gave 77.26 (3.65 %). Bandwidth: the worst predict_bandwidth error
+    # of that sign-off (6.20 % at ss_cold, 50 nA). Settling: the model times
+    # settle_factor reads 1.003 to 1.067 of the settle bench on the hand-picked
+    # sizes. Fixed-pattern noise: 2.86 mV in the model against 2.40 mV from 40
+    # samples of the dc bench on the schematic. Supply: 8.674 uA in the model
+    # against 8.726 uA from the supply bench at ff_hot. The area is drawn exactly.
+    variable errors {
+        slope_min 0.037
+        slope_max 0.037
+        bandwidth 0.062
+        settling  0.067
+        fpn       0.19
+        supply    0.01
+        area      0.0
+    }
+
     # Keeper current at every corner, and the mirror slave's room above V_DSsat, in A and V
     variable keeper_window {10e-9 50e-9}
     variable headroom 0.05
@@ -134,13 +153,106 @@ proc ::hipla::size::least {entries} {
     return $best
 }
 
-# Whether score a ranks above score b: a candidate that meets the constraints
-# first, then the greater least margin, and the earlier of equals
-proc ::hipla::size::better {a b} {
+# Whether score a comes closer than score b to meeting every row: a candidate
+# that meets the constraints first, then the greater least margin
+proc ::hipla::size::closer {a b} {
     if {[dict get $a ok] != [dict get $b ok]} {
         return [expr {[dict get $a ok] > [dict get $b ok]}]
     }
     return [expr {[dict get $a least] > [dict get $b least]}]
+}
+
+# Best least margin of the scores that hold every margin, with the model's
+# error of its row in margin units, or nothing where none holds them all
+proc ::hipla::size::anchor {scores} {
+    set best {}
+    foreach score $scores {
+        if {![held $score]} continue
+        if {$best eq {} || [dict get $score least] > [dict get $best least]} {
+            set best [dict create least [dict get $score least] band [dict get $score worst band] \
+                row [dict get $score worst row]]
+        }
+    }
+    return $best
+}
+
+# Whether a score holds every margin, rows, area and constraints alike
+proc ::hipla::size::held {score} {
+    return [expr {[dict get $score ok] == 1 && [dict get $score floor] >= 0}]
+}
+
+# Whether a score is admitted: every margin held, and its least margin within
+# the model's error of the best least margin of the whole search
+proc ::hipla::size::admitted {score anchor} {
+    if {$anchor eq {} || ![held $score]} {
+        return 0
+    }
+    return [expr {[dict get $score least] >= [dict get $anchor least] - [dict get $anchor band]}]
+}
+
+# Index of the score that ranks first, the first of equals
+# Admitted scores are compared by their row margins sorted from the least up.
+# At each place the scores more than the model's error below the best one
+# there drop out, and the one anchored at the best keeps a chain of small
+# steps from walking a margin down. Scores left level at every place are
+# taken in plain order of their sorted margins. Where nothing is admitted,
+# the score closest to meeting every row ranks first.
+proc ::hipla::size::choose {scores anchor} {
+    if {[llength $scores] == 0} {
+        error "size: no candidates to choose from"
+    }
+    set left {}
+    set index 0
+    foreach score $scores {
+        if {[admitted $score $anchor]} {
+            lappend left $index
+        }
+        incr index
+    }
+    if {[llength $left] == 0} {
+        set pick 0
+        for {set index 1} {$index < [llength $scores]} {incr index} {
+            if {[closer [lindex $scores $index] [lindex $scores $pick]]} {
+                set pick $index
+            }
+        }
+        return $pick
+    }
+
+    # Drop, place by place, the scores beyond the model's error of the best
+    set count [llength [dict get [lindex $scores [lindex $left 0]] margins]]
+    foreach index $left {
+        if {[llength [dict get [lindex $scores $index] margins]] != $count} {
+            error "size: the candidates to choose from hold different numbers of margins"
+        }
+    }
+    for {set place 1} {$place < $count && [llength $left] > 1} {incr place} {
+        set best {}
+        foreach index $left {
+            set entry [lindex [dict get [lindex $scores $index] margins] $place]
+            if {$best eq {} || [lindex $entry 0] > [lindex $best 0]} {
+                set best $entry
+            }
+        }
+        lassign $best top band
+        set left [lmap index $left {
+            set entry [lindex [dict get [lindex $scores $index] margins] $place]
+            expr {[lindex $entry 0] >= $top - $band ? $index : [continue]}
+        }]
+    }
+
+    # Take the greatest sorted margins of those left
+    set pick [lindex $left 0]
+    foreach index [lrange $left 1 end] {
+        foreach mine [dict get [lindex $scores $index] margins] theirs [dict get [lindex $scores $pick] margins] {
+            if {[lindex $mine 0] > [lindex $theirs 0]} {
+                set pick $index
+                break
+            }
+            if {[lindex $mine 0] < [lindex $theirs 0]} break
+        }
+    }
+    return $pick
 }
 
 # Grid
@@ -498,6 +610,15 @@ proc ::hipla::size::measure {params point tables} {
     return $result
 }
 
+# Model's error of a figure in margin units at a held value
+proc ::hipla::size::error_band {figure held limit} {
+    variable errors
+    if {![dict exists $errors $figure]} {
+        error "size: no model error is known for the figure $figure"
+    }
+    return [expr {[dict get $errors $figure] * abs($held) / abs($limit)}]
+}
+
 # Margin table of one candidate: every row at every point, then the constraints
 proc ::hipla::size::table {plan results} {
     variable sigmas
@@ -523,7 +644,8 @@ proc ::hipla::size::table {plan results} {
                 set held [expr {$held * $slope_factor}]
             }
             lappend entries [dict create row $name corner $label figure $value held $held \
-                margin [margin $held $bound $limit] bound $bound limit $limit unit $unit kind row]
+                margin [margin $held $bound $limit] bound $bound limit $limit unit $unit kind row \
+                band [error_band $figure $held $limit]]
         }
     }
 
@@ -547,8 +669,9 @@ proc ::hipla::size::table {plan results} {
 }
 
 # Score of a margin table: the least margin of the rows whose figure the sizes
-# move, and whether every constraint holds
-# The area is fixed by the pixel pitch and stays in the table.
+# move, whether every constraint holds, the least margin of all entries, and
+# the row margins sorted from the least up, each with the model's error
+# The area is fixed by the pixel pitch and is held, but not ranked.
 proc ::hipla::size::score {entries} {
     set rows {}
     set constraints {}
@@ -565,7 +688,22 @@ proc ::hipla::size::score {entries} {
         set ok 0
         set worst [least $constraints]
     }
-    return [dict create ok $ok least [dict get $worst margin] worst $worst]
+    set margins [lsort -real -index 0 [lmap entry $rows {
+        list [dict get $entry margin] [band $entry]
+    }]]
+    if {![dict exists $worst band]} {
+        dict set worst band [band $worst]
+    }
+    return [dict create ok $ok least [dict get $worst margin] worst $worst \
+        floor [dict get [least $entries] margin] margins $margins]
+}
+
+# Model's error of an entry in margin units, zero where none is known
+proc ::hipla::size::band {entry} {
+    if {[dict exists $entry band]} {
+        return [dict get $entry band]
+    }
+    return 0.0
 }
 
 # Text of a margin table, one line an entry
@@ -913,29 +1051,41 @@ proc ::hipla::size::score_moved {entries changes} {
 
 # Compound move predicted from the single moves' margin changes
 # Margins are taken to add up along the axes. Moves are added one at a time,
-# each time the one whose predicted score gains most, one move an axis.
-proc ::hipla::size::compound {current singles} {
+# each time the one whose predicted score ranks first against the search's
+# anchor, one move an axis, while it ranks above the moves so far.
+proc ::hipla::size::compound {current singles anchor} {
     set entries [dict get $current entries]
     set total [lrepeat [llength $entries] 0.0]
     set chosen {}
     set best [score_moved $entries $total]
     while 1 {
-        set pick {}
+        set guesses [list $best]
+        set picks [list {}]
         foreach single $singles {
             lassign $single axis next changes
             if {[dict exists $chosen $axis]} continue
             set sum [lmap a $total b $changes {expr {$a + $b}}]
-            set guess [score_moved $entries $sum]
-            if {[better $guess $best] && [dict get $guess least] > [dict get $best least] + 1e-6} {
-                set best $guess
-                set pick [list $axis $next $sum]
-            }
+            lappend guesses [score_moved $entries $sum]
+            lappend picks [list $axis $next $sum]
         }
-        if {$pick eq {}} break
-        lassign $pick axis next total
+        set index [choose $guesses $anchor]
+        if {$index == 0} break
+        set best [lindex $guesses $index]
+        lassign [lindex $picks $index] axis next total
         dict set chosen $axis $next
     }
     return $chosen
+}
+
+# Anchor of the scored candidates in a cache
+proc ::hipla::size::cache_anchor {cache} {
+    set scores {}
+    dict for {key entry} $cache {
+        if {[dict get $entry ok] >= 0} {
+            lappend scores $entry
+        }
+    }
+    return [anchor $scores]
 }
 
 # Coordinate search from the start over the ladders, coarse to fine
@@ -995,7 +1145,7 @@ proc ::hipla::size::search {start plan tables args} {
                 }]
                 lappend singles [list $axis $place $changes]
             }
-            set joined [compound $here $singles]
+            set joined [compound $here $singles [cache_anchor $cache]]
             if {[dict size $joined] > 1} {
                 set moved [dict merge $places $joined]
                 set params [candidate $start $ladders $moved]
@@ -1004,16 +1154,18 @@ proc ::hipla::size::search {start plan tables args} {
                 lappend neighbour_places $moved
             }
 
-            # Take the best neighbour that beats the current point
-            set best $current
-            set best_places $places
+            # Take the neighbour that ranks first, where it ranks above the current point
+            set keys [list $current]
+            set all_places [list $places]
             foreach params $neighbours moved $neighbour_places {
                 set key [key $params]
-                if {[better [dict get $cache $key] [dict get $cache $best]]} {
-                    set best $key
-                    set best_places $moved
-                }
+                if {[dict get $cache $key ok] < 0 || $key in $keys} continue
+                lappend keys $key
+                lappend all_places $moved
             }
+            set pick [choose [lmap key $keys {dict get $cache $key}] [cache_anchor $cache]]
+            set best [lindex $keys $pick]
+            set best_places [lindex $all_places $pick]
             {*}$report [format "size: step %d, moves of %d ladder places, %d candidates evaluated, best %s" \
                 $step $level $evaluated [describe [dict get $cache $best]]]
             if {$best eq $current} break
@@ -1024,26 +1176,26 @@ proc ::hipla::size::search {start plan tables args} {
     return [dict create cache $cache best $current evaluated $evaluated steps $step ladders $ladders]
 }
 
-# Candidates of a cache, best first
+# Candidates of a cache, best first, each ranked against the anchor of the whole cache
+# Candidates that were ruled out follow in the cache's order.
 proc ::hipla::size::ranked {cache} {
-    set keys [dict keys $cache]
-    set order {}
-    foreach key $keys {
-        set placed 0
-        set index 0
-        foreach other $order {
-            if {[better [dict get $cache $key] [dict get $cache $other]]} {
-                set order [linsert $order $index $key]
-                set placed 1
-                break
-            }
-            incr index
-        }
-        if {!$placed} {
-            lappend order $key
+    set anchor [cache_anchor $cache]
+    set left {}
+    set out {}
+    dict for {key entry} $cache {
+        if {[dict get $entry ok] < 0} {
+            lappend out $key
+        } else {
+            lappend left $key
         }
     }
-    return $order
+    set order {}
+    while {[llength $left] > 0} {
+        set index [choose [lmap key $left {dict get $cache $key}] $anchor]
+        lappend order [lindex $left $index]
+        set left [lreplace $left $index $index]
+    }
+    return [concat $order $out]
 }
 
 # Refuse a best candidate that misses a row or a constraint, naming it
@@ -1051,8 +1203,11 @@ proc ::hipla::size::require_feasible {entry count} {
     if {[dict get $entry ok] < 0} {
         error "size: no candidate of $count could be evaluated; the best was [describe $entry]"
     }
+    if {[held $entry]} return
     set worst [dict get $entry worst]
-    if {[dict get $entry ok] && [dict get $entry least] >= 0} return
+    if {[dict get $entry ok] && [dict get $entry least] >= 0} {
+        set worst [least [dict get $entry entries]]
+    }
     dict with worst {}
     set word [expr {$bound eq "min" ? "at least" : "at most"}]
     error [format "size: no candidate meets %s: the best of %d holds %s %s at %s against %s %s %s (margin %.4f)" \
@@ -1180,9 +1335,16 @@ proc ::hipla::size::verify {params folder args} {
     return [dict create passed [expr {[llength $reasons] == 0}] runs $runs reasons $reasons rows $rows]
 }
 
-# Least relative margin of the rows that ngspice met, from their worst values
+# Margin entries of the rows that ngspice met, from their worst values, each
+# with the model's error of its figure where the plan names the row
 # A row whose limit is zero has no relative margin and is left out.
-proc ::hipla::size::checked_margin {rows} {
+proc ::hipla::size::checked_entries {rows {plan {}}} {
+    set figures {}
+    if {$plan ne {}} {
+        foreach row [dict get $plan rows] {
+            dict set figures [dict get $row name] [dict get $row figure]
+        }
+    }
     set entries {}
     dict for {name row} $rows {
         lassign $row status text
@@ -1196,11 +1358,31 @@ proc ::hipla::size::checked_margin {rows} {
         foreach {all word limit} $bounds {
             if {$limit == 0} continue
             set bound [expr {$word eq "least" ? "min" : "max"}]
-            lappend entries [dict create row $name value $value margin [margin $value $bound $limit]]
+            set band 0.0
+            if {[dict exists $figures $name]} {
+                set band [error_band [dict get $figures $name] $value $limit]
+            }
+            lappend entries [dict create row $name corner ngspice figure $value held $value \
+                margin [margin $value $bound $limit] bound $bound limit $limit unit {} kind row band $band]
         }
     }
-    set worst [least $entries]
+    if {[llength $entries] == 0} {
+        error "size: no row with a relative margin was met in ngspice"
+    }
+    return $entries
+}
+
+# Least relative margin of the rows that ngspice met
+proc ::hipla::size::checked_margin {rows} {
+    set worst [least [checked_entries $rows]]
     return [dict create least [dict get $worst margin] row [dict get $worst row] value [dict get $worst value]]
+}
+
+# Candidate with its ngspice check: the least margin and the score of its met rows
+proc ::hipla::size::checked {entry check plan} {
+    set rows [dict get $check rows]
+    return [dict merge $entry [dict create checked [checked_margin $rows] \
+        ngspice [score [checked_entries $rows $plan]]]]
 }
 
 proc ::hipla::size::report_checked {report entry} {
@@ -1286,16 +1468,16 @@ proc ::hipla::size::run {args} {
     require_feasible [dict get $cache [lindex $order 0]] $count
 
     # Check the best candidates in ngspice until one passes, then the start
-    # point, and keep the one with the greater least margin in ngspice
+    # point, and rank those that pass by the same rule on their ngspice margins
     set runs 0
-    set chosen {}
+    set passed {}
     set refusals {}
     set checks 0
     set folder [file join [dict get $options -folder] check]
     set check_options [list -config [dict get $options -config] -jobs [dict get $options -jobs] -report $report]
     foreach key [lrange $order 0 [expr {$attempts - 1}]] {
         set entry [dict get $cache $key]
-        if {[dict get $entry ok] != 1 || [dict get $entry least] < 0} break
+        if {![held $entry]} break
         {*}$report "size: checking $key in ngspice, model [describe $entry]"
         incr checks
         set check [verify [dict get $entry params] $folder$checks {*}$check_options]
@@ -1304,34 +1486,33 @@ proc ::hipla::size::run {args} {
             set per_point [dict get $check runs]
         }
         if {[dict get $check passed]} {
-            set chosen [dict merge $entry [dict create checked [checked_margin [dict get $check rows]]]]
+            lappend passed [checked $entry $check $plan]
+            report_checked $report [lindex $passed end]
             break
         }
         lappend refusals "$key: [join [dict get $check reasons] {; }]"
         {*}$report "size: refused, [join [dict get $check reasons] {; }]"
     }
-    if {$chosen eq {}} {
+    if {[llength $passed] == 0} {
         error "size: no candidate passed ngspice after $runs runs: [join $refusals { | }]"
     }
-    report_checked $report $chosen
     set first_key [key [sizes $first]]
-    if {[key [dict get $chosen params]] ne $first_key && [dict get $cache $first_key ok] == 1} {
+    if {[key [dict get [lindex $passed 0] params]] ne $first_key && [dict get $cache $first_key ok] == 1} {
         set entry [dict get $cache $first_key]
         {*}$report "size: checking the start point $first_key in ngspice, model [describe $entry]"
         incr checks
         set check [verify [dict get $entry params] $folder$checks {*}$check_options]
         incr runs [dict get $check runs]
         if {[dict get $check passed]} {
-            set entry [dict merge $entry [dict create checked [checked_margin [dict get $check rows]]]]
-            report_checked $report $entry
-            if {[dict get $entry checked least] > [dict get $chosen checked least]} {
-                {*}$report "size: the start point keeps more margin in ngspice"
-                set chosen $entry
-            }
+            lappend passed [checked $entry $check $plan]
+            report_checked $report [lindex $passed end]
         } else {
             {*}$report "size: the start point is refused, [join [dict get $check reasons] {; }]"
         }
     }
+    set scores [lmap entry $passed {dict get $entry ngspice}]
+    set chosen [lindex $passed [choose $scores [anchor $scores]]]
+    {*}$report "size: ngspice ranks [key [dict get $chosen params]] first of [llength $passed]"
 
     # Write the parameter file through a temporary file
     set path [dict get $options -params]
