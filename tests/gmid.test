@@ -6,12 +6,15 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hipla::gmid
+package require hipla::params
 
 configure -verbose {start pass skip body error}
 configure {*}$argv
 
 set cases [file join $root tests cases]
 set run [file join $root build run gmid]
+set tables [file join $root build tables]
+set params [::hipla::params::read [file join $root design column8.params]]
 
 proc case_table {name} {
     ::hipla::gmid::read_table [file join $::cases $name]
@@ -34,73 +37,112 @@ proc check_point {point expected} {
 }
 
 proc good_set {} {
-    ::hipla::gmid::load nfet_01v8 good $::cases {0.5 1}
+    ::hipla::gmid::load nfet_01v8 good $::cases {{1 0.5} {1 1}}
+}
+
+# Empty run folder for one test
+proc fresh {name} {
+    set folder [file join $::run $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Copy of the good W = 1 um, L = 1 um case table at another size and corner,
+# with the currents and conductances per um times a factor
+proc scaled_table {folder corner width length factor} {
+    set lines [split [string trimright [::hipla::spice::slurp \
+        [file join $::cases gmid_nfet_01v8_good_w1_l1.txt]] \n] \n]
+    set title [lindex $lines 0]
+    regsub { corner=good } $title " corner=$corner " title
+    regsub { l=1 w=1 } $title " l=$length w=$width " title
+    set result [list $title {*}[lrange $lines 1 2]]
+    foreach line [lrange $lines 3 end-1] {
+        set values [lrange $line 0 2]
+        foreach value [lrange $line 3 6] {
+            lappend values [format %.9g [expr {$value * $factor}]]
+        }
+        lappend result [join [concat $values [lrange $line 7 end]]]
+    }
+    lappend result [lindex $lines end]
+    set path [file join $folder [::hipla::gmid::file_name nfet_01v8 $corner $width $length]]
+    set channel [open $path w]
+    puts $channel [join $result \n]
+    close $channel
+    return $path
 }
 
 # Table reading
 test gmid-1.1 {a good case table reads with its grid and title fields} -body {
-    set table [case_table gmid_nfet_01v8_good_l0.5.txt]
+    set table [case_table gmid_nfet_01v8_good_w1_l0.5.txt]
     puts "gmid: case table axes [dict get $table axes]"
     list [dict get $table device] [dict get $table corner] [dict get $table length] \
         [dict get $table width] [dict get $table axes] [llength [dict get $table data id]]
 } -result {nfet_01v8 good 0.5 1 {{0.4 0.5 0.6} {0.3 0.6} {0.0 0.3}} 12}
 
 test gmid-1.2 {a pfet table uses the mirrored bias names} -body {
-    set table [case_table gmid_pfet_01v8_good_l1.txt]
+    set table [case_table gmid_pfet_01v8_good_w1_l1.txt]
     dict get $table device
 } -result pfet_01v8
 
 test gmid-1.3 {a table with nan in a row fails} -body {
-    case_table gmid_nfet_01v8_garbled_l1.txt
-} -returnCodes error -match glob -result {*line 8 of *garbled_l1.txt is not 12 numbers*nan*}
+    case_table gmid_nfet_01v8_garbled_w1_l1.txt
+} -returnCodes error -match glob -result {*line 8 of *garbled_w1_l1.txt is not 12 numbers*nan*}
 
 test gmid-1.4 {a row with a missing column fails} -body {
-    case_table gmid_nfet_01v8_columns_l1.txt
-} -returnCodes error -match glob -result {*line 11 of *columns_l1.txt is not 12 numbers*}
+    case_table gmid_nfet_01v8_columns_w1_l1.txt
+} -returnCodes error -match glob -result {*line 11 of *columns_w1_l1.txt is not 12 numbers*}
 
 test gmid-1.5 {a table cut in the middle of a row fails} -body {
-    case_table gmid_nfet_01v8_truncated_l1.txt
-} -returnCodes error -match glob -result {*truncated_l1.txt is truncated*}
+    case_table gmid_nfet_01v8_truncated_w1_l1.txt
+} -returnCodes error -match glob -result {*truncated_w1_l1.txt is truncated*}
 
 test gmid-1.6 {a table without its column header fails} -body {
-    case_table gmid_nfet_01v8_noheader_l1.txt
-} -returnCodes error -match glob -result {*noheader_l1.txt has no column header*}
+    case_table gmid_nfet_01v8_noheader_w1_l1.txt
+} -returnCodes error -match glob -result {*noheader_w1_l1.txt has no column header*}
 
 test gmid-1.7 {a table without its title line fails} -body {
-    case_table gmid_nfet_01v8_notitle_l1.txt
-} -returnCodes error -match glob -result {*notitle_l1.txt does not begin with*}
+    case_table gmid_nfet_01v8_notitle_w1_l1.txt
+} -returnCodes error -match glob -result {*notitle_w1_l1.txt does not begin with*}
 
 test gmid-1.8 {a table that gives one point twice fails} -body {
-    case_table gmid_nfet_01v8_twice_l1.txt
-} -returnCodes error -match glob -result {*twice_l1.txt gives the point 0.5, 0.6, 0 twice}
+    case_table gmid_nfet_01v8_twice_w1_l1.txt
+} -returnCodes error -match glob -result {*twice_w1_l1.txt gives the point 0.5, 0.6, 0 twice}
 
 test gmid-1.9 {a table with fewer rows than its end line fails} -body {
-    case_table gmid_nfet_01v8_short_l1.txt
-} -returnCodes error -match glob -result {*short_l1.txt has 11 rows and its end line says 12}
+    case_table gmid_nfet_01v8_short_w1_l1.txt
+} -returnCodes error -match glob -result {*short_w1_l1.txt has 11 rows and its end line says 12}
 
 test gmid-1.10 {a missing table fails} -body {
-    case_table gmid_nfet_01v8_good_l2.txt
-} -returnCodes error -match glob -result {gmid: no table *good_l2.txt*}
+    case_table gmid_nfet_01v8_good_w1_l2.txt
+} -returnCodes error -match glob -result {gmid: no table *good_w1_l2.txt*}
 
-test gmid-1.11 {loading a corner reads every length} -body {
-    dict get [good_set] lengths
-} -result {0.5 1}
+test gmid-1.11 {loading reads the table of each size once} -body {
+    set set [::hipla::gmid::load nfet_01v8 good $cases {{1 1} {1 0.5} {1.0 1.00}}]
+    list [lsort [dict keys [dict get $set tables]]] [dict get $set lookups]
+} -result {{{1 0.5} {1 1}} {}}
 
-test gmid-1.12 {loading a length that has no table fails} -body {
-    ::hipla::gmid::load nfet_01v8 good $cases {0.5 1 2}
-} -returnCodes error -match glob -result {gmid: no table *gmid_nfet_01v8_good_l2.txt*}
+test gmid-1.12 {a grid size without its table fails naming the device, the size and make tables} -body {
+    ::hipla::gmid::load nfet_01v8 good $cases {{1 1} {1 1.4}}
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 1 L 1.4 um at good, *gmid_nfet_01v8_good_w1_l1.4.txt is missing (make tables builds it*}
 
-test gmid-1.14 {lengths given in either order load in ascending order} -body {
-    list [dict get [::hipla::gmid::load nfet_01v8 good $cases {1 0.5}] lengths] \
-        [dict get [::hipla::gmid::load nfet_01v8 good $cases {0.5 1}] lengths]
-} -result {{0.5 1} {0.5 1}}
+test gmid-1.14 {a size that is not a width and a length fails} -body {
+    ::hipla::gmid::load nfet_01v8 good $cases {{1 1} 0.5}
+} -returnCodes error -result {gmid: size '0.5' is not a width and a length in um}
 
 test gmid-1.13 {a table whose title names another corner fails} -body {
-    file mkdir $run
-    file copy -force [file join $cases gmid_nfet_01v8_good_l1.txt] \
-        [file join $run gmid_nfet_01v8_other_l1.txt]
-    ::hipla::gmid::load nfet_01v8 other $run {1}
+    set folder [fresh other_corner]
+    file copy -force [file join $cases gmid_nfet_01v8_good_w1_l1.txt] \
+        [file join $folder gmid_nfet_01v8_other_w1_l1.txt]
+    ::hipla::gmid::load nfet_01v8 other $folder {{1 1}}
 } -returnCodes error -match glob -result {*holds corner 'good', not 'other'}
+
+test gmid-1.20 {a table whose title gives another width than its name fails} -body {
+    set folder [fresh other_width]
+    file copy -force [file join $cases gmid_nfet_01v8_good_w1_l1.txt] \
+        [file join $folder gmid_nfet_01v8_good_w2_l1.txt]
+    ::hipla::gmid::load nfet_01v8 good $folder {{2 1}}
+} -returnCodes error -match glob -result {*gmid_nfet_01v8_good_w2_l1.txt holds w 1, not 2}
 
 # Sweep data from ngspice
 test gmid-1.15 {a wrdata file reads into names and rows} -body {
@@ -127,11 +169,18 @@ test gmid-2.1 {a grid point returns the table row} -body {
         cgs 3.0976e-15 cgd 6e-17 vth 0.72 n 1.44}
 } -result match
 
-test gmid-2.2 {width scales currents, conductances and capacitances only} -body {
-    set point [::hipla::gmid::point [good_set] nfet_01v8 good 3 1 0.5 0.6 0.3]
+test gmid-2.2 {a table's own width scales currents, conductances and capacitances only} -body {
+    set folder [fresh own_width]
+    scaled_table $folder good 3 1 1.0
+    set set [::hipla::gmid::load nfet_01v8 good $folder {{3 1}}]
+    set point [::hipla::gmid::point $set nfet_01v8 good 3 1 0.5 0.6 0.3]
     check_point $point {id 9.075e-09 gm 2.26875e-07 gds 3.63e-10 gmb 4.5375e-08 cgg 1.728e-14
         cgs 9.2928e-15 cgd 1.8e-16 vth 0.72 n 1.44 gmid 25}
 } -result match
+
+test gmid-2.10 {a width without its own table is refused where no wider table exists} -body {
+    ::hipla::gmid::load nfet_01v8 good $cases {{2.5 1}}
+} -returnCodes error -result {gmid: nfet_01v8 at W 2.5 L 1 um has no table at good and lies outside the tables' sizes (W 1 to 1, L 0.5 to 1 um), which are never extrapolated}
 
 test gmid-2.3 {between gate points a positive quantity follows a log scale} -body {
     set point [::hipla::gmid::point [good_set] nfet_01v8 good 1 0.5 0.45 0.3 0]
@@ -143,16 +192,17 @@ test gmid-2.4 {a sign change between gate points falls back to a straight line} 
     check_point $point {cgd 1e-17}
 } -result match
 
-test gmid-2.5 {between two lengths the point follows log L} -body {
-    set point [::hipla::gmid::point [good_set] nfet_01v8 good 1 [expr {sqrt(0.5)}] 0.5 0.3 0]
-    puts "gmid: L = 0.707 um point $point"
-    check_point $point {id 2e-08 cgg 2.88e-15 vth 0.69 n 1.56}
-} -result match
+# The case tables carry four times the current per um at L = 0.5 um as at 1 um,
+# so the current times L changes by half between them
+test gmid-2.5 {a length between two tables whose current does not scale as 1/L is refused} -body {
+    set set [::hipla::gmid::load nfet_01v8 good $cases [list [list 1 [expr {sqrt(0.5)}]]]]
+    ::hipla::gmid::point $set nfet_01v8 good 1 [expr {sqrt(0.5)}] 0.5 0.3 0
+} -returnCodes error -result {gmid: nfet_01v8 at W 1 L 0.7071 um at good has no table, and the current times L of L 0.5 and 1 um at W 1 um differs by a factor 0.5000 at V_GS 0.5, V_DS 0.3, V_SB 0 V, beyond the 5 % that a lookup allows}
 
-test gmid-2.6 {the midpoint of all four axes at W = 2 um} -body {
-    set point [::hipla::gmid::point [good_set] nfet_01v8 good 2 [expr {sqrt(0.5)}] 0.45 0.45 0.15]
+test gmid-2.6 {the midpoint of the three bias axes} -body {
+    set point [::hipla::gmid::point [good_set] nfet_01v8 good 1 1 0.45 0.45 0.15]
     puts "gmid: midpoint $point"
-    check_point $point [list id 1.1e-08 gm 2.75e-07 vth 0.71 cgd [expr {2 * sqrt(2) * 1e-17}]]
+    check_point $point {id 2.75e-09 gm 6.875e-08 vth 0.7}
 } -result match
 
 test gmid-2.7 {the table edges are inside} -body {
@@ -164,8 +214,8 @@ test gmid-2.7 {the table edges are inside} -body {
 
 test gmid-2.8 {named quantities alone come back with the full point's values} -body {
     set set [good_set]
-    set full [::hipla::gmid::point $set nfet_01v8 good 2 [expr {sqrt(0.5)}] 0.45 0.45 0.15]
-    set some [::hipla::gmid::point $set nfet_01v8 good 2 [expr {sqrt(0.5)}] 0.45 0.45 0.15 {id gds}]
+    set full [::hipla::gmid::point $set nfet_01v8 good 1 1 0.45 0.45 0.15]
+    set some [::hipla::gmid::point $set nfet_01v8 good 1 1 0.45 0.45 0.15 {id gds}]
     list [dict keys $some] [expr {[dict get $some id] == [dict get $full id]}] \
         [expr {[dict get $some gds] == [dict get $full gds]}]
 } -result {{id gds} 1 1}
@@ -176,8 +226,8 @@ test gmid-2.9 {an unknown quantity fails} -body {
 
 # Points outside the tables
 foreach {number label arguments pattern} {
-    1 {L just below the shortest}   {1 0.49 0.5 0.3 0}    {*L 0.49 is outside the tables (0.5 to 1 um)}
-    2 {L just above the longest}    {1 1.01 0.5 0.3 0}    {*L 1.01 is outside the tables (0.5 to 1 um)}
+    1 {L just below the shortest}   {1 0.49 0.5 0.3 0}    {gmid: nfet_01v8 at W 1 L 0.49 um was not loaded at good}
+    2 {L just above the longest}    {1 1.01 0.5 0.3 0}    {gmid: nfet_01v8 at W 1 L 1.01 um was not loaded at good}
     3 {V_GS just below the sweep}   {1 1 0.39 0.3 0}      {*vgs 0.39 is outside the table (0.4 to 0.6)}
     4 {V_GS just above the sweep}   {1 1 0.61 0.3 0}      {*vgs 0.61 is outside the table (0.4 to 0.6)}
     5 {V_DS just below the sweep}   {1 1 0.5 0.29 0}      {*vds 0.29 is outside the table (0.3 to 0.6)}
@@ -195,7 +245,7 @@ foreach {number label arguments pattern} {
 }
 
 test gmid-3.13 {a pfet bias outside the sweep is named as V_SG} -body {
-    set set [::hipla::gmid::load pfet_01v8 good $cases {1}]
+    set set [::hipla::gmid::load pfet_01v8 good $cases {{1 1}}]
     ::hipla::gmid::point $set pfet_01v8 good 1 1 0.7 0.3 0
 } -returnCodes error -match glob -result {*vsg 0.7 is outside the table (0.4 to 0.6)}
 
@@ -207,13 +257,101 @@ test gmid-3.15 {tables of another corner fail} -body {
     ::hipla::gmid::point [good_set] nfet_01v8 tt 1 1 0.5 0.3 0
 } -returnCodes error -result {gmid: the tables are for corner 'good', not 'tt'}
 
-# Table names and the build list
-test gmid-4.1 {the limits file asks for 84 tables, nfet tables at four inner temperatures among them} -body {
-    set names [::hipla::gmid::expected]
+foreach {number label size} {
+    16 {L just below the shortest}  {1 0.49}
+    17 {L just above the longest}   {1 1.01}
+} {
+    test gmid-3.$number "loading $label is refused" -body {
+        ::hipla::gmid::load nfet_01v8 good $cases [list $size]
+    } -returnCodes error -match glob -result "gmid: nfet_01v8 at W [lindex $size 0] L [lindex $size 1] um has no table at good and lies outside the tables' sizes*never extrapolated"
+}
+
+# The keeper's 8 um is the last length node of the committed tables
+test gmid-3.18 {a keeper just past the last length node is refused, not extrapolated} -body {
+    list [dict size [dict get [::hipla::gmid::load nfet_01v8 tt $tables {{0.42 8}}] tables]] \
+        [catch {::hipla::gmid::load nfet_01v8 tt $tables {{0.42 8.5}}} message] $message
+} -result {1 1 {gmid: nfet_01v8 at W 0.42 L 8.5 um has no table at tt and lies outside the tables' sizes (W 0.42 to 20, L 0.15 to 8 um), which are never extrapolated}}
+
+test gmid-3.19 {a missing committed table fails naming the device, the size and make tables} -body {
+    set folder [fresh missing_committed]
+    foreach pair [::hipla::gmid::sizes $params] {
+        if {$pair ne {4.755 1}} {
+            file copy [file join $tables [::hipla::gmid::file_name nfet_01v8 tt {*}$pair]] $folder
+        }
+    }
+    ::hipla::gmid::load nfet_01v8 tt $folder [::hipla::gmid::sizes $params]
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 4.755 L 1 um at tt, *gmid_nfet_01v8_tt_w4.755_l1.txt is missing*(make tables builds the first*}
+
+# Lookups off the tables: current per um 4.9 % and 5.1 % apart in width, and
+# current times L 4.9 % and 5.1 % apart in length
+proc scaling_set {name nodes size} {
+    set folder [fresh $name]
+    foreach node $nodes {
+        scaled_table $folder $name {*}$node
+    }
+    return [::hipla::gmid::load nfet_01v8 $name $folder [list $size]]
+}
+
+test gmid-6.1 {a width between tables 4.9 % apart follows log W and scales by W} -body {
+    set set [scaling_set wide049 {{1 1 1.0} {2 1 1.049}} {1.5 1}]
+    set point [::hipla::gmid::point $set nfet_01v8 wide049 1.5 1 0.5 0.6 0.3]
+    set fraction [expr {log(1.5) / log(2.0)}]
+    set hand [expr {1.5 * 3.025e-9 * 1.049 ** $fraction}]
+    puts [format "gmid: W 1.5 um between W 1 and 2 um, I_D %.6g A, hand %.6g A" [dict get $point id] $hand]
+    list [dict get $set lookups] [check_point $point [list id $hand \
+        gm [expr {1.5 * 7.5625e-8 * 1.049 ** $fraction}] cgg [expr {1.5 * 5.76e-15}] vth 0.72]]
+} -result {{{1.5 1} {1 2 1 1}} match}
+
+test gmid-6.2 {a width between tables 5.1 % apart is refused naming the device, size and corner} -body {
+    set set [scaling_set wide051 {{1 1 1.0} {2 1 1.051}} {1.5 1}]
+    ::hipla::gmid::point $set nfet_01v8 wide051 1.5 1 0.5 0.6 0.3
+} -returnCodes error -result {gmid: nfet_01v8 at W 1.5 L 1 um at wide051 has no table, and the current per um of W 1 and 2 um at L 1 um differs by a factor 1.0510 at V_GS 0.5, V_DS 0.6, V_SB 0.3 V, beyond the 5 % that a lookup allows}
+
+test gmid-6.3 {a length between tables 4.9 % apart in current times L follows log L} -body {
+    set set [scaling_set long049 [list {1 1 1.0} [list 1 2 [expr {1.049 / 2}]]] {1 1.5}]
+    set point [::hipla::gmid::point $set nfet_01v8 long049 1 1.5 0.5 0.6 0.3]
+    set fraction [expr {log(1.5) / log(2.0)}]
+    set hand [expr {3.025e-9 * (1.049 / 2) ** $fraction}]
+    puts [format "gmid: L 1.5 um between L 1 and 2 um, I_D %.6g A, hand %.6g A" [dict get $point id] $hand]
+    list [dict get $set lookups] [check_point $point [list id $hand cgg 5.76e-15 n 1.44]]
+} -result {{{1 1.5} {1 1 1 2}} match}
+
+test gmid-6.4 {a length between tables 5.1 % apart in current times L is refused} -body {
+    set set [scaling_set long051 [list {1 1 1.0} [list 1 2 [expr {1.051 / 2}]]] {1 1.5}]
+    ::hipla::gmid::point $set nfet_01v8 long051 1 1.5 0.5 0.6 0.3
+} -returnCodes error -result {gmid: nfet_01v8 at W 1 L 1.5 um at long051 has no table, and the current times L of L 1 and 2 um at W 1 um differs by a factor 1.0510 at V_GS 0.5, V_DS 0.6, V_SB 0.3 V, beyond the 5 % that a lookup allows}
+
+test gmid-6.5 {a size between four tables is judged at both lengths and both widths} -body {
+    set nodes [list {1 1 1.0} {2 1 0.97} [list 1 2 [expr {1.03 / 2}]] [list 2 2 [expr {1.03 * 1.04 / 2}]]]
+    set set [scaling_set corner4 $nodes {1.5 1.5}]
+    ::hipla::gmid::point $set nfet_01v8 corner4 1.5 1.5 0.5 0.6 0.3
+} -returnCodes error -result {gmid: nfet_01v8 at W 1.5 L 1.5 um at corner4 has no table, and the current times L of L 1 and 2 um at W 2 um differs by a factor 1.1043 at V_GS 0.5, V_DS 0.6, V_SB 0.3 V, beyond the 5 % that a lookup allows}
+
+test gmid-6.6 {a size between tables with one corner table missing fails naming it} -body {
+    set folder [fresh corner3]
+    foreach node [list {1 1 1.0} {2 1 1.04} [list 1 2 [expr {1.03 / 2}]]] {
+        scaled_table $folder corner3 {*}$node
+    }
+    ::hipla::gmid::load nfet_01v8 corner3 $folder {{1.5 1.5}}
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 1.5 L 1.5 um at corner3, *gmid_nfet_01v8_corner3_w1.5_l1.5.txt is missing and so is *gmid_nfet_01v8_corner3_w2_l2.txt around it*}
+
+# Table names and the build lists
+test gmid-4.1 {the committed sizes give 45 tables, five sizes at nine corner points} -body {
+    set names [::hipla::gmid::committed $params]
     puts "gmid: [llength $names] tables, first [lindex $names 0], last [lindex $names end]"
     list [llength $names] [lindex $names 0] [lindex $names end] \
-        [llength [lsearch -all $names gmid_nfet_01v8_ss_hot_t*]] [llength [lsearch -all $names gmid_pfet_01v8_ss_hot_t*]]
-} -result {84 gmid_nfet_01v8_tt_l0.15.txt gmid_pfet_01v8_ff_hot_l4.txt 24 0}
+        [llength [lsearch -all $names gmid_nfet_01v8_ss_hot_t*]] [llength [lsearch -all $names gmid_pfet_01v8_*]]
+} -result {45 gmid_nfet_01v8_tt_w10_l1.txt gmid_nfet_01v8_ss_hot_t60_w20_l0.5.txt 20 0}
+
+test gmid-4.13 {the size grid gives 1521 tables, 13 widths by 13 lengths at nine corner points} -body {
+    set names [::hipla::gmid::grid]
+    list [llength $names] [lindex $names 0] [lindex $names end] [llength [lsort -unique $names]]
+} -result {1521 gmid_nfet_01v8_tt_w0.42_l0.15.txt gmid_nfet_01v8_ss_hot_t60_w20_l8.txt 1521}
+
+test gmid-4.14 {a table name carries the size as plain decimals} -body {
+    list [::hipla::gmid::file_name nfet_01v8 tt 4.7550 1.0] [::hipla::gmid::parse_name \
+        build/tables/gmid_nfet_01v8_ss_hot_t45_w0.42_l8.txt]
+} -result {gmid_nfet_01v8_tt_w4.755_l1.txt {nfet_01v8 ss_hot_t45 0.42 8}}
 
 test gmid-4.10 {an inner temperature is the row's corner at that temperature} -body {
     set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
@@ -231,50 +369,43 @@ test gmid-4.12 {names of temperatures below zero and a fraction of a degree} -bo
 } -result {ss_cold_tm10 1 {gmid: the temperature '27.5' of corner tt is not a whole number of degrees}}
 
 test gmid-4.2 {a missing limits file fails} -body {
-    ::hipla::gmid::expected [file join $cases gmid_missing.limits.toml]
+    ::hipla::gmid::grid [file join $cases gmid_missing.limits.toml]
 } -returnCodes error -match glob -result {spec: cannot read *gmid_missing.limits.toml*}
 
 test gmid-4.3 {a name with an unknown device fails} -body {
-    ::hipla::gmid::parse_name build/tables/gmid_nfet_05v0_tt_l1.txt
-} -returnCodes error -match glob -result {gmid: 'gmid_nfet_05v0_tt_l1.txt' is not a table name*}
+    ::hipla::gmid::parse_name build/tables/gmid_nfet_05v0_tt_w1_l1.txt
+} -returnCodes error -match glob -result {gmid: 'gmid_nfet_05v0_tt_w1_l1.txt' is not a table name*}
 
-test gmid-4.4 {a name with L just below 0.15 um fails} -body {
-    ::hipla::gmid::parse_name build/tables/gmid_nfet_01v8_tt_l0.14.txt
-} -returnCodes error -match glob -result {*is not a table name*}
+test gmid-4.4 {a name with L just below 0.15 um or W just below 0.42 um fails} -body {
+    list [catch {::hipla::gmid::parse_name build/tables/gmid_nfet_01v8_tt_w1_l0.14.txt} message] \
+        [string match {*is not a table name*} $message] \
+        [catch {::hipla::gmid::parse_name build/tables/gmid_nfet_01v8_tt_w0.41_l1.txt} message] \
+        [string match {*is not a table name*} $message]
+} -result {1 1 1 1}
 
 test gmid-4.5 {a corner that the limits file lacks fails before ngspice} -body {
-    ::hipla::gmid::build [file join $run tables gmid_nfet_01v8_nocorner_l1.txt] [file join $run runs]
+    ::hipla::gmid::build [file join $run tables gmid_nfet_01v8_nocorner_w1_l1.txt] [file join $run runs]
 } -returnCodes error -match glob -result {spec: no corner 'nocorner'*}
 
 test gmid-4.6 {the build list check finds a table left out} -body {
-    set list [lmap name [lrange [::hipla::gmid::expected] 1 end] {file join build tables $name}]
+    set list [lmap name [lrange [::hipla::gmid::committed $params] 1 end] {file join build tables $name}]
     exec tclsh [file join $root bin hipla] tables -check {*}$list
-} -returnCodes error -match glob -result {hipla: tables: the list leaves out build/tables/gmid_nfet_01v8_tt_l0.15.txt}
+} -returnCodes error -match glob -result {hipla: tables: the list leaves out build/tables/gmid_nfet_01v8_tt_w10_l1.txt}
 
 test gmid-4.7 {the build list check finds a table added} -body {
-    set list [lmap name [::hipla::gmid::expected] {file join build tables $name}]
-    exec tclsh [file join $root bin hipla] tables -check {*}$list build/tables/gmid_nfet_01v8_tt_l8.txt
-} -returnCodes error -match glob -result {hipla: tables: the list adds build/tables/gmid_nfet_01v8_tt_l8.txt*}
+    set list [lmap name [::hipla::gmid::committed $params] {file join build tables $name}]
+    exec tclsh [file join $root bin hipla] tables -check {*}$list build/tables/gmid_nfet_01v8_tt_w1_l8.txt
+} -returnCodes error -match glob -result {hipla: tables: the list adds build/tables/gmid_nfet_01v8_tt_w1_l8.txt, which the committed sizes do not need}
 
 test gmid-4.8 {building a table with a bad name fails} -body {
-    exec tclsh [file join $root bin hipla] tables build/tables/gmid_nfet_05v0_tt_l1.txt
-} -returnCodes error -match glob -result {hipla: gmid: 'gmid_nfet_05v0_tt_l1.txt' is not a table name*}
+    exec tclsh [file join $root bin hipla] tables build/tables/gmid_nfet_05v0_tt_w1_l1.txt
+} -returnCodes error -match glob -result {hipla: gmid: 'gmid_nfet_05v0_tt_w1_l1.txt' is not a table name*}
 
-test gmid-4.9 {the shortest length is a valid name} -body {
-    ::hipla::gmid::parse_name build/tables/gmid_pfet_01v8_ss_hot_l0.15.txt
-} -result {pfet_01v8 ss_hot 0.15}
+test gmid-4.9 {the least size is a valid name} -body {
+    ::hipla::gmid::parse_name build/tables/gmid_pfet_01v8_ss_hot_w0.42_l0.15.txt
+} -result {pfet_01v8 ss_hot 0.42 0.15}
 
 # Second method: table points against single ngspice operating points at tt
-proc build_tables {device} {
-    foreach length {0.5 1} {
-        set path [file join $::run tables [::hipla::gmid::file_name $device tt $length]]
-        set result [::hipla::gmid::build $path [file join $::run runs]]
-        puts "gmid: built [file tail $path] ([dict get $result rows] rows,\
-            [dict get $result seconds] s)"
-    }
-    return [::hipla::gmid::load $device tt [file join $::run tables] {0.5 1}]
-}
-
 proc operating_point {device width length vgs vds vsb} {
     set sign [dict get $::hipla::gmid::polarity $device]
     set spec [::hipla::spec::read [file join $::root signoff column8.limits.toml]]
@@ -298,7 +429,7 @@ proc compare {set device width length vgs vds vsb} {
     set worst 0
     foreach name {id gm} {
         set error [expr {100.0 * ([dict get $table $name] / [dict get $simulated $name] - 1)}]
-        puts [format "gmid: %s W %s L %s %s %s: %s table %.4g, ngspice %.4g (%+.1f %%)" \
+        puts [format "gmid: %s W %s L %s %s %s: %s table %.4g, ngspice %.4g (%+.2f %%)" \
             $device $width $length $gate $vgs $name \
             [dict get $table $name] [dict get $simulated $name] $error]
         set worst [expr {max($worst, abs($error))}]
@@ -306,43 +437,43 @@ proc compare {set device width length vgs vds vsb} {
     return $worst
 }
 
-# The tables are drawn at W = 1 um. At W = 2 um the kit gives the nfet up to about
-# 10 % more current per um in moderate inversion, and the reverse short-channel fall
-# of V_th between the 0.5 and 1 um tables is not linear in log L, which leaves up
-# to about 10 % at L = 0.75 um. The two add to the 20 % allowed here.
-test gmid-5.1 {nfet table at W = 2 um, L = 0.75 um agrees with ngspice within 20 %} -body {
-    set set [build_tables nfet_01v8]
-    set worst 0
-    foreach vgs {0.5 0.8} {
-        set worst [expr {max($worst, [compare $set nfet_01v8 2 0.75 $vgs 0.6 0.3])}]
-    }
-    puts [format "gmid: nfet worst error %.1f %%" $worst]
-    expr {$worst <= 20}
+# The bias lies between table nodes on all but the body axis, at the follower's
+# operating point at tt (V_GS near 0.643 V, V_DS 1.15 to 1.28 V, body on the
+# source). The log blend over a 10 mV gate step and a 0.3 V drain step stays
+# well under 1 % in moderate inversion, so 3 % still catches the 12 to 18 % of
+# a table scaled from W = 1 um, let alone a factor of two.
+test gmid-5.1 {the follower's committed table agrees with an ngspice operating point within 3 %} -body {
+    lassign [dict get $params follower] - width - length
+    set set [::hipla::gmid::load nfet_01v8 tt $tables [list [list $width $length]]]
+    set worst [compare $set nfet_01v8 $width $length 0.645 1.25 0.0]
+    puts [format "gmid: follower worst error %.2f %%" $worst]
+    expr {$worst <= 3}
 } -result 1
 
-# The pfet is compared at the table width, because its current per um falls by
-# more than half from W = 1 to 2 um, so only the length is interpolated. Its V_th
-# rises by 38 mV from the 0.5 to the 1 um table and bends in log L on the way,
-# which leaves up to about 20 % in weak inversion.
-test gmid-5.2 {pfet table at W = 1 um, L = 0.75 um agrees with ngspice within 20 %} -body {
-    set set [build_tables pfet_01v8]
+# The pfet's current per um falls by half or more from W = 1 to 2 um, so it is
+# read only from a table at its own size.
+test gmid-5.2 {a pfet table built at its own size agrees with ngspice within 3 %} -body {
+    set path [file join $run tables [::hipla::gmid::file_name pfet_01v8 tt 2 0.5]]
+    set result [::hipla::gmid::build $path [file join $run runs]]
+    puts "gmid: built [file tail $path] ([dict get $result rows] rows, [dict get $result seconds] s)"
+    set set [::hipla::gmid::load pfet_01v8 tt [file join $run tables] {{2 0.5}}]
     set worst 0
-    foreach vsg {0.5 0.8} {
-        set worst [expr {max($worst, [compare $set pfet_01v8 1 0.75 $vsg 0.6 0.3])}]
+    foreach vsg {0.555 0.805} {
+        set worst [expr {max($worst, [compare $set pfet_01v8 2 0.5 $vsg 0.75 0.15])}]
     }
-    puts [format "gmid: pfet worst error %.1f %%" $worst]
-    expr {$worst <= 20}
+    puts [format "gmid: pfet worst error %.2f %%" $worst]
+    expr {$worst <= 3}
 } -result 1
 
-test gmid-5.3 {a built table names its generator and holds the full grid} -body {
-    set path [file join $run tables [::hipla::gmid::file_name nfet_01v8 tt 1]]
+test gmid-5.3 {a built table names its generator, its size and holds the full grid} -body {
+    set path [file join $run tables [::hipla::gmid::file_name pfet_01v8 tt 2 0.5]]
     set table [::hipla::gmid::read_table $path]
     set channel [open $path r]
     set first [gets $channel]
     close $channel
     puts "gmid: $first"
-    list [string match "# hipla::gmid 0.1 table device=nfet_01v8 corner=tt *" $first] \
-        [lmap axis [dict get $table axes] {llength $axis}]
-} -result {1 {181 10 7}}
+    list [string match "# hipla::gmid 0.1 table device=pfet_01v8 corner=tt *" $first] \
+        [dict get $table width] [dict get $table length] [lmap axis [dict get $table axes] {llength $axis}]
+} -result {1 2 0.5 {181 10 7}}
 
 cleanupTests

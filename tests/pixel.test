@@ -186,22 +186,26 @@ test pixel-5.5 {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {pixel: cannot read the netlist *pixel_missing.spice}
 
 # Tables
-test pixel-6.1 {a missing table fails} -body {
-    set folder [fresh missing_table]
-    foreach length {0.15 0.25 0.5 2 4} {
-        file copy [file join $tables gmid_nfet_01v8_tt_l$length.txt] $folder
+# Copy of the committed tables at tt without the load's
+proc without_load {name} {
+    set folder [fresh $name]
+    foreach pair [::hipla::gmid::sizes $::params] {
+        if {$pair ne [::hipla::gmid::size_key [dict get $::params load w] [dict get $::params load l]]} {
+            file copy [file join $::tables [::hipla::gmid::file_name nfet_01v8 tt {*}$pair]] $folder
+        }
     }
-    ::hipla::pixel::model $params [::hipla::spec::corner $spec tt] -tables $folder
-} -returnCodes error -match glob -result {gmid: no table *gmid_nfet_01v8_tt_l1.txt (make tables builds it)}
+    return $folder
+}
+
+test pixel-6.1 {a missing table fails naming the device and its size} -body {
+    ::hipla::pixel::model $params [::hipla::spec::corner $spec tt] -tables [without_load missing_table]
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 10 L 1 um at tt, *gmid_nfet_01v8_tt_w10_l1.txt is missing (make tables builds it*}
 
 test pixel-6.2 {a garbled table fails} -body {
-    set folder [fresh garbled_table]
-    foreach length {0.15 0.25 0.5 2 4} {
-        file copy [file join $tables gmid_nfet_01v8_tt_l$length.txt] $folder
-    }
-    file copy [file join $cases pixel_garbled_table.txt] [file join $folder gmid_nfet_01v8_tt_l1.txt]
+    set folder [without_load garbled_table]
+    file copy [file join $cases pixel_garbled_table.txt] [file join $folder gmid_nfet_01v8_tt_w10_l1.txt]
     ::hipla::pixel::model $params [::hipla::spec::corner $spec tt] -tables $folder
-} -returnCodes error -match glob -result {gmid: line 7 of *gmid_nfet_01v8_tt_l1.txt is not 12 numbers*nan*}
+} -returnCodes error -match glob -result {gmid: line 7 of *gmid_nfet_01v8_tt_w10_l1.txt is not 12 numbers*nan*}
 
 test pixel-6.3 {tables at another temperature than the corner fail} -body {
     set corner [::hipla::spec::corner $spec ss_hot]
@@ -217,11 +221,15 @@ test pixel-6.5 {a body bias just past the tables' body axis fails} -body {
     ::hipla::pixel::device [model_at tt] load 0.4 0.4 1.81
 } -returnCodes error -result {pixel: V_SB 1.8100 V is outside the tables' body axis (0.0 to 1.8 V)}
 
-test pixel-6.8 {the keeper's length is twice the longest table, and just past that fails} -body {
+test pixel-6.8 {the keeper reads its own 8 um table, and a keeper just past it is refused} -body {
     set model [model_at tt]
-    set keeper [::hipla::pixel::length_point $model 0.42 8 0.6 0.5 0.0]
-    set longer [::hipla::pixel::length_point $model 0.42 8.01 0.6 0.5 0.0]
-} -returnCodes error -result {pixel: L 8.01 um is more than twice the longest table (4 um)}
+    set keeper [::hipla::pixel::sized_point $model 0.42 8 0.6 0.5 0.0]
+    set table [::hipla::gmid::read_table [file join $tables gmid_nfet_01v8_tt_w0.42_l8.txt]]
+    set direct [::hipla::gmid::table_point $table 0.6 0.5 0.0]
+    set longer [dict replace $params keeper {w 0.42 l 8.01}]
+    list [expr {abs([dict get $keeper id] / (0.42 * [dict get $direct id]) - 1) < 1e-12}] \
+        [catch {::hipla::pixel::model $longer [::hipla::spec::corner $spec tt] -tables $tables} message] $message
+} -result {1 1 {gmid: nfet_01v8 at W 0.42 L 8.01 um has no table at tt and lies outside the tables' sizes (W 0.42 to 20, L 0.15 to 8 um), which are never extrapolated}}
 
 test pixel-6.6 {a negative drain voltage fails} -body {
     ::hipla::pixel::device [model_at tt] select 1.2 -0.01 0.5
@@ -302,9 +310,9 @@ test pixel-8.1 {the output sigma at 10 nA agrees with the 40-sample figure withi
     within [dict get $fpn sigma] $signoff_fpn_tt $tolerance
 } -result 1
 
-# The tables hold W = 1 um only, and scaling them to the load's 10 um and the
-# follower's 4 um moves each V_GS by up to about 10 mV. A lost threshold or a
-# wrong sense moves V_COL by hundreds of mV.
+# Each device reads a table at its own size, which puts V_COL within about
+# 1 mV of the bench here. A lost threshold or a wrong sense moves V_COL by
+# hundreds of mV.
 test pixel-8.2 {the lowest column voltage agrees with the dc bench within 20 mV} -body {
     set result {}
     dict for {name measured} $signoff_vcol_min {
@@ -316,7 +324,7 @@ test pixel-8.2 {the lowest column voltage agrees with the dc bench within 20 mV}
 } -result {1 1 1}
 
 # Bias, column and photocurrents make 93 % of the current and are modelled
-# closely. The keepers (0.42/8 um) lie outside the tables' width and length.
+# closely, and the keepers read their own 0.42 / 8 um table.
 test pixel-8.3 {the supply current at ff_hot and 1.8 V agrees with the supply bench within 5 %} -body {
     set model [model_at ff_hot]
     dict set model vdd 1.8
@@ -327,8 +335,8 @@ test pixel-8.3 {the supply current at ff_hot and 1.8 V agrees with the supply be
     within [dict get $supply idd] $signoff_idd_ff_hot 0.05
 } -result 1
 
-# A first estimate: at 500 pA the photodiode pole from the 1 um tables is about
-# 5 % fast (the predict row at tt), so the recovery comes out short.
+# A first estimate: the kick and the recovery are modelled at two operating
+# points only, and the model reads about 3 % short at tt.
 test pixel-8.4 {the settling estimate at tt is within 20 % of the settle bench, dim direction worse} -body {
     set settle [::hipla::pixel::settle [model_at tt]]
     puts [format "pixel: tt t_settle %.2f us (%s), to dim %.2f us, to bright %.2f us, signoff %.2f us" \
@@ -468,6 +476,6 @@ test pixel-9.7 {the bench fails when a table is missing} -body {
     lassign [bench_run [file join $copy bench predict.tcl] \
         [bench_env $folder 10n [schematic_netlist $folder]]] code output
     list $code [lindex [split $output \n] end]
-} -match glob -result {1 {predict: model: gmid: no table *gmid_nfet_01v8_tt_l0.15.txt (make tables builds it)}}
+} -match glob -result {1 {predict: model: gmid: no table of nfet_01v8 at W 10 L 1 um at tt, *gmid_nfet_01v8_tt_w10_l1.txt is missing (make tables builds it*}}
 
 cleanupTests

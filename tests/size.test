@@ -17,6 +17,7 @@ set hipla [file join $root bin hipla]
 set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
 set plan [::hipla::size::plan $spec]
 set start [::hipla::size::sizes $::hipla::size::start]
+set committed [::hipla::size::sizes [::hipla::params::read [file join $root design column8.params]]]
 set slope_factor $::hipla::size::slope_factor
 
 proc fresh {name} {
@@ -129,7 +130,7 @@ test size-3.0 {the search starts from the hand-picked sizes} -body {
         [file join $cases size_hand_picked.params]]]}
 } -result 1
 
-test size-3.1 {a ladder holds its bounds and the start, on the kit's 0.005 um grid} -body {
+test size-3.1 {a length ladder holds its bounds and the start, on the kit's 0.005 um grid} -body {
     set ladder [::hipla::size::ladder follower.l 1]
     set off 0
     foreach value $ladder {
@@ -138,7 +139,48 @@ test size-3.1 {a ladder holds its bounds and the start, on the kit's 0.005 um gr
         }
     }
     list [lindex $ladder 0] [lindex $ladder end] [expr {1 in $ladder}] [llength $ladder] $off
-} -result {0.15 4 1 20 0}
+} -result {0.15 4 1 11 0}
+
+test size-3.5 {every width and length ladder is exactly the table grid's nodes inside its bounds} -body {
+    set wrong {}
+    set ladders [::hipla::size::ladders $start]
+    dict for {axis range} $::hipla::size::axes {
+        if {![regexp {\.(w|l)$} $axis -> kind]} continue
+        lassign $range low high
+        set nodes [expr {$kind eq "w" ? $::hipla::gmid::widths : $::hipla::gmid::lengths}]
+        set inside [lmap node $nodes {expr {$node >= $low && $node <= $high ? $node : [continue]}}]
+        set ladder [dict get $ladders $axis]
+        puts "size: $axis ladder $ladder"
+        if {[llength $ladder] != [llength $inside]} {
+            lappend wrong $axis
+            continue
+        }
+        foreach value $ladder node $inside {
+            if {$value != $node} {
+                lappend wrong $axis
+                break
+            }
+        }
+    }
+    list [llength [lsearch -all -regexp [dict keys $ladders] {\.(w|l)$}]] $wrong
+} -result {9 {}}
+
+test size-3.6 {a start width off the table grid fails} -body {
+    ::hipla::size::ladder follower.w 4.755
+} -returnCodes error -result {size: the start value 4.755 of follower.w is not a node of the table grid inside 0.42 to 10 (0.42, 0.55, 0.75, 1, 1.4, 2, 3, 4, 5, 7, 10 um)}
+
+test size-3.7 {the search could read every grid table, 13 by 13 sizes at nine corner points} -body {
+    ::hipla::size::table_count $plan [::hipla::size::ladders $start] $start
+} -result 1521
+
+test size-3.8 {with the load alone searched the count holds its sizes and the fixed devices'} -body {
+    set saved $::hipla::size::axes
+    set ::hipla::size::axes [load_axes]
+    set ladders [::hipla::size::ladders $start]
+    set ::hipla::size::axes $saved
+    set ::hipla::size::slope_factor $::slope_factor
+    list [dict get $ladders load.w] [dict get $ladders load.l] [::hipla::size::table_count $plan $ladders $start]
+} -result {{10 14} {0.5 0.7 1 1.4 2} 117}
 
 test size-3.2 {the select switch keeps at least 4 um and the ratio is whole} -body {
     list [lindex [::hipla::size::ladder select.w 4] 0] [::hipla::size::ladder mirror.ratio 1]
@@ -188,22 +230,24 @@ test size-5.5 {the locked window passes the check} -body {
 } -result {}
 
 # Model figures
-test size-6.1 {a missing table fails} -body {
+test size-6.1 {a missing table fails naming the device and its size} -body {
     set folder [fresh missing_table]
-    foreach length {0.15 0.25 0.5 2 4} {
-        file copy [file join $tables gmid_nfet_01v8_ss_hot_t45_l$length.txt] $folder
+    foreach pair [::hipla::gmid::sizes $committed] {
+        if {$pair ne {10 1}} {
+            file copy [file join $tables [::hipla::gmid::file_name nfet_01v8 ss_hot_t45 {*}$pair]] $folder
+        }
     }
-    ::hipla::size::measure $start [dict get $plan points ss_hot_t45] $folder
-} -returnCodes error -match glob -result {gmid: no table *gmid_nfet_01v8_ss_hot_t45_l1.txt (make tables builds it)}
+    ::hipla::size::measure $committed [dict get $plan points ss_hot_t45] $folder
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 10 L 1 um at ss_hot_t45, *gmid_nfet_01v8_ss_hot_t45_w10_l1.txt is missing (make tables builds it*}
 
 test size-6.2 {a missing table stops the search} -body {
     set folder [fresh missing_table_search]
     set small [::hipla::size::plan [::hipla::spec::read [file join $cases size_one_corner.limits.toml]]]
     ::hipla::size::search $start $small $folder -levels {} -report {apply {{line} {}}}
-} -returnCodes error -match glob -result {gmid: no table *gmid_nfet_01v8_tt_l0.15.txt (make tables builds it)}
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 10 L 1 um at tt, *gmid_nfet_01v8_tt_w10_l1.txt is missing (make tables builds it*}
 
 test size-6.5 {a threshold shift reads the tables at V_GS less the shift, held on the gate axis} -body {
-    set model [::hipla::pixel::model $start [::hipla::spec::corner $spec tt] -tables $tables]
+    set model [::hipla::pixel::model $committed [::hipla::spec::corner $spec tt] -tables $tables]
     set moved [dict replace $model shift {follower 0.002}]
     set plain [::hipla::pixel::device $model follower 0.498 0.9 0.0]
     set shifted [::hipla::pixel::device $moved follower 0.5 0.9 0.0]
@@ -214,7 +258,7 @@ test size-6.5 {a threshold shift reads the tables at V_GS less the shift, held o
 } -result {1 1 1}
 
 test size-6.6 {the current alone equals the full read's current, in saturation and in triode} -body {
-    set model [::hipla::pixel::model $start [::hipla::spec::corner $spec tt] -tables $tables]
+    set model [::hipla::pixel::model $committed [::hipla::spec::corner $spec tt] -tables $tables]
     set result {}
     foreach {role vgs vds vsb} {load 0.45 0.45 1.35 keeper 0.6 0.7 0.0 select 1.3 0.02 0.5} {
         lappend result [expr {[::hipla::pixel::current $model $role $vgs $vds $vsb]
@@ -227,7 +271,7 @@ test size-6.4 {a bias that the model cannot solve rules out the candidate alone}
     set small [dict create rows {} corners {} points [dict create ss_hot_t45 [dict get $plan points ss_hot_t45]]]
     set cache {}
     ::hipla::size::pool_stop
-    ::hipla::size::evaluate [list [::hipla::size::put $start ibias 1e-3]] $small $tables cache
+    ::hipla::size::evaluate [list [::hipla::size::put $committed ibias 1e-2]] $small $tables cache
     set entry [lindex [dict values $cache] 0]
     list [dict get $entry ok] [dict get $entry reason]
 } -match glob -result {-1 {model at ss_hot_t45: pixel: no the mirror's gate between*}}
@@ -239,9 +283,9 @@ test size-6.3 {two runs of the margin table on the same inputs give the same tex
     foreach workers {0 1} {
         ::hipla::size::pool_start $workers
         set cache {}
-        ::hipla::size::evaluate [list $start] $small $tables cache
+        ::hipla::size::evaluate [list $committed] $small $tables cache
         ::hipla::size::pool_stop
-        set entry [dict get $cache [::hipla::size::key $start]]
+        set entry [dict get $cache [::hipla::size::key $committed]]
         lappend texts [::hipla::size::table_text [dict get $entry entries]]
     }
     puts [lindex $texts 0]
@@ -272,7 +316,7 @@ test size-7.1 {the search reaches the best point of a small grid} -body {
     puts "size: search [dict get $result best] after [dict get $result evaluated] of [llength $everything] points"
     list [expr {[dict get $result best] eq $best}] [dict get $cache $best params load] \
         [format %.4f [dict get $cache $best least]] [expr {[dict get $result evaluated] < [llength $everything]}]
-} -result {1 {w 14.14 l 1.68} 0.1191 1}
+} -result {1 {w 14 l 2} 0.1098 1}
 
 test size-7.2 {the search reports a line a step with the best least margin} -body {
     set saved $::hipla::size::axes

@@ -34,6 +34,9 @@ namespace eval ::hipla::gmid {
     # Slack on the grid edges, in V and um
     variable slack 1e-9
 
+    # Largest change of the scaled current across a lookup's nodes
+    variable scaling 0.05
+
     # Plain decimal number with at most a two-digit exponent, so never infinite
     variable real {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d{1,2})?}
 }
@@ -469,57 +472,158 @@ proc ::hipla::gmid::read_table {path} {
         }
         lset slots $index [lrange $row 3 end]
     }
+    # Keep plain doubles without their text, about 7 MB a table against 10 MB,
+    # because a search worker holds every table it has read
     set data {}
     foreach quantity $quantities index [lsearch -all $quantities *] {
-        dict set data $quantity [lmap slot $slots {lindex $slot $index}]
+        dict set data $quantity [lmap slot $slots {expr {double([lindex $slot $index])}}]
     }
     dict set table axes $axes
     dict set table data $data
     return $table
 }
 
-# Tables of one device and corner at every length
-proc ::hipla::gmid::load {device corner {folder {}} {lengths {}}} {
+# Key of a size in a loaded set, as written in table names
+proc ::hipla::gmid::size_key {width length} {
+    return [list [size_text $width] [size_text $length]]
+}
+
+# Whether a size is a node of the size grid
+proc ::hipla::gmid::on_grid {width length} {
+    variable widths
+    variable lengths
+    return [expr {[size_text $width] in [lmap value $widths {size_text $value}]
+        && [size_text $length] in [lmap value $lengths {size_text $value}]}]
+}
+
+# Sizes of the tables of one device and corner in a folder, found by their names
+proc ::hipla::gmid::nodes {device corner folder} {
+    set pattern gmid_${device}_${corner}_w*_l*.txt
+    set result {}
+    foreach path [glob -nocomplain -types f -directory $folder $pattern] {
+        if {[catch {parse_name $path} fields]} continue
+        lassign $fields name_device name_corner width length
+        if {$name_device ne $device || $name_corner ne $corner} continue
+        lappend result [size_key $width $length]
+    }
+    return [lsort -unique $result]
+}
+
+# Nearest node at or below and at or above a value, or nothing outside the nodes
+proc ::hipla::gmid::around {values value} {
+    variable slack
+    set below {}
+    set above {}
+    foreach node [lsort -real -unique $values] {
+        if {$node <= $value + $slack} {
+            set below $node
+        }
+        if {$above eq {} && $node >= $value - $slack} {
+            set above $node
+        }
+    }
+    if {$below eq {} || $above eq {}} {
+        return {}
+    }
+    return [list $below $above]
+}
+
+# Refuse a missing table, naming the size and the file
+proc ::hipla::gmid::missing {path device width length corner {node {}}} {
+    if {$node eq {} || $node eq $path} {
+        error "gmid: no table of $device at W $width L $length um at $corner, $path is missing\
+            (make tables builds it, or make grid for the size grid)"
+    }
+    error "gmid: no table of $device at W $width L $length um at $corner, $path is missing\
+        and so is $node around it (make tables builds the first, make grid the second)"
+}
+
+# Tables of one device and corner at the given sizes, each a W L pair in um
+# A size without a table of its own is read from the four tables around it
+# (two where its width or length is a node), found by their names in the
+# folder. Grid nodes never take that route, so a grid that is not fully built
+# fails on the missing table.
+proc ::hipla::gmid::load {device corner folder sizes} {
     variable root
     variable devices
     if {$folder eq {}} {
         set folder [file join $root build tables]
     }
-    if {$lengths eq {}} {
-        set lengths $::hipla::gmid::lengths
-    }
     if {$device ni $devices} {
         error "gmid: unknown device '$device' (known: [join $devices {, }])"
     }
-    foreach length $lengths {
-        if {![is_number $length]} {
-            error "gmid: length '$length' is not a number"
+    if {[llength $sizes] == 0} {
+        error "gmid: no sizes to load for $device at $corner"
+    }
+    foreach pair $sizes {
+        if {[llength $pair] != 2 || ![is_number [lindex $pair 0]] || ![is_number [lindex $pair 1]]} {
+            error "gmid: size '$pair' is not a width and a length in um"
         }
     }
-    set tables {}
-    foreach length [lsort -real -unique $lengths] {
-        set path [file join $folder [file_name $device $corner $length]]
-        set table [read_table $path]
-        foreach key {device corner} expected [list $device $corner] {
-            if {[dict get $table $key] ne $expected} {
-                error "gmid: $path holds $key '[dict get $table $key]', not '$expected'"
+    set nodes [nodes $device $corner $folder]
+
+    # Own tables first, then the nodes around each other size
+    set needed {}
+    set lookups {}
+    foreach pair $sizes {
+        set key [size_key {*}$pair]
+        lassign $key width length
+        set path [file join $folder [file_name $device $corner $width $length]]
+        if {$key in $nodes || [on_grid $width $length] || [llength $nodes] == 0} {
+            if {$key ni $nodes} {
+                missing $path $device $width $length $corner
+            }
+            dict set needed $key $path
+            continue
+        }
+        set span_w [around [lmap node $nodes {lindex $node 0}] $width]
+        set span_l [around [lmap node $nodes {lindex $node 1}] $length]
+        if {$span_w eq {} || $span_l eq {}} {
+            set all_w [lsort -real [lmap node $nodes {lindex $node 0}]]
+            set all_l [lsort -real [lmap node $nodes {lindex $node 1}]]
+            error "gmid: $device at W $width L $length um has no table at $corner and lies outside\
+                the tables' sizes (W [lindex $all_w 0] to [lindex $all_w end], L [lindex $all_l 0]\
+                to [lindex $all_l end] um), which are never extrapolated"
+        }
+        foreach node_w [lsort -unique $span_w] {
+            foreach node_l [lsort -unique $span_l] {
+                set node [list $node_w $node_l]
+                set node_path [file join $folder [file_name $device $corner {*}$node]]
+                if {$node ni $nodes} {
+                    missing $path $device $width $length $corner $node_path
+                }
+                dict set needed $node $node_path
             }
         }
-        if {[dict get $table length] != $length} {
-            error "gmid: $path holds L [dict get $table length], not $length"
+        dict set lookups $key [concat $span_w $span_l]
+    }
+
+    # Read each table once and check it against its name and the others
+    set tables {}
+    dict for {key path} $needed {
+        set table [read_table $path]
+        foreach field {device corner} expected [list $device $corner] {
+            if {[dict get $table $field] ne $expected} {
+                error "gmid: $path holds $field '[dict get $table $field]', not '$expected'"
+            }
+        }
+        foreach field {width length} expected $key {
+            if {abs([dict get $table $field] - $expected) > 1e-6 * $expected} {
+                error "gmid: $path holds [string index $field 0] [dict get $table $field], not $expected"
+            }
         }
         if {[dict size $tables] > 0} {
-            set shortest [lindex [dict values $tables] 0]
-            foreach key {process temp} {
-                if {[dict get $table $key] ne [dict get $shortest $key]} {
-                    error "gmid: $path has $key [dict get $table $key],\
-                        and the shorter tables [dict get $shortest $key]"
+            set first [lindex [dict values $tables] 0]
+            foreach field {process temp axes} {
+                if {[dict get $table $field] ne [dict get $first $field]} {
+                    error "gmid: $path has another $field than the table at\
+                        [dict get $first width] / [dict get $first length] um"
                 }
             }
         }
-        dict set tables $length $table
+        dict set tables $key $table
     }
-    return [dict create device $device corner $corner lengths [dict keys $tables] tables $tables]
+    return [dict create device $device corner $corner folder $folder tables $tables lookups $lookups]
 }
 
 # Lower grid index and fraction of a value on an axis
@@ -592,13 +696,12 @@ proc ::hipla::gmid::table_point {table vgs vds vsb {only {}}} {
 }
 
 # Quantities of a device of width W and length L at a bias, pfet bias mirrored (V_SG, V_SD, V_BS)
-# Scaling by width ignores the kit's width terms. The nfet_01v8 current per um
-# moves by about 10 % from W = 1 to 2 um, but the pfet_01v8 current per um falls
-# by half or more, so a pfet point is only as good as its width is close to the table's.
-# A list of quantities as the last argument limits the work to those.
+# A size with a table of its own is read from it. Any other loaded size is
+# interpolated in log W and log L between the tables around it, and only where
+# the current scales within the allowed share at this bias. A list of
+# quantities as the last argument limits the work to those.
 proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {}}} {
     variable per_width
-    variable slack
     set wanted $only
     if {$wanted eq {}} {
         set wanted $::hipla::gmid::quantities
@@ -622,37 +725,17 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {
     if {$width <= 0} {
         error "gmid: width $width is not positive"
     }
+    if {$length <= 0} {
+        error "gmid: length $length is not positive"
+    }
 
-    # Pick the two table lengths around L and interpolate in log L
-    set lengths [dict get $tables lengths]
-    set shortest [lindex $lengths 0]
-    set longest [lindex $lengths end]
-    if {$length < $shortest - $slack || $length > $longest + $slack} {
-        error "gmid: L $length is outside the tables ($shortest to $longest um)"
-    }
-    set exact {}
-    foreach table_length $lengths {
-        if {abs($length - $table_length) <= $slack} {
-            set exact $table_length
-        }
-    }
-    if {$exact ne {}} {
-        set values [table_point [dict get $tables tables $exact] $vgs $vds $vsb $only]
+    set key [size_key $width $length]
+    if {[dict exists $tables tables $key]} {
+        set values [table_point [dict get $tables tables $key] $vgs $vds $vsb $only]
+    } elseif {[dict exists $tables lookups $key]} {
+        set values [lookup $tables $key $vgs $vds $vsb $wanted]
     } else {
-        set index 0
-        while {$length > [lindex $lengths $index+1]} {
-            incr index
-        }
-        set low [lindex $lengths $index]
-        set high [lindex $lengths $index+1]
-        set low_point [table_point [dict get $tables tables $low] $vgs $vds $vsb $only]
-        set high_point [table_point [dict get $tables tables $high] $vgs $vds $vsb $only]
-        set fraction [expr {min(1.0, max(0.0, log($length / $low) / log($high / $low)))}]
-        set values {}
-        foreach quantity $wanted {
-            dict set values $quantity [blend $quantity [dict get $low_point $quantity] \
-                [dict get $high_point $quantity] $fraction]
-        }
+        error "gmid: $device at W [lindex $key 0] L [lindex $key 1] um was not loaded at $corner"
     }
 
     # Scale by width
@@ -664,6 +747,73 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {
     # Add gm/ID where the current is positive
     if {"gm" in $wanted && "id" in $wanted && [dict get $values id] > 0} {
         dict set values gmid [expr {[dict get $values gm] / [dict get $values id]}]
+    }
+    return $values
+}
+
+# Per-um quantities of a size between table nodes, in log W and log L
+# The width check compares the current per um of the two widths at each
+# length, and the length check the current times L of the two lengths at each
+# width, so that a lookup is refused where the kit's bins or short-channel
+# terms move the current by more than the allowed share.
+proc ::hipla::gmid::lookup {tables key vgs vds vsb wanted} {
+    variable scaling
+    set device [dict get $tables device]
+    set corner [dict get $tables corner]
+    lassign $key width length
+    lassign [dict get $tables lookups $key] low_w high_w low_l high_l
+    set read $wanted
+    if {"id" ni $read} {
+        lappend read id
+    }
+    set points {}
+    foreach node_w [lsort -unique [list $low_w $high_w]] {
+        foreach node_l [lsort -unique [list $low_l $high_l]] {
+            dict set points $node_w $node_l \
+                [table_point [dict get $tables tables [list $node_w $node_l]] $vgs $vds $vsb $read]
+        }
+    }
+    set bias [format "V_GS %s, V_DS %s, V_SB %s V" $vgs $vds $vsb]
+
+    # Check the scaling in width, then in length
+    set checks {}
+    if {$low_w ne $high_w} {
+        foreach node_l [lsort -unique [list $low_l $high_l]] {
+            lappend checks "W $low_w and $high_w um at L $node_l um" "current per um" \
+                [dict get $points $low_w $node_l id] [dict get $points $high_w $node_l id]
+        }
+    }
+    if {$low_l ne $high_l} {
+        foreach node_w [lsort -unique [list $low_w $high_w]] {
+            lappend checks "L $low_l and $high_l um at W $node_w um" "current times L" \
+                [expr {[dict get $points $node_w $low_l id] * $low_l}] \
+                [expr {[dict get $points $node_w $high_l id] * $high_l}]
+        }
+    }
+    foreach {nodes what low high} $checks {
+        if {$low <= 0 || $high <= 0} {
+            error "gmid: $device at W $width L $length um at $corner has no table, and the $what\
+                of $nodes is not positive at $bias, so its scaling cannot be judged"
+        }
+        set ratio [expr {$high / $low}]
+        if {$ratio < 1.0 - $scaling || $ratio > 1.0 + $scaling} {
+            error [format "gmid: %s at W %s L %s um at %s has no table, and the %s of %s differs\
+                by a factor %.4f at %s, beyond the %g %% that a lookup allows" $device $width $length \
+                $corner $what $nodes $ratio $bias [expr {100 * $scaling}]]
+        }
+    }
+
+    # Blend in log W at each length, then in log L
+    set fraction_w [expr {$low_w eq $high_w ? 0.0 : log($width / $low_w) / log($high_w / $low_w)}]
+    set fraction_l [expr {$low_l eq $high_l ? 0.0 : log($length / $low_l) / log($high_l / $low_l)}]
+    set values {}
+    foreach quantity $wanted {
+        set along {}
+        foreach node_l [list $low_l $high_l] {
+            lappend along [blend $quantity [dict get $points $low_w $node_l $quantity] \
+                [dict get $points $high_w $node_l $quantity] $fraction_w]
+        }
+        dict set values $quantity [blend $quantity {*}$along $fraction_l]
     }
     return $values
 }

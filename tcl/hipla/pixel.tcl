@@ -131,9 +131,9 @@ proc ::hipla::pixel::model {params corner args} {
         set kit [::hipla::kit::root]
     }
 
-    # Tables of the corner, which must be at the corner's temperature
+    # Tables of the devices' sizes at the corner, which must be at the corner's temperature
     set name [dict get $corner name]
-    set tables [::hipla::gmid::load $device $name [dict get $options -tables]]
+    set tables [::hipla::gmid::load $device $name [dict get $options -tables] [::hipla::gmid::sizes $params]]
     set first [lindex [dict values [dict get $tables tables]] 0]
     if {abs([dict get $first temp] - [dict get $corner temp]) > 1e-6} {
         error "pixel: the tables of $name are at [dict get $first temp] C and the corner at\
@@ -224,38 +224,11 @@ proc ::hipla::pixel::size {model role} {
     return [list [dict get $size w] [dict get $size l]]
 }
 
-# Quantities at a length, extrapolated in log L past the longest table by at most a factor of two
-# Every quantity, or only those named in the last argument.
-proc ::hipla::pixel::length_point {model width length vgs vds vsb {only {}}} {
+# Quantities of a device size from the tables, every one or only those named
+proc ::hipla::pixel::sized_point {model width length vgs vds vsb {only {}}} {
     variable device
-    variable slack
     set tables [dict get $model tables]
-    set corner [dict get $tables corner]
-    set lengths [dict get $tables lengths]
-    set longest [lindex $lengths end]
-    if {$length <= $longest + $slack} {
-        return [::hipla::gmid::point $tables $device $corner $width $length $vgs $vds $vsb $only]
-    }
-    if {$length > 2.0 * $longest + $slack || [llength $lengths] < 2} {
-        error "pixel: L $length um is more than twice the longest table ($longest um)"
-    }
-    set shorter [lindex $lengths end-1]
-    set near [::hipla::gmid::point $tables $device $corner $width $longest $vgs $vds $vsb $only]
-    set far [::hipla::gmid::point $tables $device $corner $width $shorter $vgs $vds $vsb $only]
-    set fraction [expr {log($length / $longest) / log($longest / $shorter)}]
-    set result {}
-    dict for {quantity value} $near {
-        set other [dict get $far $quantity]
-        if {$quantity ne "vth" && $value > 0 && $other > 0} {
-            dict set result $quantity [expr {$value * ($value / $other) ** $fraction}]
-        } else {
-            dict set result $quantity [expr {$value + ($value - $other) * $fraction}]
-        }
-    }
-    if {[dict exists $result gm] && [dict exists $result id]} {
-        dict set result gmid [expr {[dict get $result gm] / [dict get $result id]}]
-    }
-    return $result
+    return [::hipla::gmid::point $tables $device [dict get $tables corner] $width $length $vgs $vds $vsb $only]
 }
 
 # Greatest body bias the model reads, the last node of the tables
@@ -279,11 +252,11 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb {only {}}} {
     }
     foreach node $bodies {
         if {abs($vsb - $node) <= $slack} {
-            return [length_point $model $width $length $vgs $vds $node $only]
+            return [sized_point $model $width $length $vgs $vds $node $only]
         }
     }
     if {$count < 3} {
-        return [length_point $model $width $length $vgs $vds $vsb $only]
+        return [sized_point $model $width $length $vgs $vds $vsb $only]
     }
 
     # Pick the three nodes nearest the bias
@@ -299,7 +272,7 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb {only {}}} {
     set start [expr {max(0, min($count - 3, $start))}]
     set nodes [lrange $bodies $start $start+2]
 
-    set points [lmap node $nodes {length_point $model $width $length $vgs $vds $node $only}]
+    set points [lmap node $nodes {sized_point $model $width $length $vgs $vds $node $only}]
     set weights {}
     foreach node $nodes {
         set weight 1.0

@@ -36,7 +36,8 @@ namespace eval ::hipla::size {
     # needs an on-resistance no higher than 4 / 0.15 um gives, and the model does
     # not predict rejection. A switch of 4 / 0.6 um read 29.2 dB at ff_hot in
     # `signoff sim signoff/column8.toml psrr --schematic --samples 0`.
-    # Lengths past the longest table (4 um) are extrapolated, up to 8 um.
+    # Widths and lengths take the nodes of the table grid inside their bounds,
+    # so every candidate reads tables of its own sizes.
     # The keeper keeps the kit's least width and only its length is searched.
     variable axes {
         load.w       {0.42 20}
@@ -52,9 +53,10 @@ namespace eval ::hipla::size {
         ibias        {0.25e-6 4e-6}
     }
 
-    # Ladder places per octave, and the coarse-to-fine moves in ladder places
+    # Ladder places per octave of the bias current, and the coarse-to-fine moves
+    # in ladder places (the table grid has two places an octave)
     variable steps 4
-    variable levels {4 2 1}
+    variable levels {2 1}
     variable moves 12
     variable grid 0.005
 
@@ -62,17 +64,19 @@ namespace eval ::hipla::size {
     variable sigmas 3
 
     # The model reads settling low: against `signoff sim signoff/column8.toml settle
-    # --schematic --samples 0` on the hand-picked sizes it gives 0.857 to 0.912 of the
-    # bench at the five corners and 0.857 to 0.859 at the four inner temperatures,
-    # so settling is held at the model's figure times 1.17.
-    variable settle_factor 1.17
+    # --schematic --samples 0 -j 3` on the committed sizes, and the same with
+    # `--corner ss_hot --at temp=0,27,45,60` for the inner temperatures, it gives
+    # 0.962 (ss_cold) to 0.979 of the bench at the five corners and 0.969 to 0.977
+    # at the four inner temperatures, so settling is held at the model's figure
+    # times 1.041.
+    variable settle_factor 1.041
 
-    # The model reads the local slope low by the same share at both ends of the
-    # window: against `signoff sim signoff/column8.toml dc --schematic --samples 0`
-    # on the hand-picked sizes it gives 48.78 for 50.39 mV/dec at ff_cold and 78.20
-    # for 80.69 mV/dec at ss_hot. Without the correction the search centres the
-    # window 3 % low and gives away margin on the greatest slope.
-    variable slope_factor 1.032
+    # The model reads the local slope within 0.7 % of the bench: against `signoff
+    # sim signoff/column8.toml dc --schematic --samples 0 -j 3` on the committed
+    # sizes it gives 50.17 for 50.01 mV/dec at ss_cold and 80.04 for 80.06 mV/dec
+    # at ff_hot, the corners that bind the window's two ends, so slopes are held
+    # at the model's figure times the mean of the two ratios.
+    variable slope_factor 0.999
 
     # Keeper current at every corner, and the mirror slave's room above V_DSsat, in A and V
     variable keeper_window {10e-9 50e-9}
@@ -164,14 +168,29 @@ proc ::hipla::size::current_text {value} {
     return "[trim [format %.4f [format %.3g [expr {$value * 1e6}]]]]e-6"
 }
 
-# Values of one axis: a geometric ladder through the start value, steps places
-# an octave, snapped to the kit's grid, with the bounds themselves on it
+# Values of one axis: the table grid's nodes for a width or a length, whole
+# ratios for the mirror, and for the bias a geometric ladder through the start
+# value, steps places an octave, with the bounds themselves on it
 proc ::hipla::size::ladder {axis start} {
     variable axes
     variable steps
     lassign [dict get $axes $axis] low high
     if {$start < $low - 1e-12 || $start > $high + 1e-12} {
         error "size: the start value $start of $axis lies outside $low to $high"
+    }
+    if {[regexp {\.(w|l)$} $axis -> kind]} {
+        set nodes [expr {$kind eq "w" ? $::hipla::gmid::widths : $::hipla::gmid::lengths}]
+        set values {}
+        foreach node $nodes {
+            if {$node >= $low - 1e-9 && $node <= $high + 1e-9} {
+                lappend values [::hipla::gmid::size_text $node]
+            }
+        }
+        if {[lsearch -real $values $start] < 0} {
+            error "size: the start value $start of $axis is not a node of the table grid\
+                inside $low to $high ([join $values {, }] um)"
+        }
+        return $values
     }
     if {$axis eq "mirror.ratio"} {
         set values {}
@@ -219,6 +238,31 @@ proc ::hipla::size::get {params axis} {
 proc ::hipla::size::put {params axis value} {
     dict set params {*}[split $axis .] $value
     return $params
+}
+
+# Grid tables that a search over the ladders can read: every size a device
+# can take, at every table corner of the plan
+proc ::hipla::size::table_count {plan ladders start} {
+    set start [sizes $start]
+    set pairs {}
+    foreach role $::hipla::gmid::roles {
+        set both {}
+        foreach side {w l} {
+            set axis $role.$side
+            if {[dict exists $ladders $axis]} {
+                lappend both [dict get $ladders $axis]
+            } else {
+                lappend both [list [get $start $axis]]
+            }
+        }
+        foreach width [lindex $both 0] {
+            foreach length [lindex $both 1] {
+                dict set pairs [::hipla::gmid::size_key $width $length] 1
+            }
+        }
+    }
+    set corners [lsort -unique [lmap point [dict values [dict get $plan points]] {dict get $point tables}]]
+    return [expr {[llength $corners] * [dict size $pairs]}]
 }
 
 # Ladders of every axis, each holding the start's value
@@ -428,7 +472,7 @@ proc ::hipla::size::measure {params point tables} {
     variable token
     set corner [dict get $point corner]
     if {[catch {
-        ::hipla::gmid::load nfet_01v8 [dict get $corner name] $tables
+        ::hipla::gmid::load nfet_01v8 [dict get $corner name] $tables [::hipla::gmid::sizes $params]
         set kit [::hipla::kit::root]
         foreach diode {pw2nd pw2dn} {
             ::hipla::junction::parameters $kit $corner $diode
@@ -645,6 +689,7 @@ proc ::hipla::size::remember {command} {
 }
 
 proc ::hipla::size::remember_inputs {} {
+    remember ::hipla::gmid::read_table
     remember ::hipla::gmid::load
     remember ::hipla::mismatch::sigma
     remember ::hipla::junction::parameters
@@ -1343,13 +1388,12 @@ proc ::hipla::size::run {args} {
     close $channel
     file rename -force $temporary $path
 
-    # Counts: tables the model read, and a plain grid over the same ladders
+    # Counts: grid tables the search could read, and a plain grid over the same ladders
     set grid 1
     dict for {axis values} [dict get $result ladders] {
         set grid [expr {wide($grid) * [llength $values]}]
     }
-    set corners [lsort -unique [lmap point [dict values [dict get $plan points]] {dict get $point tables}]]
-    set tables [expr {[llength $corners] * [llength $::hipla::gmid::lengths]}]
+    set tables [table_count $plan [dict get $result ladders] $first]
     return [dict create params [dict get $chosen params] least [dict get $chosen least] \
         worst [dict get $chosen worst] evaluated $count steps [dict get $result steps] \
         runs $runs per_point $per_point tables $tables grid $grid attempts $checks \

@@ -10,9 +10,11 @@ Build the netlists and the layout:
 
     make
 
-Build the device tables of the PDK (nfet_01v8 and pfet_01v8 at every corner of the limits file, into `build/tables/`) with one ngspice job a table:
+Build the device tables of the PDK (nfet_01v8 at each committed device size and corner point, into `build/tables/`) with one ngspice job a table:
 
     make -j8 tables
+
+The sizing search reads the whole size grid instead, which `make -j8 grid` builds (1521 tables).
 
 Size the column from the limits file (about 25 minutes on 8 cores, most of it the ngspice check of the best candidate), which rewrites `design/column8.params`:
 

@@ -84,7 +84,13 @@ LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`
 
 ## Sizing
 
-`bin/hipla size` (or `make size`) starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time along geometric ladders, in steps of four, two and then one ladder place, keeping the candidate with the greatest least margin. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch, slopes are scaled by 1.032 and settling times by 1.17 for the model's measured error, MS keeps W of at least 4 um because the model does not predict supply rejection, and the keeper must carry 10 to 50 nA at every corner. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, and the one with the greater least margin in ngspice is written, together with the model's figure and margin of every row at every corner.
+`bin/hipla size` (or `make size`) starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time, in steps of two and then one ladder place, keeping the candidate with the greatest least margin. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch, slopes are scaled by 0.999 and settling times by 1.041 for the model's measured error, MS keeps W of at least 4 um because the model does not predict supply rejection, and the keeper must carry 10 to 50 nA at every corner. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, and the one with the greater least margin in ngspice is written, together with the model's figure and margin of every row at every corner.
+
+The width and length ladders are the nodes of the device table grid inside each axis's bounds, two places an octave with the PDK's width and length bin edges among them, so every candidate reads tables at its own sizes. The bias current takes a ladder of four places an octave. Build the grid's 1521 tables before you run the search:
+
+    make -j8 grid
+
+The pixel model reads a device from the table at its own width and length. A size without a table of its own is interpolated in log W and log L between the tables around it, and only where the current scales within 5 % across them at the bias read (the current per um across width, the current times L across length). A size outside the tables is refused, never extrapolated.
 
 | figure | hand-picked | sized |
 |---|---|---|
