@@ -200,18 +200,18 @@ test size-2.14 {the anchor is the best held least margin with its band, in both 
 test size-2.15 {the model's error of a figure in margin units, and an unknown figure fails} -body {
     list [format %.4f [::hipla::size::error_band slope_max 80.0 90]] \
         [catch {::hipla::size::error_band vout 1.0 2.0} message] $message
-} -result {0.0329 1 {size: no model error is known for the figure vout}}
+} -result {0.0107 1 {size: no model error is known for the figure vout}}
 
 test size-2.16 {margin lists of different lengths cannot be ranked} -body {
     choose_of [list [margins_score {0.1 0.2}] [margins_score {0.1 0.2 0.3}]]
 } -returnCodes error -result {size: the candidates to choose from hold different numbers of margins}
 
-# Stand-in where each ibias step gives 0.02 of slope margin (0.6 of its band)
+# Stand-in where each ibias step gives 0.0067 of slope margin (0.6 of its band)
 # for 0.08 of settling margin: pairwise near-ties would walk up every step
 proc walk {params point} {
     set step [expr {round(4.0 * log([dict get $params ibias] / 2e-6) / log(2.0))}]
     set figures [dict create slope_min {value 60.0 sigma 0.0} \
-        slope_max [list value [expr {80.0 + 1.8 * $step}] sigma 0.0] \
+        slope_max [list value [expr {80.0 + 0.6 * $step}] sigma 0.0] \
         bandwidth {value 100e3 sigma 0.0} fpn {value 2e-3 sigma 0.0} \
         settling [list value [expr {(40.0 - 4.0 * $step) * 1e-6}] sigma 0.0] \
         supply {value 5e-6 sigma 0.0} area {value 1440.0 sigma 0.0} headroom {value 0.4 limit 0.15} \
@@ -242,19 +242,19 @@ test size-2.17 {a chain of near-ties does not walk the least margin down} -body 
     set first [dict get $cache [lindex [::hipla::size::ranked $cache] 0]]
     list [dict get $best params ibias] [format %.4f [dict get $best least]] \
         [expr {[dict get $first params ibias] eq [dict get $best params ibias]}]
-} -result {2.38e-6 0.0911 1}
+} -result {2.38e-6 0.1044 1}
 
 test size-2.18 {ngspice margins carry the model's error of their row and rank by the same rule} -body {
     set tight [dict create slope_max_extremes {met {80.10 mV/dec (at most 90) at ss_hot sample 3}} \
         settling_midrange {met {41.0 us (at most 50) at ss_hot sample 1}}]
-    set roomy [dict create slope_max_extremes {met {81.50 mV/dec (at most 90) at ss_hot sample 3}} \
+    set roomy [dict create slope_max_extremes {met {81.00 mV/dec (at most 90) at ss_hot sample 3}} \
         settling_midrange {met {33.0 us (at most 50) at ss_hot sample 1}}]
     set scores [lmap rows [list $tight $roomy] {
         ::hipla::size::score [::hipla::size::checked_entries $rows $plan]
     }]
     set bands [lmap entry [dict get [lindex $scores 0] margins] {format %.4f [lindex $entry 1]}]
     list $bands [choose_of $scores] [choose_of [lreverse $scores]]
-} -result {{0.0329 0.0549} 1 0}
+} -result {{0.0107 0.0344} 1 0}
 
 # Grid
 test size-3.0 {the search starts from the hand-picked sizes} -body {
@@ -489,6 +489,10 @@ test size-8.1 {an empty slope window exits non-zero and leaves the parameter fil
     list $code [lindex [split $output \n] end] [expr {[::hipla::spice::slurp $copy] eq $before}] \
         [file exists $copy.partial]
 } -match glob -result {1 {hipla: size: row slope_max allows at most 30 mV/dec and row slope_min needs*} 1 0}
+
+test size-8.3 {the margin table of a garbled parameter file fails} -body {
+    exec tclsh $hipla margins [file join $cases garbled_size.params]
+} -returnCodes error -match glob -result {hipla: *}
 
 test size-8.2 {an unknown option prints the usage} -body {
     exec tclsh $hipla size -fast 1

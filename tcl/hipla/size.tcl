@@ -78,21 +78,26 @@ namespace eval ::hipla::size {
     # at the model's figure times the mean of the two ratios.
     variable slope_factor 0.999
 
-    # The model's error per figure, as a share of the held figure. Two candidates
-    # whose margins differ by less than it are not told apart. Slopes: the
-    # extracted sign-off of the sized column read 80.08 mV/dec at ff_hot where
-    # the model gave 77.26 (3.65 %). Bandwidth: the worst predict_bandwidth error
-    # of that sign-off (6.20 % at ss_cold, 50 nA). Settling: the model times
-    # settle_factor reads 1.003 to 1.067 of the settle bench on the hand-picked
-    # sizes. Fixed-pattern noise: 2.86 mV in the model against 2.40 mV from 40
-    # samples of the dc bench on the schematic. Supply: 8.674 uA in the model
-    # against 8.726 uA from the supply bench at ff_hot. The area is drawn exactly.
+    # The model's error per figure, as a share of the held figure, taken from the
+    # extracted sign-off of the sized column (`signoff run signoff/column8.toml -v`
+    # at 765d44f) against `bin/hipla margins` on the same sizes. Two candidates
+    # whose margins differ by less than it are not told apart.
+    # Slopes: the predict rows of that column read at most 1.13 % (ff_hot,
+    # 500 pA), and the held slopes lie within 0.5 % of the worst of 40 samples
+    # (79.99 against 80.08 mV/dec at ff_hot, 50.12 against 50.00 at ss_cold).
+    # The W = 1 um tables had read 77.26 there, 3.65 % low.
+    # Bandwidth: the predict rows, at most 1.07 % (ff_hot, 50 nA).
+    # Settling: the held figure reads up to 4.2 % above the worst sample (35.18
+    # against 33.77 us at tt, 43.23 against 41.61 us at 60 C).
+    # Fixed-pattern noise: 2.835 against 2.472 mV at tt, 2.888 against 2.500 mV
+    # at ff_cold, up to 15.5 % high. Supply: within 0.04 % at every corner.
+    # The area is drawn exactly.
     variable errors {
-        slope_min 0.037
-        slope_max 0.037
-        bandwidth 0.062
-        settling  0.067
-        fpn       0.19
+        slope_min 0.012
+        slope_max 0.012
+        bandwidth 0.011
+        settling  0.042
+        fpn       0.16
         supply    0.01
         area      0.0
     }
@@ -1420,7 +1425,7 @@ proc ::hipla::size::checked_entries {rows {plan {}}} {
 # Least relative margin of the rows that ngspice met
 proc ::hipla::size::checked_margin {rows} {
     set worst [least [checked_entries $rows]]
-    return [dict create least [dict get $worst margin] row [dict get $worst row] value [dict get $worst value]]
+    return [dict create least [dict get $worst margin] row [dict get $worst row] value [dict get $worst figure]]
 }
 
 # Candidate with its ngspice check: the least margin and the score of its met rows
