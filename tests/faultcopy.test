@@ -87,6 +87,35 @@ test faultcopy-2.4 {a failing build fails} -body {
     ::hipla::faultcopy::check $root signoff/column8.toml $fault [file join $work broken]
 } -returnCodes error -match glob -result {*exited abnormally*}
 
+test faultcopy-2.5 {a copy given the configuration by its absolute path reads its own} -body {
+    set fault [dict create name own_config patch tests/cases/own_config.patch]
+    ::hipla::faultcopy::check $root [file join $root signoff column8.toml] $fault [file join $work own_config]
+} -returnCodes error -match glob -result {*own_config: no report*signoff/nothing_here.limits.toml*}
+
+# Configuration paths
+test faultcopy-4.1 {a path inside the project is named from the root} -body {
+    list [::hipla::faultcopy::relative $root signoff/column8.toml] \
+        [::hipla::faultcopy::relative $root [file join $root signoff column8.toml]] \
+        [::hipla::faultcopy::relative $root [file join $root signoff .. signoff column8.toml]]
+} -result {signoff/column8.toml signoff/column8.toml signoff/column8.toml}
+
+test faultcopy-4.2 {an absolute path outside the project fails} -body {
+    ::hipla::faultcopy::relative $root [file join [file dirname $root] column8.toml]
+} -returnCodes error -match glob -result {fault-copies: */column8.toml is outside the project at *}
+
+test faultcopy-4.3 {a relative path that leaves the project fails} -body {
+    ::hipla::faultcopy::relative $root ../signoff/column8.toml
+} -returnCodes error -match glob -result {fault-copies: ../signoff/column8.toml is outside the project at *}
+
+test faultcopy-4.4 {a folder that only shares the project's name as a prefix is outside} -body {
+    ::hipla::faultcopy::relative $root ${root}_other/signoff/column8.toml
+} -returnCodes error -match glob -result {fault-copies: *_other/signoff/column8.toml is outside the project at *}
+
+test faultcopy-4.5 {the command refuses a configuration outside the project before any copy} -body {
+    set code [catch {exec tclsh [file join $root bin hipla] fault-copies /tmp/column8.toml 2>@1} output]
+    list $code $output
+} -match glob -result {1 {hipla: fault-copies: /tmp/column8.toml is outside the project at *}}
+
 # Judging reports
 test faultcopy-3.1 {a report with DRC and LVS passing passes} -body {
     ::hipla::faultcopy::judge [case report_pass.json] sample

@@ -87,8 +87,19 @@ proc ::hipla::faultcopy::judge {report name} {
     return "$name: drc and lvs pass on the patched copy"
 }
 
+# Path of a configuration from the project root, so that a copy reads its own
+proc ::hipla::faultcopy::relative {root config} {
+    set base [file normalize $root]
+    set full [file normalize [file join $base $config]]
+    if {[string first $base/ $full] != 0} {
+        error "fault-copies: $config is outside the project at $base, and a copy can only read a configuration of its own"
+    }
+    return [string range $full [string length $base/] end]
+}
+
 # Build one patched copy and require DRC and LVS to pass on it
 proc ::hipla::faultcopy::check {root config fault folder} {
+    set config [relative $root $config]
     set name [dict get $fault name]
     set patch [file join $root [dict get $fault patch]]
     if {![file isfile $patch]} {

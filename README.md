@@ -30,7 +30,7 @@ Sign the column off:
 
     make signoff
 
-`bin/hipla mismatch W L` prints the PDK's threshold mismatch law at a size, and `bin/hipla junction DIODE BIAS TEMP CORNER` the capacitance and dark current of a junction. `bin/hipla fault-copies` builds a copy of the project for each planted fault in `signoff/column8.toml` and requires it to pass DRC and LVS. CI runs it before sign-off.
+`bin/hipla mismatch W L` prints the PDK's threshold mismatch law at a size, and `bin/hipla junction DIODE BIAS TEMP CORNER` the capacitance and dark current of a junction. `bin/hipla fault-copies` builds a copy of the project for each planted fault in `signoff/column8.toml` and requires it to pass DRC and LVS. CI runs it before sign-off. You can name another configuration, by a path from the project root or an absolute path inside the project, and each copy then reads its own version of that file. A configuration outside the project is refused.
 
 ## Sign-off
 
