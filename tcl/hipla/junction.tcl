@@ -473,19 +473,11 @@ proc ::hipla::junction::corner_files {kit corner {files {}}} {
     if {![dict exists $corner process]} {
         error "junction: the corner has no process"
     }
-    set process [dict get $corner process]
-    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
-    set base [file join $kit libs.tech combined]
-    set paths [dict create \
-        lib [file join $base sky130.lib.spice] \
-        fet [file join $base continuous parameters_fet_$process.spice] \
-        res [file join $base continuous parameters_res_$res.spice] \
-        cap [file join $base continuous parameters_cap_$cap.spice] \
-        global [file join $base continuous models_global.spice] \
-        diodes [file join $base continuous models_diodes.spice] \
-        fets [file join $base continuous models_fet.spice] \
-        resistors [file join $base continuous models_resistors.spice]]
+    set loaded [::hipla::kit::corner_files $kit $corner]
+    set paths [dict create lib [file join [::hipla::kit::combined $kit] sky130.lib.spice]]
+    foreach key {fet res cap global diodes fets resistors} {
+        dict set paths $key [dict get $loaded $key]
+    }
     dict for {key path} $files {
         if {![dict exists $paths $key]} {
             error "junction: no kit file is called $key"
