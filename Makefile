@@ -6,7 +6,7 @@ CELLS = logpixel logpixel_dummy column_bias column8
 NETLISTS = $(addprefix cells/,$(addsuffix .spice,$(CELLS))) signoff/column8.param signoff/pocket.spice
 GDS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test signoff cpu clean
 
 all: netlist layout
 
@@ -26,6 +26,14 @@ test:
 
 signoff: all
 	signoff run signoff/column8.toml
+
+# CPU time of every bench run of the last sign-off, each run started again
+# because neither signoff nor ngspice logs it. The predict bench is a command
+# that signoff starts with settings its run folders do not keep.
+CPU_JOBS = 2
+
+cpu:
+	tclsh bench/cpu.tcl -measure -jobs $(CPU_JOBS) -skip predict build/signoff/column8
 
 clean:
 	rm -rf build

@@ -30,6 +30,12 @@ Sign the column off:
 
     make signoff
 
+Measure the CPU time of every bench run of the last sign-off, two runs at a time:
+
+    make cpu
+
+Neither signoff nor ngspice logs the CPU time of a run. The times that ngspice prints (`Total analysis time`, `Total elapsed time`) are wall-clock times. `bench/cpu.tcl -measure` therefore starts each run again from its `run.log.cmd`, takes the user and system time of the run from bash and writes it to `cpu.log` in the run folder. A run that prints other figures than its `run.log` fails the measurement. The measurement costs as much CPU time as the benches of the sign-off. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. `.ci/run` prints the wall and CPU time of every step and of the whole run.
+
 `bin/hipla mismatch W L` prints the PDK's threshold mismatch law at a size, and `bin/hipla junction DIODE BIAS TEMP CORNER` the capacitance and dark current of a junction. `bin/hipla fault-copies` builds a copy of the project for each planted fault in `signoff/column8.toml` and requires it to pass DRC and LVS. CI runs it before sign-off. You can name another configuration, by a path from the project root or an absolute path inside the project, and each copy then reads its own version of that file. A configuration outside the project is refused.
 
 ## Sign-off
