@@ -155,3 +155,61 @@ Run a study deck at one corner with::
     cd doc/studies
     sed 's/CORNER/ss/; s/VDDV/1.62/; s/TEMPV/85/' keeper_current.sp > keeper_ss_hot.sp
     ngspice -b keeper_ss_hot.sp
+
+Findings of the review of the sizing goal, width tables, scan, guard-ring check and CI budget
+---------------------------------------------------------------------------------------------
+
+=====  =============================================================  ==============
+id     finding                                                        status
+=====  =============================================================  ==============
+R12    The tone search picks up the column's DC level                 not built yet
+R13    The scan bench overruns its CPU budget at a 100 kHz clock      not built yet
+R14    The sorted-margin tie can choose a candidate that misses a     handled
+       slope row
+R15    Tables at every width overrun the CI table budget              handled
+=====  =============================================================  ==============
+
+R12 and R13 belong to the scan bench, which is not built yet.
+
+**R14.** The search admits a candidate only when every held margin, the
+area and the project's constraints included, is at least zero and its least
+margin lies within the model's error of the best least margin of the whole
+search. Admitted candidates are then compared place by place along their row
+margins sorted from the least up. At each place the candidates more than the
+model's error below the best one there drop out, and those left level at
+every place are taken in plain order of their sorted margins. Because each
+place is anchored at its best and not at the previous step, a chain of near
+ties cannot walk the least margin down. The ngspice check ranks the
+candidates that pass by the same rule on their ngspice margins. The model's
+error of each row, and where it comes from, is given above the ``errors``
+table in ``tcl/hipla/size.tcl``. Covered by ``tests/size.test``:
+
+- size-2.7 and size-2.8: a candidate just under zero on one row, on a
+  constraint or on the area is refused however good its other margins;
+- size-2.9: two margin lists that differ only in their second least entry,
+  in both orders;
+- size-2.10 to size-2.12: a least margin within the error ties and the next
+  margins decide, a second margin within its error falls through to the
+  third, and lists level at every place go to the greater list, each in both
+  orders;
+- size-2.17: a chain of near ties on a stand-in, where each bias step gives
+  0.6 of the slope error for more settling margin, stops after one step;
+- size-2.18: ngspice margins carry the error of their row and are ranked
+  by the same rule.
+
+**R15.** A device is read from a table simulated at its own width and
+length. ``make tables`` builds only the tables of the committed sizes, 45
+nfet tables at the five corners and four inner temperatures, and
+``make grid`` builds the 1521 tables that the search reads, on a grid of
+13 widths and 13 lengths with the kit's bin edges among them. The search's
+width and length ladders are the grid's nodes. A size between tables is
+interpolated only where the current scales within 5 % across them, and a
+size outside the tables is refused. Covered by ``tests/gmid.test``
+(gmid-5.1, the follower's committed table against an ngspice operating
+point; gmid-6.1 to gmid-6.4, lookups 4.9 % and 5.1 % apart in width and in
+length; gmid-1.12 and gmid-3.19, a missing table; gmid-3.16 to gmid-3.18, a
+size past the last node), ``tests/pixel.test`` (pixel-6.1 and pixel-6.8)
+and ``tests/size.test`` (size-3.5, the ladders are the grid's nodes), and by
+the predict rows, whose worst errors on the extracted column fell from
+6.95 % (slope) and 6.20 % (bandwidth) with the W = 1 um tables to 1.13 %
+and 1.07 % on the same sizes (``signoff sim signoff/column8.toml predict``).

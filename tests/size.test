@@ -244,6 +244,14 @@ test size-2.17 {a chain of near-ties does not walk the least margin down} -body 
         [expr {[dict get $first params ibias] eq [dict get $best params ibias]}]
 } -result {2.38e-6 0.1044 1}
 
+test size-2.19 {a step never returns to a point the search has stood on} -body {
+    set cache [dict create a [margins_score {0.10 0.20 0.30}] b [margins_score {0.10 0.20 0.60}] \
+        c [margins_score {0.10 0.20 0.50}]]
+    list [::hipla::size::step_choice $cache c {b a} {a c}] \
+        [::hipla::size::step_choice $cache c {b a} {a b c}] \
+        [::hipla::size::step_choice $cache a {b c} {a}]
+} -result {0 -1 0}
+
 test size-2.18 {ngspice margins carry the model's error of their row and rank by the same rule} -body {
     set tight [dict create slope_max_extremes {met {80.10 mV/dec (at most 90) at ss_hot sample 3}} \
         settling_midrange {met {41.0 us (at most 50) at ss_hot sample 1}}]

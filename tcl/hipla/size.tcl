@@ -1138,6 +1138,25 @@ proc ::hipla::size::cache_anchor {cache} {
     return [anchor $scores]
 }
 
+# Index of the neighbour to move to, or -1 to stay
+# The ranking drops candidates place by place against the best of the set
+# at hand, so a different set of neighbours can turn a choice around. A point
+# that the search has stood on is never taken again, which rules out cycles.
+proc ::hipla::size::step_choice {cache current neighbours visited} {
+    set keys [list $current]
+    set indices [list -1]
+    set index 0
+    foreach key $neighbours {
+        if {[dict get $cache $key ok] >= 0 && $key ni $keys && $key ni $visited} {
+            lappend keys $key
+            lappend indices $index
+        }
+        incr index
+    }
+    set pick [choose [lmap key $keys {dict get $cache $key}] [cache_anchor $cache]]
+    return [lindex $indices $pick]
+}
+
 # Coordinate search from the start over the ladders, coarse to fine
 # At each level every axis is moved one level up and down. The best of those
 # neighbours and of one compound move, which joins the single moves whose
@@ -1156,6 +1175,7 @@ proc ::hipla::size::search {start plan tables args} {
     set cache {}
     set evaluated [evaluate [list $start] $plan $tables cache $evaluator]
     set current [key $start]
+    set visited [list $current]
     if {[dict get $cache $current ok] < 0} {
         error "size: the start point is [describe [dict get $cache $current]]"
     }
@@ -1205,20 +1225,17 @@ proc ::hipla::size::search {start plan tables args} {
             }
 
             # Take the neighbour that ranks first, where it ranks above the current point
-            set keys [list $current]
-            set all_places [list $places]
-            foreach params $neighbours moved $neighbour_places {
-                set key [key $params]
-                if {[dict get $cache $key ok] < 0 || $key in $keys} continue
-                lappend keys $key
-                lappend all_places $moved
+            set pick [step_choice $cache $current [lmap params $neighbours {key $params}] $visited]
+            set best $current
+            set best_places $places
+            if {$pick >= 0} {
+                set best [key [lindex $neighbours $pick]]
+                set best_places [lindex $neighbour_places $pick]
             }
-            set pick [choose [lmap key $keys {dict get $cache $key}] [cache_anchor $cache]]
-            set best [lindex $keys $pick]
-            set best_places [lindex $all_places $pick]
             {*}$report [format "size: step %d, moves of %d ladder places, %d candidates evaluated, best %s" \
                 $step $level $evaluated [describe [dict get $cache $best]]]
             if {$best eq $current} break
+            lappend visited $best
             set current $best
             set places $best_places
         }
