@@ -47,6 +47,11 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 let settle = vector(2)
 let run = 0
 
+* Bound every transient by its count of time points, far above a normal run,
+* so a run whose step collapses fails instead of running on
+set points_max = 2500
+stop after $points_max
+
 foreach low 500e-12 50e-9
   if run = 1
     alter i.xlight3.iph dc = 500e-12
@@ -58,16 +63,40 @@ foreach low 500e-12 50e-9
   let final = v(col)
   set final = "$&final"
 
+  * Run the slow dim direction over the whole window with a coarse step and
+  * the fast bright direction over a short window with a fine one
+  if run = 0
+    set window = 150e-6
+    tran 20n 152u 0 500n
+  else
+    set window = 20e-6
+    tran 20n 22u 0 50n
+  end
+
   * last time the column is more than 2 mV off its final level
-  tran 20n 152u 0 50n
+  let points = length(time)
+  let reached = time[points - 1]
   let miss = abs(v(col) - $final)
   meas tran last_miss when miss = 2m cross=last
-  let settled = miss[length(miss) - 1] lt 2m
-  if settled
-    let settle[run] = (last_miss - 2u) * 1e6
+  let settled = miss[points - 1] lt 2m
+  let settle[run] = -1
+  if reached lt $window + 2e-6 - 1e-9
+    echo "settle: the transient stopped at $points_max time points, $&reached s, in run $&run"
   else
-    echo "settle: the column is still more than 2 mV off at the end of run $&run"
-    let settle[run] = -1
+    if settled
+      let settle[run] = (last_miss - 2u) * 1e6
+    else
+      echo "settle: the column is still more than 2 mV off at the end of run $&run"
+    end
+  end
+
+  * Fail a bright run that settles in the second half of its short window,
+  * because a slow tail could still pass at its end
+  if run = 1
+    if settle[run] gt $window * 1e6 / 2
+      echo "settle: the column settles only in the second half of run 1"
+      let settle[run] = -1
+    end
   end
   let run = run + 1
 end

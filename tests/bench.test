@@ -180,7 +180,7 @@ test bench-4.2 {reach picks the least and greatest pixel, pixel 7 weakest} -body
 } -result {91 189}
 
 # Settling
-# The bench's 50 ns maximum step reads the 0.47 us figure about 2 % early,
+# The bright run's 50 ns maximum step reads the 0.47 us figure about 2 % early,
 # so the settle figures are held to 3 %.
 
 # Settle time in us for a 0.2 V step, counted from the middle of the select ramp
@@ -233,5 +233,26 @@ test bench-5.5 {settle that never ends gives no figure, tau 100 us to bright} -b
         [regexp -line {^settle: .* off at the end of run 0$} $output] \
         [regexp -line {^settle: .* off at the end of run 1$} $output]
 } -result {0 0 1}
+
+test bench-5.6 {bright settle in the second half of its window gives no figure, 3 us to bright} -body {
+    set output [bench_output settle [settle_shape 0.03 -1] column8_settle_stub]
+    list [regexp -line {^t_settle =} $output] \
+        [regexp -line {^settle: .* second half of run 1$} $output] \
+        [regexp -line {^settle: .* run 0$} $output]
+} -result {0 1 0}
+
+test bench-5.7 {bright settle past its short window gives no figure, 6 us to bright} -body {
+    set output [bench_output settle [settle_shape 0.06 -1] column8_settle_stub]
+    list [regexp -line {^t_settle =} $output] \
+        [regexp -line {^settle: .* off at the end of run 1$} $output] \
+        [regexp -line {^settle: .* run 0$} $output]
+} -result {0 1 0}
+
+test bench-5.8 {transients stopped at the count of time points give no figure} -body {
+    set output [bench_output settle [settle_shape 10.0 1] column8_ringing_stub]
+    list [regexp -line {^t_settle =} $output] \
+        [regexp -line {^settle: the transient stopped at \d+ time points, .* in run 0$} $output] \
+        [regexp -line {^settle: the transient stopped at \d+ time points, .* in run 1$} $output]
+} -result {0 1 1}
 
 cleanupTests

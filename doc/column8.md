@@ -53,7 +53,7 @@ Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from V
 
 `source_max` is the highest follower source of a deselected pixel, dummies included, at 10 nA on pixel 3 and 500 pA elsewhere, and `source_room` is VDD less that level. The project row `source_room` requires it to stay above zero, because a source above VDD forward-biases the pocket junction.
 
-The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 2 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, less 2 us. `t_settle` is the worse of the two. A run whose column is still more than 2 mV off after 150 us prints no `t_settle` and fails.
+The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 2 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, less 2 us. `t_settle` is the worse of the two. The dim transient runs to 152 us with a maximum step of 500 ns. The bright one settles in about 1 us, so it runs to 22 us with a maximum step of 50 ns, which it needs to read so short a time. A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of either transient, when the bright run settles only in the second half of its 20 us window, or when a transient reaches 2500 time points before its end. A normal run takes under 500 points a transient, and the count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. `doc/studies/settle_step.md` compares these figures with those of a 50 ns step over both windows.
 
 The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, which `bin/hipla netlist` writes from the PDK's own pw2dn card with its series resistance left out. The PDK subcircuit puts 900e-12 / area ohm at its anode, and with it a floating node that receives 24 pA stays at 6.9 uV at ss and 85 C, where the rewritten card lets it rise to 1.931 V against 1.9309 V from the diode equation (`tclsh tests/junction.test`). The same test reads the card's reverse current at 1 V and 85 C as 0.48208 pA against a hand calculation of 0.48210 pA, and its capacitance as 10.8332 fF on both counts.
 
@@ -80,7 +80,7 @@ The model errors are given at their worst corner only (ss_cold at 50 nA for both
 
 LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the same benches at tt with 500 samples.
 
-`tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value.
+`tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value. A settle stand-in with a 100 MHz source on its own RC holds the time step down, so both settle transients must stop at the point count and fail.
 
 ## Sizing
 
