@@ -9,8 +9,13 @@ namespace eval ::hipla::gmid {
     variable title "hipla::gmid 0.1 table"
     variable devices {nfet_01v8 pfet_01v8}
     variable polarity {nfet_01v8 1 pfet_01v8 -1}
-    variable lengths {0.15 0.25 0.5 1 2 4}
-    variable width 1
+    # Grid of device sizes in um, two places an octave with the kit's width and
+    # length bin edges on it (W 0.55, 1, 3, 5, 7 and L 0.18, 0.25, 0.5, 1, 2, 4, 8)
+    variable widths {0.42 0.55 0.75 1 1.4 2 3 4 5 7 10 14 20}
+    variable lengths {0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
+
+    # Devices of the pixel and its column bias by their parameter file keys
+    variable roles {load follower select keeper mirror}
 
     # Bias grid in V, pfet values mirrored
     # The 10 mV gate step puts six or more points in every decade of weak-inversion current.
@@ -29,6 +34,9 @@ namespace eval ::hipla::gmid {
     # Slack on the grid edges, in V and um
     variable slack 1e-9
 
+    # Largest change of the scaled current across a lookup's nodes
+    variable scaling 0.05
+
     # Plain decimal number with at most a two-digit exponent, so never infinite
     variable real {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d{1,2})?}
 }
@@ -38,44 +46,85 @@ proc ::hipla::gmid::is_number {value} {
     return [regexp "^${real}\$" $value]
 }
 
-# Table file name, for example gmid_nfet_01v8_tt_l0.15.txt
-proc ::hipla::gmid::file_name {device corner length} {
-    return gmid_${device}_${corner}_l$length.txt
+# Size as written in a table name, plain decimal without trailing zeros
+proc ::hipla::gmid::size_text {value} {
+    if {![is_number $value] || $value <= 0} {
+        error "gmid: the size '$value' is not a positive number"
+    }
+    set text [format %.4f $value]
+    return [string trimright [string trimright $text 0] .]
 }
 
-# Device, corner and length from a table file name
+# Table file name, for example gmid_nfet_01v8_tt_w4_l0.15.txt
+proc ::hipla::gmid::file_name {device corner width length} {
+    return gmid_${device}_${corner}_w[size_text $width]_l[size_text $length].txt
+}
+
+# Device, corner, width and length from a table file name
 proc ::hipla::gmid::parse_name {path} {
     variable devices
-    set pattern "^gmid_([join $devices |])_(\\w+)_l(\[0-9.\]+)\\.txt\$"
-    if {![regexp $pattern [file tail $path] -> device corner length]
-            || ![string is double -strict $length] || $length < 0.15} {
-        error "gmid: '[file tail $path]' is not a table name (gmid_DEVICE_CORNER_lLENGTH.txt with\
-            DEVICE one of [join $devices {, }] and LENGTH at least 0.15 um)"
+    set pattern "^gmid_([join $devices |])_(\\w+?)_w(\[0-9.\]+)_l(\[0-9.\]+)\\.txt\$"
+    if {![regexp $pattern [file tail $path] -> device corner width length]
+            || ![string is double -strict $width] || ![string is double -strict $length]
+            || $width < 0.42 || $length < 0.15} {
+        error "gmid: '[file tail $path]' is not a table name (gmid_DEVICE_CORNER_wWIDTH_lLENGTH.txt\
+            with DEVICE one of [join $devices {, }], WIDTH at least 0.42 um and LENGTH at least 0.15 um)"
     }
-    return [list $device $corner $length]
+    return [list $device $corner $width $length]
 }
 
-# Every table file name for the corners of a limits file
-# The inner temperatures that rows sweep at a corner get nfet tables only,
-# because the pixel model is the only reader at those points.
-proc ::hipla::gmid::expected {{limits {}}} {
+# Corner points of a limits file: its corners, then the inner temperatures
+# that rows sweep, which the pixel model reads too
+proc ::hipla::gmid::points {spec} {
+    return [concat [::hipla::spec::corner_names $spec] [inner_corners $spec]]
+}
+
+proc ::hipla::gmid::default_limits {limits} {
     variable root
-    variable devices
-    variable lengths
     if {$limits eq {}} {
-        set limits [file join $root signoff column8.limits.toml]
+        return [file join $root signoff column8.limits.toml]
     }
-    set spec [::hipla::spec::read $limits]
-    set inner [inner_corners $spec]
-    set names {}
-    foreach device $devices {
-        set corners [::hipla::spec::corner_names $spec]
-        if {$device eq "nfet_01v8"} {
-            lappend corners {*}$inner
+    return $limits
+}
+
+# Sizes of the devices in a parameter dict, each once, as W L pairs
+proc ::hipla::gmid::sizes {params} {
+    variable roles
+    set pairs {}
+    foreach role $roles {
+        if {![dict exists $params $role w] || ![dict exists $params $role l]} {
+            error "gmid: the parameters give no size of the $role"
         }
-        foreach corner $corners {
+        set pair [list [size_text [dict get $params $role w]] [size_text [dict get $params $role l]]]
+        if {$pair ni $pairs} {
+            lappend pairs $pair
+        }
+    }
+    return $pairs
+}
+
+# Table names of the nfet at the committed sizes, one a device and corner point
+proc ::hipla::gmid::committed {params {limits {}}} {
+    set spec [::hipla::spec::read [default_limits $limits]]
+    set names {}
+    foreach corner [points $spec] {
+        foreach pair [sizes $params] {
+            lappend names [file_name nfet_01v8 $corner {*}$pair]
+        }
+    }
+    return $names
+}
+
+# Table names of the nfet over the whole size grid at every corner point
+proc ::hipla::gmid::grid {{limits {}}} {
+    variable widths
+    variable lengths
+    set spec [::hipla::spec::read [default_limits $limits]]
+    set names {}
+    foreach corner [points $spec] {
+        foreach width $widths {
             foreach length $lengths {
-                lappend names [file_name $device $corner $length]
+                lappend names [file_name nfet_01v8 $corner $width $length]
             }
         }
     }
@@ -147,9 +196,8 @@ proc ::hipla::gmid::instance {device} {
     return m.xm.msky130_fd_pr__$device
 }
 
-# SPICE deck that sweeps one device at one corner and length
-proc ::hipla::gmid::deck {kit device corner length} {
-    variable width
+# SPICE deck that sweeps one device at one corner and size
+proc ::hipla::gmid::deck {kit device corner width length} {
     variable gate
     variable drain
     variable body
@@ -183,8 +231,7 @@ proc ::hipla::gmid::deck {kit device corner length} {
 }
 
 # Sweep one device in its own run folder and return the table
-proc ::hipla::gmid::simulate {folder kit device corner length} {
-    variable width
+proc ::hipla::gmid::simulate {folder kit device corner width length} {
     variable drain
     variable body
     variable polarity
@@ -195,7 +242,7 @@ proc ::hipla::gmid::simulate {folder kit device corner length} {
     set ut [expr {$k_over_q * ($temp + 273.15)}]
     set gates [gate_axis]
 
-    set figures [::hipla::spice::run $folder [deck $kit $device $corner $length] {sweeps}]
+    set figures [::hipla::spice::run $folder [deck $kit $device $corner $width $length] {sweeps}]
     set sweeps [expr {[llength $drain] * [llength $body]}]
     if {[dict get $figures sweeps] != $sweeps} {
         error "gmid: $folder ran [dict get $figures sweeps] sweeps, not $sweeps"
@@ -425,57 +472,158 @@ proc ::hipla::gmid::read_table {path} {
         }
         lset slots $index [lrange $row 3 end]
     }
+    # Keep plain doubles without their text, about 7 MB a table against 10 MB,
+    # because a search worker holds every table it has read
     set data {}
     foreach quantity $quantities index [lsearch -all $quantities *] {
-        dict set data $quantity [lmap slot $slots {lindex $slot $index}]
+        dict set data $quantity [lmap slot $slots {expr {double([lindex $slot $index])}}]
     }
     dict set table axes $axes
     dict set table data $data
     return $table
 }
 
-# Tables of one device and corner at every length
-proc ::hipla::gmid::load {device corner {folder {}} {lengths {}}} {
+# Key of a size in a loaded set, as written in table names
+proc ::hipla::gmid::size_key {width length} {
+    return [list [size_text $width] [size_text $length]]
+}
+
+# Whether a size is a node of the size grid
+proc ::hipla::gmid::on_grid {width length} {
+    variable widths
+    variable lengths
+    return [expr {[size_text $width] in [lmap value $widths {size_text $value}]
+        && [size_text $length] in [lmap value $lengths {size_text $value}]}]
+}
+
+# Sizes of the tables of one device and corner in a folder, found by their names
+proc ::hipla::gmid::nodes {device corner folder} {
+    set pattern gmid_${device}_${corner}_w*_l*.txt
+    set result {}
+    foreach path [glob -nocomplain -types f -directory $folder $pattern] {
+        if {[catch {parse_name $path} fields]} continue
+        lassign $fields name_device name_corner width length
+        if {$name_device ne $device || $name_corner ne $corner} continue
+        lappend result [size_key $width $length]
+    }
+    return [lsort -unique $result]
+}
+
+# Nearest node at or below and at or above a value, or nothing outside the nodes
+proc ::hipla::gmid::around {values value} {
+    variable slack
+    set below {}
+    set above {}
+    foreach node [lsort -real -unique $values] {
+        if {$node <= $value + $slack} {
+            set below $node
+        }
+        if {$above eq {} && $node >= $value - $slack} {
+            set above $node
+        }
+    }
+    if {$below eq {} || $above eq {}} {
+        return {}
+    }
+    return [list $below $above]
+}
+
+# Refuse a missing table, naming the size and the file
+proc ::hipla::gmid::missing {path device width length corner {node {}}} {
+    if {$node eq {} || $node eq $path} {
+        error "gmid: no table of $device at W $width L $length um at $corner, $path is missing\
+            (make tables builds it, or make grid for the size grid)"
+    }
+    error "gmid: no table of $device at W $width L $length um at $corner, $path is missing\
+        and so is $node around it (make tables builds the first, make grid the second)"
+}
+
+# Tables of one device and corner at the given sizes, each a W L pair in um
+# A size without a table of its own is read from the four tables around it
+# (two where its width or length is a node), found by their names in the
+# folder. Grid nodes never take that route, so a grid that is not fully built
+# fails on the missing table.
+proc ::hipla::gmid::load {device corner folder sizes} {
     variable root
     variable devices
     if {$folder eq {}} {
         set folder [file join $root build tables]
     }
-    if {$lengths eq {}} {
-        set lengths $::hipla::gmid::lengths
-    }
     if {$device ni $devices} {
         error "gmid: unknown device '$device' (known: [join $devices {, }])"
     }
-    foreach length $lengths {
-        if {![is_number $length]} {
-            error "gmid: length '$length' is not a number"
+    if {[llength $sizes] == 0} {
+        error "gmid: no sizes to load for $device at $corner"
+    }
+    foreach pair $sizes {
+        if {[llength $pair] != 2 || ![is_number [lindex $pair 0]] || ![is_number [lindex $pair 1]]} {
+            error "gmid: size '$pair' is not a width and a length in um"
         }
     }
-    set tables {}
-    foreach length [lsort -real -unique $lengths] {
-        set path [file join $folder [file_name $device $corner $length]]
-        set table [read_table $path]
-        foreach key {device corner} expected [list $device $corner] {
-            if {[dict get $table $key] ne $expected} {
-                error "gmid: $path holds $key '[dict get $table $key]', not '$expected'"
+    set nodes [nodes $device $corner $folder]
+
+    # Own tables first, then the nodes around each other size
+    set needed {}
+    set lookups {}
+    foreach pair $sizes {
+        set key [size_key {*}$pair]
+        lassign $key width length
+        set path [file join $folder [file_name $device $corner $width $length]]
+        if {$key in $nodes || [on_grid $width $length] || [llength $nodes] == 0} {
+            if {$key ni $nodes} {
+                missing $path $device $width $length $corner
+            }
+            dict set needed $key $path
+            continue
+        }
+        set span_w [around [lmap node $nodes {lindex $node 0}] $width]
+        set span_l [around [lmap node $nodes {lindex $node 1}] $length]
+        if {$span_w eq {} || $span_l eq {}} {
+            set all_w [lsort -real [lmap node $nodes {lindex $node 0}]]
+            set all_l [lsort -real [lmap node $nodes {lindex $node 1}]]
+            error "gmid: $device at W $width L $length um has no table at $corner and lies outside\
+                the tables' sizes (W [lindex $all_w 0] to [lindex $all_w end], L [lindex $all_l 0]\
+                to [lindex $all_l end] um), which are never extrapolated"
+        }
+        foreach node_w [lsort -unique $span_w] {
+            foreach node_l [lsort -unique $span_l] {
+                set node [list $node_w $node_l]
+                set node_path [file join $folder [file_name $device $corner {*}$node]]
+                if {$node ni $nodes} {
+                    missing $path $device $width $length $corner $node_path
+                }
+                dict set needed $node $node_path
             }
         }
-        if {[dict get $table length] != $length} {
-            error "gmid: $path holds L [dict get $table length], not $length"
+        dict set lookups $key [concat $span_w $span_l]
+    }
+
+    # Read each table once and check it against its name and the others
+    set tables {}
+    dict for {key path} $needed {
+        set table [read_table $path]
+        foreach field {device corner} expected [list $device $corner] {
+            if {[dict get $table $field] ne $expected} {
+                error "gmid: $path holds $field '[dict get $table $field]', not '$expected'"
+            }
+        }
+        foreach field {width length} expected $key {
+            if {abs([dict get $table $field] - $expected) > 1e-6 * $expected} {
+                error "gmid: $path holds [string index $field 0] [dict get $table $field], not $expected"
+            }
         }
         if {[dict size $tables] > 0} {
-            set shortest [lindex [dict values $tables] 0]
-            foreach key {process temp} {
-                if {[dict get $table $key] ne [dict get $shortest $key]} {
-                    error "gmid: $path has $key [dict get $table $key],\
-                        and the shorter tables [dict get $shortest $key]"
+            set first [lindex [dict values $tables] 0]
+            foreach field {process temp axes} {
+                if {[dict get $table $field] ne [dict get $first $field]} {
+                    error "gmid: $path has another $field than the table at\
+                        [dict get $first width] / [dict get $first length] um"
                 }
             }
         }
-        dict set tables $length $table
+        dict set tables $key $table
     }
-    return [dict create device $device corner $corner lengths [dict keys $tables] tables $tables]
+    return [dict create device $device corner $corner folder $folder tables $tables lookups $lookups]
 }
 
 # Lower grid index and fraction of a value on an axis
@@ -548,13 +696,12 @@ proc ::hipla::gmid::table_point {table vgs vds vsb {only {}}} {
 }
 
 # Quantities of a device of width W and length L at a bias, pfet bias mirrored (V_SG, V_SD, V_BS)
-# Scaling by width ignores the kit's width terms. The nfet_01v8 current per um
-# moves by about 10 % from W = 1 to 2 um, but the pfet_01v8 current per um falls
-# by half or more, so a pfet point is only as good as its width is close to the table's.
-# A list of quantities as the last argument limits the work to those.
+# A size with a table of its own is read from it. Any other loaded size is
+# interpolated in log W and log L between the tables around it, and only where
+# the current scales within the allowed share at this bias. A list of
+# quantities as the last argument limits the work to those.
 proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {}}} {
     variable per_width
-    variable slack
     set wanted $only
     if {$wanted eq {}} {
         set wanted $::hipla::gmid::quantities
@@ -578,37 +725,17 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {
     if {$width <= 0} {
         error "gmid: width $width is not positive"
     }
+    if {$length <= 0} {
+        error "gmid: length $length is not positive"
+    }
 
-    # Pick the two table lengths around L and interpolate in log L
-    set lengths [dict get $tables lengths]
-    set shortest [lindex $lengths 0]
-    set longest [lindex $lengths end]
-    if {$length < $shortest - $slack || $length > $longest + $slack} {
-        error "gmid: L $length is outside the tables ($shortest to $longest um)"
-    }
-    set exact {}
-    foreach table_length $lengths {
-        if {abs($length - $table_length) <= $slack} {
-            set exact $table_length
-        }
-    }
-    if {$exact ne {}} {
-        set values [table_point [dict get $tables tables $exact] $vgs $vds $vsb $only]
+    set key [size_key $width $length]
+    if {[dict exists $tables tables $key]} {
+        set values [table_point [dict get $tables tables $key] $vgs $vds $vsb $only]
+    } elseif {[dict exists $tables lookups $key]} {
+        set values [lookup $tables $key $vgs $vds $vsb $wanted]
     } else {
-        set index 0
-        while {$length > [lindex $lengths $index+1]} {
-            incr index
-        }
-        set low [lindex $lengths $index]
-        set high [lindex $lengths $index+1]
-        set low_point [table_point [dict get $tables tables $low] $vgs $vds $vsb $only]
-        set high_point [table_point [dict get $tables tables $high] $vgs $vds $vsb $only]
-        set fraction [expr {min(1.0, max(0.0, log($length / $low) / log($high / $low)))}]
-        set values {}
-        foreach quantity $wanted {
-            dict set values $quantity [blend $quantity [dict get $low_point $quantity] \
-                [dict get $high_point $quantity] $fraction]
-        }
+        error "gmid: $device at W [lindex $key 0] L [lindex $key 1] um was not loaded at $corner"
     }
 
     # Scale by width
@@ -624,6 +751,73 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {
     return $values
 }
 
+# Per-um quantities of a size between table nodes, in log W and log L
+# The width check compares the current per um of the two widths at each
+# length, and the length check the current times L of the two lengths at each
+# width, so that a lookup is refused where the kit's bins or short-channel
+# terms move the current by more than the allowed share.
+proc ::hipla::gmid::lookup {tables key vgs vds vsb wanted} {
+    variable scaling
+    set device [dict get $tables device]
+    set corner [dict get $tables corner]
+    lassign $key width length
+    lassign [dict get $tables lookups $key] low_w high_w low_l high_l
+    set read $wanted
+    if {"id" ni $read} {
+        lappend read id
+    }
+    set points {}
+    foreach node_w [lsort -unique [list $low_w $high_w]] {
+        foreach node_l [lsort -unique [list $low_l $high_l]] {
+            dict set points $node_w $node_l \
+                [table_point [dict get $tables tables [list $node_w $node_l]] $vgs $vds $vsb $read]
+        }
+    }
+    set bias [format "V_GS %s, V_DS %s, V_SB %s V" $vgs $vds $vsb]
+
+    # Check the scaling in width, then in length
+    set checks {}
+    if {$low_w ne $high_w} {
+        foreach node_l [lsort -unique [list $low_l $high_l]] {
+            lappend checks "W $low_w and $high_w um at L $node_l um" "current per um" \
+                [dict get $points $low_w $node_l id] [dict get $points $high_w $node_l id]
+        }
+    }
+    if {$low_l ne $high_l} {
+        foreach node_w [lsort -unique [list $low_w $high_w]] {
+            lappend checks "L $low_l and $high_l um at W $node_w um" "current times L" \
+                [expr {[dict get $points $node_w $low_l id] * $low_l}] \
+                [expr {[dict get $points $node_w $high_l id] * $high_l}]
+        }
+    }
+    foreach {nodes what low high} $checks {
+        if {$low <= 0 || $high <= 0} {
+            error "gmid: $device at W $width L $length um at $corner has no table, and the $what\
+                of $nodes is not positive at $bias, so its scaling cannot be judged"
+        }
+        set ratio [expr {$high / $low}]
+        if {$ratio < 1.0 - $scaling || $ratio > 1.0 + $scaling} {
+            error [format "gmid: %s at W %s L %s um at %s has no table, and the %s of %s differs\
+                by a factor %.4f at %s, beyond the %g %% that a lookup allows" $device $width $length \
+                $corner $what $nodes $ratio $bias [expr {100 * $scaling}]]
+        }
+    }
+
+    # Blend in log W at each length, then in log L
+    set fraction_w [expr {$low_w eq $high_w ? 0.0 : log($width / $low_w) / log($high_w / $low_w)}]
+    set fraction_l [expr {$low_l eq $high_l ? 0.0 : log($length / $low_l) / log($high_l / $low_l)}]
+    set values {}
+    foreach quantity $wanted {
+        set along {}
+        foreach node_l [list $low_l $high_l] {
+            lappend along [blend $quantity [dict get $points $low_w $node_l $quantity] \
+                [dict get $points $high_w $node_l $quantity] $fraction_w]
+        }
+        dict set values $quantity [blend $quantity {*}$along $fraction_l]
+    }
+    return $values
+}
+
 # Build one table in its run folder and return its size and time
 proc ::hipla::gmid::build {path {runs {}} {limits {}}} {
     variable root
@@ -634,13 +828,13 @@ proc ::hipla::gmid::build {path {runs {}} {limits {}}} {
         set limits [file join $root signoff column8.limits.toml]
     }
     set start [clock milliseconds]
-    lassign [parse_name $path] device corner_name length
+    lassign [parse_name $path] device corner_name width length
     set spec [::hipla::spec::read $limits]
     set corner [corner $spec $corner_name]
     set kit [::hipla::kit::root]
 
     set folder [file join $runs [file rootname [file tail $path]]]
-    set table [simulate $folder $kit $device $corner $length]
+    set table [simulate $folder $kit $device $corner $width $length]
     write_table $path $table
     set rows [llength [dict get $table data id]]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
