@@ -1,6 +1,6 @@
 Log pixel column, settling after a select change
 * Pixel 3 is selected from the DC operating point and pixel 4 takes over
-* at 2 us, so pixel 4 starts as a pixel deselected for ever. The first run
+* at 0.1 us, so pixel 4 starts as a pixel deselected for ever. The first run
 * selects a 500 pA pixel after a 50 nA one, the second swaps the currents.
 
 Vdd VDD 0 {vdd}
@@ -24,8 +24,8 @@ Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
-Vsel3 SEL3 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
-Vsel4 SEL4 0 dc {vdd} pwl(0 0 2u 0 2.01u {vdd})
+Vsel3 SEL3 0 dc 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
+Vsel4 SEL4 0 dc {vdd} pwl(0 0 0.1u 0 0.11u {vdd})
 Vsel5 SEL5 0 0
 Vsel6 SEL6 0 0
 Vsel7 SEL7 0 0
@@ -46,6 +46,7 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 let settle = vector(2)
 let run = 0
+let attempt = 0
 
 * Bound every transient by its count of time points, far above a normal run,
 * so a run whose step collapses fails instead of running on
@@ -63,39 +64,45 @@ foreach low 500e-12 50e-9
   let final = v(col)
   set final = "$&final"
 
-  * Run the slow dim direction over the whole window with a coarse step and
-  * the fast bright direction over a short window with a fine one
-  if run = 0
-    set window = 150e-6
-    tran 20n 152u 0 500n
-  else
-    set window = 20e-6
-    tran 20n 22u 0 50n
-  end
-
-  * last time the column is more than 2 mV off its final level
-  let points = length(time)
-  let reached = time[points - 1]
-  let miss = abs(v(col) - $final)
-  meas tran last_miss when miss = 2m cross=last
-  let settled = miss[points - 1] lt 2m
+  * Run a short window with a fine step first, and the whole window with a
+  * coarse step where the column has not settled in the short one's first half
   let settle[run] = -1
-  if reached lt $window + 2e-6 - 1e-9
-    echo "settle: the transient stopped at $points_max time points, $&reached s, in run $&run"
-  else
-    if settled
-      let settle[run] = (last_miss - 2u) * 1e6
+  let attempt = 0
+  while attempt < 2
+    if attempt = 0
+      set window = 20e-6
+      tran 20n 20.1u 0 50n
     else
-      echo "settle: the column is still more than 2 mV off at the end of run $&run"
+      set window = 150e-6
+      tran 20n 150.1u 0 500n
     end
-  end
 
-  * Fail a bright run that settles in the second half of its short window,
-  * because a slow tail could still pass at its end
-  if run = 1
-    if settle[run] gt $window * 1e6 / 2
-      echo "settle: the column settles only in the second half of run 1"
-      let settle[run] = -1
+    * last time the column is more than 2 mV off its final level
+    let points = length(time)
+    let reached = time[points - 1]
+    let miss = abs(v(col) - $final)
+    let settled = miss[points - 1] lt 2m
+    if reached lt $window + 0.1e-6 - 1e-9
+      echo "settle: the transient stopped at $points_max time points, $&reached s, in run $&run"
+      let attempt = 2
+    else
+      if settled
+        meas tran last_miss when miss = 2m cross=last
+        let taken = (last_miss - 0.1u) * 1e6
+        if attempt = 1
+          let settle[run] = taken
+        else
+          if taken le $window * 1e6 / 2
+            let settle[run] = taken
+            let attempt = 1
+          end
+        end
+      else
+        if attempt = 1
+          echo "settle: the column is still more than 2 mV off at the end of run $&run"
+        end
+      end
+      let attempt = attempt + 1
     end
   end
   let run = run + 1

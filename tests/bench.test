@@ -234,19 +234,34 @@ test bench-5.5 {settle that never ends gives no figure, tau 100 us to bright} -b
         [regexp -line {^settle: .* off at the end of run 1$} $output]
 } -result {0 0 1}
 
-test bench-5.6 {bright settle in the second half of its window gives no figure, 3 us to bright} -body {
-    set output [bench_output settle [settle_shape 0.03 -1] column8_settle_stub]
-    list [regexp -line {^t_settle =} $output] \
-        [regexp -line {^settle: .* second half of run 1$} $output] \
-        [regexp -line {^settle: .* run 0$} $output]
-} -result {0 1 0}
+# Count the windows that measured a settle, one last_miss line each
+proc windows {output} {
+    llength [regexp -all -line -inline {^last_miss\s*=} $output]
+}
 
-test bench-5.7 {bright settle past its short window gives no figure, 6 us to bright} -body {
+test bench-5.6 {a bright settle just inside the short window's first half is taken from it, 9.9 us} -body {
+    set output [bench_output settle [settle_shape 0.0215 -1] column8_settle_stub]
+    regexp -line {^t_to_bright = (\S+)} $output -> bright
+    set hand [settle_time 2.15]
+    puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
+    list [within $bright $hand 0.03] [windows $output]
+} -result {1 2}
+
+test bench-5.7 {a bright settle just past the short window's first half is measured over the whole window, 10.1 us} -body {
+    set output [bench_output settle [settle_shape 0.022 -1] column8_settle_stub]
+    regexp -line {^t_to_bright = (\S+)} $output -> bright
+    set hand [settle_time 2.2]
+    puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
+    list [within $bright $hand 0.03] [windows $output]
+} -result {1 3}
+
+test bench-5.9 {a bright settle past the short window is measured over the whole window, 27.6 us} -body {
     set output [bench_output settle [settle_shape 0.06 -1] column8_settle_stub]
-    list [regexp -line {^t_settle =} $output] \
-        [regexp -line {^settle: .* off at the end of run 1$} $output] \
-        [regexp -line {^settle: .* run 0$} $output]
-} -result {0 1 0}
+    regexp -line {^t_to_bright = (\S+)} $output -> bright
+    set hand [settle_time 6.0]
+    puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
+    list [within $bright $hand 0.03] [windows $output]
+} -result {1 2}
 
 test bench-5.8 {transients stopped at the count of time points give no figure} -body {
     set output [bench_output settle [settle_shape 10.0 1] column8_ringing_stub]
