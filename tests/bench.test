@@ -180,7 +180,7 @@ test bench-4.2 {reach picks the least and greatest pixel, pixel 7 weakest} -body
 } -result {91 189}
 
 # Settling
-# The bench's 50 ns maximum step reads the 0.47 us figure about 2 % early,
+# The bright run's 50 ns maximum step reads the 0.47 us figure about 2 % early,
 # so the settle figures are held to 3 %.
 
 # Settle time in us for a 0.2 V step, counted from the middle of the select ramp
@@ -233,5 +233,41 @@ test bench-5.5 {settle that never ends gives no figure, tau 100 us to bright} -b
         [regexp -line {^settle: .* off at the end of run 0$} $output] \
         [regexp -line {^settle: .* off at the end of run 1$} $output]
 } -result {0 0 1}
+
+# Count the windows that measured a settle, one last_miss line each
+proc windows {output} {
+    llength [regexp -all -line -inline {^last_miss\s*=} $output]
+}
+
+test bench-5.6 {a bright settle just inside the short window's first half is taken from it, 9.9 us} -body {
+    set output [bench_output settle [settle_shape 0.0215 -1] column8_settle_stub]
+    regexp -line {^t_to_bright = (\S+)} $output -> bright
+    set hand [settle_time 2.15]
+    puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
+    list [within $bright $hand 0.03] [windows $output]
+} -result {1 2}
+
+test bench-5.7 {a bright settle just past the short window's first half is measured over the whole window, 10.1 us} -body {
+    set output [bench_output settle [settle_shape 0.022 -1] column8_settle_stub]
+    regexp -line {^t_to_bright = (\S+)} $output -> bright
+    set hand [settle_time 2.2]
+    puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
+    list [within $bright $hand 0.03] [windows $output]
+} -result {1 3}
+
+test bench-5.9 {a bright settle past the short window is measured over the whole window, 27.6 us} -body {
+    set output [bench_output settle [settle_shape 0.06 -1] column8_settle_stub]
+    regexp -line {^t_to_bright = (\S+)} $output -> bright
+    set hand [settle_time 6.0]
+    puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
+    list [within $bright $hand 0.03] [windows $output]
+} -result {1 2}
+
+test bench-5.8 {transients stopped at the count of time points give no figure} -body {
+    set output [bench_output settle [settle_shape 10.0 1] column8_ringing_stub]
+    list [regexp -line {^t_settle =} $output] \
+        [regexp -line {^settle: the transient stopped at \d+ time points, .* in run 0$} $output] \
+        [regexp -line {^settle: the transient stopped at \d+ time points, .* in run 1$} $output]
+} -result {0 1 1}
 
 cleanupTests
