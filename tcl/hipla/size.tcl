@@ -36,14 +36,20 @@ namespace eval ::hipla::size {
     # needs an on-resistance no higher than 4 / 0.15 um gives, and the model does
     # not predict rejection. A switch of 4 / 0.6 um read 29.2 dB at ff_hot in
     # `signoff sim signoff/column8.toml psrr --schematic --samples 0`.
+    # The load and the follower keep L >= 1 um for the same row. Shorter ones let
+    # the ripple through their drains: with the load at 14 / 0.25 and the follower
+    # at 10 / 0.25 um the extracted column read 25.7 dB at ff_hot and 500 pA, and
+    # on the schematic at those widths and 0.297 uA the least of tt, ss_hot and
+    # ff_hot was 28.9 dB with L 0.5 / 0.25, 30.4 dB with 0.5 / 0.5, 31.9 dB with
+    # 0.7 / 0.7 and 33.0 dB with 1 / 1 um (load / follower, same command).
     # Widths and lengths take the nodes of the table grid inside their bounds,
     # so every candidate reads tables of its own sizes.
     # The keeper keeps the kit's least width and only its length is searched.
     variable axes {
         load.w       {0.42 20}
-        load.l       {0.15 8}
+        load.l       {1 8}
         follower.w   {0.42 10}
-        follower.l   {0.15 4}
+        follower.l   {1 4}
         select.w     {4 10}
         select.l     {0.15 0.15}
         keeper.l     {0.15 8}
