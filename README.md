@@ -14,11 +14,17 @@ Build the device tables of the PDK (nfet_01v8 at each committed device size and 
 
     make -j8 tables
 
-The sizing search reads the whole size grid instead, which `make -j8 grid` builds (1521 tables).
+The sizing search reads the whole size grid instead, 1521 tables of 13 widths and 13 lengths at nine corner points (2.1 GB). `make size` builds it first, which takes about 25 minutes on 8 cores, or you can build it on its own:
 
-Size the column from the limits file (about 25 minutes on 8 cores, most of it the ngspice check of the best candidate), which rewrites `design/column8.params`:
+    make -j8 grid
+
+Size the column from the limits file (about 40 minutes on 8 cores once the grid is built), which rewrites `design/column8.params`:
 
     make size
+
+Print the pixel model's figure and margin of every row at every corner for the committed sizes, or for another parameter file:
+
+    bin/hipla margins
 
 Run 500 mismatch samples of the dc, ac and settle benches at tt and write `doc/mc500.md`:
 
