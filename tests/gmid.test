@@ -266,21 +266,33 @@ foreach {number label size} {
     } -returnCodes error -match glob -result "gmid: nfet_01v8 at W [lindex $size 0] L [lindex $size 1] um has no table at good and lies outside the tables' sizes*never extrapolated"
 }
 
+# Span of the tables at tt in a folder, as the refusal of a size outside them gives it
+proc table_span {folder} {
+    set nodes [::hipla::gmid::nodes nfet_01v8 tt $folder]
+    set widths [lsort -real [lmap node $nodes {lindex $node 0}]]
+    set lengths [lsort -real [lmap node $nodes {lindex $node 1}]]
+    return "W [lindex $widths 0] to [lindex $widths end], L [lindex $lengths 0] to [lindex $lengths end] um"
+}
+
 # The keeper's 8 um is the last length node of the committed tables
 test gmid-3.18 {a keeper just past the last length node is refused, not extrapolated} -body {
     list [dict size [dict get [::hipla::gmid::load nfet_01v8 tt $tables {{0.42 8}}] tables]] \
         [catch {::hipla::gmid::load nfet_01v8 tt $tables {{0.42 8.5}}} message] $message
-} -result {1 1 {gmid: nfet_01v8 at W 0.42 L 8.5 um has no table at tt and lies outside the tables' sizes (W 0.42 to 20, L 0.15 to 8 um), which are never extrapolated}}
+} -result [list 1 1 "gmid: nfet_01v8 at W 0.42 L 8.5 um has no table at tt and lies outside the tables' sizes\
+    ([table_span $tables]), which are never extrapolated"]
 
+# Leave out the follower's table, a node of the size grid, so no lookup stands in
+set follower_size [::hipla::gmid::size_key [dict get $params follower w] [dict get $params follower l]]
 test gmid-3.19 {a missing committed table fails naming the device, the size and make tables} -body {
     set folder [fresh missing_committed]
     foreach pair [::hipla::gmid::sizes $params] {
-        if {$pair ne {4.755 1}} {
+        if {$pair ne $follower_size} {
             file copy [file join $tables [::hipla::gmid::file_name nfet_01v8 tt {*}$pair]] $folder
         }
     }
     ::hipla::gmid::load nfet_01v8 tt $folder [::hipla::gmid::sizes $params]
-} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 4.755 L 1 um at tt, *gmid_nfet_01v8_tt_w4.755_l1.txt is missing*(make tables builds the first*}
+} -returnCodes error -match glob -result "gmid: no table of nfet_01v8 at W [lindex $follower_size 0] L [lindex $follower_size 1] um at tt,\
+    *[::hipla::gmid::file_name nfet_01v8 tt {*}$follower_size] is missing (make tables builds it*"
 
 # Lookups off the tables: current per um 4.9 % and 5.1 % apart in width, and
 # current times L 4.9 % and 5.1 % apart in length
@@ -336,12 +348,14 @@ test gmid-6.6 {a size between tables with one corner table missing fails naming 
 } -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 1.5 L 1.5 um at corner3, *gmid_nfet_01v8_corner3_w1.5_l1.5.txt is missing and so is *gmid_nfet_01v8_corner3_w2_l2.txt around it*}
 
 # Table names and the build lists
+# The list starts with the load at tt and ends with the mirror at ss_hot_t60
 test gmid-4.1 {the committed sizes give 45 tables, five sizes at nine corner points} -body {
     set names [::hipla::gmid::committed $params]
     puts "gmid: [llength $names] tables, first [lindex $names 0], last [lindex $names end]"
     list [llength $names] [lindex $names 0] [lindex $names end] \
         [llength [lsearch -all $names gmid_nfet_01v8_ss_hot_t*]] [llength [lsearch -all $names gmid_pfet_01v8_*]]
-} -result {45 gmid_nfet_01v8_tt_w10_l1.txt gmid_nfet_01v8_ss_hot_t60_w20_l0.5.txt 20 0}
+} -result [list 45 [::hipla::gmid::file_name nfet_01v8 tt [dict get $params load w] [dict get $params load l]] \
+    [::hipla::gmid::file_name nfet_01v8 ss_hot_t60 [dict get $params mirror w] [dict get $params mirror l]] 20 0]
 
 test gmid-4.13 {the size grid gives 1521 tables, 13 widths by 13 lengths at nine corner points} -body {
     set names [::hipla::gmid::grid]
@@ -390,7 +404,7 @@ test gmid-4.5 {a corner that the limits file lacks fails before ngspice} -body {
 test gmid-4.6 {the build list check finds a table left out} -body {
     set list [lmap name [lrange [::hipla::gmid::committed $params] 1 end] {file join build tables $name}]
     exec tclsh [file join $root bin hipla] tables -check {*}$list
-} -returnCodes error -match glob -result {hipla: tables: the list leaves out build/tables/gmid_nfet_01v8_tt_w10_l1.txt}
+} -returnCodes error -match glob -result "hipla: tables: the list leaves out build/tables/[lindex [::hipla::gmid::committed $params] 0]"
 
 test gmid-4.7 {the build list check finds a table added} -body {
     set list [lmap name [::hipla::gmid::committed $params] {file join build tables $name}]

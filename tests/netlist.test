@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hipla::params
+package require hipla::pocket
 
 configure -verbose {start pass skip body error}
 configure {*}$argv
@@ -227,7 +228,12 @@ test netlist-3.1 {signoff/column8.param carries the design bias current} -body {
 test netlist-3.2 {signoff/column8.param carries the committed follower pocket} -body {
     set values [param_pocket [file join $root signoff column8.param]]
     puts "netlist: committed pocket area, perimeter and share $values"
-    list [all_same $values {21.616 19.91 0.05404}] [all_same $values [hand_pocket $design]]
+
+    # Pocket rules of hipla::pocket, and the hand rule on the design's follower
+    set pocket [::hipla::pocket::junction $design]
+    set diode [expr {[dict get $design photodiode width] * [dict get $design photodiode height]}]
+    set rules [list [dict get $pocket area] [dict get $pocket perim] [expr {[dict get $pocket area] / $diode}]]
+    list [all_same $values $rules] [all_same $values [hand_pocket $design]]
 } -result {1 1}
 
 test netlist-3.3 {a resized follower and photodiode change the pocket} -body {

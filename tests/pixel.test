@@ -19,13 +19,14 @@ set tables [file join $root build tables]
 set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
 set params [::hipla::params::read [file join $root design column8.params]]
 
-# Figures of `signoff sim signoff/column8.toml dc --schematic` and
-# `... supply --schematic --samples 0` and `... settle --schematic --samples 0`
-# for the committed sizes
-set signoff_fpn_tt 2.39894e-3
-set signoff_vcol_min {tt 513.86e-3 ss_hot 409.89e-3 ss_cold 233.34e-3}
-set signoff_idd_ff_hot 8.7254e-6
-set signoff_settle_tt 34.712e-6
+# Figures of `signoff sim signoff/column8.toml dc --schematic -j 2` and
+# `... supply --schematic --samples 0 -j 2` and `... settle --schematic --samples 0 -j 2`
+# for the committed sizes (load 14 / 1, follower 1 / 2, mirror 10 / 8 um, 1 uA)
+set signoff_fpn_tt 2.80480e-3
+set signoff_vcol_min {tt 478.831e-3 ss_hot 370.886e-3 ss_cold 188.313e-3}
+set signoff_slopes_tt {64.1306 68.4599}
+set signoff_idd_ff_hot 2.80437e-6
+set signoff_settle_tt 17.422e-6
 
 # One model a corner, built once
 proc model_at {name} {
@@ -186,11 +187,14 @@ test pixel-5.5 {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {pixel: cannot read the netlist *pixel_missing.spice}
 
 # Tables
+set load_size [::hipla::gmid::size_key [dict get $params load w] [dict get $params load l]]
+set load_table [::hipla::gmid::file_name nfet_01v8 tt {*}$load_size]
+
 # Copy of the committed tables at tt without the load's
 proc without_load {name} {
     set folder [fresh $name]
     foreach pair [::hipla::gmid::sizes $::params] {
-        if {$pair ne [::hipla::gmid::size_key [dict get $::params load w] [dict get $::params load l]]} {
+        if {$pair ne $::load_size} {
             file copy [file join $::tables [::hipla::gmid::file_name nfet_01v8 tt {*}$pair]] $folder
         }
     }
@@ -199,13 +203,14 @@ proc without_load {name} {
 
 test pixel-6.1 {a missing table fails naming the device and its size} -body {
     ::hipla::pixel::model $params [::hipla::spec::corner $spec tt] -tables [without_load missing_table]
-} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 10 L 1 um at tt, *gmid_nfet_01v8_tt_w10_l1.txt is missing (make tables builds it*}
+} -returnCodes error -match glob -result "gmid: no table of nfet_01v8 at W [lindex $load_size 0] L [lindex $load_size 1] um at tt,\
+    *$load_table is missing (make tables builds it*"
 
 test pixel-6.2 {a garbled table fails} -body {
     set folder [without_load garbled_table]
-    file copy [file join $cases pixel_garbled_table.txt] [file join $folder gmid_nfet_01v8_tt_w10_l1.txt]
+    file copy [file join $cases pixel_garbled_table.txt] [file join $folder $load_table]
     ::hipla::pixel::model $params [::hipla::spec::corner $spec tt] -tables $folder
-} -returnCodes error -match glob -result {gmid: line 7 of *gmid_nfet_01v8_tt_w10_l1.txt is not 12 numbers*nan*}
+} -returnCodes error -match glob -result "gmid: line 7 of *$load_table is not 12 numbers*nan*"
 
 test pixel-6.3 {tables at another temperature than the corner fail} -body {
     set corner [::hipla::spec::corner $spec ss_hot]
@@ -221,6 +226,14 @@ test pixel-6.5 {a body bias just past the tables' body axis fails} -body {
     ::hipla::pixel::device [model_at tt] load 0.4 0.4 1.81
 } -returnCodes error -result {pixel: V_SB 1.8100 V is outside the tables' body axis (0.0 to 1.8 V)}
 
+# Span of the tables at tt in a folder, as the refusal of a size outside them gives it
+proc table_span {folder} {
+    set nodes [::hipla::gmid::nodes nfet_01v8 tt $folder]
+    set widths [lsort -real [lmap node $nodes {lindex $node 0}]]
+    set lengths [lsort -real [lmap node $nodes {lindex $node 1}]]
+    return "W [lindex $widths 0] to [lindex $widths end], L [lindex $lengths 0] to [lindex $lengths end] um"
+}
+
 test pixel-6.8 {the keeper reads its own 8 um table, and a keeper just past it is refused} -body {
     set model [model_at tt]
     set keeper [::hipla::pixel::sized_point $model 0.42 8 0.6 0.5 0.0]
@@ -229,7 +242,8 @@ test pixel-6.8 {the keeper reads its own 8 um table, and a keeper just past it i
     set longer [dict replace $params keeper {w 0.42 l 8.01}]
     list [expr {abs([dict get $keeper id] / (0.42 * [dict get $direct id]) - 1) < 1e-12}] \
         [catch {::hipla::pixel::model $longer [::hipla::spec::corner $spec tt] -tables $tables} message] $message
-} -result {1 1 {gmid: nfet_01v8 at W 0.42 L 8.01 um has no table at tt and lies outside the tables' sizes (W 0.42 to 20, L 0.15 to 8 um), which are never extrapolated}}
+} -result [list 1 1 "gmid: nfet_01v8 at W 0.42 L 8.01 um has no table at tt and lies outside the tables' sizes\
+    ([table_span $tables]), which are never extrapolated"]
 
 test pixel-6.6 {a negative drain voltage fails} -body {
     ::hipla::pixel::device [model_at tt] select 1.2 -0.01 0.5
@@ -240,7 +254,7 @@ test pixel-6.7 {the body parabola meets the table on its nodes and between them}
     set tables_tt [dict get $model tables]
     set result {}
     foreach vsb {0.6 0.75} {
-        set table [::hipla::gmid::point $tables_tt nfet_01v8 tt 10 1 0.5 0.6 $vsb]
+        set table [::hipla::gmid::point $tables_tt nfet_01v8 tt {*}$load_size 0.5 0.6 $vsb]
         set parabola [::hipla::pixel::device $model load 0.5 0.6 $vsb]
         set ratio [expr {[dict get $parabola id] / [dict get $table id]}]
         puts [format "pixel: load at V_SB %.2f V, parabola/table current %.4f" $vsb $ratio]
@@ -282,7 +296,10 @@ test pixel-7.2 {the photodiode pole equals I / (2 pi n U_T C_PD) and the column 
     set follower [::hipla::pixel::device $model follower [expr {$vpd - $vs}] [expr {$vdd - $vs}] 0.0]
     set n [expr {($iph + $dark) / (([dict get $load gm] + [dict get $load gmb] + [dict get $load gds]) * $ut)}]
     set gain [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gds])}]
-    set junction [::hipla::junction::capacitance [dict get $model photodiode] 400 80 $vpd 27]
+    set width [dict get $params photodiode width]
+    set height [dict get $params photodiode height]
+    set junction [::hipla::junction::capacitance [dict get $model photodiode] [expr {$width * $height}] \
+        [expr {2.0 * ($width + $height)}] $vpd 27]
     set cpd [expr {$junction + [dict get $load cgs] + [dict get $follower cgd]
         + ([dict get $follower cgg] - [dict get $follower cgd]) * (1.0 - $gain)}]
     set hand [expr {($iph + $dark) / (2 * acos(-1.0) * $n * $ut * $cpd)}]
@@ -323,7 +340,7 @@ test pixel-8.2 {the lowest column voltage agrees with the dc bench within 20 mV}
     set result
 } -result {1 1 1}
 
-# Bias, column and photocurrents make 93 % of the current and are modelled
+# Bias, column and photocurrents make 86 % of the current and are modelled
 # closely, and the keepers read their own 0.42 / 8 um table.
 test pixel-8.3 {the supply current at ff_hot and 1.8 V agrees with the supply bench within 5 %} -body {
     set model [model_at ff_hot]
@@ -336,7 +353,7 @@ test pixel-8.3 {the supply current at ff_hot and 1.8 V agrees with the supply be
 } -result 1
 
 # A first estimate: the kick and the recovery are modelled at two operating
-# points only, and the model reads about 3 % short at tt.
+# points only, and the model reads about 5 % short at tt.
 test pixel-8.4 {the settling estimate at tt is within 20 % of the settle bench, dim direction worse} -body {
     set settle [::hipla::pixel::settle [model_at tt]]
     puts [format "pixel: tt t_settle %.2f us (%s), to dim %.2f us, to bright %.2f us, signoff %.2f us" \
@@ -348,10 +365,11 @@ test pixel-8.4 {the settling estimate at tt is within 20 % of the settle bench, 
 
 test pixel-8.5 {the slopes over the dc grid span the dc bench's least and greatest slope at tt} -body {
     set range [::hipla::pixel::slope_range [model_at tt]]
-    puts [format "pixel: tt slopes %.2f to %.2f mV/dec, signoff 63.47 to 68.59 mV/dec" \
-        [dict get $range min] [dict get $range max]]
-    list [llength [dict get $range slopes]] [within [dict get $range min] 63.466 0.10] \
-        [within [dict get $range max] 68.592 0.10]
+    lassign $signoff_slopes_tt least greatest
+    puts [format "pixel: tt slopes %.2f to %.2f mV/dec, signoff %.2f to %.2f mV/dec" \
+        [dict get $range min] [dict get $range max] $least $greatest]
+    list [llength [dict get $range slopes]] [within [dict get $range min] $least 0.10] \
+        [within [dict get $range max] $greatest 0.10]
 } -result {20 1 1}
 
 # Predict bench
@@ -476,6 +494,7 @@ test pixel-9.7 {the bench fails when a table is missing} -body {
     lassign [bench_run [file join $copy bench predict.tcl] \
         [bench_env $folder 10n [schematic_netlist $folder]]] code output
     list $code [lindex [split $output \n] end]
-} -match glob -result {1 {predict: model: gmid: no table of nfet_01v8 at W 10 L 1 um at tt, *gmid_nfet_01v8_tt_w10_l1.txt is missing (make tables builds it*}}
+} -match glob -result [list 1 "predict: model: gmid: no table of nfet_01v8 at W [lindex $load_size 0] L [lindex $load_size 1] um\
+    at tt, *$load_table is missing (make tables builds it*"]
 
 cleanupTests

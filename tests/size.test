@@ -270,6 +270,9 @@ test size-3.0 {the search starts from the hand-picked sizes} -body {
         [file join $cases size_hand_picked.params]]]}
 } -result 1
 
+# Bounds of the search's follower.l axis, and its grid nodes 1, 1.4, 2, 2.8 and 4 um
+lassign [dict get $::hipla::size::axes follower.l] follower_low follower_high
+
 test size-3.1 {a length ladder holds its bounds and the start, on the kit's 0.005 um grid} -body {
     set ladder [::hipla::size::ladder follower.l 1]
     set off 0
@@ -279,7 +282,7 @@ test size-3.1 {a length ladder holds its bounds and the start, on the kit's 0.00
         }
     }
     list [lindex $ladder 0] [lindex $ladder end] [expr {1 in $ladder}] [llength $ladder] $off
-} -result {0.15 4 1 11 0}
+} -result [list $follower_low $follower_high 1 5 0]
 
 test size-3.5 {every width and length ladder is exactly the table grid's nodes inside its bounds} -body {
     set wrong {}
@@ -370,15 +373,17 @@ test size-5.5 {the locked window passes the check} -body {
 } -result {}
 
 # Model figures
+set load_size [::hipla::gmid::size_key [dict get $committed load w] [dict get $committed load l]]
 test size-6.1 {a missing table fails naming the device and its size} -body {
     set folder [fresh missing_table]
     foreach pair [::hipla::gmid::sizes $committed] {
-        if {$pair ne {10 1}} {
+        if {$pair ne $load_size} {
             file copy [file join $tables [::hipla::gmid::file_name nfet_01v8 ss_hot_t45 {*}$pair]] $folder
         }
     }
     ::hipla::size::measure $committed [dict get $plan points ss_hot_t45] $folder
-} -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 10 L 1 um at ss_hot_t45, *gmid_nfet_01v8_ss_hot_t45_w10_l1.txt is missing (make tables builds it*}
+} -returnCodes error -match glob -result "gmid: no table of nfet_01v8 at W [lindex $load_size 0] L [lindex $load_size 1] um at ss_hot_t45,\
+    *[::hipla::gmid::file_name nfet_01v8 ss_hot_t45 {*}$load_size] is missing (make tables builds it*"
 
 test size-6.2 {a missing table stops the search} -body {
     set folder [fresh missing_table_search]
