@@ -314,6 +314,34 @@ test pixel-7.2 {the photodiode pole equals I / (2 pi n U_T C_PD) and the column 
         [within [dict get $band f3db] $hand 0.10] [expr {[dict get $band f3db] < $hand}]
 } -result {1 1 1 1}
 
+# Two real poles give |H| = 1 / sqrt(2) where f^2 solves
+# f^4 + (p1^2 + p2^2) f^2 - p1^2 p2^2 = 0
+test pixel-7.5 {the bandwidth equals the -3 dB point of the hand photodiode and column poles} -body {
+    set model [model_at tt]
+    set band [::hipla::pixel::bandwidth $model 10e-9]
+    set point [::hipla::pixel::operating $model 10e-9]
+    dict with point {}
+    set vdd [dict get $model vdd]
+    set ut [dict get $model ut]
+    set load [::hipla::pixel::device $model load [expr {$vdd - $vpd}] [expr {$vdd - $vpd}] $vpd]
+    set follower [::hipla::pixel::device $model follower [expr {$vpd - $vs}] [expr {$vdd - $vs}] 0.0]
+    set n [expr {($iph + $dark) / (([dict get $load gm] + [dict get $load gmb] + [dict get $load gds]) * $ut)}]
+    set gain [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gds])}]
+    set width [dict get $params photodiode width]
+    set height [dict get $params photodiode height]
+    set junction [::hipla::junction::capacitance [dict get $model photodiode] [expr {$width * $height}] \
+        [expr {2.0 * ($width + $height)}] $vpd 27]
+    set cpd [expr {$junction + [dict get $load cgs] + [dict get $follower cgd]
+        + ([dict get $follower cgg] - [dict get $follower cgd]) * (1.0 - $gain)}]
+    set first [expr {($iph + $dark) / (2 * acos(-1.0) * $n * $ut * $cpd)}]
+    set second [expr {[dict get $follower gm] / (2 * acos(-1.0) * 10e-12)}]
+    set sum [expr {$first ** 2 + $second ** 2}]
+    set hand [expr {sqrt((-$sum + sqrt($sum ** 2 + 4.0 * $first ** 2 * $second ** 2)) / 2.0)}]
+    puts [format "pixel: tt 10 nA f3db %.2f kHz, hand %.2f kHz from poles %.2f and %.2f kHz" \
+        [expr {[dict get $band f3db] / 1e3}] [expr {$hand / 1e3}] [expr {$first / 1e3}] [expr {$second / 1e3}]]
+    within [dict get $band f3db] $hand 0.05
+} -result 1
+
 # Against signoff's figures for the committed sizes
 # The sample sigma of 40 samples has a relative standard error of 11 %, so
 # the model must lie within three of them, as the mismatch module's own check does.
