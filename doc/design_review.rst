@@ -195,7 +195,16 @@ table in ``tcl/hipla/size.tcl``. Covered by ``tests/size.test``:
 - size-2.17: a chain of near ties on a stand-in, where each bias step gives
   0.6 of the slope error for more settling margin, stops after one step;
 - size-2.18: ngspice margins carry the error of their row and are ranked
-  by the same rule.
+  by the same rule;
+- size-2.19: a step never returns to a point the search has stood on, which
+  the ranking needs because a different set of neighbours can turn a choice
+  around (a first run of the search stepped between two points for six
+  steps).
+
+With this ranking the search kept the binding slope margin (80.17 against
+80.08 mV/dec on slope_max_extremes in the extracted sign-off) and took the
+supply from 8.73 to 2.80 uA and the slowest settling from 41.62 to
+13.58 us. The figures and the sizes are in ``doc/column8.md``.
 
 **R15.** A device is read from a table simulated at its own width and
 length. ``make tables`` builds only the tables of the committed sizes, 45

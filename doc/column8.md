@@ -84,23 +84,48 @@ LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`
 
 ## Sizing
 
-`bin/hipla size` (or `make size`) starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time, in steps of two and then one ladder place, keeping the candidate with the greatest least margin. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch, slopes are scaled by 0.999 and settling times by 1.041 for the model's measured error, MS keeps W of at least 4 um because the model does not predict supply rejection, and the keeper must carry 10 to 50 nA at every corner. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, and the one with the greater least margin in ngspice is written, together with the model's figure and margin of every row at every corner.
+`bin/hipla size` (or `make size`) starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time, in steps of two and then one ladder place. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch, slopes are scaled by 0.999 and settling times by 1.041 for the model's measured error, and the keeper must carry 10 to 50 nA at every corner. The model does not predict supply rejection, so MS keeps at least 4 / 0.15 um, and the load and the follower keep L of at least 1 um (see below).
 
-The width and length ladders are the nodes of the device table grid inside each axis's bounds, two places an octave with the PDK's width and length bin edges among them, so every candidate reads tables at its own sizes. The bias current takes a ladder of four places an octave. Build the grid's 1521 tables before you run the search:
+Candidates are ranked by their sorted margins rather than by the least margin alone, because the least margin is the slope window, which the PTAT slope pins near its ceiling. A candidate is admitted only when every held margin, the area and the project's constraints included, is at least zero and its least margin lies within the model's error of the best least margin found in the whole search. Admitted candidates are compared place by place along their row margins sorted from the least up, and at each place those more than the model's error below the best one there drop out. Candidates left level at every place are taken in plain order of their sorted margins. A step of the search never returns to a point it has stood on. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, the two are ranked by the same rule on their ngspice margins, and the first is written together with the model's figure and margin of every row at every corner.
+
+The model's error of each figure is taken from the extracted sign-off of the sizes before this search (`errors` in `tcl/hipla/size.tcl`):
+
+| figure | error | source |
+|---|---|---|
+| local slope | 1.2 % | predict rows, at most 1.13 % (ff_hot, 500 pA); held slopes within 0.5 % of the worst of 40 samples |
+| bandwidth | 1.1 % | predict rows, at most 1.07 % (ff_hot, 50 nA) |
+| settling | 4.2 % | held figure against the worst sample, 35.18 against 33.77 us at tt |
+| fixed-pattern noise | 16 % | 2.888 against 2.500 mV at ff_cold |
+| supply | 1 % | within 0.04 % at every corner |
+
+The slope error was 3.65 % with the W = 1 um tables (77.26 against 80.08 mV/dec at ff_hot). The tables at each device's size bring it to the figures above, so the admission band on the binding slope row is about 0.011 of margin.
+
+The width and length ladders are the nodes of the device table grid inside each axis's bounds, two places an octave with the PDK's width and length bin edges among them, so every candidate reads tables at its own sizes. The bias current takes a ladder of four places an octave. `make size` builds the grid's 1521 tables first:
 
     make -j8 grid
 
 The pixel model reads a device from the table at its own width and length. A size without a table of its own is interpolated in log W and log L between the tables around it, and only where the current scales within 5 % across them at the bias read (the current per um across width, the current times L across length). A size outside the tables is refused, never extrapolated.
 
-| figure | hand-picked | sized |
-|---|---|---|
-| least margin, model | 0.1032 | 0.1099 |
-| least margin, ngspice on the schematic | 0.1033 | 0.1101 |
-| least margin, extracted sign-off | 0.103 (slope_max, 80.69 mV/dec at ss_hot) | 0.110 (slope_max, 80.08 mV/dec at ff_hot) |
-| supply, worst (uA) | 4.731 | 8.726 |
-| settling, worst (us) | 31.88 | 41.61 |
+A first search without the length bounds chose a 14 / 0.25 um load, a 10 / 0.25 um follower and 0.297 uA. It met every built row in ngspice, but its extracted column read 25.7 dB of supply rejection at ff_hot and 500 pA against the 30 dB stretch row, which the sizes before it had met with 33.19 dB. A schematic study at its widths and bias (`signoff sim signoff/column8.toml psrr --schematic --samples 0 --corner ff_hot,ss_hot,tt`) gave the least of the three corners as follows.
 
-The search gains 0.007 on the binding slope window and pays for it with the supply and settling margins, which fall from 0.53 to 0.13 and from 0.36 to 0.17. The least-margin goal asks for exactly that, but a goal that weighed power would keep the 2 uA bias. The search evaluated 133 candidates in 9 steps and took 865 to 1256 s on 8 cores, most of it the two ngspice checks (1530 runs) and the 54 table runs of the model. A plain grid over the same ladders would need 1.2e15 runs to find a design by simulation alone (1.5e12 points of 765 runs each). A second run wrote a byte-identical file. CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it.
+| load L (um) | follower L (um) | supply rejection (dB) |
+|---|---|---|
+| 0.25 | 0.25 | 25.7 |
+| 0.5 | 0.25 | 28.9 |
+| 0.25 | 1 | 27.5 |
+| 1 | 0.25 | 30.2 |
+| 0.5 | 0.5 | 30.4 |
+| 0.7 | 0.7 | 31.9 |
+| 1 | 0.7 | 32.5 |
+| 1 | 1 | 33.0 |
+
+Short devices let the ripple through their drains, so the load and the follower keep L of at least 1 um. The search with those bounds evaluated 67 candidates in 5 steps in 906 s on 8 cores (`make size`), and chose the sizes in the table below. Without the bounds, one run before and one after the rule against stepping back wrote byte-identical files.
+
+SIDE_BY_SIDE
+
+The new sizes keep the binding slope margin within 0.001 of the old (slope_max_extremes, 80.17 against 80.08 mV/dec) and give back supply and settling margin: the column draws 2.80 uA instead of 8.73 uA and settles in 13.58 us instead of 41.62 us at the slowest point. The bias is 1 uA instead of 4 uA. The fixed-pattern noise grows from 2.50 to 3.29 mV with the smaller follower, against 8 mV.
+
+CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it. Note that the parameter file's own note names only MS's bound for supply rejection, and not the load's and follower's length bounds, which are in `tcl/hipla/size.tcl`.
 
 ## Faults
 

@@ -23,12 +23,12 @@ Each row is judged on its worst sample, the one with the least margin to the lim
 
 | Row | Figure | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| source_room | dc.source_room | at least 0 | 774.1 | mV | sample 276 | met |
-| slope_min | dc.slope_min | at least 45 | 63.406 | mV/dec | sample 61 | met |
-| slope_max | dc.slope_max | at most 90 | 68.626 | mV/dec | sample 133 | met |
-| fpn | dc.vout_10n | sigma at most 8 | 2.839 | mV | sigma of 500 samples | met |
-| bandwidth | ac.f3db | at least 20 | 139.27 | kHz | sample 89 | met |
-| settling | settle.t_settle | at most 50 | 34.152 | us | sample 201 | met |
+| source_room | dc.source_room | at least 0 | 855.17 | mV | sample 330 | met |
+| slope_min | dc.slope_min | at least 45 | 64.118 | mV/dec | sample 388 | met |
+| slope_max | dc.slope_max | at most 90 | 68.465 | mV/dec | sample 60 | met |
+| fpn | dc.vout_10n | sigma at most 8 | 3.1331 | mV | sigma of 500 samples | met |
+| bandwidth | ac.f3db | at least 20 | 107.69 | kHz | sample 204 | met |
+| settling | settle.t_settle | at most 50 | 10.445 | us | sample 199 | met |
 
 ## Figures
 
@@ -36,14 +36,14 @@ Sample numbers are given in parentheses.
 
 | Figure | Unit | Samples | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|---|
-| dc.slope_min | mV/dec | 500 | 63.465 | 0.019158 | 63.406 (61) | 63.532 (133) |
-| dc.slope_max | mV/dec | 500 | 68.59 | 0.0097872 | 68.559 (61) | 68.626 (133) |
-| dc.vout_10n | mV | 500 | 560.24 | 2.839 | 551.78 (127) | 568.03 (157) |
-| dc.vcol_min | mV | 500 | 513.2 | 2.8345 | 504.76 (127) | 520.98 (157) |
-| dc.swing | mV | 500 | 131.07 | 0.02768 | 130.98 (61) | 131.17 (133) |
-| dc.source_max | mV | 500 | 1018.9 | 2.4583 | 1011.5 (274) | 1025.9 (276) |
-| dc.source_room | mV | 500 | 781.11 | 2.4585 | 774.1 (276) | 788.54 (274) |
-| ac.f3db | kHz | 500 | 139.73 | 0.1119 | 139.27 (89) | 140.01 (65) |
-| settle.t_settle | us | 500 | 33.478 | 0.21861 | 32.829 (416) | 34.152 (201) |
-| settle.t_to_dim | us | 500 | 33.478 | 0.21861 | 32.829 (416) | 34.152 (201) |
-| settle.t_to_bright | us | 500 | 0.67239 | 0.026059 | 0.59854 (201) | 0.77225 (89) |
+| dc.slope_min | mV/dec | 500 | 64.13 | 0.0031506 | 64.118 (388) | 64.138 (375) |
+| dc.slope_max | mV/dec | 500 | 68.46 | 0.0016411 | 68.451 (455) | 68.465 (60) |
+| dc.vout_10n | mV | 500 | 525.96 | 3.1331 | 512.34 (122) | 538.8 (77) |
+| dc.vcol_min | mV | 500 | 478.85 | 3.1334 | 465.23 (122) | 491.69 (77) |
+| dc.swing | mV | 500 | 131.82 | 0.0038785 | 131.8 (388) | 131.83 (375) |
+| dc.source_max | mV | 500 | 934.99 | 3.0039 | 926.48 (306) | 944.83 (330) |
+| dc.source_room | mV | 500 | 865.01 | 3.0039 | 855.17 (330) | 873.52 (306) |
+| ac.f3db | kHz | 500 | 108.37 | 0.23577 | 107.69 (204) | 109.23 (25) |
+| settle.t_settle | us | 500 | 9.5223 | 0.3385 | 8.4774 (288) | 10.445 (199) |
+| settle.t_to_dim | us | 500 | 9.5223 | 0.3385 | 8.4774 (288) | 10.445 (199) |
+| settle.t_to_bright | us | 500 | 3.661 | 0.055836 | 3.4564 (122) | 3.8633 (77) |
