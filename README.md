@@ -18,7 +18,7 @@ The sizing search reads the whole size grid instead, 1521 tables of 13 widths an
 
     make -j8 grid
 
-Size the column from the limits file (about 40 minutes on 8 cores once the grid is built), which rewrites `design/column8.params`:
+Size the column from the limits file (15 to 40 minutes on 8 cores once the grid is built), which rewrites `design/column8.params`:
 
     make size
 

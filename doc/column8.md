@@ -24,19 +24,19 @@ The sizes come from the sizing search, `bin/hipla size`, which writes `design/co
 | device | cell | W / L (um) | connection |
 |---|---|---|---|
 | D | logpixel | 20 x 20 photodiode (pw2nd) | anode GND, cathode PD |
-| ML | logpixel | 10 / 1 | drain VDD, gate VLOAD, source PD, body GND |
-| MF | logpixel | 4.755 / 1 | drain VDD, gate PD, source S, body S (deep n-well pocket) |
+| ML | logpixel | 14 / 1 | drain VDD, gate VLOAD, source PD, body GND |
+| MF | logpixel | 1 / 2 | drain VDD, gate PD, source S, body S (deep n-well pocket) |
 | MS | logpixel | 4 / 0.15 | drain S, gate SEL, source COL, body GND |
 | MK | logpixel | 0.42 / 8 | drain S, gate IBIAS line, source and body GND |
-| MREF, MOUT0 | column_bias | 20 / 0.5 | mirror master and slave, 4 uA |
+| MREF, MOUT0 | column_bias | 10 / 8 | mirror master and slave, 1 uA |
 
-The reference current is 4 uA (`ibias` in `signoff/column8.param`). The dummy pixel is the same cell with MS's gate on GND. MK mirrors off the master, so its current follows IBIAS. With 4 uA it sinks 15.2 nA at ss_hot, 18.1 nA at ss_cold, 20.4 nA at tt, 22.5 nA at ff_hot and 29.6 nA at ff_cold (`doc/studies/keeper_current.sp`, with the sed line in `doc/design_review.rst`). Ten keepers draw about 0.2 uA at tt.
+The reference current is 1 uA (`ibias` in `signoff/column8.param`). The dummy pixel is the same cell with MS's gate on GND. MK mirrors off the master, so its current follows IBIAS. The pixel model gives it 21.8 nA at ss_cold, 25.1 nA at ss_hot, 31.0 nA at tt, 39.0 nA at ff_cold and 40.4 nA at ff_hot (`bin/hipla margins`, rows keeper_low and keeper_high), inside the 10 to 50 nA that the sizing holds it to. Ten keepers draw about 0.3 uA at tt.
 
-The follower's p-well to deep n-well junction is a photodiode of its own. Its area and perimeter (21.616 um2 and 19.91 um with MF at 4.755 / 1) come from the same formula that draws the pocket (`tcl/hipla/pocket.tcl`), and `signoff/column8.param` gives them to the benches together with the pocket's share of the photodiode area (0.05404).
+The follower's p-well to deep n-well junction is a photodiode of its own. Its area and perimeter (12.6 um2 and 14.4 um with MF at 1 / 2) come from the same formula that draws the pocket (`tcl/hipla/pocket.tcl`), and `signoff/column8.param` gives them to the benches together with the pocket's share of the photodiode area (0.0315).
 
 ## Layout
 
-`layout/column8.tcl` draws the four cells with Magic and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light. VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge, VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch. The bias cell's height follows the mirror's width (24.03 um for 20 / 0.5 um), so `column8` is 36 x 424.03 um. The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
+`layout/column8.tcl` draws the four cells with Magic and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light. VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge, VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch. The bias cell's height follows the mirror's width (14.03 um for 10 / 8 um), so `column8` is 36 x 414.03 um. The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
 
 ## Testbenches
 
@@ -59,28 +59,28 @@ The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, whi
 
 ## Results
 
-These figures come from `signoff run signoff/column8.toml -v` on the extracted netlists with wire resistance (`parasitics = "rc"`). The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner.
+These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit f3261f8. The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least slope (mV/dec) | 63.43 | 54.82 | 50.00 | 50.07 | 54.97 | at least 45 |
-| greatest slope (mV/dec) | 68.61 | 80.01 | 55.22 | 55.57 | 80.08 | at most 90 |
-| bandwidth at 10 nA (kHz) | 139.5 | 102.2 | 148.8 | 213.1 | 147.1 | at least 20 |
-| fixed-pattern noise (mV, sigma) | 2.472 | 2.438 | 2.480 | 2.500 | 2.445 | at most 8 |
-| settling (us) | 33.77 | 34.50 | 25.87 | 20.93 | 27.36 | at most 50 |
-| COL at 50 nA (mV) | 513.3 | 409.3 | 232.8 | 601.7 | 778.1 | |
-| highest deselected source (mV) | 1017.5 | 880.0 | 652.7 | 1004.7 | 1233.2 | below VDD |
-| supply at 1.8 V (uA) | 8.556 | 8.570 | 8.326 | 8.534 | 8.726 | at most 10 |
-| reach swing (mV) | 131.1 | 143.1 | 103.9 | 104.3 | 143.4 | at least 90 |
-| model slope error (%, worst of three currents) | | | 6.95 | | | at most 25 |
-| model bandwidth error (%, worst of three currents) | | | 6.20 | | | at most 25 |
-| supply rejection at 1 kHz (dB, least of three currents) | 35.74 | 33.19 | 36.92 | 36.89 | 33.69 | at least 30 (stretch) |
+| least slope (mV/dec) | 64.12 | 55.67 | 50.49 | 50.41 | 55.61 | at least 45 |
+| greatest slope (mV/dec) | 68.46 | 80.17 | 54.88 | 55.10 | 80.05 | at most 90 |
+| bandwidth at 10 nA (kHz) | 107.9 | 83.96 | 116.9 | 149.7 | 109.4 | at least 20 |
+| fixed-pattern noise (mV, sigma) | 3.258 | 3.285 | 3.218 | 3.223 | 3.276 | at most 8 |
+| settling (us) | 10.12 | 11.84 | 6.454 | 4.952 | 9.532 | at most 50 |
+| COL at 50 nA (mV) | 478.7 | 370.7 | 188.2 | 571.0 | 755.1 | |
+| highest deselected source (mV) | 933.0 | 775.3 | 583.7 | 939.4 | 1135.3 | below VDD |
+| supply at 1.8 V (uA) | 2.707 | 2.656 | 2.605 | 2.777 | 2.805 | at most 10 |
+| reach swing (mV) | 131.8 | 144.5 | 104.3 | 104.4 | 144.3 | at least 90 |
+| model slope error (%, worst of three currents) | 0.523 | 1.134 | 1.197 | 0.587 | 1.278 | at most 25 |
+| model bandwidth error (%, worst of three currents) | 0.654 | 0.886 | 0.905 | 0.325 | 0.415 | at most 25 |
+| supply rejection at 1 kHz (dB, least of three currents) | 37.13 | 36.68 | 37.41 | 37.33 | 36.64 | at least 30 (stretch) |
 
-The model errors are given at their worst corner only (ss_cold at 50 nA for both). The slow process at 1.62 V settles in at most 32.53 us at 0 C, 37.30 us at 27 C, 40.27 us at 45 C and 41.61 us at 60 C (`settling_midrange`), which is the slowest case of the column. Settling towards the brighter pixel takes under 2 us at every corner, so the dim direction always sets `t_settle`. The pixel's bounding box is 1440 um2 against 1600 um2.
+The slow process at 1.62 V settles in at most 13.58 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). They were 6.95 % and 6.20 % with the tables at W = 1 um. The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there. The pixel's bounding box is 1440 um2 against 1600 um2.
 
-LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the same benches at tt with 500 samples.
+LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the dc, ac and settle benches at tt with 500 samples, and every sample meets its row.
 
-`tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value. A settle stand-in with a 100 MHz source on its own RC holds the time step down, so both settle transients must stop at the point count and fail.
+`tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value. The settle stand-ins cover a settle inside the short window's first half, one just past it and one past the whole short window, each against its hand value, and a stand-in with a 100 MHz source on its own RC holds the time step down, so both settle transients must stop at the point count and fail.
 
 ## Sizing
 
@@ -121,7 +121,34 @@ A first search without the length bounds chose a 14 / 0.25 um load, a 10 / 0.25 
 
 Short devices let the ripple through their drains, so the load and the follower keep L of at least 1 um. The search with those bounds evaluated 67 candidates in 5 steps in 906 s on 8 cores (`make size`), and chose the sizes in the table below. Without the bounds, one run before and one after the rule against stepping back wrote byte-identical files.
 
-SIDE_BY_SIDE
+The table holds every row of the specification from two runs of `signoff run signoff/column8.toml -v` with the same benches and tables: the sizes before this search (ML 10 / 1, MF 4.755 / 1, MK 0.42 / 8, mirror 20 / 0.5 at 4 uA, their parameter file from bfb23f5 in a checkout of 7cbfe76) and the new ones (f3261f8). It is printed by `tclsh doc/studies/side_by_side.tcl OLD/report.json NEW/report.json`, and a margin is the distance to the limit as a share of the limit (slope_max_extremes, for example, (90 - 80.17) / 90 = 0.109). The supply rejection, a stretch row that the table leaves out, reads 33.19 dB before and 36.64 dB after, both at least of three currents at their worst corner.
+
+| | before | after |
+|---|---|---|
+| bias (IBIAS) | 4 uA | 1 uA |
+| supply at 1.8 V, worst corner | 8.726 uA | 2.805 uA |
+| least margin, model with the tables at each size (`bin/hipla margins`) | 0.1112 | 0.1094 |
+| least margin, ngspice on the schematic | 0.1101 | 0.1091 |
+
+| row | limit | old worst | old margin | new worst | new margin |
+|---|---|---|---|---|---|
+| area | at most 1600 um2 | 1440 (the bounding box of logpixel) | 0.100 | 1440 (the bounding box of logpixel) | 0.100 |
+| bandwidth | at least 20 kHz | 139.5 (tt) | 5.973 | 107.9 (tt) | 4.394 |
+| bandwidth_extremes | at least 20 kHz | 102.2 (ss_hot) | 4.108 | 83.96 (ss_hot) | 3.198 |
+| fpn | at most 8 mV | 2.472 (tt) | 0.691 | 3.258 (tt) | 0.593 |
+| fpn_extremes | at most 8 mV | 2.5 (ff_cold) | 0.688 | 3.285 (ss_hot) | 0.589 |
+| predict_bandwidth | at most 25 % | 1.067 (ff_hot iph=50n) | 0.957 | 0.905 (ss_cold iph=500p) | 0.964 |
+| predict_slope | at most 25 % | 1.13 (ff_hot iph=500p) | 0.955 | 1.278 (ff_hot iph=500p) | 0.949 |
+| reach | at least 90 mV | 103.9 (ss_cold) | 0.155 | 104.3 (ss_cold) | 0.159 |
+| settling | at most 50 us | 33.78 (tt) | 0.324 | 10.12 (tt) | 0.798 |
+| settling_extremes | at most 50 us | 34.52 (ss_hot) | 0.310 | 11.84 (ss_hot) | 0.763 |
+| settling_midrange | at most 50 us | 41.62 (ss_hot temp=60) | 0.168 | 13.58 (ss_hot temp=60) | 0.728 |
+| slope_max | at most 90 mV/dec | 68.61 (tt) | 0.238 | 68.46 (tt) | 0.239 |
+| slope_max_extremes | at most 90 mV/dec | 80.08 (ff_hot) | 0.110 | 80.17 (ss_hot) | 0.109 |
+| slope_min | at least 45 mV/dec | 63.43 (tt) | 0.410 | 64.12 (tt) | 0.425 |
+| slope_min_extremes | at least 45 mV/dec | 50 (ss_cold) | 0.111 | 50.41 (ff_cold) | 0.120 |
+| source_room | at least 0 mV | 740 (ss_hot) | - | 844.7 (ss_hot) | - |
+| supply | at most 10 uA | 8.726 (ff_hot vdd=1.8) | 0.127 | 2.805 (ff_hot vdd=1.8) | 0.720 |
 
 The new sizes keep the binding slope margin within 0.001 of the old (slope_max_extremes, 80.17 against 80.08 mV/dec) and give back supply and settling margin: the column draws 2.80 uA instead of 8.73 uA and settles in 13.58 us instead of 41.62 us at the slowest point. The bias is 1 uA instead of 4 uA. The fixed-pattern noise grows from 2.50 to 3.29 mV with the smaller follower, against 8 mV.
 
@@ -133,8 +160,22 @@ Each fault is a patch under `tests/faults/` that signoff plants in a copy of the
 
 | fault | row | result |
 |---|---|---|
-| `follower_min_area`, MF at 0.42 / 0.15 um | `fpn` | caught, 55.50 mV sigma |
-| `photodiode_4x_slope`, D at 40 x 40 um | `slope_min_extremes` | caught, 32.43 mV/dec at ss_hot |
-| `photodiode_4x_bandwidth`, the same patch | `bandwidth_extremes` | not caught, 28.43 kHz at ss_hot, a listed miss |
+| `follower_min_area`, MF at 0.42 / 0.15 um | `fpn` | caught, 54.02 mV sigma |
+| `photodiode_4x_slope`, D at 40 x 40 um | `slope_min_extremes` | caught, 32.88 mV/dec at ff_hot |
+| `photodiode_4x_bandwidth`, the same patch | `bandwidth_extremes` | not caught, 27.99 kHz at ss_hot, a listed miss |
 
 signoff's faults check judges only the named row on a patched copy. `bin/hipla fault-copies` builds each copy again, runs `signoff run --only drc,lvs` in it and reads the copy's `build/signoff/column8/report.json`, and it fails unless drc and lvs both pass, because a copy with broken wiring can fail a row for the wrong reason.
+
+## CPU time
+
+CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of CI_COMMIT, pinned to two cores with an empty HOME:
+
+    git clone -q . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+
+CI_TABLE
+
+`make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=5` after the sign-off in Results:
+
+CPU_TABLE
+
+CPU_NOTE
