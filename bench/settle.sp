@@ -70,8 +70,8 @@ foreach low 500e-12 50e-9
   let attempt = 0
   while attempt < 2
     if attempt = 0
-      set window = 20e-6
-      tran 20n 20.1u 0 50n
+      set window = 30e-6
+      tran 20n 30.1u 0 50n
     else
       set window = 150e-6
       tran 20n 150.1u 0 500n

@@ -239,26 +239,26 @@ proc windows {output} {
     llength [regexp -all -line -inline {^last_miss\s*=} $output]
 }
 
-test bench-5.6 {a bright settle just inside the short window's first half is taken from it, 9.9 us} -body {
-    set output [bench_output settle [settle_shape 0.0215 -1] column8_settle_stub]
+test bench-5.6 {a bright settle just inside the short window's first half is taken from it, 14.9 us} -body {
+    set output [bench_output settle [settle_shape 0.0323 -1] column8_settle_stub]
     regexp -line {^t_to_bright = (\S+)} $output -> bright
-    set hand [settle_time 2.15]
+    set hand [settle_time 3.23]
     puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
     list [within $bright $hand 0.03] [windows $output]
 } -result {1 2}
 
-test bench-5.7 {a bright settle just past the short window's first half is measured over the whole window, 10.1 us} -body {
-    set output [bench_output settle [settle_shape 0.022 -1] column8_settle_stub]
+test bench-5.7 {a bright settle just past the short window's first half is measured over the whole window, 15.2 us} -body {
+    set output [bench_output settle [settle_shape 0.033 -1] column8_settle_stub]
     regexp -line {^t_to_bright = (\S+)} $output -> bright
-    set hand [settle_time 2.2]
+    set hand [settle_time 3.3]
     puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
     list [within $bright $hand 0.03] [windows $output]
 } -result {1 3}
 
-test bench-5.9 {a bright settle past the short window is measured over the whole window, 27.6 us} -body {
-    set output [bench_output settle [settle_shape 0.06 -1] column8_settle_stub]
+test bench-5.9 {a bright settle past the short window is measured over the whole window, 36.8 us} -body {
+    set output [bench_output settle [settle_shape 0.08 -1] column8_settle_stub]
     regexp -line {^t_to_bright = (\S+)} $output -> bright
-    set hand [settle_time 6.0]
+    set hand [settle_time 8.0]
     puts "bench: hand t_to_bright [format %.3f $hand] us, simulated $bright us"
     list [within $bright $hand 0.03] [windows $output]
 } -result {1 2}

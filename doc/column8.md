@@ -53,7 +53,7 @@ Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from V
 
 `source_max` is the highest follower source of a deselected pixel, dummies included, at 10 nA on pixel 3 and 500 pA elsewhere, and `source_room` is VDD less that level. The project row `source_room` requires it to stay above zero, because a source above VDD forward-biases the pocket junction.
 
-The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two. Each direction first runs a 20 us window with a maximum step of 50 ns. Where the column has not settled within the first 10 us of it, the direction runs again over a 150 us window with a maximum step of 500 ns, which reads a settle time of tens of microseconds within 0.1 %. A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of the long window, or when a transient reaches 2500 time points before its end. The count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. `doc/studies/settle_step.md` compares the figures with those of the former deck, which ran both directions over 152 us with a 50 ns step, and explains the early select edge.
+The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two. Each direction first runs a 30 us window with a maximum step of 50 ns. Where the column has not settled within the first 15 us of it, the direction runs again over a 150 us window with a maximum step of 500 ns, which reads a settle time of tens of microseconds within 0.1 %. A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of the long window, or when a transient reaches 2500 time points before its end. The count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. `doc/studies/settle_step.md` compares the figures with those of the former deck, which ran both directions over 152 us with a 50 ns step, and explains the early select edge.
 
 The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, which `bin/hipla netlist` writes from the PDK's own pw2dn card with its series resistance left out. The PDK subcircuit puts 900e-12 / area ohm at its anode, and with it a floating node that receives 24 pA stays at 6.9 uV at ss and 85 C, where the rewritten card lets it rise to 1.931 V against 1.9309 V from the diode equation (`tclsh tests/junction.test`). The same test reads the card's reverse current at 1 V and 85 C as 0.48208 pA against a hand calculation of 0.48210 pA, and its capacitance as 10.8332 fF on both counts.
 

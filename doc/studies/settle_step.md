@@ -2,7 +2,7 @@
 
 The settle bench (`bench/settle.sp`) runs two transients from the DC operating point. In the dim one a 500 pA pixel is selected after a 50 nA one, and the bright one swaps the currents. The former deck ran each transient to 152 us with a 50 ns maximum step, so a run cost 10 to 20 CPU-s, and the 360 runs of the settle rows were most of CI's CPU time.
 
-The deck now runs each direction first over a 20 us window with the same 50 ns step. Where the column has settled within the first 10 us of that window, the figure is taken from it. Otherwise the direction runs again over a 150 us window with a 500 ns step, and a column still more than 2 mV off at its end fails the run as before. Requiring the settle in the first half of the short window keeps a slow tail from passing at the window's end. The select edge is at 0.1 us rather than 2 us (see the stalled sample below), and every transient is bounded by 2500 time points.
+The deck now runs each direction first over a 30 us window with the same 50 ns step. Where the column has settled within the first 15 us of that window, the figure is taken from it. Otherwise the direction runs again over a 150 us window with a 500 ns step, and a column still more than 2 mV off at its end fails the run as before. Requiring the settle in the first half of the short window keeps a slow tail from passing at the window's end. The select edge is at 0.1 us rather than 2 us (see the stalled sample below), and every transient is bounded by 2500 time points.
 
 ## Comparison with the former deck
 
