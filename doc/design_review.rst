@@ -204,7 +204,7 @@ table in ``tcl/hipla/size.tcl``. Covered by ``tests/size.test``:
 With this ranking the search kept the binding slope margin (80.17 against
 80.08 mV/dec on slope_max_extremes in the extracted sign-off) and took the
 supply from 8.73 to 2.80 uA and the slowest settling from 41.62 to
-13.58 us. The figures and the sizes are in ``doc/column8.md``.
+13.54 us. The figures and the sizes are in ``doc/column8.md``.
 
 **R15.** A device is read from a table simulated at its own width and
 length. ``make tables`` builds only the tables of the committed sizes, 45

@@ -59,7 +59,7 @@ The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, whi
 
 ## Results
 
-These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit f3261f8. The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
+These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ These figures come from `signoff run signoff/column8.toml -v -j 6` on the extrac
 | greatest slope (mV/dec) | 68.46 | 80.17 | 54.88 | 55.10 | 80.05 | at most 90 |
 | bandwidth at 10 nA (kHz) | 107.9 | 83.96 | 116.9 | 149.7 | 109.4 | at least 20 |
 | fixed-pattern noise (mV, sigma) | 3.258 | 3.285 | 3.218 | 3.223 | 3.276 | at most 8 |
-| settling (us) | 10.12 | 11.84 | 6.454 | 4.952 | 9.532 | at most 50 |
+| settling (us) | 10.09 | 11.80 | 6.454 | 4.952 | 9.532 | at most 50 |
 | COL at 50 nA (mV) | 478.7 | 370.7 | 188.2 | 571.0 | 755.1 | |
 | highest deselected source (mV) | 933.0 | 775.3 | 583.7 | 939.4 | 1135.3 | below VDD |
 | supply at 1.8 V (uA) | 2.707 | 2.656 | 2.605 | 2.777 | 2.805 | at most 10 |
@@ -76,7 +76,7 @@ These figures come from `signoff run signoff/column8.toml -v -j 6` on the extrac
 | model bandwidth error (%, worst of three currents) | 0.654 | 0.886 | 0.905 | 0.325 | 0.415 | at most 25 |
 | supply rejection at 1 kHz (dB, least of three currents) | 37.13 | 36.68 | 37.41 | 37.33 | 36.64 | at least 30 (stretch) |
 
-The slow process at 1.62 V settles in at most 13.58 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). They were 6.95 % and 6.20 % with the tables at W = 1 um. The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there. The pixel's bounding box is 1440 um2 against 1600 um2.
+The slow process at 1.62 V settles in at most 13.54 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). They were 6.95 % and 6.20 % with the tables at W = 1 um. The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there. The pixel's bounding box is 1440 um2 against 1600 um2.
 
 LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the dc, ac and settle benches at tt with 500 samples, and every sample meets its row.
 
@@ -121,7 +121,7 @@ A first search without the length bounds chose a 14 / 0.25 um load, a 10 / 0.25 
 
 Short devices let the ripple through their drains, so the load and the follower keep L of at least 1 um. The search with those bounds evaluated 67 candidates in 5 steps in 906 s on 8 cores (`make size`), and chose the sizes in the table below. Without the bounds, one run before and one after the rule against stepping back wrote byte-identical files.
 
-The table holds every row of the specification from two runs of `signoff run signoff/column8.toml -v` with the same benches and tables: the sizes before this search (ML 10 / 1, MF 4.755 / 1, MK 0.42 / 8, mirror 20 / 0.5 at 4 uA, their parameter file from bfb23f5 in a checkout of 7cbfe76) and the new ones (f3261f8). It is printed by `tclsh doc/studies/side_by_side.tcl OLD/report.json NEW/report.json`, and a margin is the distance to the limit as a share of the limit (slope_max_extremes, for example, (90 - 80.17) / 90 = 0.109). The supply rejection, a stretch row that the table leaves out, reads 33.19 dB before and 36.64 dB after, both at least of three currents at their worst corner.
+The table holds every row of the specification from two runs of `signoff run signoff/column8.toml -v` with the same benches and tables: the sizes before this search (ML 10 / 1, MF 4.755 / 1, MK 0.42 / 8, mirror 20 / 0.5 at 4 uA, their parameter file from bfb23f5 in a checkout of 7cbfe76) and the new ones (447b303). It is printed by `tclsh doc/studies/side_by_side.tcl OLD/report.json NEW/report.json`, and a margin is the distance to the limit as a share of the limit (slope_max_extremes, for example, (90 - 80.17) / 90 = 0.109). The supply rejection, a stretch row that the table leaves out, reads 33.19 dB before and 36.64 dB after, both at least of three currents at their worst corner.
 
 | | before | after |
 |---|---|---|
@@ -140,9 +140,9 @@ The table holds every row of the specification from two runs of `signoff run sig
 | predict_bandwidth | at most 25 % | 1.067 (ff_hot iph=50n) | 0.957 | 0.905 (ss_cold iph=500p) | 0.964 |
 | predict_slope | at most 25 % | 1.13 (ff_hot iph=500p) | 0.955 | 1.278 (ff_hot iph=500p) | 0.949 |
 | reach | at least 90 mV | 103.9 (ss_cold) | 0.155 | 104.3 (ss_cold) | 0.159 |
-| settling | at most 50 us | 33.78 (tt) | 0.324 | 10.12 (tt) | 0.798 |
-| settling_extremes | at most 50 us | 34.52 (ss_hot) | 0.310 | 11.84 (ss_hot) | 0.763 |
-| settling_midrange | at most 50 us | 41.62 (ss_hot temp=60) | 0.168 | 13.58 (ss_hot temp=60) | 0.728 |
+| settling | at most 50 us | 33.78 (tt) | 0.324 | 10.09 (tt) | 0.798 |
+| settling_extremes | at most 50 us | 34.52 (ss_hot) | 0.310 | 11.8 (ss_hot) | 0.764 |
+| settling_midrange | at most 50 us | 41.62 (ss_hot temp=60) | 0.168 | 13.54 (ss_hot temp=60) | 0.729 |
 | slope_max | at most 90 mV/dec | 68.61 (tt) | 0.238 | 68.46 (tt) | 0.239 |
 | slope_max_extremes | at most 90 mV/dec | 80.08 (ff_hot) | 0.110 | 80.17 (ss_hot) | 0.109 |
 | slope_min | at least 45 mV/dec | 63.43 (tt) | 0.410 | 64.12 (tt) | 0.425 |
@@ -150,7 +150,7 @@ The table holds every row of the specification from two runs of `signoff run sig
 | source_room | at least 0 mV | 740 (ss_hot) | - | 844.7 (ss_hot) | - |
 | supply | at most 10 uA | 8.726 (ff_hot vdd=1.8) | 0.127 | 2.805 (ff_hot vdd=1.8) | 0.720 |
 
-The new sizes keep the binding slope margin within 0.001 of the old (slope_max_extremes, 80.17 against 80.08 mV/dec) and give back supply and settling margin: the column draws 2.80 uA instead of 8.73 uA and settles in 13.58 us instead of 41.62 us at the slowest point. The bias is 1 uA instead of 4 uA. The fixed-pattern noise grows from 2.50 to 3.29 mV with the smaller follower, against 8 mV.
+The new sizes keep the binding slope margin within 0.001 of the old (slope_max_extremes, 80.17 against 80.08 mV/dec) and give back supply and settling margin: the column draws 2.80 uA instead of 8.73 uA and settles in 13.54 us instead of 41.62 us at the slowest point. The bias is 1 uA instead of 4 uA. The fixed-pattern noise grows from 2.50 to 3.29 mV with the smaller follower, against 8 mV.
 
 CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it. Note that the parameter file's own note names only MS's bound for supply rejection, and not the load's and follower's length bounds, which are in `tcl/hipla/size.tcl`.
 
@@ -168,14 +168,35 @@ signoff's faults check judges only the named row on a patched copy. `bin/hipla f
 
 ## CPU time
 
-CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of CI_COMMIT, pinned to two cores with an empty HOME:
+CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of 447b303, pinned to two cores with an empty HOME:
 
     git clone -q . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
-CI_TABLE
+| step | wall (s) | CPU (s) |
+|---|---|---|
+| install | 6 | 5.8 |
+| tools | 0 | 0.0 |
+| tables (45 tables) | 92 | 171.9 |
+| test (429 tests and one listed miss) | 193 | 233.9 |
+| netlist | 1 | 0.9 |
+| layout | 2 | 2.1 |
+| fault copies | 54 | 82.3 |
+| signoff (spec 1429 s, faults 413 s) | 1844 | 3571.6 |
+| total | 2192 | 4068.5 (67.8 CPU-min) |
 
-`make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=5` after the sign-off in Results:
+The run took 36.5 minutes on two cores. The column before this change had taken 63.6 minutes there, most of it the settle bench at 10 to 20 CPU-s a run. The other six cores of the machine were busy with other runs meanwhile, so the wall times are not those of an idle machine. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each bench costs about twice its own figure below.
 
-CPU_TABLE
+`make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=4` after the sign-off in Results:
 
-CPU_NOTE
+| bench | runs | mean CPU-s a run | greatest (run) | total CPU-s |
+|---|---|---|---|---|
+| dc | 205 | 2.64 | 4.45 (ff_cold sample 3) | 540.7 |
+| ac | 200 | 1.37 | 1.97 (tt sample 38) | 274.8 |
+| settle | 360 | 5.16 | 8.27 (ff_hot sample 17) | 1858.9 |
+| supply | 5 | 0.95 | 1.06 | 4.7 |
+| psrr | 15 | 0.97 | 1.08 | 14.6 |
+| reach | 5 | 2.28 | 2.52 | 11.4 |
+| predict | 15 | not measured | | |
+| total | 790 | | | 2705.1 (45.1 CPU-min) |
+
+The runs were measured four at a time while the other cores ran other work, so they read somewhat high. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. Settling is still the largest share. A settle run of the former deck, which ran both directions over 152 us with a 50 ns step, took 24.4 CPU-s on these sizes (`tclsh bench/cpu.tcl -measure -jobs 3` on five of its runs at ff_hot), so the 360 settle runs would have cost 146 CPU-minutes, against 31 now.

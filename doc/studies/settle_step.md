@@ -16,19 +16,19 @@ The table gives the worst relative change of any settle figure (`t_settle`, `t_t
 
 | point | sizes before the re-size (33 us) | 14 / 0.25 um load and follower, 0.297 uA (7 us) | signed-off sizes (samples) |
 |---|---|---|---|
-| tt | 0.037 % | 0.0003 % | 0.37 % (40) |
-| ss_hot, 85 C | 0.067 % | 0.0018 % | 0.37 % (40) |
+| tt | 0.037 % | 0.0003 % | 0.0010 % (40) |
+| ss_hot, 85 C | 0.067 % | 0.0018 % | 0.0045 % (40) |
 | ss_cold | 0.020 % | 0.0003 % | 0.0008 % (40) |
 | ff_cold | 0.034 % | 0.0004 % | 0.0023 % (9) |
 | ff_hot | 0.088 % | 0.0019 % | 0.0007 % (5) |
 | ss_hot, 0 C | 0.038 % | 0.0004 % | 0.0006 % (5) |
-| ss_hot, 27 C | 0.035 % | 0.0002 % | 0.39 % (5) |
-| ss_hot, 45 C | 0.033 % | 0.0002 % | 0.35 % (5) |
-| ss_hot, 60 C | 0.047 % | 0.0004 % | 0.38 % (5) |
+| ss_hot, 27 C | 0.035 % | 0.0002 % | 0.0010 % (5) |
+| ss_hot, 45 C | 0.033 % | 0.0002 % | 0.0008 % (5) |
+| ss_hot, 60 C | 0.047 % | 0.0004 % | 0.0008 % (5) |
 
-On the sizes before the re-size the dim direction settles in 20 to 45 us, so it takes the long window with the coarse step, and its figures move by up to 0.09 %. The new deck's runs of that column are those of `signoff run signoff/column8.toml -v` on those sizes, and the former deck's were run by `signoff sim ... settle --samples 40` in four groups. On faster columns both directions settle inside the short window, whose steps are those of the former deck, so the figures agree to a few parts per million. On the signed-off sizes the dim direction settles in 10 to 14 us at tt, ss_hot and the inner temperatures above 0 C, just past the short window's first half, so it takes the long window and moves by up to 0.39 %. There the former deck was run on the first 40 samples at tt, ss_hot and ss_cold, on the first 9 at ff_cold and on the first 5 at ff_hot and each inner temperature (the former deck's run was stopped to free the machine for CI), and the new deck's runs are those of the sign-off in `doc/column8.md`. Every figure moves by less than 1 % at every point of all three columns.
+On the sizes before the re-size the dim direction settles in 20 to 45 us, so it takes the long window with the coarse step, and its figures move by up to 0.09 %. The new deck's runs of that column are those of `signoff run signoff/column8.toml -v` on those sizes, and the former deck's were run by `signoff sim ... settle --samples 40` in four groups. On faster columns both directions settle inside the short window, whose steps are those of the former deck, so the figures agree to a few parts per million. The first two columns were run with a 20 us short window, whose first half is 10 us. The current 30 us window takes the same path on both, because their settle times lie either well below 10 us or well above 15 us, and the long window is the same. On the signed-off sizes the dim direction settles in 10 to 14 us at tt, ss_hot and the inner temperatures above 0 C, which the 20 us window sent to the long window (a change of up to 0.39 %) and the 30 us window reads with the fine step. There the former deck was run on the first 40 samples at tt, ss_hot and ss_cold, on the first 9 at ff_cold and on the first 5 at ff_hot and each inner temperature (the former deck's run was stopped to free the machine for CI), and the new deck's runs are those of the sign-off in `doc/column8.md`. Every figure moves by less than 1 % at every point of all three columns.
 
-A run of the former deck on the signed-off sizes takes FINAL_OLD_CPU CPU-s and a run of the new one FINAL_NEW_CPU CPU-s (`make cpu`, see `doc/column8.md`).
+On the signed-off sizes a run of the former deck took 24.4 CPU-s (five runs at ff_hot, `tclsh bench/cpu.tcl -measure -jobs 3 build/cmp_old_ffhot`) and a run of the new one 5.16 CPU-s on average over the 360 runs of the sign-off (`make cpu`, see `doc/column8.md`).
 
 ## Bound on time points
 
