@@ -107,8 +107,9 @@ The settling time from a 50 nA pixel to a 500 pA pixel grows from 40.9 us to
 49.5 us, against the 50 us limit. The layout covers the pocket with metal.
 The settle bench now starts from the DC point of a pixel deselected for
 ever, with every pocket junction and its photocurrent in the netlist, and
-with the keeper of R10 the extracted column settles in at most 41.61 us
-(ss, 1.62 V, 60 C) with the sized devices.
+with the keeper of R10 the extracted column settled in at most 41.61 us
+(ss, 1.62 V, 60 C) with the devices of the first sizing search, and settles
+in at most 13.54 us with the current sizes.
 
 Findings of the review of the quiet load gate and settle bench
 --------------------------------------------------------------
@@ -134,10 +135,12 @@ run yet.
 **R10.** Without a path to ground, a deselected follower's source is charged
 by the pocket's photocurrent above VDD and forward-biases the pocket
 junction. Every pixel and dummy now has a keeper MK (0.42 / 8 um) whose gate
-hangs on the mirror's gate line, so it sinks 15.2 to 29.6 nA over the five
-corners with the sized mirror at 20 / 0.5 um and 4 uA, and sank 19.3 to
-35.9 nA with the hand-picked 10 / 2 um and 2 uA (``doc/studies/keeper_current.sp``,
-run with the sed line below). The dc bench prints the highest deselected
+hangs on the mirror's gate line. It sank 15.2 to 29.6 nA over the five
+corners with the mirror of the first sizing search at 20 / 0.5 um and 4 uA,
+and 19.3 to 35.9 nA with the hand-picked 10 / 2 um and 2 uA
+(``doc/studies/keeper_current.sp``, run with the sed line below). With the
+current 10 / 8 um mirror at 1 uA the pixel model gives 21.8 to 40.4 nA
+(``bin/hipla margins``). The dc bench prints the highest deselected
 source (``source_max``) and its distance to VDD (``source_room``), and the
 project row ``source_room`` requires it to stay above zero at every corner.
 The dummies' sources are labelled ``sdt`` and ``sdb`` in the top cell so
