@@ -28,7 +28,7 @@ Each row is judged on its worst sample, the one with the least margin to the lim
 | slope_max | dc.slope_max | at most 90 | 68.465 | mV/dec | sample 60 | met |
 | fpn | dc.vout_10n | sigma at most 8 | 3.1331 | mV | sigma of 500 samples | met |
 | bandwidth | ac.f3db | at least 20 | 107.69 | kHz | sample 204 | met |
-| settling | settle.t_settle | at most 50 | 10.445 | us | sample 199 | met |
+| settling | settle.t_settle | at most 50 | 10.413 | us | sample 199 | met |
 
 ## Figures
 
@@ -44,6 +44,6 @@ Sample numbers are given in parentheses.
 | dc.source_max | mV | 500 | 934.99 | 3.0039 | 926.48 (306) | 944.83 (330) |
 | dc.source_room | mV | 500 | 865.01 | 3.0039 | 855.17 (330) | 873.52 (306) |
 | ac.f3db | kHz | 500 | 108.37 | 0.23577 | 107.69 (204) | 109.23 (25) |
-| settle.t_settle | us | 500 | 9.5223 | 0.3385 | 8.4774 (288) | 10.445 (199) |
-| settle.t_to_dim | us | 500 | 9.5223 | 0.3385 | 8.4774 (288) | 10.445 (199) |
+| settle.t_settle | us | 500 | 9.5199 | 0.33415 | 8.4774 (288) | 10.413 (199) |
+| settle.t_to_dim | us | 500 | 9.5199 | 0.33415 | 8.4774 (288) | 10.413 (199) |
 | settle.t_to_bright | us | 500 | 3.661 | 0.055836 | 3.4564 (122) | 3.8633 (77) |

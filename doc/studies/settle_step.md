@@ -6,7 +6,7 @@ The deck now runs each direction first over a 30 us window with the same 50 ns s
 
 ## Comparison with the former deck
 
-Both decks were run by `signoff sim` or `signoff run` on the extracted column, with 40 samples at each of the nine points that the settle rows cover (tt, the four extreme corners, and ss at 1.62 V at 0, 27, 45 and 60 C). Samples have fixed seeds, so sample N of one deck and sample N of the other have the same mismatch draw. The former deck is `bench/settle.sp` at commit bfb23f5, run through a copy of `signoff/column8.toml` that names it, for example:
+Both decks were run by `signoff sim` or `signoff run` on the extracted column, with up to 40 samples at each of the nine points that the settle rows cover (tt, the four extreme corners, and ss at 1.62 V at 0, 27, 45 and 60 C). Samples have fixed seeds, so sample N of one deck and sample N of the other have the same mismatch draw. The former deck is `bench/settle.sp` at commit bfb23f5, run through a copy of `signoff/column8.toml` that names it, for example:
 
     git show bfb23f5:bench/settle.sp > build/settle_old.sp
     sed 's#deck = "bench/settle.sp"#deck = "build/settle_old.sp"#' signoff/column8.toml > build/settle_old.toml
