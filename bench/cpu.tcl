@@ -1,5 +1,8 @@
 # CPU time of the sign-off benches
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require hipla::spice
+
 namespace eval ::cpu {
     variable number {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable line {^CPU time \(seconds\) = (.*)$}
@@ -16,12 +19,6 @@ namespace eval ::cpu {
     }
 }
 
-proc ::cpu::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Run folders of every bench, as signoff lays them out under spec
 proc ::cpu::runs {folder} {
@@ -54,7 +51,7 @@ proc ::cpu::seconds {run} {
     if {![file isfile $log]} {
         error "cpu: there is no $log (signoff's own logs carry no CPU time, so run with -measure first)"
     }
-    set found [lsearch -all -inline -regexp [split [slurp $log] \n] $line]
+    set found [lsearch -all -inline -regexp [split [::hipla::spice::slurp $log] \n] $line]
     if {[llength $found] == 0} {
         error "cpu: $log has no line 'CPU time (seconds) = number'"
     }
@@ -79,7 +76,7 @@ proc ::cpu::figures {text} {
 proc ::cpu::start {run} {
     variable rerun
     variable pending
-    set command [string trim [slurp [file join $run run.log.cmd]]]
+    set command [string trim [::hipla::spice::slurp [file join $run run.log.cmd]]]
     set pipe [open |[list bash -c $rerun cpu $command [file join $run cpu.run]] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ::cpu::finish $pipe $run]
@@ -107,8 +104,8 @@ proc ::cpu::finish {pipe run} {
         set seconds [expr {60 * $userMinutes + $user + 60 * $systemMinutes + $system}]
 
         # Refuse a re-run that printed other figures than the signed-off run
-        set text [slurp [file join $run cpu.run]]
-        set original [figures [slurp [file join $run run.log]]]
+        set text [::hipla::spice::slurp [file join $run cpu.run]]
+        set original [figures [::hipla::spice::slurp [file join $run run.log]]]
         if {[figures $text] ne $original} {
             error "cpu: the re-run of $run printed other figures than its run.log, so it is not the same run"
         }

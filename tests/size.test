@@ -247,9 +247,10 @@ test size-2.17 {a chain of near-ties does not walk the least margin down} -body 
 test size-2.19 {a step never returns to a point the search has stood on} -body {
     set cache [dict create a [margins_score {0.10 0.20 0.30}] b [margins_score {0.10 0.20 0.60}] \
         c [margins_score {0.10 0.20 0.50}]]
-    list [::hipla::size::step_choice $cache c {b a} {a c}] \
-        [::hipla::size::step_choice $cache c {b a} {a b c}] \
-        [::hipla::size::step_choice $cache a {b c} {a}]
+    set anchor [::hipla::size::cache_anchor $cache]
+    list [::hipla::size::step_choice $cache c {b a} {a c} $anchor] \
+        [::hipla::size::step_choice $cache c {b a} {a b c} $anchor] \
+        [::hipla::size::step_choice $cache a {b c} {a} $anchor]
 } -result {0 -1 0}
 
 test size-2.18 {ngspice margins carry the model's error of their row and rank by the same rule} -body {

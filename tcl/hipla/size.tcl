@@ -761,6 +761,16 @@ proc ::hipla::size::band {entry} {
     return 0.0
 }
 
+# Margin table of one candidate at every point of a plan, in this process
+proc ::hipla::size::margins {params plan tables} {
+    remember_inputs
+    set results {}
+    dict for {key point} [dict get $plan points] {
+        dict set results $key [measure $params $point $tables]
+    }
+    return [table $plan $results]
+}
+
 # Text of a margin table, one line an entry
 proc ::hipla::size::table_text {entries} {
     set lines {}
@@ -1148,7 +1158,7 @@ proc ::hipla::size::cache_anchor {cache} {
 # The ranking drops candidates place by place against the best of the set
 # at hand, so a different set of neighbours can turn a choice around. A point
 # that the search has stood on is never taken again, which rules out cycles.
-proc ::hipla::size::step_choice {cache current neighbours visited} {
+proc ::hipla::size::step_choice {cache current neighbours visited anchor} {
     set keys [list $current]
     set indices [list -1]
     set index 0
@@ -1159,7 +1169,7 @@ proc ::hipla::size::step_choice {cache current neighbours visited} {
         }
         incr index
     }
-    set pick [choose [lmap key $keys {dict get $cache $key}] [cache_anchor $cache]]
+    set pick [choose [lmap key $keys {dict get $cache $key}] $anchor]
     return [lindex $indices $pick]
 }
 
@@ -1221,17 +1231,19 @@ proc ::hipla::size::search {start plan tables args} {
                 }]
                 lappend singles [list $axis $place $changes]
             }
-            set joined [compound $here $singles [cache_anchor $cache]]
+            set anchor [cache_anchor $cache]
+            set joined [compound $here $singles $anchor]
             if {[dict size $joined] > 1} {
                 set moved [dict merge $places $joined]
                 set params [candidate $start $ladders $moved]
                 incr evaluated [evaluate [list $params] $plan $tables cache $evaluator]
                 lappend neighbours $params
                 lappend neighbour_places $moved
+                set anchor [cache_anchor $cache]
             }
 
             # Take the neighbour that ranks first, where it ranks above the current point
-            set pick [step_choice $cache $current [lmap params $neighbours {key $params}] $visited]
+            set pick [step_choice $cache $current [lmap params $neighbours {key $params}] $visited $anchor]
             set best $current
             set best_places $places
             if {$pick >= 0} {
@@ -1453,9 +1465,10 @@ proc ::hipla::size::checked_margin {rows} {
 
 # Candidate with its ngspice check: the least margin and the score of its met rows
 proc ::hipla::size::checked {entry check plan} {
-    set rows [dict get $check rows]
-    return [dict merge $entry [dict create checked [checked_margin $rows] \
-        ngspice [score [checked_entries $rows $plan]]]]
+    set entries [checked_entries [dict get $check rows] $plan]
+    set worst [least $entries]
+    set least [dict create least [dict get $worst margin] row [dict get $worst row] value [dict get $worst figure]]
+    return [dict merge $entry [dict create checked $least ngspice [score $entries]]]
 }
 
 proc ::hipla::size::report_checked {report entry} {
