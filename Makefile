@@ -86,3 +86,21 @@ mc500: netlist layout
 	tclsh bench/mc500.tcl -config signoff/column8.toml -runs build/signoff -samples $(MC500_SAMPLES) \
 		-corner $(MC500_CORNER) -command '$(MC500_SIM)' -maker 'make mc500' \
 		-out doc/mc500.md $(MC500_BENCHES) && exit $$status
+
+# Guard rings of every built cell that holds a photodiode (column_bias has none),
+# with the same cells of each fault copy that bin/hipla fault-copies has built
+GUARD_CELLS = logpixel logpixel_dummy column8
+GUARD_GDS = $(addprefix build/gds/,$(addsuffix .gds,$(GUARD_CELLS)))
+GUARD_FAULT_GDS = $(foreach copy,$(wildcard build/faults/*/),$(addprefix $(copy)build/gds/,$(addsuffix .gds,$(GUARD_CELLS))))
+GUARD_CHECK = $(PYTHON_EXE) layout/check_guard_ring.py
+
+.PHONY: guard-ring guard-ring-faults
+
+guard-ring: layout
+	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set"; exit 1; }
+	$(GUARD_CHECK) $(GUARD_GDS) $(GUARD_FAULT_GDS)
+
+guard-ring-faults:
+	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set"; exit 1; }
+	@test -n "$(GUARD_FAULT_GDS)" || { echo "guard-ring: no fault copies under build/faults"; exit 1; }
+	$(GUARD_CHECK) $(GUARD_FAULT_GDS)

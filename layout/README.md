@@ -27,3 +27,23 @@ After you change the drawing, copy `build/lef/column8.lef` to `lef/column8.lef`,
 | `pixel.tcl` | `logpixel` and `logpixel_dummy` from one procedure, with the keeper in its own |
 | `bias.tcl` | `column_bias`, one master and `mirror.ratio` slaves |
 | `column.tcl` | `column8` with its pins and the `pd0` to `pd7` labels, and the GDS and LEF writers |
+
+## Guard ring check
+
+`check_guard_ring.py` reads each GDS file with KLayout and checks that every photodiode lies in the hole of a closed p+ tap ring that is one net with the GND label of the top cell. A photodiode is n+ diffusion that no poly crosses, merged with any `areaid.diode` marker, so the transistors' diffusions are not counted. The connection to GND is traced through metal and cuts only, from tap, diffusion and poly through licon1 and li1 up to metal5, and the diffusion is cut at each gate so that no net runs through a channel. The layer numbers are read by name from the PDK's `sky130A.lyp`. Run it from the project root with the Python that carries the `klayout` module:
+
+    $PYTHON_EXE layout/check_guard_ring.py build/gds/logpixel.gds build/gds/column8.gds
+
+`make guard-ring` checks `logpixel`, `logpixel_dummy` and `column8` and the same cells of every fault copy under `build/faults/`. `make guard-ring-faults` checks the copies alone. The check prints one line per photodiode with the cell and instance that hold it, its box in um of the top cell and the verdict, then one line per file.
+
+| verdict | meaning |
+|---|---|
+| pass | the diode lies wholly in the hole of a p+ tap ring on the GND net |
+| ring open (no hole) | the p+ taps around the diode cover its box, but none has a hole around it (a gap of one grid step is enough) |
+| encloses only part of the diode | the diode overlaps the ring or reaches out of its hole |
+| ring on another net | the ring is closed but not joined to GND, and the labels of its net are given |
+| no p+ tap ring | no p+ tap surrounds the diode, or only an n+ tap does |
+
+A diode whose edge lies exactly on the edge of the hole passes, because it is enclosed. The spacing between the diffusion and the tap is left to DRC. The exit status is 0 when every diode passes and each file holds at least one. It is 1 for a failed diode, a file with no photodiode or a top cell with no GND label on a conductor, and 2 for a missing or unreadable file, a file without a single top cell or a missing layer map. Use `--pin` to name another net, `--cell` for a file with several top cells and `--map` for another layer properties file.
+
+`tests/guard_ring.test` draws its cases with `tests/cases/guard_ring_layouts.py` into `build/guard_ring/`. The cases include a gap of 0.005 um, a diode 0.005 um into its ring, a strap 0.005 um short of the rail, and columns of eight in which ring 0 or ring 7 is open.
