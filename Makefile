@@ -88,7 +88,7 @@ mc500: netlist layout
 		-out doc/mc500.md $(MC500_BENCHES) && exit $$status
 
 # Guard rings of every built cell that holds a photodiode (column_bias has none),
-# with the same cells of each fault copy that bin/hipla fault-copies has built
+# and of the same cells in each fault copy that bin/hipla fault-copies has built
 GUARD_CELLS = logpixel logpixel_dummy column8
 GUARD_GDS = $(addprefix build/gds/,$(addsuffix .gds,$(GUARD_CELLS)))
 GUARD_FAULT_GDS = $(foreach copy,$(wildcard build/faults/*/),$(addprefix $(copy)build/gds/,$(addsuffix .gds,$(GUARD_CELLS))))
@@ -98,7 +98,7 @@ GUARD_CHECK = $(PYTHON_EXE) layout/check_guard_ring.py
 
 guard-ring: layout
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set"; exit 1; }
-	$(GUARD_CHECK) $(GUARD_GDS) $(GUARD_FAULT_GDS)
+	$(GUARD_CHECK) $(GUARD_GDS)
 
 guard-ring-faults:
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set"; exit 1; }

@@ -23,6 +23,7 @@ set rows {
     reach {reach} least
     source_room {source_room} least
     psrr {psrr} least
+    noise {noise} greatest
     predict_slope {predict_slope} greatest
     predict_bandwidth {predict_bandwidth} greatest
 }

@@ -4,7 +4,7 @@ Hipla sizes, draws and signs off logarithmic photodiode pixels and their column 
 
 ## Setting up and running
 
-You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, Python 3.11 or later (its tomllib reads the TOML files), and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
+You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, Python 3.11 or later (its tomllib reads the TOML files), a Python with KLayout's `klayout` module named by `$PYTHON_EXE`, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
 
 Build the netlists and the layout:
 
@@ -29,6 +29,15 @@ Print the pixel model's figure and margin of every row at every corner for the c
 Run 500 mismatch samples of the dc, ac and settle benches at tt and write `doc/mc500.md`:
 
     make mc500
+
+Check that every photodiode of the built cells sits in a closed p+ guard ring on GND, and the same in every fault copy once `bin/hipla fault-copies` has built them:
+
+    make guard-ring guard-ring-faults
+
+Split the output noise of a schematic noise run at tt and 10 nA by device, and compare its shot noise with the hand calculation:
+
+    signoff sim signoff/column8.toml noise --schematic --corner tt --at iph=10n --out build/noise_split
+    tclsh doc/studies/noise_split.tcl tt 10n build/noise_split/spec/noise/tt_iph_10n
 
 Run the tests:
 
@@ -55,10 +64,10 @@ The project needs the `signoff` tool. It judges the layouts, netlists and benche
 | folder | holds |
 |---|---|
 | `design/` | the parameter file, `column8.params` |
-| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, ngspice runner, device tables, mismatch law, junction data, pocket geometry, netlist writer, fault copies) |
+| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, ngspice runner, device tables, mismatch law, junction data, pocket geometry, netlist writer, fault copies, noise contributions) |
 | `bin/` | the `hipla` command |
 | `cells/` | schematics written by `bin/hipla netlist` |
-| `layout/` | the Magic generator |
+| `layout/` | the Magic generator and the guard-ring check |
 | `bench/` | ngspice testbenches |
 | `lef/` | the LEF abstract of `column8`, written by the layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |

@@ -38,6 +38,8 @@ The follower's p-well to deep n-well junction is a photodiode of its own. Its ar
 
 `layout/column8.tcl` draws the four cells with Magic and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light. VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge, VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch. The bias cell's height follows the mirror's width (14.03 um for 10 / 8 um), so `column8` is 36 x 414.03 um. The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
 
+`layout/check_guard_ring.py` proves on the GDS that every photodiode lies in the hole of a closed p+ tap ring and that the ring is one net with the GND label of the top cell. It reads the layer numbers from the PDK's KLayout layer properties (`sky130A.lyp`) and prints one line per diode with the cell and instance that hold it, its box in um and the verdict. `make guard-ring` runs it on `logpixel`, `logpixel_dummy` and `column8`, and `make guard-ring-faults` on the same cells of every copy that `bin/hipla fault-copies` builds. In `column8` all ten diodes pass, each at x = 1.2 to 21.2 um, and the 40 x 40 um diodes of the photodiode fault copies pass too. `layout/README.md` lists the verdicts. `tests/guard_ring.test` draws its planted layouts into `build/guard_ring/` and requires the check to fail on a ring with a 0.005 um gap, a diode 0.005 um into its ring, a ring whose strap ends 0.005 um short of the GND rail, a ring with no metal, a diode with no ring or with an n+ tap ring only, a column of eight whose first or last ring is open (only that diode fails), a file with no photodiode or no GND label, and a missing, garbled or truncated file.
+
 ## Testbenches
 
 Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from VDD, loads COL with 10 pF and drives VLOAD through 1 MOhm and 16 nF from its own VDD source. Light reaches a pixel through the bench subcircuit `light`, which draws the photocurrent from `xdut.pdN` and the pocket's share of it from VDD into `xdut.xN.s`, across the pocket junction from S to VDD. The dummies' sources carry the pocket junction alone.
@@ -50,10 +52,13 @@ Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from V
 | `bench/supply.sp` | `.op`, every pixel at 50 nA | `idd`, with the reference current |
 | `bench/psrr.sp` | AC from VDD at 1 kHz, the select line on VDD | `psrr_1k` |
 | `bench/reach.sp` | `.op`, each pixel selected in turn and its own source stepped from 500 pA to 50 nA | `swing_min`, `swing_max` |
+| `bench/noise.sp` | `.noise` at COL from 1 to 10 kHz, pixel 3 at `{iph}` | `vn_rms` (uV), `vn_1k` and `vn_10k` (nV/rtHz) |
 
 `source_max` is the highest follower source of a deselected pixel, dummies included, at 10 nA on pixel 3 and 500 pA elsewhere, and `source_room` is VDD less that level. The project row `source_room` requires it to stay above zero, because a source above VDD forward-biases the pocket junction.
 
 The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two. Each direction first runs a 30 us window with a maximum step of 50 ns. Where the column has not settled within the first 15 us of it, the direction runs again over a 150 us window with a maximum step of 500 ns, which reads a settle time of tens of microseconds within 0.1 %. A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of the long window, or when a transient reaches 2500 time points before its end. The count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. `doc/studies/settle_step.md` compares the figures with those of the former deck, which ran both directions over 152 us with a 50 ns step, and explains the early select edge.
+
+An ideal current source has no noise in ngspice, so the noise bench gives its light the photocurrent's shot noise. The photocurrent flows through a forward diode (`hipla_shot`) in a side branch whose anode a 1 F capacitor holds still, so the diode's whole shot noise of 2qI passes its 0 V sense source, and a current-controlled source copies that current, noise included, out of PD. `tests/noise.test` runs the bench's own subcircuit alone at 10 nA and tt and reads 5.6607e-14 A/rtHz at 1 and 10 kHz, against 5.6607e-14 A/rtHz for 2qI. The bench integrates the output noise from 1 to 10 kHz with 100 points a decade, and runs a second analysis at 1 and 10 kHz that writes every device's contribution to `noise_split.txt` in its run folder.
 
 The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, which `bin/hipla netlist` writes from the PDK's own pw2dn card with its series resistance left out. The PDK subcircuit puts 900e-12 / area ohm at its anode, and with it a floating node that receives 24 pA stays at 6.9 uV at ss and 85 C, where the rewritten card lets it rise to 1.931 V against 1.9309 V from the diode equation (`tclsh tests/junction.test`). The same test reads the card's reverse current at 1 V and 85 C as 0.48208 pA against a hand calculation of 0.48210 pA, and its capacitance as 10.8332 fF on both counts.
 
@@ -75,12 +80,40 @@ These figures come from `signoff run signoff/column8.toml -v -j 6` on the extrac
 | model slope error (%, worst of three currents) | 0.523 | 1.134 | 1.197 | 0.587 | 1.278 | at most 25 |
 | model bandwidth error (%, worst of three currents) | 0.654 | 0.886 | 0.905 | 0.325 | 0.415 | at most 25 |
 | supply rejection at 1 kHz (dB, least of three currents) | 37.13 | 36.68 | 37.41 | 37.33 | 36.64 | at least 30 (stretch) |
+| output noise, 1 to 10 kHz (uV rms, greatest of three currents) | 110.3 | 110.8 | 89.91 | 96.35 | 119.96 | at most 300 (stretch) |
 
 The slow process at 1.62 V settles in at most 13.54 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). They were 6.95 % and 6.20 % with the tables at W = 1 um. The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there. The pixel's bounding box is 1440 um2 against 1600 um2.
 
 LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the dc, ac and settle benches at tt with 500 samples, and every sample meets its row.
 
 `tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value. The settle stand-ins cover a settle inside the short window's first half, one just past it and one past the whole short window, each against its hand value, and a stand-in with a 100 MHz source on its own RC holds the time step down, so both settle transients must stop at the point count and fail.
+
+## Noise
+
+The output noise row is a stretch row, so it is printed and gates nothing. It is met at every corner and current, with the greatest figure 119.96 uV rms at ff_hot and 500 pA, 40 % of the 300 uV limit. The figures come from the sign-off run above with the noise bench added (`signoff run signoff/column8.toml -v -j 5`, extracted netlists, no mismatch samples):
+
+| photocurrent | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 500 pA | 110.3 | 110.8 | 89.91 | 96.35 | 119.96 |
+| 10 nA | 49.60 | 54.42 | 45.01 | 43.79 | 53.10 |
+| 50 nA | 42.74 | 45.79 | 40.52 | 39.14 | 43.93 |
+
+The noise falls with the photocurrent, because the photodiode node's resistance n U_T / I falls faster than its shot noise rises. At 500 pA the photodiode pole lies near 8 kHz at tt, inside the band.
+
+`doc/studies/noise_split.tcl` reads the contributions of a schematic run and sorts them by device and by kind (flicker, white, other). The shares of the output noise power below come from `signoff sim signoff/column8.toml noise --schematic --corner tt --at iph=500p,10n,50n --out build/noise_split` followed by `tclsh doc/studies/noise_split.tcl tt 10n build/noise_split/spec/noise/tt_iph_10n` (and the same for 500p and 50n). The schematic gives 49.59 uV at 10 nA against 49.60 uV extracted.
+
+| share at 1 kHz, tt | 500 pA | 10 nA | 50 nA |
+|---|---|---|---|
+| follower (MF) flicker | 0.212 | 0.738 | 0.824 |
+| load (ML) channel | 0.539 | 0.095 | 0.021 |
+| load (ML) flicker | 0.015 | 0.054 | 0.064 |
+| mirror (MREF, MOUT0) flicker | 0.017 | 0.058 | 0.064 |
+| photocurrent shot | 0.212 | 0.040 | 0.010 |
+| output density (nV/rtHz) | 1516.5 | 814.3 | 771.1 |
+
+At 10 nA and above, the follower's flicker noise sets the output noise in the lower half of the band, and the mirror's flicker noise, which reaches COL as a current through 1 / g_m of the follower, takes about 6 %. At 500 pA the white noise of the photodiode node dominates. At 10 kHz and 10 nA the follower's flicker share falls to 0.393 and the white noise of the photocurrent and the load rises to 0.496.
+
+The hand calculation takes 2qI of the photocurrent and 2qI of the load into the photodiode node's resistance n U_T / I, through the photodiode pole and the column pole, and multiplies by the follower's gain. n, the gain and both poles are the pixel model's at tt (n 1.126, gain 0.991, poles 145.5 and 215.6 kHz at 10 nA). At 10 kHz and 10 nA the photocurrent's part is 162.8 nV/rtHz by hand and 162.5 nV/rtHz in the bench, and at 500 pA, where the pole lies below 10 kHz, 437.6 against 436.0 nV/rtHz. The load's channel noise in the bench is 1.540 times the 2qI figure in amplitude (250.7 against 162.8 nV/rtHz), because the kit's BSIM4 cards use the holistic thermal noise model (`tnoimod = 1`), which gives more than full shot noise in weak inversion. One 14 / 1 um nfet alone with its source held, at 10 nA and tt, gives the same ratio, 2.374 in power. With that factor the load's hand value is 250.9 nV/rtHz. The sum of both parts by hand, 4qI, gives 230.3 nV/rtHz, 23 % under the bench's 298.8 nV/rtHz for the same reason. Equation 3.13 of the reference thesis (Linear Array CMOS Detectors for Laser Doppler Blood Flow Imaging, section 3.2.1.4) counts the load as a resistor with the thermal noise 4kT / R_ac, which gives (2 + 4 / n) qI, or 5.55 qI and 271 nV/rtHz at n = 1.126, between the two. `tests/noise.test` holds both parts within 5 % of their hand values.
 
 ## Sizing
 

@@ -34,7 +34,7 @@ After you change the drawing, copy `build/lef/column8.lef` to `lef/column8.lef`,
 
     $PYTHON_EXE layout/check_guard_ring.py build/gds/logpixel.gds build/gds/column8.gds
 
-`make guard-ring` checks `logpixel`, `logpixel_dummy` and `column8` and the same cells of every fault copy under `build/faults/`. `make guard-ring-faults` checks the copies alone. The check prints one line per photodiode with the cell and instance that hold it, its box in um of the top cell and the verdict, then one line per file.
+`make guard-ring` checks `logpixel`, `logpixel_dummy` and `column8`, and `make guard-ring-faults` checks the same cells of every fault copy under `build/faults/`, which `bin/hipla fault-copies` builds. The second fails when there is no copy. CI runs both. The check prints one line per photodiode with the cell and instance that hold it, its box in um of the top cell and the verdict, then one line per file.
 
 | verdict | meaning |
 |---|---|
