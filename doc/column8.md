@@ -64,7 +64,7 @@ The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, whi
 
 ## Results
 
-These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
+These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The same command with `-j 5` at dfc0333, which adds the noise bench, gave every figure of the table again to the digits shown, and the noise row. The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`
 
 ## Noise
 
-The output noise row is a stretch row, so it is printed and gates nothing. It is met at every corner and current, with the greatest figure 119.96 uV rms at ff_hot and 500 pA, 40 % of the 300 uV limit. The figures come from the sign-off run above with the noise bench added (`signoff run signoff/column8.toml -v -j 5`, extracted netlists, no mismatch samples):
+The output noise row is a stretch row, so it is printed and gates nothing. It is met at every corner and current, with the greatest figure 119.96 uV rms at ff_hot and 500 pA, 40 % of the 300 uV limit. The figures come from `signoff run signoff/column8.toml -v -j 5` at dfc0333, on the extracted netlists without mismatch samples:
 
 | photocurrent | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The output noise row is a stretch row, so it is printed and gates nothing. It is
 | 10 nA | 49.60 | 54.42 | 45.01 | 43.79 | 53.10 |
 | 50 nA | 42.74 | 45.79 | 40.52 | 39.14 | 43.93 |
 
-The noise falls with the photocurrent, because the photodiode node's resistance n U_T / I falls faster than its shot noise rises. At 500 pA the photodiode pole lies near 8 kHz at tt, inside the band.
+The white noise of the photodiode node falls as the photocurrent rises, because the node's resistance n U_T / I falls faster than the shot noise grows. At 10 nA and above, the follower's flicker noise, which the photocurrent hardly changes, holds the figure near 40 to 55 uV. At 500 pA the photodiode pole lies near 8 kHz at tt, inside the band.
 
 `doc/studies/noise_split.tcl` reads the contributions of a schematic run and sorts them by device and by kind (flicker, white, other). The shares of the output noise power below come from `signoff sim signoff/column8.toml noise --schematic --corner tt --at iph=500p,10n,50n --out build/noise_split` followed by `tclsh doc/studies/noise_split.tcl tt 10n build/noise_split/spec/noise/tt_iph_10n` (and the same for 500p and 50n). The schematic gives 49.59 uV at 10 nA against 49.60 uV extracted.
 
@@ -201,25 +201,26 @@ signoff's faults check judges only the named row on a patched copy. `bin/hipla f
 
 ## CPU time
 
-CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of 447b303, pinned to two cores with an empty HOME:
+CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of dfc0333, pinned to two cores with an empty HOME:
 
-    git clone -q . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+    git clone -q . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| install | 6 | 5.8 |
-| tools | 0 | 0.0 |
-| tables (45 tables) | 92 | 171.9 |
-| test (429 tests and one listed miss) | 193 | 233.9 |
-| netlist | 1 | 0.9 |
+| install | 5 | 4.6 |
+| tools | 0 | 0.3 |
+| tables (45 tables) | 78 | 148.9 |
+| test (486 tests and one listed miss) | 166 | 202.2 |
+| netlist | 0 | 0.7 |
 | layout | 2 | 2.1 |
-| fault copies | 54 | 82.3 |
-| signoff (spec 1429 s, faults 413 s) | 1844 | 3571.6 |
-| total | 2192 | 4068.5 (67.8 CPU-min) |
+| fault copies | 44 | 63.8 |
+| guard ring (12 files, 48 diodes) | 6 | 5.6 |
+| signoff (spec 1520 s, faults 416 s) | 1937 | 3729.9 |
+| total | 2238 | 4158.1 (69.3 CPU-min) |
 
-The run took 36.5 minutes on two cores. The column before this change had taken 63.6 minutes there, most of it the settle bench at 10 to 20 CPU-s a run. The other six cores of the machine were busy with other runs meanwhile, so the wall times are not those of an idle machine. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each bench costs about twice its own figure below.
+The run took 37.3 minutes on two cores, against 36.5 minutes and 67.8 CPU-minutes at 447b303. The noise bench adds 21.6 CPU-s to the sign-off (15 runs, below), and no fault names its row. `tests/noise.test` takes 5.2 CPU-s and `tests/guard_ring.test` 13.5 CPU-s (user and system time of `time tclsh` on each file), and the guard-ring step 5.6 CPU-s. The other six cores of the machine were busy with other runs meanwhile, so the wall times are not those of an idle machine. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each of those benches costs about twice its own figure below.
 
-`make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=4` after the sign-off in Results:
+`make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=4` after the sign-off at 447b303 in Results:
 
 | bench | runs | mean CPU-s a run | greatest (run) | total CPU-s |
 |---|---|---|---|---|
@@ -229,7 +230,8 @@ The run took 36.5 minutes on two cores. The column before this change had taken 
 | supply | 5 | 0.95 | 1.06 | 4.7 |
 | psrr | 15 | 0.97 | 1.08 | 14.6 |
 | reach | 5 | 2.28 | 2.52 | 11.4 |
+| noise | 15 | 1.44 | 1.66 (ff_cold, 10 nA) | 21.6 |
 | predict | 15 | not measured | | |
-| total | 790 | | | 2705.1 (45.1 CPU-min) |
+| total | 805 | | | 2726.7 (45.4 CPU-min) |
 
-The runs were measured four at a time while the other cores ran other work, so they read somewhat high. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. Settling is still the largest share. A settle run of the former deck, which ran both directions over 152 us with a 50 ns step, took 24.4 CPU-s on these sizes (`tclsh bench/cpu.tcl -measure -jobs 3` on five of its runs at ff_hot), so the 360 settle runs would have cost 146 CPU-minutes, against 31 now.
+The runs were measured four at a time while the other cores ran other work, so they read somewhat high. The noise runs were measured one at a time after the sign-off at dfc0333 with `tclsh bench/cpu.tcl -measure -jobs 1` and `-skip` for every other bench. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. Settling is still the largest share. A settle run of the former deck, which ran both directions over 152 us with a 50 ns step, took 24.4 CPU-s on these sizes (`tclsh bench/cpu.tcl -measure -jobs 3` on five of its runs at ff_hot), so the 360 settle runs would have cost 146 CPU-minutes, against 31 now.
