@@ -186,7 +186,6 @@ test noise-4.1 {the bench's white noise of the photocurrent and the load against
         --out $out 2>@1
     set run [file join $out spec noise tt_iph_10n]
     set split [::hipla::noise::read_split [file join $run noise_split.txt] 1e4]
-    set whole [dict get $split whole]
 
     # Hand values from the pixel model at tt
     set params [::hipla::params::read [file join $root design column8.params]]
@@ -200,8 +199,8 @@ test noise-4.1 {the bench's white noise of the photocurrent and the load against
     set alone [::hipla::noise::read_split [dict get $device data] 1e4]
     set excess [expr {[dict get $alone devices xm white] / (2 * $charge * 10e-9 * 1e18)}]
 
-    set photocurrent [expr {[::hipla::noise::share $split photocurrent white] * $whole ** 2}]
-    set load [expr {[::hipla::noise::share $split load white] * $whole ** 2}]
+    set photocurrent [::hipla::noise::density $split photocurrent white]
+    set load [::hipla::noise::density $split load white]
     puts [format "noise: 10 kHz, photocurrent %.1f nV/rtHz against %.1f by hand (2qI)" \
         [expr {sqrt($photocurrent) * 1e9}] [expr {sqrt([dict get $hand photocurrent]) * 1e9}]]
     puts [format "noise: 10 kHz, load %.1f nV/rtHz against %.1f by hand (2qI times %.3f, the device alone)" \

@@ -60,11 +60,10 @@ set ut [dict get $model ut]
 puts [format "model: n %.4f, follower gain %.4f, poles %.1f and %.1f kHz" [dict get $band n] \
     [dict get $band gain] [expr {[dict get $band fpd] / 1e3}] [expr {[dict get $band fcol] / 1e3}]]
 dict for {frequency split} $splits {
-    set whole [dict get $split whole]
     set hand [::hipla::noise::hand $band $iph $ut $frequency]
     set bench {}
     foreach role {photocurrent load} {
-        dict set bench $role [expr {[::hipla::noise::share $split $role white] * $whole * $whole}]
+        dict set bench $role [::hipla::noise::density $split $role white]
     }
     foreach role {photocurrent load} {
         puts [format "%.0f Hz %-12s hand 2qI %7.1f nV/rtHz, bench %7.1f nV/rtHz, ratio %.3f" $frequency $role \

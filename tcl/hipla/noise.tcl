@@ -129,9 +129,9 @@ proc ::hipla::noise::read_split {path frequency} {
         foreach entry [dict get $found $name] {
             lassign $entry part value
             set parts_sum [expr {$parts_sum + $value * $value}]
-            dict set split $device [kind $part] [expr {
-                ([dict exists $split $device [kind $part]] ? [dict get $split $device [kind $part]] : 0.0)
-                + $value * $value}]
+            set kind [kind $part]
+            set old [expr {[dict exists $split $device $kind] ? [dict get $split $device $kind] : 0.0}]
+            dict set split $device $kind [expr {$old + $value * $value}]
         }
         if {abs($parts_sum - $total * $total) > $tolerance * $whole * $whole} {
             error "noise: the parts of $name in $path do not add up to its total"
@@ -159,15 +159,18 @@ proc ::hipla::noise::by_role {split} {
     return $result
 }
 
-# Share of the output noise power of a role, or of one kind within it
-proc ::hipla::noise::share {split role {kind total}} {
+# Output density in V^2/Hz of a role, or of one kind within it
+proc ::hipla::noise::density {split role {kind total}} {
     set roles [by_role $split]
-    set whole [dict get $split whole]
     if {![dict exists $roles $role]} {
         error "noise: no device has the role $role"
     }
-    set density [expr {[dict exists $roles $role $kind] ? [dict get $roles $role $kind] : 0.0}]
-    return [expr {$density / ($whole * $whole)}]
+    return [expr {[dict exists $roles $role $kind] ? [dict get $roles $role $kind] : 0.0}]
+}
+
+# Share of the output noise power of a role, or of one kind within it
+proc ::hipla::noise::share {split role {kind total}} {
+    return [expr {[density $split $role $kind] / [dict get $split whole] ** 2}]
 }
 
 # Role with the largest share of the output noise power
@@ -252,10 +255,9 @@ proc ::hipla::noise::measure {folder corner elements} {
 # share goes between two held nodes.
 proc ::hipla::noise::light {folder corner bench current} {
     lassign [light_lines $bench] subckt model
+    set signoff [file join [file dirname [file dirname $bench]] signoff]
     set elements [list {Vfeed feed 0 dc 0.9 ac 1} {Vmeas feed pd 0} {Vvdd vdd 0 1.8} {Vs s 0 1.0} \
-        [file join [file dirname [file dirname $bench]] signoff column8.param] \
-        [file join [file dirname [file dirname $bench]] signoff pocket.spice]]
-    set elements [lreplace $elements 4 5 ".include [lindex $elements 4]" ".include [lindex $elements 5]"]
+        ".include [file join $signoff column8.param]" ".include [file join $signoff pocket.spice]"]
     lappend elements {*}[split $subckt \n] $model "Xlight pd s vdd light iph=$current"
     return [measure $folder $corner $elements]
 }

@@ -113,7 +113,7 @@ The white noise of the photodiode node falls as the photocurrent rises, because 
 
 At 10 nA and above, the follower's flicker noise sets the output noise in the lower half of the band, and the mirror's flicker noise, which reaches COL as a current through 1 / g_m of the follower, takes about 6 %. At 500 pA the white noise of the photodiode node dominates. At 10 kHz and 10 nA the follower's flicker share falls to 0.393 and the white noise of the photocurrent and the load rises to 0.496.
 
-The hand calculation takes 2qI of the photocurrent and 2qI of the load into the photodiode node's resistance n U_T / I, through the photodiode pole and the column pole, and multiplies by the follower's gain. n, the gain and both poles are the pixel model's at tt (n 1.126, gain 0.991, poles 145.5 and 215.6 kHz at 10 nA). At 10 kHz and 10 nA the photocurrent's part is 162.8 nV/rtHz by hand and 162.5 nV/rtHz in the bench, and at 500 pA, where the pole lies below 10 kHz, 437.6 against 436.0 nV/rtHz. The load's channel noise in the bench is 1.540 times the 2qI figure in amplitude (250.7 against 162.8 nV/rtHz), because the kit's BSIM4 cards use the holistic thermal noise model (`tnoimod = 1`), which gives more than full shot noise in weak inversion. One 14 / 1 um nfet alone with its source held, at 10 nA and tt, gives the same ratio, 2.374 in power. With that factor the load's hand value is 250.9 nV/rtHz. The sum of both parts by hand, 4qI, gives 230.3 nV/rtHz, 23 % under the bench's 298.8 nV/rtHz for the same reason. Equation 3.13 of the reference thesis (Linear Array CMOS Detectors for Laser Doppler Blood Flow Imaging, section 3.2.1.4) counts the load as a resistor with the thermal noise 4kT / R_ac, which gives (2 + 4 / n) qI, or 5.55 qI and 271 nV/rtHz at n = 1.126, between the two. `tests/noise.test` holds both parts within 5 % of their hand values.
+The hand calculation takes 2qI of the photocurrent and 2qI of the load into the photodiode node's resistance n U_T / I, through the photodiode pole and the column pole, and multiplies by the follower's gain. n, the gain and both poles are the pixel model's at tt (n 1.126, gain 0.991, poles 145.5 and 215.6 kHz at 10 nA). At 10 kHz and 10 nA the photocurrent's part is 162.8 nV/rtHz by hand and 162.5 nV/rtHz in the bench, and at 500 pA, where the pole lies below 10 kHz, 437.6 against 436.0 nV/rtHz. The load's channel noise in the bench is 1.540 times the 2qI figure in amplitude (250.7 against 162.8 nV/rtHz). One 14 / 1 um nfet alone with its source held, at 10 nA and tt, gives the same ratio, 2.374 in power, so the excess is the device model's own. Every card of the kit's `models_fet.spice` sets `tnoimod = 1`, BSIM4's holistic thermal noise model, which is the likely source. The model's noise equations were not worked through here. With that factor the load's hand value is 250.9 nV/rtHz. The sum of both parts by hand, 4qI, gives 230.3 nV/rtHz, 23 % under the bench's 298.8 nV/rtHz for the same reason. Equation 3.13 of the reference thesis (Linear Array CMOS Detectors for Laser Doppler Blood Flow Imaging, section 3.2.1.4) counts the load as a resistor with the thermal noise 4kT / R_ac, which gives (2 + 4 / n) qI, or 5.55 qI and 271 nV/rtHz at n = 1.126, between the two. `tests/noise.test` holds both parts within 5 % of their hand values.
 
 ## Sizing
 
