@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-# The kit's GDS numbers written out by hand, so that a check that misreads the
+# The kit's GDS numbers as literals, so that a check that misreads the
 # layer map fails the passing layouts instead of agreeing with this script.
 DIFF = (65, 20)
 TAP = (65, 44)
