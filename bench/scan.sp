@@ -1,0 +1,73 @@
+Log pixel column, scan of the eight pixels by the address sequencer
+* Each pixel carries its own DC level with a 15 % tone of its own. The
+* sequencer steps the address every 2.5 ms from a 10 kHz clock, and two full
+* scans give 16 windows for bench/scan_tones.tcl.
+
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS {ibias}
+Cload COL 0 10p
+
+* load gate through a 10 Hz filter from VDD
+Rfilter VDD VLOAD 1meg
+Cfilter VLOAD 0 16n
+
+* light on a pixel: a photocurrent with a tone from PD, and the pocket's
+* share of it from VDD into S, across the pocket's junction to VDD
+.subckt light pd s vdd iph=500p tone=1k depth=0.15
+Vsense pd ph 0
+Iph ph 0 dc {iph} sin({iph} {depth*iph} {tone})
+Fpocket vdd s Vsense {pocket_share}
+Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
+.ends light
+
+* levels log-spaced from 500 pA to 50 nA, dim and bright pixels in turn
+Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p tone=9.9k
+Xlight1 xdut.pd1 xdut.x1.s VDD light iph=50n tone=8.8k
+Xlight2 xdut.pd2 xdut.x2.s VDD light iph=965.3p tone=1.6k
+Xlight3 xdut.pd3 xdut.x3.s VDD light iph=25.90n tone=7.6k
+Xlight4 xdut.pd4 xdut.x4.s VDD light iph=1.864n tone=2.8k
+Xlight5 xdut.pd5 xdut.x5.s VDD light iph=13.41n tone=6.4k
+Xlight6 xdut.pd6 xdut.x6.s VDD light iph=3.598n tone=4.0k
+Xlight7 xdut.pd7 xdut.x7.s VDD light iph=6.947n tone=5.2k
+Dpocket_top xdut.sdt VDD hipla_pocket area={pocket_area} pj={pocket_perim}
+Dpocket_bottom xdut.sdb VDD hipla_pocket area={pocket_area} pj={pocket_perim}
+
+* sequencer: 10 kHz clock and a reset in, eight selects out
+* The clock is a sine squared by the input bridge. A pulse source's edges are
+* breakpoints that cut the time step twice every clock, which cost 50 % more
+* time points than the sine on the extracted column.
+Vclk CLK 0 sin({vdd/2} {vdd/2} 10k 0 0 -90)
+Vrst RST 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+Aclock [CLK RST] [clk_d rst_d] sequencer_in
+Asequencer [clk_d rst_d] [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] null sequencer
+Aselect [sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d]
++ [SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7] sequencer_out
+.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer.so"
+.model sequencer_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+
+xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
+
+.control
+set scan_stop = 40e-3
+
+* Bound the transient by its count of time points, about three times a
+* normal run, so a run whose step collapses stops instead of running on
+stop after 80000
+tran 2u $scan_stop 0 2u
+
+* plan of the run as simulated: each pixel's level, depth and tone
+echo "stop $scan_stop" > scan_plan.txt
+foreach pixel 0 1 2 3 4 5 6 7
+  let source = @i.xlight{$pixel}.iph[sin]
+  let level = source[0]
+  let depth = source[1] / source[0]
+  let tone = source[2]
+  echo "pixel $pixel $&level $&depth $&tone" >> scan_plan.txt
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata scan.txt v(vdd) v(col) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
+.endc
+.end
