@@ -6,9 +6,9 @@ CELLS = logpixel logpixel_dummy column_bias column8
 NETLISTS = $(addprefix cells/,$(addsuffix .spice,$(CELLS))) signoff/column8.param signoff/pocket.spice
 GDS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
-.PHONY: all netlist layout test signoff cpu clean
+.PHONY: all netlist layout rtl test test-rtl signoff cpu clean
 
-all: netlist layout
+all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
@@ -21,7 +21,23 @@ $(GDS) &: design/column8.params $(wildcard layout/*.tcl) tcl/hipla/params.tcl tc
 	mkdir -p build/gds
 	$(MAGIC) layout/column8.tcl < /dev/null
 
-test: tables
+# Address sequencer for d_cosim, compiled by Verilator through ngspice's
+# vlnggen script, which exits 0 even when the build fails
+rtl: build/rtl/sequencer.so
+
+build/rtl/sequencer.so: rtl/sequencer.v
+	rm -rf build/rtl/sequencer_obj_dir $@
+	mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen ../../rtl/sequencer.v
+	@test -f $@ || { echo "rtl: vlnggen wrote no $@"; exit 1; }
+
+# Icarus unit tests of the sequencer
+test-rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/sequencer.v tests/sequencer_tb.v
+	vvp -n build/rtl/sequencer_tb.vvp
+
+test: tables rtl test-rtl
 	tclsh tests/all.tcl
 
 signoff: all

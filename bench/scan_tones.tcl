@@ -45,17 +45,23 @@ proc scan_tones::read_plan {path} {
                 if {[llength $words] != 2} {
                     error "$where: expected 'stop TIME', got '$line'"
                 }
-                dict set plan stop [number [lindex $words 1] $where]
+                if {[dict exists $plan stop]} {
+                    error "$where: the stop time is given twice"
+                }
+                set stop [number [lindex $words 1] $where]
+                if {$stop <= 0} {
+                    error "$where: the stop time $stop is not positive"
+                }
+                dict set plan stop $stop
             }
             pixel {
                 if {[llength $words] != 5} {
                     error "$where: expected 'pixel INDEX LEVEL DEPTH TONE', got '$line'"
                 }
                 lassign [lrange $words 1 end] pixel level depth tone
-                if {![string is digit -strict $pixel] || $pixel > 7} {
+                if {![regexp {^[0-7]$} $pixel]} {
                     error "$where: no pixel '$pixel'"
                 }
-                set pixel [expr {$pixel + 0}]
                 if {[dict exists $plan pixels $pixel]} {
                     error "$where: pixel $pixel is given twice"
                 }
@@ -140,6 +146,12 @@ proc scan_tones::read_waves {path} {
             close $channel
             error "[file tail $path] line $number: cannot read '[string range [string trim $line] 0 79]' as $width numbers"
         }
+        for {set column 0} {$column < $width} {incr column} {
+            if {abs([set value$column]) > 1e300} {
+                close $channel
+                error "[file tail $path] line $number: [set value$column] is out of range"
+            }
+        }
         if {$value0 <= $previous} {
             close $channel
             error "[file tail $path] line $number: time $value0 does not rise"
@@ -198,17 +210,15 @@ proc scan_tones::windows {time vdd selects} {
         }
     }
 
-    # keep the runs that rise and fall inside the waveform
+    # refuse a window that the waveform cuts, which cannot be judged
     set windows {}
     foreach run $runs {
         lassign $run pixel first final
         if {$first == 0} {
-            puts "scan: select $pixel is high at the start, so that window is not judged"
-            continue
+            error "select $pixel is high at the first time point"
         }
         if {$final == $last} {
-            puts "scan: select $pixel is still high at the end, so that window is not judged"
-            continue
+            error "select $pixel is still high at the last time point"
         }
         set wave [lindex $selects $pixel]
         lappend windows [list $pixel \
@@ -259,12 +269,19 @@ proc scan_tones::judge {time col start stop own tones} {
     variable spacing
 
     # check the window before resampling it
+    # Linear resampling reads a tone 1 % low at 20 points a period, so a
+    # coarser time step is refused rather than read low.
     set first [expr {$start + $blank}]
     set span [expr {$stop - $first}]
     set needed [expr {2.0 / $spacing}]
     if {$span < $needed} {
         error [format "window at %.6g s is %.4g ms long after blanking, too short to resample (%.4g ms needed)" \
             $start [expr {$span * 1e3}] [expr {$needed * 1e3}]]
+    }
+    set longest [expr {$points / (2.0 * [lindex $band 1])}]
+    if {$span > $longest} {
+        error [format "window at %.6g s is %.4g ms long after blanking, too long to resample without aliasing (%.4g ms at most)" \
+            $start [expr {$span * 1e3}] [expr {$longest * 1e3}]]
     }
     set from [lsearch -sorted -real -bisect $time $first]
     set to [expr {[lsearch -sorted -real -bisect $time $stop] + 1}]
@@ -273,11 +290,11 @@ proc scan_tones::judge {time col start stop own tones} {
     }
     set time [lrange $time $from $to]
     set col [lrange $col $from $to]
-    set gap [expr {0.25 / [tcl::mathfunc::max {*}$tones]}]
+    set gap [expr {0.05 / [tcl::mathfunc::max {*}$tones]}]
     set previous [lindex $time 0]
     foreach t [lrange $time 1 end] {
         if {$t - $previous > $gap} {
-            error [format "window at %.6g s has a time step of %.4g us, over a quarter period of the highest tone" \
+            error [format "window at %.6g s has a time step of %.4g us, over a twentieth of the highest tone's period" \
                 $start [expr {($t - $previous) * 1e6}]]
         }
         set previous $t
@@ -346,6 +363,9 @@ proc scan_tones::run {folder} {
     }
     set col [lindex $waves 2]
     set windows [windows $time [lindex $waves 1] [lrange $waves 3 end]]
+    if {[llength $windows] == 0} {
+        error "no select rises and falls in the waveform, so there is no window"
+    }
 
     set missed 0
     set weakest {}
@@ -373,7 +393,7 @@ proc scan_tones::run {folder} {
     if {$weakest ne {}} {
         puts [format "tone_min = %.4f" $weakest]
     } else {
-        puts "scan: no window was found, so there is no tone_min"
+        puts "scan: every window was missed, so there is no tone_min"
     }
 }
 

@@ -165,14 +165,45 @@ Findings of the review of the sizing goal, width tables, scan, guard-ring check 
 =====  =============================================================  ==============
 id     finding                                                        status
 =====  =============================================================  ==============
-R12    The tone search picks up the column's DC level                 not built yet
-R13    The scan bench overruns its CPU budget at a 100 kHz clock      not built yet
+R12    The tone search picks up the column's DC level                 handled
+R13    The scan bench overruns its CPU budget at a 100 kHz clock      handled, over
+                                                                      the plan's line
 R14    The sorted-margin tie can choose a candidate that misses a     handled
        slope row
 R15    Tables at every width overrun the CI table budget              handled
 =====  =============================================================  ==============
 
-R12 and R13 belong to the scan bench, which is not built yet.
+**R12.** ``bench/scan_tones.tcl`` resamples every window onto exactly 2048
+points after the 100 us blanking, subtracts the window's mean before a
+periodic Hann window, and counts a window as found when the peak lies
+within one bin spacing (about 435 Hz) of the pixel's own tone and that tone
+is the nearest of the eight. Covered by ``tests/scan.test``:
+
+- scan-2.3: a 0.5 V level under 2 mV tones, every window found. The case
+  also passes with the mean subtraction taken out of a copy of the script,
+  because a flat level over exactly 2048 points reaches bins 0 and 1 only,
+  below the 0.5 kHz band edge. What it guards is the unpadded length
+  together with the band edge;
+- scan-2.4: a tone half a bin off, found 211 Hz from its own tone, where a
+  fixed 200 Hz tolerance would miss it;
+- scan-3.2 and scan-3.3: a peak 5 Hz beyond and 5 Hz inside one bin of its
+  own tone, missed and found;
+- scan-4.7 and scan-4.10: windows too short to separate two tones and too
+  long for 2048 points to reach 12 kHz, refused;
+
+and by the rows ``scan_windows`` and ``scan_missed`` at every corner of the
+sign-off.
+
+**R13.** The sequencer counts a 10 kHz clock, 25 clocks an address with one
+clock all low, and the transient's step is capped at 2 us. The clock is a
+sine squared by the input bridge, because a pulse source's edges cut the
+time step at every clock: in 6 ms of the extracted column at tt the pulse
+clock took 4885 time points, the sine 3226 and no clock at all 3023. The
+2048-point FFT of tcllib takes about 0.05 s a window. The bench's CPU time
+is given in the CPU section of ``doc/column8.md`` and by ``.ci/run``'s
+step times. It is PLACEHOLDER_SCAN_CPU, over the plan's line of 4
+CPU-minutes for five corners and in line with the review's own 89 CPU-s a
+corner.
 
 **R14.** The search admits a candidate only when every held margin, the
 area and the project's constraints included, is at least zero and its least

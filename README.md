@@ -4,11 +4,15 @@ Hipla sizes, draws and signs off logarithmic photodiode pixels and their column 
 
 ## Setting up and running
 
-You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, Python 3.11 or later (its tomllib reads the TOML files), a Python with KLayout's `klayout` module named by `$PYTHON_EXE`, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
+You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout, Verilator, Icarus Verilog and Yosys), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, Python 3.11 or later (its tomllib reads the TOML files), a Python with KLayout's `klayout` module named by `$PYTHON_EXE`, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
 
-Build the netlists and the layout:
+Build the netlists, the layout and the address sequencer:
 
     make
+
+The sequencer (`rtl/sequencer.v`) is compiled by Verilator through ngspice's `vlnggen` script into `build/rtl/sequencer.so`, which the scan bench loads with `d_cosim`. You can build it alone, and run its Icarus unit tests, with:
+
+    make rtl test-rtl
 
 Build the device tables of the PDK (nfet_01v8 at each committed device size and corner point, into `build/tables/`) with one ngspice job a table:
 
@@ -39,9 +43,13 @@ Split the output noise of a schematic noise run at tt and 10 nA by device, and c
     signoff sim signoff/column8.toml noise --schematic --corner tt --at iph=10n --out build/noise_split
     tclsh doc/studies/noise_split.tcl tt 10n build/noise_split/spec/noise/tt_iph_10n
 
-Run the tests:
+Run the tests, the sequencer's Icarus unit tests among them:
 
     make test
+
+Compare the scan bench's tone of the 500 pA pixel with the small-signal gain of the ac bench at the same level and frequency, here on the schematic at tt:
+
+    tclsh doc/studies/scan_gain.tcl -schematic tt 0
 
 Sign the column off:
 
@@ -68,7 +76,8 @@ The project needs the `signoff` tool. It judges the layouts, netlists and benche
 | `bin/` | the `hipla` command |
 | `cells/` | schematics written by `bin/hipla netlist` |
 | `layout/` | the Magic generator and the guard-ring check |
-| `bench/` | ngspice testbenches |
+| `rtl/` | the address sequencer |
+| `bench/` | ngspice testbenches and their post scripts |
 | `lef/` | the LEF abstract of `column8`, written by the layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites and their inputs |

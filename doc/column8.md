@@ -53,6 +53,7 @@ Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from V
 | `bench/psrr.sp` | AC from VDD at 1 kHz, the select line on VDD | `psrr_1k` |
 | `bench/reach.sp` | `.op`, each pixel selected in turn and its own source stepped from 500 pA to 50 nA | `swing_min`, `swing_max` |
 | `bench/noise.sp` | `.noise` at COL from 1 to 10 kHz, pixel 3 at `{iph}` | `vn_rms` (uV), `vn_1k` and `vn_10k` (nV/rtHz) |
+| `bench/scan.sp` | transient of two scans by the sequencer in `d_cosim`, every pixel with its own tone, and `bench/scan_tones.tcl` after it | `windows`, `missed`, `tone_min` (mV) |
 
 `source_max` is the highest follower source of a deselected pixel, dummies included, at 10 nA on pixel 3 and 500 pA elsewhere, and `source_room` is VDD less that level. The project row `source_room` requires it to stay above zero, because a source above VDD forward-biases the pocket junction.
 
@@ -114,6 +115,55 @@ The white noise of the photodiode node falls as the photocurrent rises, because 
 At 10 nA and above, the follower's flicker noise sets the output noise in the lower half of the band, and the mirror's flicker noise, which reaches COL as a current through 1 / g_m of the follower, takes about 6 %. At 500 pA the white noise of the photodiode node dominates. At 10 kHz and 10 nA the follower's flicker share falls to 0.393 and the white noise of the photocurrent and the load rises to 0.496.
 
 The hand calculation takes 2qI of the photocurrent and 2qI of the load into the photodiode node's resistance n U_T / I, through the photodiode pole and the column pole, and multiplies by the follower's gain. n, the gain and both poles are the pixel model's at tt (n 1.126, gain 0.991, poles 145.5 and 215.6 kHz at 10 nA). At 10 kHz and 10 nA the photocurrent's part is 162.8 nV/rtHz by hand and 162.5 nV/rtHz in the bench, and at 500 pA, where the pole lies below 10 kHz, 437.6 against 436.0 nV/rtHz. The load's channel noise in the bench is 1.540 times the 2qI figure in amplitude (250.7 against 162.8 nV/rtHz). One 14 / 1 um nfet alone with its source held, at 10 nA and tt, gives the same ratio, 2.374 in power, so the excess is the device model's own. Every card of the kit's `models_fet.spice` sets `tnoimod = 1`, BSIM4's holistic thermal noise model, which is the likely source. The model's noise equations were not worked through here. With that factor the load's hand value is 250.9 nV/rtHz. The sum of both parts by hand, 4qI, gives 230.3 nV/rtHz, 23 % under the bench's 298.8 nV/rtHz for the same reason. Equation 3.13 of the reference thesis (Linear Array CMOS Detectors for Laser Doppler Blood Flow Imaging, section 3.2.1.4) counts the load as a resistor with the thermal noise 4kT / R_ac, which gives (2 + 4 / n) qI, or 5.55 qI and 271 nV/rtHz at n = 1.126, between the two. `tests/noise.test` holds both parts within 5 % of their hand values.
+
+## Array scan
+
+The address sequencer (`rtl/sequencer.v`) scans the eight pixels at a fixed rate. It counts a 10 kHz clock and gives each address 25 clocks (2.5 ms). Every select is low during the first clock of an address, and the address's own select is high for the other 24 clocks (2.4 ms), so one select falls a whole clock (100 us) before the next one rises. The selects are driven straight from flops. The address runs from 0 to 7 and wraps to 0, so a scan takes 20 ms. A reset puts the sequencer at address 0 with every select low, and SEL0 rises on the first clock edge after the reset is released. `DWELL` (25) and `ADDRESSES` (8) are parameters of the module.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 10 kHz clock, rising edge |
+| rst | input | reset, asynchronous and active high |
+| sel[7:0] | output | one-hot pixel selects, to SEL7 to SEL0 of `column8` |
+
+`make test-rtl` runs the Icarus unit tests in `tests/sequencer_tb.v`, which `make test` includes. They check the reset state (also a reset in the middle of a scan), the first select after reset, that at most one select is high at every clock over two scans, that exactly one all-low clock lies between two addresses and no select rises on the edge where another falls, that each select is high for 24 clocks and rises 25 clocks after the one before, and the order and the wrap from 7 to 0. The suite ends with a line such as `6 passed, 0 failed` and exits non-zero when a test fails. `tests/sequencer.test` runs the same suite on copies of the sequencer with each planted bug of `tests/faults/` applied: `sequencer_no_gap.patch` fails the gap and dwell tests and `sequencer_dwell_24.patch` the dwell test. It also lints the module with Verilator (`-Wall`) and synthesizes it with Yosys, which gives 16 flops with an asynchronous reset and no latch.
+
+`make rtl` compiles the sequencer with Verilator through ngspice's `vlnggen` script into `build/rtl/sequencer.so`. The scan bench loads that library with `d_cosim`. It is a build product, which CI builds before the sign-off, and nothing of the sequencer enters the signed-off cells.
+
+### Scan bench
+
+`bench/scan.sp` runs the extracted column with the sequencer for two full scans (40 ms, 16 windows). The clock and the reset enter the sequencer through an `adc_bridge` with its threshold at VDD / 2, and the selects leave it through a `dac_bridge` between 0 and VDD with 10 ns edges. The reset is held for the first 20 us. The clock is a 10 kHz sine that the bridge squares. A pulse source would do the same, but each of its edges is a breakpoint that cuts the time step, and in 6 ms of the extracted column at tt it took 4885 time points against 3226 with the sine (3023 with no clock at all). The bridge turns the sine into edges at the time points, so the clock edges can lie up to one time step late, which moves the windows by at most 2 us and leaves the count of clocks exact. The time step is capped at 2 us, and the transient is bounded at 80000 time points, about 2.5 times a normal run.
+
+Pixel k carries I_k (1 + 0.15 sin 2 pi f_k t), and the pocket's share of it flows into its source as in the other benches. The eight DC levels are log-spaced from 500 pA to 50 nA. Dim and bright pixels alternate along the column, so every address change steps the column by a large level. The 500 pA pixel has the highest tone, 9.9 kHz, because its own pole lies near 5 kHz at the hot corners, so the weakest case is the one judged. The other tones rise with the level.
+
+| pixel | DC level | tone |
+|---|---|---|
+| 0 | 500 pA | 9.9 kHz |
+| 1 | 50 nA | 8.8 kHz |
+| 2 | 965.3 pA | 1.6 kHz |
+| 3 | 25.90 nA | 7.6 kHz |
+| 4 | 1.864 nA | 2.8 kHz |
+| 5 | 13.41 nA | 6.4 kHz |
+| 6 | 3.598 nA | 4.0 kHz |
+| 7 | 6.947 nA | 5.2 kHz |
+
+The tones must lie from 1 to 10 kHz, at least 1 kHz apart, and no second or third harmonic of a tone may lie within 300 Hz of another tone. In this plan the nearest harmonic lies 400 Hz from another tone (for example twice 1.6 kHz against 2.8 kHz). `scan_tones::check_tones` in `bench/scan_tones.tcl` holds the rule, and the post script refuses a run whose tones break it.
+
+The deck writes VDD, COL and the eight select lines with `wrdata` into `scan.txt`, and each pixel's level, depth and tone into `scan_plan.txt`. It reads those from the current sources themselves, so the post script judges the tones that were simulated.
+
+### Tone analysis
+
+`bench/scan_tones.tcl` is the bench's post script. It cuts each window from the select lines, from the rise through VDD / 2 to the fall, interpolated between time points, and refuses a run in which two selects are high at the same time point. It blanks the first 100 us after the rise, resamples the rest (2.3 ms) onto exactly 2048 points, subtracts the window's mean, applies a Hann window and takes tcllib's `math::fourier::dft`, which is a radix-2 FFT at this length. The bin spacing is 1 / 2.3 ms, about 435 Hz. The strongest bin from 0.5 to 12 kHz is the peak. A window is found when the peak lies within one bin spacing of the addressed pixel's own tone and that tone is the nearest of the eight to it (a tie counts as missed). Otherwise it is missed. The amplitude is taken from the energy of the seven bins around the peak, which holds for a tone between bins as well as on one. The script prints one line a window and then `windows`, `missed` and `tone_min`, the least amplitude of the found windows in mV.
+
+COL sits at 0.3 to 0.8 V under tones of 2 to 5 mV. With a periodic Hann window over exactly 2048 points a flat level reaches bins 0 and 1 only, both under the 0.5 kHz band edge, and the mean is subtracted as well. Padding a window to 4096 points spreads the level over 870 Hz, which is why the length is fixed.
+
+A run fails when a file or a plan line is missing or cannot be read, when the transient stopped before the planned end, when no select rises and falls, when a select is high at the first or the last time point, when two selects are high together, when a window is shorter than 2 ms after blanking (two bins to the nearest other tone) or longer than 85.3 ms (so 2048 points still reach 12 kHz), or when a time step inside a window exceeds a twentieth of the highest tone's period. Linear resampling reads a tone about 1 % low at 20 points a period, and the bench's 2 us step gives 50.
+
+`tests/scan.test` writes synthetic runs from the cases `tests/cases/scan_*.txt` into `build/tests/scan/` and runs the script on them. A clean scan finds all eight and all sixteen windows. A 0.5 V level under 2 mV tones is found in every window. A tone half a bin off its bin is found 211 Hz from its own tone. A window that carries another pixel's tone is the one missed window. With the peak on a bin at 6087 Hz, an own tone 5 Hz beyond one bin spacing is missed and one 5 Hz inside is found. A select that never rises in the second scan leaves 15 windows, so the windows row would fail. The least tone is the same whichever window comes first, and a missed window's amplitude is left out of it. A pure 2.000 mV tone reads 1.9996 mV on a bin and 1.9995 mV half a bin off.
+
+### Scan results
+
+PLACEHOLDER_SCAN_RESULTS
 
 ## Sizing
 
