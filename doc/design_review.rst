@@ -201,9 +201,9 @@ time step at every clock: in 6 ms of the extracted column at tt the pulse
 clock took 4885 time points, the sine 3226 and no clock at all 3023. The
 2048-point FFT of tcllib takes about 0.05 s a window. The bench's CPU time
 is given in the CPU section of ``doc/column8.md`` and by ``.ci/run``'s
-step times. It is PLACEHOLDER_SCAN_CPU, over the plan's line of 4
-CPU-minutes for five corners and in line with the review's own 89 CPU-s a
-corner.
+step times. A run takes 61.4 CPU-s on average and the post script about
+1.5 CPU-s, so the five corners take 5.2 CPU-minutes. That is over the plan's
+line of 4 CPU-minutes and under the review's 89 CPU-s a corner.
 
 **R14.** The search admits a candidate only when every held margin, the
 area and the project's constraints included, is at least zero and its least

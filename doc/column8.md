@@ -163,7 +163,25 @@ A run fails when a file or a plan line is missing or cannot be read, when the tr
 
 ### Scan results
 
-PLACEHOLDER_SCAN_RESULTS
+Both scan rows are met at every corner: 16 windows judged and none missed. The figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted column (RUN_NOTE). The amplitude of each pixel's tone is the mean of its two windows in mV, from the post script's lines in `build/signoff/column8/spec/scan/CORNER/post.log`:
+
+| pixel, level, tone | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0, 500 pA, 9.9 kHz | 2.525 | 2.129 | 2.082 | 2.506 | 2.597 |
+| 1, 50 nA, 8.8 kHz | 4.489 | 5.255 | 3.600 | 3.619 | 5.248 |
+| 2, 965.3 pA, 1.6 kHz | 4.200 | 4.088 | 3.310 | 3.316 | 4.102 |
+| 3, 25.90 nA, 7.6 kHz | 4.418 | 5.164 | 3.523 | 3.534 | 5.158 |
+| 4, 1.864 nA, 2.8 kHz | 4.230 | 4.492 | 3.335 | 3.342 | 4.508 |
+| 5, 13.41 nA, 6.4 kHz | 4.360 | 5.066 | 3.461 | 3.468 | 5.062 |
+| 6, 3.598 nA, 4.0 kHz | 4.270 | 4.765 | 3.371 | 3.376 | 4.774 |
+| 7, 6.947 nA, 5.2 kHz | 4.313 | 4.944 | 3.412 | 3.416 | 4.944 |
+| windows, missed | 16, 0 | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
+
+`tone_min` is the 500 pA pixel at every corner, least at ss_cold (2.082 mV). The tones of the other pixels follow the slope, which is proportional to absolute temperature, and lie from 3.3 to 5.3 mV. At both cold corners the slope is at its lowest and the other tones read alike, while the 500 pA pixel reads 2.506 mV at ff_cold against 2.082 mV at ss_cold, so its photodiode pole is the slower one at ss_cold. Every peak lies within 212 Hz of its own tone, half a bin spacing, and the nearest other tone is at least 1 kHz away.
+
+The scan's tone is held against a second simulation. `doc/studies/scan_gain.tcl` runs the ac bench's circuit with every pixel at its scan level, the select and a small signal on the scanned pixel, at that pixel's tone alone, and multiplies the gain by the modulation (0.15 times the level). For pixel 0 on the extracted column the scan gives 2.5249 mV at tt against 2.5296 mV from the gain (3.373e7 V/A, -0.19 %), and 2.1290 mV at ss_hot against 2.1333 mV (-0.20 %), with the scan folders of the sign-off above (`tclsh doc/studies/scan_gain.tcl -scan build/signoff/column8/spec/scan/tt tt 0`). As a hand check, the least slope at tt (64.12 mV/dec) gives 5.57e7 V/A at low frequency, and 3.373e7 V/A at 9.9 kHz matches one pole at 7.6 kHz, close to the 8 kHz photodiode pole at 500 pA in Noise. `tests/scan_gain.test` runs the same comparison on the schematic at tt in CI (-0.18 %) and requires it within 10 %.
+
+The scan bench costs 61.4 CPU-s a run on average (55.6 at ss_cold to 68.9 at ff_cold), 306.9 CPU-s for the five corners, measured five at a time with `tclsh bench/cpu.tcl -measure -jobs 5` and `-skip` for every other bench. The post script adds about 1.5 CPU-s a run. Each run takes about 32,400 time points. The five runs take 5.2 CPU-minutes, over the 4 CPU-minutes that the plan gives the scan.
 
 ## Sizing
 
