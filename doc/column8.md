@@ -65,7 +65,7 @@ The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, whi
 
 ## Results
 
-These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The same command with `-j 5` at dfc0333, which adds the noise bench, gave every figure of the table again to the digits shown, and the noise row. The verdict is SIGNOFF OPEN, because the scan and behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
+These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The same command with `-j 5` at dfc0333, which adds the noise bench, gave every figure of the table again to the digits shown, and the noise row. RUN_NOTE2 The verdict is SIGNOFF OPEN, because the behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -82,6 +82,8 @@ These figures come from `signoff run signoff/column8.toml -v -j 6` on the extrac
 | model bandwidth error (%, worst of three currents) | 0.654 | 0.886 | 0.905 | 0.325 | 0.415 | at most 25 |
 | supply rejection at 1 kHz (dB, least of three currents) | 37.13 | 36.68 | 37.41 | 37.33 | 36.64 | at least 30 (stretch) |
 | output noise, 1 to 10 kHz (uV rms, greatest of three currents) | 110.3 | 110.8 | 89.91 | 96.35 | 119.96 | at most 300 (stretch) |
+| scan windows judged, missed | 16, 0 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | at least 16, at most 0 |
+| least scan tone (mV) | 2.525 | 2.129 | 2.082 | 2.506 | 2.597 | |
 
 The slow process at 1.62 V settles in at most 13.54 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). They were 6.95 % and 6.20 % with the tables at W = 1 um. The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there. The pixel's bounding box is 1440 um2 against 1600 um2.
 
