@@ -21,8 +21,8 @@ $(GDS) &: design/column8.params $(wildcard layout/*.tcl) tcl/hipla/params.tcl tc
 	mkdir -p build/gds
 	$(MAGIC) layout/column8.tcl < /dev/null
 
-# Address sequencer for d_cosim, compiled by Verilator through ngspice's
-# vlnggen script, which exits 0 even when the build fails
+# Build the sequencer for d_cosim
+# vlnggen exits 0 even when Verilator fails, so the library is looked for.
 rtl: build/rtl/sequencer.so
 
 build/rtl/sequencer.so: rtl/sequencer.v
@@ -31,7 +31,7 @@ build/rtl/sequencer.so: rtl/sequencer.v
 	cd build/rtl && ngspice vlnggen ../../rtl/sequencer.v
 	@test -f $@ || { echo "rtl: vlnggen wrote no $@"; exit 1; }
 
-# Icarus unit tests of the sequencer
+# Run the sequencer's unit tests
 test-rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/sequencer.v tests/sequencer_tb.v

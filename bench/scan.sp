@@ -1,7 +1,5 @@
 Log pixel column, scan of the eight pixels by the address sequencer
-* Each pixel carries its own DC level with a 15 % tone of its own. The
-* sequencer steps the address every 2.5 ms from a 10 kHz clock, and two full
-* scans give 16 windows for bench/scan_tones.tcl.
+* Two full scans by the sequencer, each pixel with a tone of its own.
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
@@ -20,7 +18,7 @@ Fpocket vdd s Vsense {pocket_share}
 Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 
-* levels log-spaced from 500 pA to 50 nA, dim and bright pixels in turn
+* alternate dim and bright pixels
 Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p tone=9.9k
 Xlight1 xdut.pd1 xdut.x1.s VDD light iph=50n tone=8.8k
 Xlight2 xdut.pd2 xdut.x2.s VDD light iph=965.3p tone=1.6k
@@ -32,10 +30,9 @@ Xlight7 xdut.pd7 xdut.x7.s VDD light iph=6.947n tone=5.2k
 Dpocket_top xdut.sdt VDD hipla_pocket area={pocket_area} pj={pocket_perim}
 Dpocket_bottom xdut.sdb VDD hipla_pocket area={pocket_area} pj={pocket_perim}
 
-* sequencer: 10 kHz clock and a reset in, eight selects out
-* The clock is a sine squared by the input bridge. A pulse source's edges are
-* breakpoints that cut the time step twice every clock, which cost 50 % more
-* time points than the sine on the extracted column.
+* drive the sequencer
+* The clock is a sine that the input bridge squares, because a pulse source's
+* edges are breakpoints that cut the time step twice a clock.
 Vclk CLK 0 sin({vdd/2} {vdd/2} 10k 0 0 -90)
 Vrst RST 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 Aclock [CLK RST] [clk_d rst_d] sequencer_in
@@ -51,12 +48,12 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 set scan_stop = 40e-3
 
-* Bound the transient by its count of time points, about three times a
-* normal run, so a run whose step collapses stops instead of running on
+* Bound the transient by its count of time points, so a run whose step
+* collapses stops instead of running on
 stop after 80000
 tran 2u $scan_stop 0 2u
 
-* plan of the run as simulated: each pixel's level, depth and tone
+* write the simulated plan
 echo "stop $scan_stop" > scan_plan.txt
 foreach pixel 0 1 2 3 4 5 6 7
   let source = @i.xlight{$pixel}.iph[sin]
@@ -66,6 +63,7 @@ foreach pixel 0 1 2 3 4 5 6 7
   echo "pixel $pixel $&level $&depth $&tone" >> scan_plan.txt
 end
 
+* write the waveforms
 set wr_singlescale
 set wr_vecnames
 wrdata scan.txt v(vdd) v(col) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)

@@ -24,7 +24,7 @@ proc scan_tones::number {value where} {
     return [expr {double($value)}]
 }
 
-# Read the deck's plan: the stop time and each pixel's level, depth and tone
+# Read the deck's plan
 proc scan_tones::read_plan {path} {
     if {![file readable $path]} {
         error "no plan file $path"
@@ -86,7 +86,7 @@ proc scan_tones::read_plan {path} {
     return $plan
 }
 
-# Refuse a tone plan that breaks the range, spacing or harmonic rule
+# Check the tone rule
 proc scan_tones::check_tones {tones} {
     variable tone_low
     variable tone_high
@@ -116,7 +116,7 @@ proc scan_tones::check_tones {tones} {
     }
 }
 
-# Read the waveforms that the deck wrote with wrdata
+# Read the wrdata waveforms
 proc scan_tones::read_waves {path} {
     variable columns
     if {![file readable $path]} {
@@ -168,12 +168,11 @@ proc scan_tones::read_waves {path} {
     return $waves
 }
 
-# Cut the windows from the select lines: each rise of a select at VDD / 2 to
-# its next fall, with the crossings interpolated between time points
+# Cut windows from the selects
 proc scan_tones::windows {time vdd selects} {
     set last [expr {[llength $time] - 1}]
 
-    # find the runs of points where each select is high
+    # find each select's high runs
     set runs {}
     set pixel 0
     foreach wave $selects {
@@ -195,7 +194,7 @@ proc scan_tones::windows {time vdd selects} {
         incr pixel
     }
 
-    # refuse two selects high at the same time point
+    # refuse overlapping selects
     set runs [lsort -integer -index 1 $runs]
     set reach -1
     set holder {}
@@ -210,7 +209,7 @@ proc scan_tones::windows {time vdd selects} {
         }
     }
 
-    # refuse a window that the waveform cuts, which cannot be judged
+    # refuse windows cut by the ends
     set windows {}
     foreach run $runs {
         lassign $run pixel first final
@@ -228,7 +227,7 @@ proc scan_tones::windows {time vdd selects} {
     return $windows
 }
 
-# Interpolate where a select crosses VDD / 2 between a point and the next
+# Interpolate a select's crossing
 proc scan_tones::crossing {time wave vdd index} {
     set next [expr {$index + 1}]
     set t0 [lindex $time $index]
@@ -238,7 +237,7 @@ proc scan_tones::crossing {time wave vdd index} {
     return [expr {$t0 + ($t1 - $t0) * $d0 / ($d0 - $d1)}]
 }
 
-# Resample a stretch of a waveform onto evenly spaced points by linear interpolation
+# Resample linearly onto even points
 proc scan_tones::resample {time values start stop count} {
     set step [expr {($stop - $start) / double($count)}]
     set last [expr {[llength $time] - 1}]
@@ -261,14 +260,14 @@ proc scan_tones::resample {time values start stop count} {
     return $samples
 }
 
-# Judge one window: the strongest tone in the band against the pixel's own
+# Judge one window
 proc scan_tones::judge {time col start stop own tones} {
     variable blank
     variable points
     variable band
     variable spacing
 
-    # check the window before resampling it
+    # check the window's span and step
     # Linear resampling reads a tone 1 % low at 20 points a period, so a
     # coarser time step is refused rather than read low.
     set first [expr {$start + $blank}]
@@ -300,7 +299,7 @@ proc scan_tones::judge {time col start stop own tones} {
         set previous $t
     }
 
-    # remove the level, then apply a Hann window
+    # subtract the mean, apply Hann
     set samples [resample $time $col $first $stop $points]
     set mean [expr {[tcl::mathop::+ {*}$samples] / $points}]
     set windowed {}
@@ -310,7 +309,7 @@ proc scan_tones::judge {time col start stop own tones} {
         lappend windowed [expr {([lindex $samples $i] - $mean) * $weight}]
     }
 
-    # find the strongest bin in the band
+    # find the strongest bin
     set spectrum [math::fourier::dft $windowed]
     set bin [expr {1.0 / $span}]
     set peak -1
@@ -326,7 +325,7 @@ proc scan_tones::judge {time col start stop own tones} {
         }
     }
 
-    # take the amplitude from the energy of the Hann lobe around the peak
+    # sum the lobe's energy
     set energy 0.0
     for {set k [expr {$peak - 3}]} {$k <= $peak + 3} {incr k} {
         if {$k < 1 || $k >= $points / 2} continue
@@ -335,7 +334,7 @@ proc scan_tones::judge {time col start stop own tones} {
     }
     set amplitude [expr {sqrt(32.0 / 3.0 * $energy) / $points}]
 
-    # found: within one bin of the own tone, and the own tone the nearest
+    # judge against the own tone
     set frequency [expr {$peak * $bin}]
     set own_tone [lindex $tones $own]
     set found [expr {abs($frequency - $own_tone) <= $bin}]

@@ -180,10 +180,12 @@ within one bin spacing (about 435 Hz) of the pixel's own tone and that tone
 is the nearest of the eight. Covered by ``tests/scan.test``:
 
 - scan-2.3: a 0.5 V level under 2 mV tones, every window found. The case
-  also passes with the mean subtraction taken out of a copy of the script,
-  because a flat level over exactly 2048 points reaches bins 0 and 1 only,
-  below the 0.5 kHz band edge. What it guards is the unpadded length
-  together with the band edge;
+  also passes with the mean subtraction alone taken out of a copy of the
+  script, because a flat level over exactly 2048 points reaches bins 0 and 1
+  only, below the 0.5 kHz band edge;
+- scan-2.6: the same case on a copy with ``tests/faults/scan_tones_padded.patch``,
+  which keeps the mean and pads each window to 4096 points as the search
+  that the review tried first did, misses all eight windows at 652 Hz;
 - scan-2.4: a tone half a bin off, found 211 Hz from its own tone, where a
   fixed 200 Hz tolerance would miss it;
 - scan-3.2 and scan-3.3: a peak 5 Hz beyond and 5 Hz inside one bin of its

@@ -146,7 +146,7 @@ proc lay_out {name} {
     return $folder
 }
 
-# Run the script on a case and gather its exit status, message and figures
+# Run the script on a case
 proc scan_case {name} {
     set folder [lay_out $name]
     set errors [file join $::work $name.stderr]
@@ -158,7 +158,7 @@ proc scan_case {name} {
     }
     set message [string trim [slurp $errors]]
 
-    # read the figures and the line of each window
+    # read the figures
     set result [dict create status $status message $message windows {} missed {} tone_min {} lines {}]
     foreach line [split $output \n] {
         if {[regexp {^(windows|missed|tone_min) = (\S+)$} $line -> key value]} {
@@ -269,6 +269,21 @@ test scan-2.5 {windows out of pixel order are each judged against the addressed 
     set owns [lmap line [dict get $result lines] {dict get $line own}]
     list [dict get $result windows] [dict get $result missed] [pixels $result] $owns
 } -result {8 0 {5 2 7 0 3 6 1 4} {6400 1600 5200 9900 7600 4000 8800 2800}}
+
+test scan-2.6 {the offset case misses every window when the mean is kept and the window padded to 4096 points} -body {
+    set copy [file join $work padded]
+    file mkdir [file join $copy bench]
+    file copy -force $script [file join $copy bench scan_tones.tcl]
+    puts "scan: patch -p1 < tests/faults/scan_tones_padded.patch on a copy"
+    exec patch -s -p1 --batch --forward -d $copy -i [file join $root tests faults scan_tones_padded.patch]
+    set folder [lay_out offset]
+    set output [exec [info nameofexecutable] [file join $copy bench scan_tones.tcl] $folder]
+    regexp -line {^windows = (\d+)$} $output -> windows
+    regexp -line {^missed = (\d+)$} $output -> missed
+    set peaks [lsort -unique [regexp -all -inline {peak \d+ Hz} $output]]
+    puts "scan: the padded copy gives windows $windows, missed $missed, $peaks"
+    list $windows $missed
+} -result {8 8}
 
 # Judge misses
 test scan-3.1 {a window whose strongest tone is another pixel's is missed} -body {
@@ -399,7 +414,7 @@ test scan-5.2 {a missed window's amplitude is left out of tone_min} -body {
     list [dict get $result missed] [verdicts $result] [near [dict get $result tone_min] 3.0 0.005]
 } -result {1 {found missed found} 1}
 
-# Hold the amplitude to its hand value
+# Check amplitudes against hand values
 test scan-5.3 {a 2.000 mV tone on a bin reads within 0.5%} -body {
     set result [scan_case on_bin]
     puts [format "scan: %s mV against 2.000 mV, %+.3f%%" [dict get $result tone_min] \

@@ -14,7 +14,7 @@ set work [file join $root build tests sequencer]
 file delete -force $work
 file mkdir $work
 
-# Run a command and return its exit status and output
+# Run a command
 proc run {args} {
     set status [catch {exec {*}$args 2>@1} output options]
     if {$status} {
@@ -28,7 +28,7 @@ proc run {args} {
     return [list 0 $output]
 }
 
-# Build the testbench against one sequencer source and run it as the Makefile does
+# Run the suite on one source
 proc suite {name source} {
     set folder [file join $::work $name]
     file mkdir $folder
@@ -47,7 +47,7 @@ proc suite {name source} {
     lassign [run vvp -n $image] code output
     puts $output
 
-    # Read the count from the last line and the names of the failed tests
+    # read the count and failures
     set last [lindex [split $output \n] end]
     set passed -1
     set failed -1
@@ -61,7 +61,7 @@ proc suite {name source} {
     return [dict create code $code passed $passed failed $failed names $names]
 }
 
-# Plant a fault in a copy of the sequencer and run the suite on the copy
+# Run the suite on a patched copy
 proc fault {patch} {
     if {![file isfile $patch]} {
         error "sequencer: no patch $patch"
@@ -80,7 +80,7 @@ proc fault {patch} {
     return [suite $name [file join $folder rtl sequencer.v]]
 }
 
-# Summarize a faulty run as its exit, whether it counts a failure and the failed tests
+# Summarize a faulty run
 proc verdict {result} {
     set code [expr {[dict get $result code] != 0}]
     set counted [expr {[dict get $result failed] > 0}]
@@ -150,7 +150,7 @@ test sequencer-3.2 {yosys maps every state bit to an asynchronously reset flop, 
         puts "sequencer: $count flops of type $type"
     }
 
-    # Expect a select flop an address, plus the count and address registers
+    # count the expected flops
     set expected 8
     foreach range {25 8} {
         set bits 0

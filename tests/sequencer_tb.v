@@ -37,7 +37,7 @@ module sequencer_tb;
         end
     endtask
 
-    // Assert reset between edges, hold it three clocks, release at a falling edge
+    // Pulse reset for three clocks
     task hold_reset;
         reset_fault = "";
         #20 rst = 1'b1;
@@ -51,7 +51,7 @@ module sequencer_tb;
         @(negedge clk) rst = 1'b0;
     endtask
 
-    // Sample sel after each of the next clock edges
+    // Sample sel after each edge
     task record(input integer clocks);
         integer i;
         for (i = 0; i < clocks; i = i + 1)
@@ -132,7 +132,7 @@ module sequencer_tb;
                 fault = $sformatf("clock %0d: sel %b then %b, one select falls as another rises",
                                   i, previous, current);
 
-            // Measure each all-low run that lies between two high selects
+            // Measure each all-low gap
             if (current == 0) begin
                 low = low + 1;
             end else begin
@@ -178,7 +178,7 @@ module sequencer_tb;
                 run = 1;
             end
 
-            // Time each rise from the one before
+            // Time rise to rise
             if (trace[i] != 0 && trace[i] != trace[i-1]) begin
                 if (i - rise != DWELL && fault == "")
                     fault = $sformatf("sel %b rises %0d clocks after sel %b",
@@ -222,7 +222,7 @@ module sequencer_tb;
         check_reset;
         check_start;
 
-        // Trace two scans and a bit after one reset
+        // Trace two scans
         hold_reset;
         record(TRACE_CLOCKS);
         check_one_hot;

@@ -21,7 +21,7 @@ proc spit {path text} {
     close $channel
 }
 
-# Replace one line of the ac bench, which must be there exactly once
+# Replace one line of the bench
 proc swap {text pattern replacement} {
     set count [regsub -all -line $pattern $text $replacement text]
     if {$count != 1} {
@@ -37,7 +37,7 @@ proc signoff_sim {arguments log} {
     }
 }
 
-# Scan amplitude of one pixel, the mean over its windows
+# Average a pixel's scan amplitude
 proc scan_amplitude {folder pixel} {
     set plan [scan_tones::read_plan [file join $folder scan_plan.txt]]
     set tones {}
@@ -62,8 +62,7 @@ proc scan_amplitude {folder pixel} {
     return [list $plan [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}] [llength $amplitudes]]
 }
 
-# Gain deck: the ac bench with every pixel at its scan level and the small
-# signal and the select on the scanned pixel, at the pixel's tone alone
+# Write the gain deck
 proc gain_deck {plan pixel} {
     set text [slurp [file join $::root bench ac.sp]]
     set text [swap $text {^Vsel3 SEL3 0 \{vdd\}$} "Vsel3 SEL3 0 0"]
@@ -103,7 +102,7 @@ proc main {arguments} {
     file delete -force $work
     file mkdir $work
 
-    # run the scan bench unless a run is given
+    # run the scan if needed
     if {$folder eq {}} {
         signoff_sim [list signoff/column8.toml scan --corner $corner {*}$schematic --out $work/scan] \
             $work/scan.log
@@ -111,7 +110,7 @@ proc main {arguments} {
     }
     lassign [scan_amplitude $folder $pixel] plan amplitude windows
 
-    # run the gain deck through signoff at the same corner
+    # run the gain deck
     spit $work/gain.sp [gain_deck $plan $pixel]
     spit $work/gain.toml "include = \"signoff/column8.toml\"\n\n\[\[bench\]\]\nname = \"gain\"\ndeck = \"$work/gain.sp\"\n"
     signoff_sim [list $work/gain.toml gain --corner $corner {*}$schematic --out $work/gain] $work/gain.log
@@ -120,7 +119,7 @@ proc main {arguments} {
         error "scan_gain: the gain deck printed no gain"
     }
 
-    # compare the tone with the gain times the modulation
+    # compare with the gain
     set level [dict get $plan pixels $pixel level]
     set depth [dict get $plan pixels $pixel depth]
     set tone [dict get $plan pixels $pixel tone]

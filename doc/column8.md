@@ -161,7 +161,7 @@ COL sits at 0.3 to 0.8 V under tones of 2 to 5 mV. With a periodic Hann window o
 
 A run fails when a file or a plan line is missing or cannot be read, when the transient stopped before the planned end, when no select rises and falls, when a select is high at the first or the last time point, when two selects are high together, when a window is shorter than 2 ms after blanking (two bins to the nearest other tone) or longer than 85.3 ms (so 2048 points still reach 12 kHz), or when a time step inside a window exceeds a twentieth of the highest tone's period. Linear resampling reads a tone about 1 % low at 20 points a period, and the bench's 2 us step gives 50.
 
-`tests/scan.test` writes synthetic runs from the cases `tests/cases/scan_*.txt` into `build/tests/scan/` and runs the script on them. A clean scan finds all eight and all sixteen windows. A 0.5 V level under 2 mV tones is found in every window. A tone half a bin off its bin is found 211 Hz from its own tone. A window that carries another pixel's tone is the one missed window. With the peak on a bin at 6087 Hz, an own tone 5 Hz beyond one bin spacing is missed and one 5 Hz inside is found. A select that never rises in the second scan leaves 15 windows, so the windows row would fail. The least tone is the same whichever window comes first, and a missed window's amplitude is left out of it. A pure 2.000 mV tone reads 1.9996 mV on a bin and 1.9995 mV half a bin off.
+`tests/scan.test` writes synthetic runs from the cases `tests/cases/scan_*.txt` into `build/tests/scan/` and runs the script on them. A clean scan finds all eight and all sixteen windows. A 0.5 V level under 2 mV tones is found in every window, and a copy of the script with the deliberate bug `tests/faults/scan_tones_padded.patch`, which keeps the mean and pads each window to 4096 points, misses all eight of those windows at 652 Hz. A tone half a bin off its bin is found 211 Hz from its own tone. A window that carries another pixel's tone is the one missed window. With the peak on a bin at 6087 Hz, an own tone 5 Hz beyond one bin spacing is missed and one 5 Hz inside is found. A select that never rises in the second scan leaves 15 windows, so the windows row would fail. The least tone is the same whichever window comes first, and a missed window's amplitude is left out of it. A pure 2.000 mV tone reads 1.9996 mV on a bin and 1.9995 mV half a bin off.
 
 ### Scan results
 
