@@ -45,7 +45,13 @@ proc suite {name source} {
 
     puts "sequencer: vvp -n on $name"
     lassign [run vvp -n $image] code output
-    puts $output
+
+    # Indent a planted run's lines, so its count is not read as the suite's
+    if {$name eq "clean"} {
+        puts $output
+    } else {
+        puts [join [lmap line [split $output \n] {string cat "    $name: " $line}] \n]
+    }
 
     # read the count and failures
     set last [lindex [split $output \n] end]

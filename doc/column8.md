@@ -65,7 +65,7 @@ The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, whi
 
 ## Results
 
-These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The same command with `-j 5` at dfc0333, which adds the noise bench, gave every figure of the table again to the digits shown, and the noise row. RUN_NOTE2 The verdict is SIGNOFF OPEN, because the behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
+These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The same command with `-j 5` at dfc0333, which adds the noise bench, gave every figure of the table again to the digits shown, and the noise row. The sign-off step of `.ci/run` on a clean clone of 5e24dc5, which adds the scan bench, gave every figure again to the digits shown, and the scan rows. The verdict is SIGNOFF OPEN, because the behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ A run fails when a file or a plan line is missing or cannot be read, when the tr
 
 ### Scan results
 
-Both scan rows are met at every corner: 16 windows judged and none missed. The figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted column (RUN_NOTE). The amplitude of each pixel's tone is the mean of its two windows in mV, from the post script's lines in `build/signoff/column8/spec/scan/CORNER/post.log`:
+Both scan rows are met at every corner: 16 windows judged and none missed. The figures come from the sign-off step of `.ci/run` on a clean clone of 5e24dc5 (the CPU time below), on the extracted column, and `signoff run signoff/column8.toml -v -j 6` in the working tree before it gave the same figures. The amplitude of each pixel's tone is the mean of its two windows in mV, from the post script's lines in `build/signoff/column8/spec/scan/CORNER/post.log`:
 
 | pixel, level, tone | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -181,7 +181,7 @@ Both scan rows are met at every corner: 16 windows judged and none missed. The f
 
 `tone_min` is the 500 pA pixel at every corner, least at ss_cold (2.082 mV). The tones of the other pixels follow the slope, which is proportional to absolute temperature, and lie from 3.3 to 5.3 mV. At both cold corners the slope is at its lowest and the other tones read alike, while the 500 pA pixel reads 2.506 mV at ff_cold against 2.082 mV at ss_cold, so its photodiode pole is the slower one at ss_cold. Every peak lies within 212 Hz of its own tone, half a bin spacing, and the nearest other tone is at least 1 kHz away.
 
-The scan's tone is held against a second simulation. `doc/studies/scan_gain.tcl` runs the ac bench's circuit with every pixel at its scan level, the select and a small signal on the scanned pixel, at that pixel's tone alone, and multiplies the gain by the modulation (0.15 times the level). For pixel 0 on the extracted column the scan gives 2.5249 mV at tt against 2.5296 mV from the gain (3.373e7 V/A, -0.19 %), and 2.1290 mV at ss_hot against 2.1333 mV (-0.20 %), with the scan folders of the sign-off above (`tclsh doc/studies/scan_gain.tcl -scan build/signoff/column8/spec/scan/tt tt 0`). As a hand check, the least slope at tt (64.12 mV/dec) gives 5.57e7 V/A at low frequency, and 3.373e7 V/A at 9.9 kHz matches one pole at 7.6 kHz, close to the 8 kHz photodiode pole at 500 pA in Noise. `tests/scan_gain.test` runs the same comparison on the schematic at tt in CI (-0.18 %) and requires it within 10 %.
+The scan's tone is held against a second simulation. `doc/studies/scan_gain.tcl` runs the ac bench's circuit with every pixel at its scan level, the select and a small signal on the scanned pixel, at that pixel's tone alone, and multiplies the gain by the modulation (0.15 times the level). For pixel 0 on the extracted column the scan gives 2.5249 mV at tt against 2.5296 mV from the gain (3.373e7 V/A, -0.19 %), and 2.1290 mV at ss_hot against 2.1333 mV (-0.20 %), with the scan folders of the working tree's sign-off (`tclsh doc/studies/scan_gain.tcl -scan build/signoff/column8/spec/scan/tt tt 0`, and the same for ss_hot). As a hand check, the least slope at tt (64.12 mV/dec) gives 5.57e7 V/A at low frequency, and 3.373e7 V/A at 9.9 kHz matches one pole at 7.6 kHz, close to the 8 kHz photodiode pole at 500 pA in Noise. `tests/scan_gain.test` runs the same comparison on the schematic at tt in CI (-0.18 %) and requires it within 10 %.
 
 The scan bench costs 61.4 CPU-s a run on average (55.6 at ss_cold to 68.9 at ff_cold), 306.9 CPU-s for the five corners, measured five at a time with `tclsh bench/cpu.tcl -measure -jobs 5` and `-skip` for every other bench. The post script adds about 1.5 CPU-s a run. Each run takes about 32,400 time points. The five runs take 5.2 CPU-minutes, over the 4 CPU-minutes that the plan gives the scan.
 
@@ -271,24 +271,25 @@ signoff's faults check judges only the named row on a patched copy. `bin/hipla f
 
 ## CPU time
 
-CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of dfc0333, pinned to two cores with an empty HOME:
+CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of 5e24dc5, pinned to two cores with an empty HOME:
 
     git clone -q . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| install | 5 | 4.6 |
-| tools | 0 | 0.3 |
-| tables (45 tables) | 78 | 148.9 |
-| test (486 tests and one listed miss) | 166 | 202.2 |
+| install | 6 | 4.2 |
+| tools | 0 | 0.2 |
+| tables (45 tables) | 57 | 111.8 |
+| rtl (the sequencer's library) | 15 | 13.4 |
+| test (538 tests and one listed miss) | 174 | 206.8 |
 | netlist | 0 | 0.7 |
-| layout | 2 | 2.1 |
-| fault copies | 44 | 63.8 |
-| guard ring (12 files, 48 diodes) | 6 | 5.6 |
-| signoff (spec 1520 s, faults 416 s) | 1937 | 3729.9 |
-| total | 2238 | 4158.1 (69.3 CPU-min) |
+| layout | 3 | 2.2 |
+| fault copies | 34 | 52.7 |
+| guard ring (12 files, 48 diodes) | 4 | 3.5 |
+| signoff (spec 1136 s, faults 351 s) | 1488 | 2875.9 |
+| total | 1781 | 3271.4 (54.5 CPU-min) |
 
-The run took 37.3 minutes on two cores, against 36.5 minutes and 67.8 CPU-minutes at 447b303. The noise bench adds 21.6 CPU-s to the sign-off (15 runs, below), and no fault names its row. `tests/noise.test` takes 5.2 CPU-s and `tests/guard_ring.test` 13.5 CPU-s (user and system time of `time tclsh` on each file), and the guard-ring step 5.6 CPU-s. The other six cores of the machine were busy with other runs meanwhile, so the wall times are not those of an idle machine. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each of those benches costs about twice its own figure below.
+The run took 29.7 minutes on two cores, while the other cores of the machine were nearly idle. The run at dfc0333, before the scan bench, took 37.3 minutes and 69.3 CPU-minutes with the other six cores busy with other runs, so the two totals cannot be compared. The scan bench adds about 5.2 CPU-minutes to the sign-off (Array scan), and no fault names its rows. `tests/scan.test` takes 14.3 CPU-s, `tests/scan_gain.test` 14.1 CPU-s and `tests/sequencer.test` 0.5 CPU-s (user and system time of `time tclsh` on each file), and the Verilator build 13.4 CPU-s. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each of those benches costs about twice its own figure below.
 
 `make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=4` after the sign-off at 447b303 in Results:
 
@@ -301,7 +302,8 @@ The run took 37.3 minutes on two cores, against 36.5 minutes and 67.8 CPU-minute
 | psrr | 15 | 0.97 | 1.08 | 14.6 |
 | reach | 5 | 2.28 | 2.52 | 11.4 |
 | noise | 15 | 1.44 | 1.66 (ff_cold, 10 nA) | 21.6 |
+| scan | 5 | 61.38 | 68.90 (ff_cold) | 306.9 |
 | predict | 15 | not measured | | |
-| total | 805 | | | 2726.7 (45.4 CPU-min) |
+| total | 810 | | | 3033.6 (50.6 CPU-min) |
 
-The runs were measured four at a time while the other cores ran other work, so they read somewhat high. The noise runs were measured one at a time after the sign-off at dfc0333 with `tclsh bench/cpu.tcl -measure -jobs 1` and `-skip` for every other bench. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. Settling is still the largest share. A settle run of the former deck, which ran both directions over 152 us with a 50 ns step, took 24.4 CPU-s on these sizes (`tclsh bench/cpu.tcl -measure -jobs 3` on five of its runs at ff_hot), so the 360 settle runs would have cost 146 CPU-minutes, against 31 now.
+The runs were measured four at a time while the other cores ran other work, so they read somewhat high. The noise runs were measured one at a time after the sign-off at dfc0333 with `tclsh bench/cpu.tcl -measure -jobs 1` and `-skip` for every other bench, and the scan runs five at a time after the working tree's sign-off with the scan bench, with `-jobs 5`. The scan's post script adds about 1.5 CPU-s a run, which the measurement does not include. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. Settling is still the largest share. A settle run of the former deck, which ran both directions over 152 us with a 50 ns step, took 24.4 CPU-s on these sizes (`tclsh bench/cpu.tcl -measure -jobs 3` on five of its runs at ff_hot), so the 360 settle runs would have cost 146 CPU-minutes, against 31 now.
