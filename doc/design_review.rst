@@ -200,7 +200,8 @@ sign-off.
 clock all low, and the transient's step is capped at 2 us. The clock is a
 sine squared by the input bridge, because a pulse source's edges cut the
 time step at every clock: in 6 ms of the extracted column at tt the pulse
-clock took 4885 time points, the sine 3226 and no clock at all 3023. The
+clock took 4885 time points, the sine 3226 and no clock at all 3023
+(copies of the bench's tt run deck cut to 6 ms, run with ``ngspice -b``). The
 2048-point FFT of tcllib takes about 0.05 s a window. The bench's CPU time
 is given in the CPU section of ``doc/column8.md`` and by ``.ci/run``'s
 step times. A run takes 61.4 CPU-s on average and the post script about

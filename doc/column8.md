@@ -134,7 +134,7 @@ The address sequencer (`rtl/sequencer.v`) scans the eight pixels at a fixed rate
 
 ### Scan bench
 
-`bench/scan.sp` runs the extracted column with the sequencer for two full scans (40 ms, 16 windows). The clock and the reset enter the sequencer through an `adc_bridge` with its threshold at VDD / 2, and the selects leave it through a `dac_bridge` between 0 and VDD with 10 ns edges. The reset is held for the first 20 us. The clock is a 10 kHz sine that the bridge squares. A pulse source would do the same, but each of its edges is a breakpoint that cuts the time step, and in 6 ms of the extracted column at tt it took 4885 time points against 3226 with the sine (3023 with no clock at all). The bridge turns the sine into edges at the time points, so the clock edges can lie up to one time step late, which moves the windows by at most 2 us and leaves the count of clocks exact. The time step is capped at 2 us, and the transient is bounded at 80000 time points, about 2.5 times a normal run.
+`bench/scan.sp` runs the extracted column with the sequencer for two full scans (40 ms, 16 windows). The clock and the reset enter the sequencer through an `adc_bridge` with its threshold at VDD / 2, and the selects leave it through a `dac_bridge` between 0 and VDD with 10 ns edges. The reset is held for the first 20 us. The clock is a 10 kHz sine that the bridge squares. A pulse source would do the same, but each of its edges is a breakpoint that cuts the time step, and in 6 ms of the extracted column at tt it took 4885 time points against 3226 with the sine (3023 with no clock at all). These counts come from copies of the bench's run deck at tt, cut to 6 ms and with only the clock line changed, each run with `ngspice -b` under signoff's start-up file, as `bench/cpu.tcl` runs them. The bridge turns the sine into edges at the time points, so the clock edges can lie up to one time step late, which moves the windows by at most 2 us and leaves the count of clocks exact. The time step is capped at 2 us, and the transient is bounded at 80000 time points, about 2.5 times a normal run.
 
 Pixel k carries I_k (1 + 0.15 sin 2 pi f_k t), and the pocket's share of it flows into its source as in the other benches. The eight DC levels are log-spaced from 500 pA to 50 nA. Dim and bright pixels alternate along the column, so every address change steps the column by a large level. The 500 pA pixel has the highest tone, 9.9 kHz, because its own pole lies near 5 kHz at the hot corners, so the weakest case is the one judged. The other tones rise with the level.
 
