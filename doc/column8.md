@@ -126,7 +126,7 @@ The address sequencer (`rtl/sequencer.v`) scans the eight pixels at a fixed rate
 |---|---|---|
 | clk | input | 10 kHz clock, rising edge |
 | rst | input | reset, asynchronous and active high |
-| sel[7:0] | output | one-hot pixel selects, to SEL7 to SEL0 of `column8` |
+| sel[7:0] | output | one-hot pixel selects, sel[k] to SELk of `column8` |
 
 `make test-rtl` runs the Icarus unit tests in `tests/sequencer_tb.v`, which `make test` includes. They check the reset state (also a reset in the middle of a scan), the first select after reset, that at most one select is high at every clock over two scans, that exactly one all-low clock lies between two addresses and no select rises on the edge where another falls, that each select is high for 24 clocks and rises 25 clocks after the one before, and the order and the wrap from 7 to 0. The suite ends with a line such as `6 passed, 0 failed` and exits non-zero when a test fails. `tests/sequencer.test` runs the same suite on copies of the sequencer with each planted bug of `tests/faults/` applied: `sequencer_no_gap.patch` fails the gap and dwell tests and `sequencer_dwell_24.patch` the dwell test. It also lints the module with Verilator (`-Wall`) and synthesizes it with Yosys, which gives 16 flops with an asynchronous reset and no latch.
 
@@ -136,7 +136,7 @@ The address sequencer (`rtl/sequencer.v`) scans the eight pixels at a fixed rate
 
 `bench/scan.sp` runs the extracted column with the sequencer for two full scans (40 ms, 16 windows). The clock and the reset enter the sequencer through an `adc_bridge` with its threshold at VDD / 2, and the selects leave it through a `dac_bridge` between 0 and VDD with 10 ns edges. The reset is held for the first 20 us. The clock is a 10 kHz sine that the bridge squares. A pulse source would do the same, but each of its edges is a breakpoint that cuts the time step, and in 6 ms of the extracted column at tt it took 4885 time points against 3226 with the sine (3023 with no clock at all). These counts come from copies of the bench's run deck at tt, cut to 6 ms and with only the clock line changed, each run with `ngspice -b` under signoff's start-up file, as `bench/cpu.tcl` runs them. The bridge turns the sine into edges at the time points, so the clock edges can lie up to one time step late, which moves the windows by at most 2 us and leaves the count of clocks exact. The time step is capped at 2 us, and the transient is bounded at 80000 time points, about 2.5 times a normal run.
 
-Pixel k carries I_k (1 + 0.15 sin 2 pi f_k t), and the pocket's share of it flows into its source as in the other benches. The eight DC levels are log-spaced from 500 pA to 50 nA. Dim and bright pixels alternate along the column, so every address change steps the column by a large level. The 500 pA pixel has the highest tone, 9.9 kHz, because its own pole lies near 5 kHz at the hot corners, so the weakest case is the one judged. The other tones rise with the level.
+Pixel k carries I_k (1 + 0.15 sin 2 pi f_k t), and the pocket's share of it flows into its source as in the other benches. The eight DC levels are log-spaced from 500 pA to 50 nA. Dim and bright pixels alternate along the column, so every address change steps the column by a large level. The 500 pA pixel has the highest tone, 9.9 kHz, because its photodiode pole is the lowest of the eight (near 8 kHz at tt), so the weakest case is the one judged. The other tones rise with the level.
 
 | pixel | DC level | tone |
 |---|---|---|
@@ -179,7 +179,7 @@ Both scan rows are met at every corner: 16 windows judged and none missed. The f
 | 7, 6.947 nA, 5.2 kHz | 4.313 | 4.944 | 3.412 | 3.416 | 4.944 |
 | windows, missed | 16, 0 | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
 
-`tone_min` is the 500 pA pixel at every corner, least at ss_cold (2.082 mV). The tones of the other pixels follow the slope, which is proportional to absolute temperature, and lie from 3.3 to 5.3 mV. At both cold corners the slope is at its lowest and the other tones read alike, while the 500 pA pixel reads 2.506 mV at ff_cold against 2.082 mV at ss_cold, so its photodiode pole is the slower one at ss_cold. Every peak lies within 212 Hz of its own tone, half a bin spacing, and the nearest other tone is at least 1 kHz away.
+`tone_min` is the 500 pA pixel at every corner, least at ss_cold (2.082 mV). The tones of the other pixels follow the slope, which is proportional to absolute temperature, and lie from 3.3 to 5.3 mV. At both cold corners the slope is at its lowest and the other tones read alike, while the 500 pA pixel reads 2.506 mV at ff_cold against 2.082 mV at ss_cold, which points to a slower photodiode pole at ss_cold. Every peak lies within 212 Hz of its own tone, half a bin spacing, and the nearest other tone is at least 1 kHz away.
 
 The scan's tone is held against a second simulation. `doc/studies/scan_gain.tcl` runs the ac bench's circuit with every pixel at its scan level, the select and a small signal on the scanned pixel, at that pixel's tone alone, and multiplies the gain by the modulation (0.15 times the level). For pixel 0 on the extracted column the scan gives 2.5249 mV at tt against 2.5296 mV from the gain (3.373e7 V/A, -0.19 %), and 2.1290 mV at ss_hot against 2.1333 mV (-0.20 %), with the scan folders of the working tree's sign-off (`tclsh doc/studies/scan_gain.tcl -scan build/signoff/column8/spec/scan/tt tt 0`, and the same for ss_hot). As a hand check, the least slope at tt (64.12 mV/dec) gives 5.57e7 V/A at low frequency, and 3.373e7 V/A at 9.9 kHz matches one pole at 7.6 kHz, close to the 8 kHz photodiode pole at 500 pA in Noise. `tests/scan_gain.test` runs the same comparison on the schematic at tt in CI (-0.18 %) and requires it within 10 %.
 
