@@ -4,6 +4,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require hipla::spice
 set script [file join $root bench scan_tones.tcl]
 source $script
 
@@ -19,13 +21,6 @@ set real_tones {9900 8800 1600 7600 2800 6400 4000 5200}
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Write a case's scan_plan.txt and scan.txt as the deck would. A case holds
@@ -48,7 +43,7 @@ proc lay_out {name} {
     set vdd 1.8
     set rest 0.55
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [::hipla::spice::slurp $path] \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {$words eq {} || [string match #* [lindex $words 0]]} continue
@@ -156,7 +151,7 @@ proc scan_case {name} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    set message [string trim [slurp $errors]]
+    set message [string trim [::hipla::spice::slurp $errors]]
 
     # read the figures
     set result [dict create status $status message $message windows {} missed {} tone_min {} lines {}]

@@ -1,18 +1,13 @@
 # Scan tone against the small-signal gain
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require hipla::spice
 source [file join $root bench scan_tones.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh doc/studies/scan_gain.tcl ?-schematic? ?-scan RUN_FOLDER? CORNER PIXEL"
     exit 2
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc spit {path text} {
@@ -64,7 +59,7 @@ proc scan_amplitude {folder pixel} {
 
 # Write the gain deck
 proc gain_deck {plan pixel} {
-    set text [slurp [file join $::root bench ac.sp]]
+    set text [::hipla::spice::slurp [file join $::root bench ac.sp]]
     set text [swap $text {^Vsel3 SEL3 0 \{vdd\}$} "Vsel3 SEL3 0 0"]
     set text [swap $text "^Vsel$pixel SEL$pixel 0 0\$" "Vsel$pixel SEL$pixel 0 {vdd}"]
     for {set index 0} {$index < 8} {incr index} {
@@ -114,7 +109,7 @@ proc main {arguments} {
     spit $work/gain.sp [gain_deck $plan $pixel]
     spit $work/gain.toml "include = \"signoff/column8.toml\"\n\n\[\[bench\]\]\nname = \"gain\"\ndeck = \"$work/gain.sp\"\n"
     signoff_sim [list $work/gain.toml gain --corner $corner {*}$schematic --out $work/gain] $work/gain.log
-    set log [slurp [file join $work gain spec gain $corner run.log]]
+    set log [::hipla::spice::slurp [file join $work gain spec gain $corner run.log]]
     if {![regexp -line {^gain = (\S+)$} $log -> gain] || ![string is double -strict $gain]} {
         error "scan_gain: the gain deck printed no gain"
     }
