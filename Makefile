@@ -10,19 +10,22 @@ GDS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 all: netlist layout rtl
 
+# Write the netlists
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: design/column8.params tcl/hipla/params.tcl tcl/hipla/netlist.tcl tcl/hipla/pocket.tcl tcl/hipla/junction.tcl bin/hipla
+$(NETLISTS) &: design/column8.params tcl/hipla/params.tcl tcl/hipla/netlist.tcl tcl/hipla/pocket.tcl tcl/hipla/junction.tcl \
+		tcl/hipla/expr.tcl tcl/hipla/constants.tcl bin/hipla
 	bin/hipla netlist design/column8.params
 
+# Draw the layouts
 layout: $(GDS)
 
-$(GDS) &: design/column8.params $(wildcard layout/*.tcl) tcl/hipla/params.tcl tcl/hipla/pocket.tcl
+$(GDS) &: design/column8.params $(wildcard layout/*.tcl) tcl/hipla/params.tcl tcl/hipla/pocket.tcl tcl/hipla/place.tcl
 	mkdir -p build/gds
 	$(MAGIC) layout/column8.tcl < /dev/null
 
 # Build the sequencer for d_cosim
-# vlnggen exits 0 even when Verilator fails, so the library is looked for.
+# Look for the library afterwards, because vlnggen exits 0 even when Verilator fails.
 rtl: build/rtl/sequencer.so
 
 build/rtl/sequencer.so: rtl/sequencer.v
@@ -37,15 +40,17 @@ test-rtl:
 	iverilog -g2012 -Wall -o build/rtl/sequencer_tb.vvp rtl/sequencer.v tests/sequencer_tb.v
 	vvp -n build/rtl/sequencer_tb.vvp
 
+# Run every test
 test: tables rtl test-rtl
 	tclsh tests/all.tcl
 
+# Sign off the column
 signoff: all
 	signoff run signoff/column8.toml
 
-# CPU time of every bench run of the last sign-off, each run started again
-# because neither signoff nor ngspice logs it. The predict bench is a command
-# that signoff starts with settings its run folders do not keep.
+# Time the last sign-off's runs
+# Skip the predict bench, because signoff starts it with settings that its run
+# folders do not keep.
 CPU_JOBS = 2
 
 cpu:
@@ -54,16 +59,15 @@ cpu:
 clean:
 	rm -rf build
 
-# Device tables, one ngspice job a table: the nfet at each committed size and
-# corner point, and for the sizing search the whole size grid
+# List the device tables and the size grid
 TABLES := $(shell tclsh bin/hipla tables -list)
 GRID := $(shell tclsh bin/hipla tables -grid -list)
 TABLE_SOURCES = signoff/column8.limits.toml tcl/hipla/gmid.tcl tcl/hipla/kit.tcl \
-	tcl/hipla/spec.tcl tcl/hipla/spice.tcl tcl/hipla/toml.tcl
+	tcl/hipla/spec.tcl tcl/hipla/spice.tcl tcl/hipla/toml.tcl tcl/hipla/constants.tcl
 
 .PHONY: tables grid
 
-# Check each list against the parameter and limits files once every table is there
+# Check the tables once all are built
 tables: $(TABLES)
 	@bin/hipla tables -check $(TABLES)
 
@@ -73,14 +77,13 @@ grid: $(GRID)
 build/tables/%.txt: $(TABLE_SOURCES)
 	bin/hipla tables $@
 
-# Sizing search from the limits file to design/column8.params, with the best
-# candidate checked in ngspice before the file is written
+# Run the sizing search
 .PHONY: size
 
 size: grid
 	bin/hipla size
 
-# Mismatch at the typical corner, 500 samples a bench on the extracted netlists
+# Set up the mismatch runs
 MC500_BENCHES = dc ac settle
 MC500_SAMPLES = 500
 MC500_CORNER = tt
@@ -88,9 +91,9 @@ MC500_SIM = signoff sim signoff/column8.toml BENCH --samples $(MC500_SAMPLES) --
 
 .PHONY: mc500
 
-# Hold every bench at 27 C, because the settle bench's inner-temperature row would add four more
-# temperatures at the corner. signoff sim exits with 1 for a failed run or a missed row, so the
-# report is still written then and the target fails afterwards; any other code stops at once.
+# Hold every bench at 27 C, because the settle bench's inner-temperature row would add four
+# more temperatures at the corner. Write the report after exit code 1 (a failed run or a
+# missed row) and fail afterwards, and stop at once on any other code.
 mc500: netlist layout
 	@status=0; \
 	for bench in $(MC500_BENCHES); do \
@@ -103,8 +106,7 @@ mc500: netlist layout
 		-corner $(MC500_CORNER) -command '$(MC500_SIM)' -maker 'make mc500' \
 		-out doc/mc500.md $(MC500_BENCHES) && exit $$status
 
-# Guard rings of every built cell that holds a photodiode (column_bias has none),
-# and of the same cells in each fault copy that bin/hipla fault-copies has built
+# Check the photodiode guard rings
 GUARD_CELLS = logpixel logpixel_dummy column8
 GUARD_GDS = $(addprefix build/gds/,$(addsuffix .gds,$(GUARD_CELLS)))
 GUARD_FAULT_GDS = $(foreach copy,$(wildcard build/faults/*/),$(addprefix $(copy)build/gds/,$(addsuffix .gds,$(GUARD_CELLS))))
@@ -116,6 +118,7 @@ guard-ring: layout
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set"; exit 1; }
 	$(GUARD_CHECK) $(GUARD_GDS)
 
+# Check the fault copies' rings
 guard-ring-faults:
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set"; exit 1; }
 	@test -n "$(GUARD_FAULT_GDS)" || { echo "guard-ring: no fault copies under build/faults"; exit 1; }

@@ -4,12 +4,11 @@ Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -17,6 +16,7 @@ Fpocket vdd s Vsense {pocket_share}
 Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 
+* select pixel 3
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -26,7 +26,7 @@ Vsel5 SEL5 0 0
 Vsel6 SEL6 0 0
 Vsel7 SEL7 0 0
 
-* the small signal is on pixel 3
+* modulate pixel 3
 Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p
 Xlight1 xdut.pd1 xdut.x1.s VDD light iph=500p
 Xlight2 xdut.pd2 xdut.x2.s VDD light iph=500p
@@ -43,7 +43,7 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 ac dec 50 10 100meg
 
-* find where the response is 3 dB under its low-frequency value
+* find the 3 dB corner
 let gain = vdb(col)
 let target = gain[0] - 3
 meas ac fcorner when vdb(col)=$&target fall=1

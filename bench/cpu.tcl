@@ -8,9 +8,9 @@ namespace eval ::cpu {
     variable line {^CPU time \(seconds\) = (.*)$}
     variable figure {^\s*[A-Za-z_][\w.]*\s*=\s*\S+\s*$}
 
-    # Neither ngspice nor signoff writes the CPU time of a run, so each run is
-    # started again from its run.log.cmd with the start-up folder and kit name
-    # that signoff hands ngspice, and its children's time is taken from bash.
+    # Start each run again from its run.log.cmd, with the start-up folder and kit
+    # name that signoff hands ngspice, and take its children's time from bash,
+    # because neither ngspice nor signoff logs the CPU time of a run.
     variable rerun {
         sh -c "$1" > "$2" 2>&1
         code=$?
@@ -19,8 +19,7 @@ namespace eval ::cpu {
     }
 }
 
-
-# Run folders of every bench, as signoff lays them out under spec
+# List each bench's run folders
 proc ::cpu::runs {folder} {
     if {![file isdirectory $folder]} {
         error "cpu: there is no folder $folder"
@@ -43,7 +42,7 @@ proc ::cpu::runs {folder} {
     return $benches
 }
 
-# CPU seconds of one run, from the one CPU line of its cpu.log
+# Read one run's CPU seconds
 proc ::cpu::seconds {run} {
     variable number
     variable line
@@ -66,13 +65,13 @@ proc ::cpu::seconds {run} {
     return [expr {double($text)}]
 }
 
-# Lines that print a figure, which a faithful re-run repeats exactly
+# Pick the figure lines
 proc ::cpu::figures {text} {
     variable figure
     return [lsearch -all -inline -regexp [split $text \n] $figure]
 }
 
-# Start one run again in the background
+# Start a run again
 proc ::cpu::start {run} {
     variable rerun
     variable pending
@@ -83,7 +82,7 @@ proc ::cpu::start {run} {
     dict set pending $pipe {}
 }
 
-# Take the children's time of a finished run and write its cpu.log
+# Log a finished run's time
 proc ::cpu::finish {pipe run} {
     variable pending
     variable failure
@@ -96,6 +95,7 @@ proc ::cpu::finish {pipe run} {
     catch {close $pipe}
 
     if {[catch {
+        # Read the children's time
         set lines [split [string trim $output] \n]
         if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] \
                 -> userMinutes user systemMinutes system]} {
@@ -103,13 +103,14 @@ proc ::cpu::finish {pipe run} {
         }
         set seconds [expr {60 * $userMinutes + $user + 60 * $systemMinutes + $system}]
 
-        # Refuse a re-run that printed other figures than the signed-off run
+        # Compare the figures with run.log
         set text [::hipla::spice::slurp [file join $run cpu.run]]
         set original [figures [::hipla::spice::slurp [file join $run run.log]]]
         if {[figures $text] ne $original} {
             error "cpu: the re-run of $run printed other figures than its run.log, so it is not the same run"
         }
 
+        # Write cpu.log
         set channel [open [file join $run cpu.log] w]
         puts -nonewline $channel $text
         puts $channel [format "CPU time (seconds) = %.3f" $seconds]
@@ -127,7 +128,7 @@ proc ::cpu::finish {pipe run} {
     next_run
 }
 
-# Keep up to the given number of runs going until all are done or one fails
+# Keep the job slots full
 proc ::cpu::next_run {} {
     variable queue
     variable pending
@@ -145,7 +146,7 @@ proc ::cpu::next_run {} {
     }
 }
 
-# Measure every run that is not left out
+# Measure the runs not skipped
 proc ::cpu::measure {folder benches skipped count} {
     variable queue {}
     variable pending {}
@@ -154,7 +155,7 @@ proc ::cpu::measure {folder benches skipped count} {
     variable measured 0
     variable done 0
 
-    # Check every run before any starts
+    # Check every run first
     set startup [file normalize [file join $folder spice]]
     if {![file isfile [file join $startup .spiceinit]]} {
         error "cpu: there is no [file join $startup .spiceinit], which every run of $folder reads"
@@ -188,7 +189,7 @@ proc ::cpu::measure {folder benches skipped count} {
     }
 }
 
-# Print runs, mean, greatest and total a bench, and the sum
+# Print the table
 proc ::cpu::report {folder benches skipped} {
     set rows {}
     set runs 0
@@ -224,7 +225,7 @@ proc ::cpu::report {folder benches skipped} {
     return $total
 }
 
-# Read the command line, measure if asked, and report
+# Parse the options and report
 proc ::cpu::main {arguments} {
     set measure 0
     set skipped {}

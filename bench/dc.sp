@@ -1,17 +1,14 @@
 Log pixel column, DC transfer of pixel 3
-* Pixel 3 is swept over 21 log-spaced photocurrents from 500 pA to 50 nA
-* while the other pixels sit at 500 pA and stay deselected.
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -19,6 +16,7 @@ Fpocket vdd s Vsense {pocket_share}
 Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 
+* select pixel 3
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -47,7 +45,7 @@ let vout = vector(21)
 let level = vector(2)
 let step = 0
 
-* sweep the photocurrent a tenth of a decade at a time
+* sweep pixel 3 in tenth decades
 while step < points
   let current = 500e-12 * 10^(step / 10)
   alter i.xlight3.iph dc = current
@@ -56,12 +54,12 @@ while step < points
   let step = step + 1
 end
 
-* read the output at 10 nA, which lies between sweep points
+* read COL at 10 nA
 alter i.xlight3.iph dc = 10e-9
 op
 let level[0] = v(col)
 
-* highest source of a deselected pixel, dummies included
+* find the highest deselected source
 let sources = vector(9)
 let sources[0] = v(xdut.x0.s)
 let sources[1] = v(xdut.x1.s)
@@ -75,7 +73,7 @@ let sources[8] = v(xdut.sdb)
 let source_max = vecmax(sources) * 1000
 let source_room = (v(vdd) - vecmax(sources)) * 1000
 
-* local slopes in mV/dec, output falls as current rises
+* take local slopes in mV/dec
 let slope = (vout[0,19] - vout[1,20]) / 0.1 * 1000
 let slope_min = vecmin(slope)
 let slope_max = vecmax(slope)

@@ -5,7 +5,7 @@ lappend auto_path [file join $root tcl]
 package require hipla::toml
 
 namespace eval ::mc500 {
-    # Figures that each bench prints, with their units
+    # Name each bench's figures
     variable figures {
         dc {slope_min mV/dec slope_max mV/dec vout_10n mV vcol_min mV swing mV source_max mV source_room mV}
         ac {f3db kHz}
@@ -15,7 +15,7 @@ namespace eval ::mc500 {
     variable generator [string range [file normalize [info script]] [string length $::root/] end]
 }
 
-# Read the figures of one run from its run.log
+# Read one run's figures
 proc ::mc500::read_log {path names} {
     variable number
     if {![file isfile $path]} {
@@ -43,7 +43,7 @@ proc ::mc500::read_log {path names} {
     return $values
 }
 
-# Read every sample of one bench, numbered 1 to count
+# Read one bench's samples
 proc ::mc500::read_samples {folder bench count} {
     variable figures
     if {![dict exists $figures $bench]} {
@@ -55,7 +55,7 @@ proc ::mc500::read_samples {folder bench count} {
         error "mc500: there is no run folder $runs"
     }
 
-    # Find the one point that the samples were run at
+    # Find the samples' one point
     set points {}
     foreach path [glob -nocomplain -types d -directory $runs *_sample_*] {
         if {[regexp {^(.+)_sample_([0-9]+)$} [file tail $path] -> point sample]} {
@@ -77,7 +77,7 @@ proc ::mc500::read_samples {folder bench count} {
         error "mc500: $runs holds $found samples, more than the $count asked for"
     }
 
-    # Read sample 1 to count in order
+    # Read the samples in order
     set values {}
     foreach name $names {
         dict set values $name {}
@@ -91,7 +91,7 @@ proc ::mc500::read_samples {folder bench count} {
     return [dict create point $point values $values]
 }
 
-# Find the mean, the sample sigma, the least and the greatest, with sample numbers from 1
+# Summarize one figure's samples
 proc ::mc500::statistics {values} {
     set count [llength $values]
     if {$count < 2} {
@@ -122,7 +122,7 @@ proc ::mc500::statistics {values} {
         greatest [lindex $values $greatest] greatest_sample [expr {$greatest + 1}]]
 }
 
-# Measure one value's margin to a row's min and max, negative when missed
+# Measure a value's margin
 proc ::mc500::margin {row value} {
     set margins {}
     if {[dict exists $row min]} {
@@ -134,7 +134,7 @@ proc ::mc500::margin {row value} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# Judge a row on the sample with the least margin, or on the sigma
+# Judge one row
 proc ::mc500::judge {row values} {
     if {[dict get $row statistic] eq "sigma"} {
         set sigma [dict get [statistics $values] sigma]
@@ -154,12 +154,12 @@ proc ::mc500::judge {row values} {
         met [expr {$least >= 0}]]
 }
 
-# Read the configuration's name, the corner and the rows that hold at it
+# Read a corner's rows
 proc ::mc500::setup {config corner} {
     set data [::hipla::toml::read $config]
     set name [expr {[dict exists $data name] ? [dict get $data name] : [file rootname [file tail $config]]}]
 
-    # Gather rows and corners from the file and its includes
+    # Gather rows and corners
     set rows {}
     set corners {}
     set parts [list $data]
@@ -177,7 +177,7 @@ proc ::mc500::setup {config corner} {
         }
     }
 
-    # Keep the rows without a sweep that hold at the corner, and note those swept in temperature
+    # Pick the corner's unswept rows
     set chosen {}
     set swept {}
     foreach row $rows {
@@ -211,7 +211,7 @@ proc ::mc500::setup {config corner} {
     error "mc500: $config has no corner $corner"
 }
 
-# Join words with commas and a final "and"
+# Join words as a list
 proc ::mc500::listing {words} {
     if {[llength $words] < 2} {
         return [join $words]
@@ -219,12 +219,12 @@ proc ::mc500::listing {words} {
     return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
-# Format a number for the tables
+# Format a table number
 proc ::mc500::show {value} {
     format %.5g $value
 }
 
-# Write the report and return whether every row was met
+# Write the report
 proc ::mc500::report {options} {
     variable figures
     variable generator
@@ -246,7 +246,7 @@ proc ::mc500::report {options} {
         lappend points "`[file join $folder spec $bench [dict get $read point]_sample_N run.log]`"
     }
 
-    # Judge the rows whose figure was run, bench by bench
+    # Judge each bench's rows
     set judged {}
     set met 1
     foreach bench $benches {
@@ -265,7 +265,7 @@ proc ::mc500::report {options} {
         }
     }
 
-    # Write the title and the runs
+    # Write the title and runs
     set unit_of {}
     dict for {bench list} $figures {
         dict for {figure unit} $list {
@@ -281,7 +281,7 @@ proc ::mc500::report {options} {
     }
     lappend lines ""
 
-    # Explain a temperature given on the command line
+    # Explain a held temperature
     if {[string match "*--at temp=*" [dict get $options command]]} {
         foreach row [dict get $setup swept] {
             if {[lindex [split [dict get $row figure] .] 0] ni $benches} continue
@@ -331,6 +331,7 @@ proc ::mc500::report {options} {
         }
     }
 
+    # Write the file
     set channel [open [dict get $options out] w]
     puts $channel [join $lines \n]
     close $channel
@@ -339,7 +340,7 @@ proc ::mc500::report {options} {
     return $met
 }
 
-# Read the command line and write the report
+# Parse the options and report
 proc ::mc500::main {arguments} {
     set options [dict create corner tt maker "tclsh bench/mc500.tcl"]
     set known {-config -runs -samples -corner -command -maker -out}

@@ -1,15 +1,14 @@
 Log pixel column, output noise of pixel 3 from 1 to 10 kHz
-* Pixel 3 carries {iph} and the other pixels 500 pA, each with its shot noise.
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel with its shot noise
+* light the pixel with shot noise
 * An ideal current source has no noise, so the photocurrent flows through a
 * forward diode in a side branch, whose shot noise is 2 q I. The diode's
 * anode is held by a large capacitor, so its whole noise current passes
@@ -27,6 +26,7 @@ Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 .model hipla_shot d is=1e-16 n=1
 
+* select pixel 3
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -36,7 +36,7 @@ Vsel5 SEL5 0 0
 Vsel6 SEL6 0 0
 Vsel7 SEL7 0 0
 
-* pixel 3's light is the noise input source, which ngspice requires to have an ac value
+* Give pixel 3's light an ac value, because ngspice needs one on the noise input source.
 Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p
 Xlight1 xdut.pd1 xdut.x1.s VDD light iph=500p
 Xlight2 xdut.pd2 xdut.x2.s VDD light iph=500p
@@ -53,19 +53,19 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 noise v(col) i.xlight3.ishot dec 100 1k 10k
 
-* integrated output noise in uV
+* integrate the output noise
 setplot noise2
 let vn_rms = onoise_total * 1e6
 echo "vn_rms = $&vn_rms"
 
-* density at both ends of the band in nV/rtHz
+* read the band-edge densities
 setplot noise1
 let vn_1k = onoise_spectrum[0] * 1e9
 let vn_10k = onoise_spectrum[length(onoise_spectrum) - 1] * 1e9
 echo "vn_1k = $&vn_1k"
 echo "vn_10k = $&vn_10k"
 
-* every noise source's share at 1 and 10 kHz, for doc/studies/noise_split.tcl
+* write the split for doc/studies/noise_split.tcl
 * The second analysis writes its densities into the plot noise3.
 noise v(col) i.xlight3.ishot dec 1 1k 10k 1
 setplot noise3

@@ -12,6 +12,7 @@ proc fail {message} {
     exit 1
 }
 
+# Read one of signoff's settings
 proc setting {name} {
     set key SIGNOFF_$name
     if {![info exists ::env($key)] || $::env($key) eq {}} {
@@ -20,7 +21,7 @@ proc setting {name} {
     return $::env($key)
 }
 
-# Follower sources of the eight pixels: hierarchical names on the schematic, flat nets when extracted
+# Name the eight follower sources
 proc source_nodes {netlist} {
     set text [::hipla::spice::slurp $netlist]
     set schematic [regexp -nocase {(?:^|\n)\.subckt\s+logpixel\s} $text]
@@ -82,7 +83,7 @@ puts [format "predict: model V_PD %.1f mV, V_S %.1f mV, V_COL %.1f mV, poles %.1
     [expr {[dict get $point vpd] * 1e3}] [expr {[dict get $point vs] * 1e3}] \
     [expr {[dict get $point vcol] * 1e3}] [expr {[dict get $band fpd] / 1e3}] [expr {[dict get $band fcol] / 1e3}]]
 
-# Measure with ngspice on the netlist signoff gives
+# Measure with ngspice
 if {[catch {
     set template [::hipla::spice::slurp [file join $root bench predict_column.sp]]
     set map [list @HEADER@ $header @NETLIST@ $netlist @IPH@ [format %.6g $iph] \
@@ -104,7 +105,7 @@ if {[catch {
 puts [format "predict: ngspice V_PD %.1f mV, V_S %.1f mV, V_COL %.1f mV" \
     [dict get $figures vpd_sim] [dict get $figures vs_sim] [dict get $figures vcol_sim]]
 
-# Compare
+# Compare model and ngspice
 set slope_sim [dict get $figures slope_sim]
 set f3db_sim [dict get $figures f3db_sim]
 set f3db_model [expr {[dict get $band f3db] / 1e3}]

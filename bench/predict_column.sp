@@ -1,9 +1,6 @@
 Log pixel column, slope and bandwidth of pixel 3 for the model check
-* Filled in by bench/predict.tcl: @HEADER@ and @NETLIST@ are the files that
-* signoff gives, @SOURCE@ is pixel 3's follower source in that netlist,
-* @IPH@ the photocurrent and @LOW@ and @HIGH@ the currents a twentieth of a
-* decade below and above it.
 
+* Run this deck through bench/predict.tcl, which fills in its placeholders.
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -11,12 +8,11 @@ Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -24,6 +20,7 @@ Fpocket vdd s Vsense {pocket_share}
 Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 
+* select pixel 3
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -47,10 +44,11 @@ Dpocket_bottom xdut.sdb VDD hipla_pocket area={pocket_area} pj={pocket_perim}
 xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 
 .control
-* levels live in the constant plot, so that they outlast each analysis
+* Create levels before the first analysis, so that it sits in the constant
+* plot and outlasts each op.
 let levels = vector(2)
 
-* operating point at the photocurrent itself
+* read the operating point
 alter i.xlight3.iph dc = @IPH@
 op
 let vpd = v(xdut.pd3) * 1000
@@ -60,7 +58,7 @@ echo "vpd_sim = $&vpd"
 echo "vs_sim = $&vsource"
 echo "vcol_sim = $&vcol"
 
-* local slope over a tenth of a decade centred on the photocurrent, mV/dec
+* measure the local slope
 alter i.xlight3.iph dc = @LOW@
 op
 let levels[0] = v(col)
@@ -70,7 +68,7 @@ let levels[1] = v(col)
 let slope = (levels[0] - levels[1]) / 0.1 * 1000
 echo "slope_sim = $&slope"
 
-* bandwidth at the photocurrent, 3 dB under the low-frequency response
+* find the 3 dB corner
 alter i.xlight3.iph dc = @IPH@
 ac dec 100 10 100meg
 let gain = vdb(col)

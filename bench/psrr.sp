@@ -4,12 +4,11 @@ Vdd VDD 0 dc {vdd} ac 1
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -20,7 +19,7 @@ Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
-* the select driver's high level is VDD, so it carries the ripple too
+* Tie SEL3 to VDD, because the select driver's high level carries the ripple too.
 Vsel3 SEL3 VDD 0
 Vsel4 SEL4 0 0
 Vsel5 SEL5 0 0
@@ -43,7 +42,7 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 ac dec 10 100 10k
 
-* rejection in dB, the ripple enters at VDD only
+* read the 1 kHz rejection
 meas ac gain_1k find vdb(col) at=1k
 let psrr_1k = -gain_1k
 echo "psrr_1k = $&psrr_1k"

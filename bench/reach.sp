@@ -1,17 +1,14 @@
 Log pixel column, photocurrent reach of every pixel
-* Each pixel is selected in turn and only its own source is stepped from
-* 500 pA to 50 nA. A source that misses its photodiode net gives no swing.
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -47,11 +44,12 @@ let low = vector(8)
 let level = vector(1)
 let pixel = 0
 
-* read the corner's supply for the select level
+* read VDD for the selects
 op
 let level[0] = v(vdd)
 
-* step each pixel's own source while it is selected
+* Select each pixel in turn and step only its own source, so that a source
+* that misses its photodiode net gives no swing.
 foreach index 0 1 2 3 4 5 6 7
   alter vsel$index dc = $&level
   op
@@ -64,6 +62,7 @@ foreach index 0 1 2 3 4 5 6 7
   let pixel = pixel + 1
 end
 
+* take the least and greatest swing
 let swing = (high - low) * 1000
 let swing_min = vecmin(swing)
 let swing_max = vecmax(swing)

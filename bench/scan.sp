@@ -1,16 +1,14 @@
 Log pixel column, scan of the eight pixels by the address sequencer
-* Two full scans by the sequencer, each pixel with a tone of its own.
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: a photocurrent with a tone from PD, and the pocket's
-* share of it from VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p tone=1k depth=0.15
 Vsense pd ph 0
 Iph ph 0 dc {iph} sin({iph} {depth*iph} {tone})
@@ -30,9 +28,7 @@ Xlight7 xdut.pd7 xdut.x7.s VDD light iph=6.947n tone=5.2k
 Dpocket_top xdut.sdt VDD hipla_pocket area={pocket_area} pj={pocket_perim}
 Dpocket_bottom xdut.sdb VDD hipla_pocket area={pocket_area} pj={pocket_perim}
 
-* drive the sequencer
-* The clock is a sine that the input bridge squares, because a pulse source's
-* edges are breakpoints that cut the time step twice a clock.
+* Clock with a sine that the bridge squares, because pulse edges are breakpoints that cut the step.
 Vclk CLK 0 sin({vdd/2} {vdd/2} 10k 0 0 -90)
 Vrst RST 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 Aclock [CLK RST] [clk_d rst_d] sequencer_in
@@ -46,10 +42,10 @@ Aselect [sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d]
 xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 
 .control
+* run two full scans
 set scan_stop = 40e-3
 
-* Bound the transient by its count of time points, so a run whose step
-* collapses stops instead of running on
+* Stop at 80000 time points, so that a collapsed step cannot run on.
 stop after 80000
 tran 2u $scan_stop 0 2u
 

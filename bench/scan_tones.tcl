@@ -7,7 +7,7 @@ namespace eval scan_tones {
     variable points 2048
     variable band {500.0 12000.0}
 
-    # tone plan rule
+    # bound the tone plan
     variable tone_low 1000.0
     variable tone_high 10000.0
     variable spacing 1000.0
@@ -267,9 +267,7 @@ proc scan_tones::judge {time col start stop own tones} {
     variable band
     variable spacing
 
-    # check the window's span and step
-    # Linear resampling reads a tone 1 % low at 20 points a period, so a
-    # coarser time step is refused rather than read low.
+    # check the window's span
     set first [expr {$start + $blank}]
     set span [expr {$stop - $first}]
     set needed [expr {2.0 / $spacing}]
@@ -289,6 +287,9 @@ proc scan_tones::judge {time col start stop own tones} {
     }
     set time [lrange $time $from $to]
     set col [lrange $col $from $to]
+
+    # Refuse a time step over a twentieth of the highest tone's period, because
+    # linear resampling reads a tone lower the coarser the step.
     set gap [expr {0.05 / [tcl::mathfunc::max {*}$tones]}]
     set previous [lindex $time 0]
     foreach t [lrange $time 1 end] {
@@ -346,6 +347,7 @@ proc scan_tones::judge {time col start stop own tones} {
     return [dict create frequency $frequency amplitude $amplitude bin $bin found $found level $mean]
 }
 
+# Judge every window of a run
 proc scan_tones::run {folder} {
     set plan [read_plan [file join $folder scan_plan.txt]]
     set tones {}

@@ -1,18 +1,14 @@
 Log pixel column, settling after a select change
-* Pixel 3 is selected from the DC operating point and pixel 4 takes over
-* at 0.1 us, so pixel 4 starts as a pixel deselected for ever. The first run
-* selects a 500 pA pixel after a 50 nA one, the second swaps the currents.
 
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -20,7 +16,7 @@ Fpocket vdd s Vsense {pocket_share}
 Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 
-* selects: dc levels give the final state for op, the ramps the change for tran
+* Give op the final selects as dc levels, so that it reads the final level.
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -30,6 +26,7 @@ Vsel5 SEL5 0 0
 Vsel6 SEL6 0 0
 Vsel7 SEL7 0 0
 
+* start pixel 3 bright
 Xlight0 xdut.pd0 xdut.x0.s VDD light iph=500p
 Xlight1 xdut.pd1 xdut.x1.s VDD light iph=500p
 Xlight2 xdut.pd2 xdut.x2.s VDD light iph=500p
@@ -48,24 +45,25 @@ let settle = vector(2)
 let run = 0
 let attempt = 0
 
-* Bound every transient by its count of time points, far above a normal run,
-* so a run whose step collapses fails instead of running on
+* Stop any transient at 2500 points, far above a normal run, so that a collapsed step fails.
 set points_max = 2500
 stop after $points_max
 
-foreach low 500e-12 50e-9
+* run both directions
+repeat 2
+  * swap the currents
   if run = 1
     alter i.xlight3.iph dc = 500e-12
     alter i.xlight4.iph dc = 50e-9
   end
 
-  * final level with pixel 4 selected
+  * read the final level
   op
   let final = v(col)
   set final = "$&final"
 
-  * Run a short window with a fine step first, and the whole window with a
-  * coarse step where the column has not settled in the short one's first half
+  * Run the long window with the coarse step unless the short one settles in its
+  * first half, so that a slow tail cannot pass at the short window's end.
   let settle[run] = -1
   let attempt = 0
   while attempt < 2
@@ -77,11 +75,13 @@ foreach low 500e-12 50e-9
       tran 20n 150.1u 0 500n
     end
 
-    * last time the column is more than 2 mV off its final level
+    * find the last miss
     let points = length(time)
     let reached = time[points - 1]
     let miss = abs(v(col) - $final)
     let settled = miss[points - 1] lt 2m
+
+    * refuse a stopped transient
     if reached lt $window + 0.1e-6 - 1e-9
       echo "settle: the transient stopped at $points_max time points, $&reached s, in run $&run"
       let attempt = 2
@@ -108,7 +108,7 @@ foreach low 500e-12 50e-9
   let run = run + 1
 end
 
-* worse of the two directions, in us
+* report the worse direction
 let t_settle = vecmax(settle)
 let t_down = settle[0]
 let t_up = settle[1]

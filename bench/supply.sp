@@ -4,12 +4,11 @@ Vdd VDD 0 {vdd}
 Ibias VDD IBIAS {ibias}
 Cload COL 0 10p
 
-* load gate through a 10 Hz filter from VDD
+* filter VLOAD at 10 Hz
 Rfilter VDD VLOAD 1meg
 Cfilter VLOAD 0 16n
 
-* light on a pixel: photocurrent from PD, and the pocket's share of it from
-* VDD into S, across the pocket's junction to VDD
+* light the pixel and pocket
 .subckt light pd s vdd iph=500p iac=0
 Vsense pd ph 0
 Iph ph 0 dc {iph} ac {iac}
@@ -17,6 +16,7 @@ Fpocket vdd s Vsense {pocket_share}
 Dpocket s vdd hipla_pocket area={pocket_area} pj={pocket_perim}
 .ends light
 
+* select pixel 3
 Vsel0 SEL0 0 0
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -42,7 +42,7 @@ xdut VDD 0 VLOAD IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 COL column8
 .control
 op
 
-* supply current in uA, the reference current included
+* read the supply current
 let idd = -i(vdd) * 1e6
 echo "idd = $&idd"
 .endc

@@ -206,7 +206,9 @@ clock took 4885 time points, the sine 3226 and no clock at all 3023
 is given in the CPU section of ``doc/column8.md`` and by ``.ci/run``'s
 step times. A run takes 61.4 CPU-s on average and the post script about
 1.5 CPU-s, so the five corners take 5.2 CPU-minutes. That is over the plan's
-line of 4 CPU-minutes and under the review's 89 CPU-s a corner.
+line of 4 CPU-minutes and under the review's 89 CPU-s a corner. These
+measurements and the split of a whole CI run have moved from the CPU section
+of ``doc/column8.md`` to ``doc/studies/column8_history.md``.
 
 **R14.** The search admits a candidate only when every held margin, the
 area and the project's constraints included, is at least zero and its least
@@ -241,7 +243,10 @@ table in ``tcl/hipla/size.tcl``. Covered by ``tests/size.test``:
 With this ranking the search kept the binding slope margin (80.17 against
 80.08 mV/dec on slope_max_extremes in the extracted sign-off) and took the
 supply from 8.73 to 2.80 uA and the slowest settling from 41.62 to
-13.54 us. The figures and the sizes are in ``doc/column8.md``.
+13.54 us. The figures and the sizes are in ``doc/column8.md``. The sizes
+before and after the search, the first search without the length bounds and
+the supply rejection study behind those bounds are in
+``doc/studies/column8_history.md``.
 
 **R15.** A device is read from a table simulated at its own width and
 length. ``make tables`` builds only the tables of the committed sizes, 45
@@ -259,3 +264,5 @@ and ``tests/size.test`` (size-3.5, the ladders are the grid's nodes), and by
 the predict rows, whose worst errors on the extracted column fell from
 6.95 % (slope) and 6.20 % (bandwidth) with the W = 1 um tables to 1.13 %
 and 1.07 % on the same sizes (``signoff sim signoff/column8.toml predict``).
+The runs that set the model's error of each figure are in
+``doc/studies/column8_history.md``.

@@ -1,92 +1,56 @@
 # Column of pixels
 
-# Stack the column: XDT, X0 to X7, XDB, then XBIAS at the bottom
-proc ::layout::column {name} {
-    variable pitch_x
-    variable pitch_y
-    variable bias_height
-    variable col_track
-    variable gnd_strap
-    variable pd_point
-    variable source_point
-    variable sel_point
-    variable ibias_point
-    variable vdd_strap
-    variable vload_track
-
+# Draw column8
+proc ::layout::column {name place} {
     start_cell $name
     box position 0 0
 
-    set rows [list XDT logpixel_dummy]
-    for {set row 0} {$row < 8} {incr row} {
-        lappend rows X$row logpixel
-    }
-    lappend rows XDB logpixel_dummy
-    set count [expr {[llength $rows] / 2}]
-    set top [expr {$bias_height + $count * $pitch_y}]
-
-    # Place the bias, then the pixels upwards from XDB
+    # Stack the cells
     getcell column_bias child 0 0 parent 0um 0um
     identify XBIAS
-    set row_y {}
-    set position 0
-    foreach {instance cell} $rows {
-        set y [expr {$top - ($position + 1) * $pitch_y}]
+    dict for {instance row} [dict get $place rows] {
+        lassign $row cell y
         getcell $cell child 0 0 parent 0um [snap $y]um
         identify $instance
-        dict set row_y $instance $y
-        incr position
     }
 
-    # Pin the supplies on their metal3 straps at the top
-    lassign $gnd_strap gx1 gx2
-    lassign $vdd_strap vx1 vx2
-    rect metal3 [expr {$vx1 + 0.5}] [expr {$top - 1.5}] [expr {$vx1 + 1.5}] [expr {$top - 0.5}]
-    pin VDD metal3 [expr {$vx1 + 0.5}] [expr {$top - 1.5}] [expr {$vx1 + 1.5}] [expr {$top - 0.5}] 1
-    rect metal3 $gx1 [expr {$top - 1.5}] $gx2 [expr {$top - 0.5}]
-    pin GND metal3 $gx1 [expr {$top - 1.5}] $gx2 [expr {$top - 0.5}] 2
+    # Pin the supplies and VLOAD
+    set pins [dict get $place pins]
+    set index 1
+    foreach port {VDD GND VLOAD} {
+        rect metal3 {*}[dict get $pins $port]
+        pin $port metal3 {*}[dict get $pins $port] $index
+        incr index
+    }
 
-    # Pin VLOAD at the top of its track
-    lassign $vload_track lx1 lx2
-    rect metal3 $lx1 [expr {$top - 1.5}] $lx2 [expr {$top - 0.5}]
-    pin VLOAD metal3 $lx1 [expr {$top - 1.5}] $lx2 [expr {$top - 0.5}] 3
+    # Pin IBIAS
+    rect metal1 {*}[dict get $pins IBIAS]
+    pin IBIAS metal1 {*}[dict get $pins IBIAS] 4
 
-    # Pin IBIAS on the bias cell's gate line
-    lassign $ibias_point ix iy
-    rect metal1 [expr {$ix - 0.2}] [expr {$iy - 0.1}] [expr {$ix + 0.2}] [expr {$iy + 0.1}]
-    pin IBIAS metal1 [expr {$ix - 0.2}] [expr {$iy - 0.1}] [expr {$ix + 0.2}] [expr {$iy + 0.1}] 4
-
-    # Pin each select line at the left edge and label each photodiode
-    lassign $sel_point sx sy
-    lassign $pd_point px py
+    # Pin SEL and label PD
     for {set row 0} {$row < 8} {incr row} {
-        set y [dict get $row_y X$row]
-        set y_sel [expr {$y + $sy}]
-        rect metal2 [expr {$sx - 0.2}] [expr {$y_sel - 0.2}] [expr {$sx + 0.2}] [expr {$y_sel + 0.2}]
-        pin SEL$row metal2 [expr {$sx - 0.2}] [expr {$y_sel - 0.2}] [expr {$sx + 0.2}] [expr {$y_sel + 0.2}] [expr {5 + $row}]
-        set y_pd [expr {$y + $py}]
-        rect metal2 [expr {$px - 0.2}] [expr {$y_pd - 0.2}] [expr {$px + 0.2}] [expr {$y_pd + 0.2}]
-        pin pd$row metal2 [expr {$px - 0.2}] [expr {$y_pd - 0.2}] [expr {$px + 0.2}] [expr {$y_pd + 0.2}]
+        rect metal2 {*}[dict get $pins SEL$row]
+        pin SEL$row metal2 {*}[dict get $pins SEL$row] [expr {5 + $row}]
+        rect metal2 {*}[dict get $pins pd$row]
+        pin pd$row metal2 {*}[dict get $pins pd$row]
     }
 
-    # Label the dummies' sources, which benches reach as sdt and sdb
-    lassign $source_point ox oy
-    foreach {instance label} {XDT sdt XDB sdb} {
-        set y_source [expr {[dict get $row_y $instance] + $oy}]
-        rect metal1 [expr {$ox - 0.1}] [expr {$y_source - 0.2}] [expr {$ox + 0.1}] [expr {$y_source + 0.2}]
-        pin $label metal1 [expr {$ox - 0.1}] [expr {$y_source - 0.2}] [expr {$ox + 0.1}] [expr {$y_source + 0.2}]
+    # Label the dummies' sources
+    # The benches reach the dummies' S nodes through these labels.
+    foreach label {sdt sdb} {
+        rect metal1 {*}[dict get $pins $label]
+        pin $label metal1 {*}[dict get $pins $label]
     }
 
-    # Pin COL at the top of the column track
-    lassign $col_track cx1 cx2
-    rect metal2 $cx1 [expr {$top - 0.4}] $cx2 $top
-    pin COL metal2 $cx1 [expr {$top - 0.4}] $cx2 $top 13
+    # Pin COL
+    rect metal2 {*}[dict get $pins COL]
+    pin COL metal2 {*}[dict get $pins COL] 13
 
     select top cell
     return $name
 }
 
-# Write one cell and its subcells to GDS
+# Write a cell's GDS
 proc ::layout::write_gds {cell} {
     load $cell
     select top cell
@@ -98,7 +62,7 @@ proc ::layout::write_gds {cell} {
     }
 }
 
-# Write the abstract with the inside hidden under obstructions
+# Write the LEF abstract
 proc ::layout::write_lef {cell} {
     load $cell
     select top cell
@@ -111,7 +75,7 @@ proc ::layout::write_lef {cell} {
         error "layout: $raw was not written"
     }
 
-    # Name the generator on the first line
+    # Name the generator
     set channel [open $raw r]
     set text [read $channel]
     close $channel

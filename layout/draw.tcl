@@ -1,10 +1,8 @@
 # Drawing helpers
 
-namespace eval ::layout {
-    variable grid 0.005
-}
+namespace eval ::layout {}
 
-# Create a cell and make it the one being edited
+# Create a cell and edit it
 proc ::layout::start_cell {name} {
     puts "layout: drawing $name"
     cellname create $name
@@ -12,13 +10,11 @@ proc ::layout::start_cell {name} {
     units microns noprint
 }
 
-# Snap a length in um to the manufacturing grid
 proc ::layout::snap {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
+    return [::hipla::place::snap $value]
 }
 
-# Set the box to a rectangle given in um
+# Set the box in um
 proc ::layout::place_box {x1 y1 x2 y2} {
     set x1 [snap $x1]
     set y1 [snap $y1]
@@ -30,19 +26,17 @@ proc ::layout::place_box {x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
 }
 
-# Paint one layer over a rectangle
 proc ::layout::rect {layer x1 y1 x2 y2} {
     place_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
-# Erase one layer over a rectangle
 proc ::layout::clear {layer x1 y1 x2 y2} {
     place_box $x1 $y1 $x2 $y2
     erase $layer
 }
 
-# Place a label, optionally as a port with an index
+# Label a pin
 proc ::layout::pin {name layer x1 y1 x2 y2 {index {}}} {
     place_box $x1 $y1 $x2 $y2
     label $name c $layer
@@ -51,21 +45,21 @@ proc ::layout::pin {name layer x1 y1 x2 y2 {index {}}} {
     }
 }
 
-# Draw a via1 cut centred on a point, with metal pads on both sides
+# Draw a via1 with its metal pads
 proc ::layout::via1 {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Draw a via2 cut centred on a point, with metal pads on both sides
+# Draw a via2 with its metal pads
 proc ::layout::via2 {x y} {
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Join metal1 to a metal3 strap through via1, a metal2 jog and via2
+# Join metal1 to metal3
 proc ::layout::metal1_to_metal3 {x_via1 x_via2 y} {
     via1 $x_via1 $y
     via2 $x_via2 $y
@@ -73,9 +67,9 @@ proc ::layout::metal1_to_metal3 {x_via1 x_via2 y} {
         [expr {max($x_via1, $x_via2) + 0.25}] [expr {$y + 0.25}]
 }
 
-# Draw a contacted tap strip (diffusion, licon, li, mcon, metal1)
-# The contacts stop short of the ends by 'trim' so that strips can meet at
-# the corners of a ring without overlapping contact arrays.
+# Draw a contacted tap strip
+# The contacts stop 'trim' short of the ends, so that strips can meet at a
+# ring's corners without overlapping contact arrays.
 proc ::layout::tap_strip {diff contact x1 y1 x2 y2 {trim 0} {metal 1}} {
     rect $diff $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
@@ -100,7 +94,7 @@ proc ::layout::tap_strip {diff contact x1 y1 x2 y2 {trim 0} {metal 1}} {
     }
 }
 
-# Draw a closed contacted tap ring of the given width around a rectangle
+# Draw a closed tap ring
 proc ::layout::tap_ring {diff contact x1 y1 x2 y2 width} {
     set trim [expr {$width + 0.1}]
     tap_strip $diff $contact $x1 $y1 $x2 [expr {$y1 + $width}]
@@ -109,15 +103,16 @@ proc ::layout::tap_ring {diff contact x1 y1 x2 y2 width} {
     tap_strip $diff $contact [expr {$x2 - $width}] $y1 $x2 $y2 $trim
 }
 
-# Place a Magic nfet_01v8 generator cell with its origin at a point
-# Geometry below follows the generator's own drawing for nf = 1, one gate
-# contact and a guard ring, so the helpers that return strip and pad
-# positions must change together with these options.
-proc ::layout::nfet {instance x y w l gate_side} {
-    set top [expr {$gate_side eq "top" ? 1 : 0}]
+# Place the kit's nfet cell
+# ::hipla::place::shape copies this drawing's strips and pads (nf = 1, one
+# gate contact, a guard ring), so the options here and there change together.
+proc ::layout::nfet {instance device} {
+    dict with device {}
+    set top [expr {$gate eq "top" ? 1 : 0}]
     set bottom [expr {1 - $top}]
 
-    # The generator draws wrongly under any units setting but the default
+    # Switch to default units
+    # The generator draws wrongly under any other units setting.
     units default
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
         w $w l $l m 1 nf 1 guard 1 topc $top botc $bottom \
@@ -127,45 +122,5 @@ proc ::layout::nfet {instance x y w l gate_side} {
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     identify $instance
     units microns noprint
-    return [dict create x $x y $y w $w l $l gate $gate_side]
-}
-
-# Return a named feature of a placed nfet as {x1 y1 x2 y2}
-proc ::layout::nfet_shape {device part} {
-    dict with device {}
-    set half_l [expr {$l / 2.0}]
-    set half_w [expr {$w / 2.0}]
-    set shift [expr {$gate eq "top" ? -0.155 : 0.155}]
-    set strip_y1 [expr {$y - $half_w + $shift}]
-    set strip_y2 [expr {$y + $half_w + $shift}]
-    set pad_half [expr {max($half_l - 0.02, 0.145)}]
-    set ring [expr {$half_l + 0.715}]
-    set ring_y [expr {$half_w + 0.63}]
-    switch -- $part {
-        left {
-            return [list [expr {$x - $half_l - 0.26}] $strip_y1 [expr {$x - $half_l - 0.03}] $strip_y2]
-        }
-        right {
-            return [list [expr {$x + $half_l + 0.03}] $strip_y1 [expr {$x + $half_l + 0.26}] $strip_y2]
-        }
-        pad {
-            if {$gate eq "top"} {
-                return [list [expr {$x - $pad_half}] [expr {$y + $half_w + 0.005}] \
-                    [expr {$x + $pad_half}] [expr {$y + $half_w + 0.235}]]
-            }
-            return [list [expr {$x - $pad_half}] [expr {$y - $half_w - 0.235}] \
-                [expr {$x + $pad_half}] [expr {$y - $half_w - 0.005}]]
-        }
-        ring {
-            # Centre lines of the guard ring's tap
-            return [list [expr {$x - $ring}] [expr {$y - $ring_y}] [expr {$x + $ring}] [expr {$y + $ring_y}]]
-        }
-        well {
-            return [list [expr {$x - $half_l - 0.98}] [expr {$y - $half_w - 0.895}] \
-                [expr {$x + $half_l + 0.98}] [expr {$y + $half_w + 0.895}]]
-        }
-        default {
-            error "layout: unknown nfet part '$part'"
-        }
-    }
+    return $device
 }

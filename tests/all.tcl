@@ -5,7 +5,7 @@ set passed 0
 set failed 0
 set skipped 0
 
-# Read the listed misses, which are reported but do not fail the run
+# Read the listed misses, which are reported but do not fail the run.
 set misses {}
 set channel [open [file join $folder misses] r]
 foreach line [split [read $channel] \n] {
@@ -20,7 +20,7 @@ close $channel
 set missed {}
 set mended {}
 
-# Run each test file in its own tclsh
+# Run every test file
 foreach path [lsort [glob -directory $folder *.test]] {
     set name [file tail $path]
     puts "all: running $name"
@@ -50,7 +50,7 @@ foreach path [lsort [glob -directory $folder *.test]] {
         }
     }
 
-    # Count a file that dies or ends without its summary as one failure
+    # Count a file that dies or prints no summary as one failure.
     if {[catch {close $pipe} message]} {
         puts "all: $name exited with an error ($message)"
         incr failed
@@ -60,7 +60,7 @@ foreach path [lsort [glob -directory $folder *.test]] {
     }
 }
 
-# A listed miss that passes fails the run, so the list stays true
+# Fail on a listed miss that passes, so that the list stays true.
 foreach name $mended {
     puts "all: $name passes and is still listed in tests/misses"
     incr failed

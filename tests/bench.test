@@ -1,4 +1,4 @@
-# Testbench measurement tests
+# Bench deck tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 configure -verbose {start pass skip body error}
 configure {*}$argv
 
-# Write a bench deck for the behavioural stand-in and run it
+# Run a deck on a stand-in
 proc bench_output {bench params stub} {
     set folder [file join $::root build run bench $bench]
     file delete -force $folder
@@ -38,11 +38,11 @@ proc bench_output {bench params stub} {
     return $output
 }
 
-# Run a bench and return its figures
+# Read a bench's figures
 proc run_bench {bench params {stub column8_stub}} {
     set output [bench_output $bench $params $stub]
 
-    # Collect name = value lines and refuse any error or empty figure
+    # Collect figures, refuse errors
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^Error} $line]} {
@@ -67,7 +67,7 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Stand-in shapes, every source at ground
+# Shape the stand-in column
 set grounded {
     source0 0 source1 0 source2 0 source3 0 source4 0 source5 0 source6 0 source7 0
     source_top 0 source_bottom 0
@@ -75,7 +75,7 @@ set grounded {
 set rising [dict merge $grounded {slope_low 0.06 slope_high 0.08 tilt 0.1}]
 set falling [dict merge $grounded {slope_low 0.08 slope_high 0.06 tilt -0.1}]
 
-# DC transfer
+# Check the DC transfer
 test bench-1.1 {dc slopes with the steeper half above 5 nA} -body {
     set figures [run_bench dc $rising]
     list [dict get $figures slope_min] [dict get $figures slope_max] [dict get $figures swing]
@@ -97,7 +97,7 @@ test bench-1.4 {dc column level is read at 50 nA} -body {
     near [dict get $figures vcol_min] [expr {1000 * (1.9 - 0.95 * 0.14)}] 0.01
 } -result 1
 
-# Deselected sources, with the selected pixel 3 highest of all
+# Put the selected pixel 3 highest of all, so that a bench that counts it fails.
 test bench-1.5 {dc source room with pixel 0 highest} -body {
     set levels {
         source0 1.3 source1 0.9 source2 1.0 source3 1.7 source4 0.8 source5 0.7
@@ -134,7 +134,7 @@ test bench-1.8 {dc source room with the top dummy highest} -body {
     list [near [dict get $figures source_max] 1450 0.01] [near [dict get $figures source_room] 350 0.01]
 } -result {1 1}
 
-# Bandwidth
+# Measure the bandwidth
 test bench-2.1 {ac finds the 100 kHz pole of 159.155 kOhm and 10 pF} -body {
     set figures [run_bench ac $rising]
     near [dict get $figures f3db] 100.0 1.0
@@ -144,7 +144,7 @@ test bench-2.2 {ac without a pole fails} -body {
     run_bench ac $rising column8_flat
 } -returnCodes error -match glob -result {*bench ac:*}
 
-# Supply and rejection
+# Check supply and rejection
 test bench-3.1 {supply counts the load, the reference, the photocurrents and the pockets} -body {
     set figures [run_bench supply $rising]
 
@@ -168,7 +168,7 @@ test bench-3.3 {psrr of an output on VLOAD is the 10 Hz filter's loss at 1 kHz} 
     near [dict get $figures psrr_1k] $expected 0.01
 } -result 1
 
-# Reach of every pixel
+# Check every pixel's reach
 test bench-4.1 {reach picks the least and greatest pixel, pixel 0 weakest} -body {
     set figures [run_bench reach $rising]
     list [dict get $figures swing_min] [dict get $figures swing_max]
@@ -179,16 +179,16 @@ test bench-4.2 {reach picks the least and greatest pixel, pixel 7 weakest} -body
     list [dict get $figures swing_min] [dict get $figures swing_max]
 } -result {91 189}
 
-# Settling
-# The bright run's 50 ns maximum step reads the 0.47 us figure about 2 % early,
-# so the settle figures are held to 3 %.
+# Check settling
+# Hold the settle figures to 3 %, because the bright run's 50 ns maximum step
+# reads its 0.47 us figure early.
 
-# Settle time in us for a 0.2 V step, counted from the middle of the select ramp
+# Count a 0.2 V step's settle time in us from the middle of the select ramp.
 proc settle_time {tau} {
     expr {0.005 + $tau * log(0.2 / 2e-3)}
 }
 
-# Pull at 500 pA for a time constant in us with the bench's 10 pF
+# Set the stand-in's time constant
 proc settle_shape {tau power} {
     dict create settle_g0 [expr {10e-12 / ($tau * 1e-6)}] settle_power $power
 }
@@ -234,7 +234,7 @@ test bench-5.5 {settle that never ends gives no figure, tau 100 us to bright} -b
         [regexp -line {^settle: .* off at the end of run 1$} $output]
 } -result {0 0 1}
 
-# Count the windows that measured a settle, one last_miss line each
+# Count the measured windows
 proc windows {output} {
     llength [regexp -all -line -inline {^last_miss\s*=} $output]
 }

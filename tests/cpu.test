@@ -26,7 +26,7 @@ proc spit {path text} {
     close $channel
 }
 
-# Lay out case logs as signoff's run folders, with cpu.log as -measure leaves it
+# Lay out the case logs
 proc lay_out {name benches} {
     set folder [file join $::run $name]
     file delete -force $folder
@@ -42,14 +42,14 @@ proc lay_out {name benches} {
     return $folder
 }
 
-# Run the script and return its exit code and output
+# Run bench/cpu.tcl
 proc cpu {args} {
     set code [catch {exec tclsh $::script {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     return [list $code $output]
 }
 
-# Rows of a report as bench {runs mean greatest run total}
+# Parse the report rows
 proc rows {output} {
     set rows {}
     foreach line [split $output \n] {
@@ -60,6 +60,7 @@ proc rows {output} {
     return $rows
 }
 
+# Parse the total line
 proc total {output} {
     if {![regexp -line {^total\s+(\d+)\s+([\d.]+)} $output -> runs seconds]} {
         error "no total line in '$output'"
@@ -67,7 +68,7 @@ proc total {output} {
     return [list $runs $seconds]
 }
 
-# Reading run logs
+# Read run logs
 test cpu-1.1 {one run with a known CPU line} -body {
     set folder [lay_out one {ac cpu_run_4.txt}]
     lassign [cpu $folder] code output
@@ -99,7 +100,7 @@ test cpu-1.4 {a bench left out is named and not counted} -body {
         [regexp -line {^beta\s+1\s+left out} $output] [regexp -line {^total.*beta left out} $output]
 } -result {0 {alpha {1 4.000 4.000 tt_sample_1 4.00}} {1 4.00} 1 1}
 
-# Missing and garbled input
+# Refuse missing and garbled input
 test cpu-2.1 {a log with ngspice's wall times and no CPU line fails and is named} -body {
     set folder [lay_out no_line {alpha {cpu_run_4.txt} beta {cpu_run_2.txt cpu_no_line.txt}}]
     cpu $folder
@@ -148,7 +149,7 @@ test cpu-2.9 {leaving out a bench that is not there fails} -body {
     cpu -skip gamma $folder
 } -match glob -result {1 {cpu: -skip names gamma, which */skip_unknown has no runs of}}
 
-# Measuring runs again
+# Measure runs again
 proc deck_run {folder bench deck} {
     set point [file join $folder spec $bench tt]
     file mkdir $point
@@ -191,7 +192,7 @@ test cpu-3.3 {a folder without signoff's start-up file fails before any run} -bo
     cpu -measure $folder
 } -match glob -result {1 {cpu: there is no */no_spiceinit/spice/.spiceinit, which every run of * reads}}
 
-# One real ngspice run, laid out as signoff leaves it
+# Measure one real run
 test cpu-4.1 {the total of a real run is within a third of the run's own CPU time} -body {
     set folder [file join $run real]
     file delete -force $folder

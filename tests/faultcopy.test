@@ -15,7 +15,7 @@ proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# Reading TOML
+# Read TOML
 test toml-1.1 {a missing file fails and is named} -body {
     ::hipla::toml::read [case nothing_here.toml]
 } -returnCodes error -match glob -result {cannot read */nothing_here.toml: *}
@@ -39,7 +39,7 @@ test toml-1.4 {a missing python3 fails} -setup {
     set env(PATH) $path
 } -returnCodes error -match glob -result {cannot read */column8.toml: *python3*}
 
-# Reading the configuration
+# Read the fault list
 test faultcopy-1.1 {every fault is read, in order, past other tables} -body {
     set faults [::hipla::faultcopy::faults [case two_faults.toml]]
     list [llength $faults] [dict get [lindex $faults 0] name] [dict get [lindex $faults 0] build] \
@@ -63,7 +63,7 @@ test faultcopy-1.5 {a missing configuration fails} -body {
     ::hipla::faultcopy::faults [case nothing_here.toml]
 } -returnCodes error -match glob -result {*cannot read*}
 
-# Building and judging copies
+# Build and judge copies
 set work [file join $root build run faultcopy]
 set build "bin/hipla netlist && make -B layout"
 
@@ -92,7 +92,7 @@ test faultcopy-2.5 {a copy given the configuration by its absolute path reads it
     ::hipla::faultcopy::check $root [file join $root signoff column8.toml] $fault [file join $work own_config]
 } -returnCodes error -match glob -result {*own_config: no report*signoff/nothing_here.limits.toml*}
 
-# Configuration paths
+# Name configuration paths
 test faultcopy-4.1 {a path inside the project is named from the root} -body {
     list [::hipla::faultcopy::relative $root signoff/column8.toml] \
         [::hipla::faultcopy::relative $root [file join $root signoff column8.toml]] \
@@ -116,7 +116,7 @@ test faultcopy-4.5 {the command refuses a configuration outside the project befo
     list $code $output
 } -match glob -result {1 {hipla: fault-copies: /tmp/column8.toml is outside the project at *}}
 
-# Judging reports
+# Judge reports
 test faultcopy-3.1 {a report with DRC and LVS passing passes} -body {
     ::hipla::faultcopy::judge [case report_pass.json] sample
 } -result {sample: drc and lvs pass on the patched copy}

@@ -20,12 +20,12 @@ proc case_table {name} {
     ::hipla::gmid::read_table [file join $::cases $name]
 }
 
-# Relative agreement within a tolerance
+# Compare within a relative tolerance
 proc near {value expected {tolerance 1e-6}} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Compare every named quantity of a point with its hand value
+# Compare with hand values
 proc check_point {point expected} {
     set wrong {}
     dict for {name value} $expected {
@@ -40,7 +40,7 @@ proc good_set {} {
     ::hipla::gmid::load nfet_01v8 good $::cases {{1 0.5} {1 1}}
 }
 
-# Empty run folder for one test
+# Empty a test's run folder
 proc fresh {name} {
     set folder [file join $::run $name]
     file delete -force $folder
@@ -48,8 +48,9 @@ proc fresh {name} {
     return $folder
 }
 
-# Copy of the good W = 1 um, L = 1 um case table at another size and corner,
-# with the currents and conductances per um times a factor
+# Copy the good table
+# The copy has another size and corner, and its currents and conductances per
+# um are scaled by a factor.
 proc scaled_table {folder corner width length factor} {
     set lines [split [string trimright [::hipla::spice::slurp \
         [file join $::cases gmid_nfet_01v8_good_w1_l1.txt]] \n] \n]
@@ -72,7 +73,7 @@ proc scaled_table {folder corner width length factor} {
     return $path
 }
 
-# Table reading
+# Read tables
 test gmid-1.1 {a good case table reads with its grid and title fields} -body {
     set table [case_table gmid_nfet_01v8_good_w1_l0.5.txt]
     puts "gmid: case table axes [dict get $table axes]"
@@ -144,7 +145,7 @@ test gmid-1.20 {a table whose title gives another width than its name fails} -bo
     ::hipla::gmid::load nfet_01v8 good $folder {{2 1}}
 } -returnCodes error -match glob -result {*gmid_nfet_01v8_good_w2_l1.txt holds w 1, not 2}
 
-# Sweep data from ngspice
+# Read sweep data
 test gmid-1.15 {a wrdata file reads into names and rows} -body {
     set data [::hipla::spice::read_data [file join $cases gmid_sweep_good.data]]
     list [llength [dict get $data names]] [dict get $data rows]
@@ -161,7 +162,7 @@ foreach {number name pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
-# Interpolation against hand values from the case tables
+# Interpolate against hand values
 test gmid-2.1 {a grid point returns the table row} -body {
     set point [::hipla::gmid::point [good_set] nfet_01v8 good 1 1 0.5 0.6 0.3]
     puts "gmid: grid point $point"
@@ -192,8 +193,9 @@ test gmid-2.4 {a sign change between gate points falls back to a straight line} 
     check_point $point {cgd 1e-17}
 } -result match
 
-# The case tables carry four times the current per um at L = 0.5 um as at 1 um,
-# so the current times L changes by half between them
+# Refuse an unscaled length
+# The case tables carry four times the current per um at L = 0.5 um as at
+# 1 um, so the current times L changes by half between them.
 test gmid-2.5 {a length between two tables whose current does not scale as 1/L is refused} -body {
     set set [::hipla::gmid::load nfet_01v8 good $cases [list [list 1 [expr {sqrt(0.5)}]]]]
     ::hipla::gmid::point $set nfet_01v8 good 1 [expr {sqrt(0.5)}] 0.5 0.3 0
@@ -224,7 +226,7 @@ test gmid-2.9 {an unknown quantity fails} -body {
     ::hipla::gmid::point [good_set] nfet_01v8 good 1 1 0.5 0.3 0 {id gain}
 } -returnCodes error -result {gmid: no quantity 'gain' in the tables}
 
-# Points outside the tables
+# Refuse points outside the tables
 foreach {number label arguments pattern} {
     1 {L just below the shortest}   {1 0.49 0.5 0.3 0}    {gmid: nfet_01v8 at W 1 L 0.49 um was not loaded at good}
     2 {L just above the longest}    {1 1.01 0.5 0.3 0}    {gmid: nfet_01v8 at W 1 L 1.01 um was not loaded at good}
@@ -266,7 +268,7 @@ foreach {number label size} {
     } -returnCodes error -match glob -result "gmid: nfet_01v8 at W [lindex $size 0] L [lindex $size 1] um has no table at good and lies outside the tables' sizes*never extrapolated"
 }
 
-# Span of the tables at tt in a folder, as the refusal of a size outside them gives it
+# Give the tables' span
 proc table_span {folder} {
     set nodes [::hipla::gmid::nodes nfet_01v8 tt $folder]
     set widths [lsort -real [lmap node $nodes {lindex $node 0}]]
@@ -274,14 +276,14 @@ proc table_span {folder} {
     return "W [lindex $widths 0] to [lindex $widths end], L [lindex $lengths 0] to [lindex $lengths end] um"
 }
 
-# The keeper's 8 um is the last length node of the committed tables
+# Refuse a keeper past 8 um
 test gmid-3.18 {a keeper just past the last length node is refused, not extrapolated} -body {
     list [dict size [dict get [::hipla::gmid::load nfet_01v8 tt $tables {{0.42 8}}] tables]] \
         [catch {::hipla::gmid::load nfet_01v8 tt $tables {{0.42 8.5}}} message] $message
 } -result [list 1 1 "gmid: nfet_01v8 at W 0.42 L 8.5 um has no table at tt and lies outside the tables' sizes\
     ([table_span $tables]), which are never extrapolated"]
 
-# Leave out the follower's table, a node of the size grid, so no lookup stands in
+# Leave out the follower's table
 set follower_size [::hipla::gmid::size_key [dict get $params follower w] [dict get $params follower l]]
 test gmid-3.19 {a missing committed table fails naming the device, the size and make tables} -body {
     set folder [fresh missing_committed]
@@ -294,8 +296,7 @@ test gmid-3.19 {a missing committed table fails naming the device, the size and 
 } -returnCodes error -match glob -result "gmid: no table of nfet_01v8 at W [lindex $follower_size 0] L [lindex $follower_size 1] um at tt,\
     *[::hipla::gmid::file_name nfet_01v8 tt {*}$follower_size] is missing (make tables builds it*"
 
-# Lookups off the tables: current per um 4.9 % and 5.1 % apart in width, and
-# current times L 4.9 % and 5.1 % apart in length
+# Look up around 5 %
 proc scaling_set {name nodes size} {
     set folder [fresh $name]
     foreach node $nodes {
@@ -347,8 +348,7 @@ test gmid-6.6 {a size between tables with one corner table missing fails naming 
     ::hipla::gmid::load nfet_01v8 corner3 $folder {{1.5 1.5}}
 } -returnCodes error -match glob -result {gmid: no table of nfet_01v8 at W 1.5 L 1.5 um at corner3, *gmid_nfet_01v8_corner3_w1.5_l1.5.txt is missing and so is *gmid_nfet_01v8_corner3_w2_l2.txt around it*}
 
-# Table names and the build lists
-# The list starts with the load at tt and ends with the mirror at ss_hot_t60
+# Name tables and build lists
 test gmid-4.1 {the committed sizes give 45 tables, five sizes at nine corner points} -body {
     set names [::hipla::gmid::committed $params]
     puts "gmid: [llength $names] tables, first [lindex $names 0], last [lindex $names end]"
@@ -419,7 +419,7 @@ test gmid-4.9 {the least size is a valid name} -body {
     ::hipla::gmid::parse_name build/tables/gmid_pfet_01v8_ss_hot_w0.42_l0.15.txt
 } -result {pfet_01v8 ss_hot 0.42 0.15}
 
-# Second method: table points against single ngspice operating points at tt
+# Check tables against ngspice
 proc operating_point {device width length vgs vds vsb} {
     set sign [dict get $::hipla::gmid::polarity $device]
     set spec [::hipla::spec::read [file join $::root signoff column8.limits.toml]]
@@ -435,7 +435,7 @@ proc operating_point {device width length vgs vds vsb} {
     return [::hipla::spice::run $folder [join $lines \n] {id gm}]
 }
 
-# Compare the table and ngspice in I_D and g_m and return the worst error in percent
+# Find the worst error
 proc compare {set device width length vgs vds vsb} {
     set table [::hipla::gmid::point $set $device tt $width $length $vgs $vds $vsb]
     set simulated [operating_point $device $width $length $vgs $vds $vsb]
@@ -451,11 +451,10 @@ proc compare {set device width length vgs vds vsb} {
     return $worst
 }
 
-# The bias lies between table nodes on all but the body axis, at the follower's
-# operating point at tt (V_GS near 0.643 V, V_DS 1.15 to 1.28 V, body on the
-# source). The log blend over a 10 mV gate step and a 0.3 V drain step stays
-# well under 1 % in moderate inversion, so 3 % still catches the 12 to 18 % of
-# a table scaled from W = 1 um, let alone a factor of two.
+# Check the follower's point
+# The bias lies between table nodes on all but the body axis. The 3 % limit is
+# well above the blend's error and well below that of a table scaled from
+# another width.
 test gmid-5.1 {the follower's committed table agrees with an ngspice operating point within 3 %} -body {
     lassign [dict get $params follower] - width - length
     set set [::hipla::gmid::load nfet_01v8 tt $tables [list [list $width $length]]]
@@ -464,8 +463,8 @@ test gmid-5.1 {the follower's committed table agrees with an ngspice operating p
     expr {$worst <= 3}
 } -result 1
 
-# The pfet's current per um falls by half or more from W = 1 to 2 um, so it is
-# read only from a table at its own size.
+# Build the pfet's own table
+# Its current per um moves too far between widths for a lookup.
 test gmid-5.2 {a pfet table built at its own size agrees with ngspice within 3 %} -body {
     set path [file join $run tables [::hipla::gmid::file_name pfet_01v8 tt 2 0.5]]
     set result [::hipla::gmid::build $path [file join $run runs]]
@@ -489,5 +488,120 @@ test gmid-5.3 {a built table names its generator, its size and holds the full gr
     list [string match "# hipla::gmid 0.1 table device=pfet_01v8 corner=tt *" $first] \
         [dict get $table width] [dict get $table length] [lmap axis [dict get $table axes] {llength $axis}]
 } -result {1 2 0.5 {181 10 7}}
+
+# Check the read caches
+# Count a command's calls
+proc calls {command script} {
+    set ::calls 0
+    set counter [list apply {args {incr ::calls}}]
+    trace add execution $command enter $counter
+    try {
+        uplevel 1 $script
+    } finally {
+        trace remove execution $command enter $counter
+    }
+    return $::calls
+}
+
+# Wait for a file to settle
+proc settle {path} {
+    puts "gmid: waiting for [file tail $path] to settle"
+    file stat $path status
+    while {[clock seconds] - $status(ctime) < $::hipla::kit::settle} {
+        after 200
+    }
+}
+
+# Move V_th in place
+proc moved_table {path} {
+    set text [::hipla::spice::slurp $path]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {" 0.68 " " 0.69 "} $text]
+    close $channel
+}
+
+test gmid-7.1 {a second read of a settled table gives the same value without parsing it again} -body {
+    set path [scaled_table [fresh cache_read] cache 1 1 1.0]
+    settle $path
+    set count [calls ::hipla::gmid::parse_table {
+        set first [::hipla::gmid::read_table $path]
+        set second [::hipla::gmid::read_table $path]
+    }]
+    list $count [expr {$first eq $second}]
+} -result {1 1}
+
+test gmid-7.2 {a table changed within the settling time is parsed on every read} -body {
+    set path [scaled_table [fresh cache_fresh] cache 1 1 1.0]
+    calls ::hipla::gmid::parse_table {
+        ::hipla::gmid::read_table $path
+        ::hipla::gmid::read_table $path
+    }
+} -result 2
+
+test gmid-7.3 {a table rewritten at the same size with its old time is parsed again} -body {
+    set path [scaled_table [fresh cache_rewrite] cache 1 1 1.0]
+    settle $path
+    set count [calls ::hipla::gmid::parse_table {
+        set before [lindex [dict get [::hipla::gmid::read_table $path] data vth] 0]
+        set size [file size $path]
+        set time [file mtime $path]
+        moved_table $path
+        file mtime $path $time
+        settle $path
+        set after [lindex [dict get [::hipla::gmid::read_table $path] data vth] 0]
+    }]
+    list $count [expr {[file size $path] == $size}] $before $after
+} -result {2 1 0.68 0.69}
+
+test gmid-7.4 {a table that fails to read is not kept, and reads once put right} -body {
+    set folder [fresh cache_garbled]
+    set path [file join $folder gmid_nfet_01v8_good_w1_l1.txt]
+    file copy [file join $cases gmid_nfet_01v8_garbled_w1_l1.txt] $path
+    settle $path
+    set count [calls ::hipla::gmid::parse_table {
+        set first [catch {::hipla::gmid::read_table $path} message]
+        set second [catch {::hipla::gmid::read_table $path}]
+        file copy -force [file join $cases gmid_nfet_01v8_good_w1_l1.txt] $path
+        set third [catch {::hipla::gmid::read_table $path}]
+    }]
+    list $count $first $second $third [string match {*line 8 of *is not 12 numbers*} $message]
+} -result {3 1 1 0 1}
+
+test gmid-7.5 {a load is kept until its folder or one of its tables changes} -body {
+    set folder [fresh cache_load]
+    set path [scaled_table $folder loads 1 1 1.0]
+    scaled_table $folder loads 1 0.5 1.0
+    settle $folder
+    set counts {}
+    lappend counts [calls ::hipla::gmid::load_tables {
+        set first [::hipla::gmid::load nfet_01v8 loads $folder {{1 1}}]
+        set second [::hipla::gmid::load nfet_01v8 loads $folder {{1 1}}]
+    }]
+
+    # Add a table, then rewrite
+    scaled_table $folder loads 2 1 1.0
+    settle $folder
+    lappend counts [calls ::hipla::gmid::load_tables {
+        set third [::hipla::gmid::load nfet_01v8 loads $folder {{1 1}}]
+    }]
+    scaled_table $folder loads 1 1 1.1
+    settle $path
+    lappend counts [calls ::hipla::gmid::load_tables {
+        set fourth [::hipla::gmid::load nfet_01v8 loads $folder {{1 1}}]
+    }]
+    set current [lmap set [list $first $third $fourth] {
+        format %.4g [lindex [dict get $set tables {1 1} data id] 0]
+    }]
+    list $counts [expr {$first eq $second}] $current
+} -result {{1 1 1} 1 {2.5e-09 2.5e-09 2.75e-09}}
+
+test gmid-7.6 {a load that fails is not kept} -body {
+    set folder [fresh cache_missing]
+    settle $folder
+    calls ::hipla::gmid::load_tables {
+        catch {::hipla::gmid::load nfet_01v8 loads $folder {{1 1}}}
+        catch {::hipla::gmid::load nfet_01v8 loads $folder {{1 1}}}
+    }
+} -result 2
 
 cleanupTests

@@ -31,7 +31,7 @@ proc case {name} {
     return [file join $::folder $name]
 }
 
-# Run the check and return its exit status and output
+# Run the check
 proc guard {args} {
     puts "guard-ring: check_guard_ring.py [lmap word $args {file tail $word}]"
     if {$::python eq {}} {
@@ -49,7 +49,7 @@ proc guard {args} {
     return [list 0 $output]
 }
 
-# Keep the per-diode lines as {holder place verdict}
+# Keep the diode lines
 proc diodes {output} {
     set found {}
     foreach line [split $output \n] {
@@ -64,7 +64,7 @@ proc verdicts {output} {
     lmap diode [diodes $output] {lindex $diode 2}
 }
 
-# Write a copy of the kit's layer map with one change
+# Copy and edit the map
 proc map_copy {name from to} {
     set text [slurp $::kit_map]
     set count [regsub -all -- $from $text $to text]
@@ -76,7 +76,7 @@ proc map_copy {name from to} {
     return $path
 }
 
-# Tools and cases
+# Check the tools and cases
 test guard-1.1 {PYTHON_EXE is set and imports klayout} -body {
     if {$python eq {}} {
         error "PYTHON_EXE is not set"
@@ -93,7 +93,7 @@ test guard-1.2 {the drawing script writes every case into build/guard_ring} -bod
     no_ring.gds ntap_ring.gds column_ring0_open.gds column_ring7_open.gds no_diode.gds
     no_gnd_label.gds two_tops.gds label_off_metal.gds garbled.gds cif_named.gds truncated.gds}]
 
-# Passing layouts
+# Pass good layouts
 test guard-2.1 {a good pixel passes at the place it was drawn} -body {
     guard [case good_pixel.gds]
 } -result [list 0 [join [list \
@@ -139,7 +139,7 @@ test guard-2.7 {a file with two top cells passes with the cell named} -body {
     list $status [verdicts $output]
 } -result {0 pass}
 
-# Faults one grid step past each limit
+# Fail one step past each limit
 test guard-3.1 {a ring with a 0.005 um gap is open} -body {
     guard [case gap_ring.gds]
 } -result [list 1 [join [list \
@@ -215,7 +215,7 @@ test guard-3.11 {a failing file among passing ones fails the run} -body {
         [llength [regexp -all -inline -line {: FAIL$} $output]]
 } -result {1 2 1}
 
-# Layouts that hold nothing to judge or can't be read
+# Fail empty and unreadable files
 test guard-4.1 {a GDS with no photodiode fails} -body {
     guard [case no_diode.gds]
 } -result [list 1 "[case no_diode.gds] (no_diode): 0 photodiodes, 0 pass, 0 fail, no photodiode: FAIL"]
@@ -264,7 +264,7 @@ test guard-4.11 {no file at all fails} -body {
     lindex [guard] 0
 } -result 2
 
-# Layer map
+# Check the layer map
 test guard-5.1 {a missing map fails} -body {
     guard --map [case nothing_here.lyp] [case good_pixel.gds]
 } -result [list 2 "guard-ring: no layer map at [case nothing_here.lyp]"]

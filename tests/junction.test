@@ -14,11 +14,11 @@ set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $pdk sky130A]
 set run [file join $root build run junction]
 
-# Photodiode of the committed design
+# Size the committed photodiode
 set area 400.0
 set perim 80.0
 
-# Follower pocket of the committed design
+# Size the committed pocket
 set pocket_area 19.2
 set pocket_perim 18.4
 
@@ -32,7 +32,7 @@ proc slurp {path} {
     return $text
 }
 
-# Find a parameter assignment in SPICE text
+# Find a SPICE parameter
 proc spice_param {text name} {
     set pattern [format {^(?:\.param|\+)\s*%s\s*=\s*(\{[^\}]*\}|\S+)} $name]
     if {![regexp -line $pattern $text -> expression]} {
@@ -41,7 +41,7 @@ proc spice_param {text name} {
     return [string trim $expression "{}"]
 }
 
-# Evaluate a model expression once its names are known
+# Evaluate a known expression
 proc spice_value {expression values} {
     dict for {name value} $values {
         regsub -all "\\m$name\\M" $expression $value expression
@@ -52,11 +52,11 @@ proc spice_value {expression values} {
     return [expr double($expression)]
 }
 
-# Read the pw2nd junction parameters from the kit
+# Read pw2nd by hand
 proc junction_parameters {kit} {
     set continuous [file join $kit libs.tech combined continuous]
 
-    # Corner value at tt with the Monte Carlo terms off
+    # Take tt, Monte Carlo off
     set fet [slurp [file join $continuous parameters_fet_tt.spice]]
     set values [dict create corner_factor 1]
     dict set values sw_nsd_pw_cj [spice_value [spice_param $fet sw_nsd_pw_cj] $values]
@@ -65,7 +65,7 @@ proc junction_parameters {kit} {
     dict set values sw_func_nsd_pw_cj \
         [spice_value [spice_param $global sw_func_nsd_pw_cj] $values]
 
-    # Cut out the pw2nd model so the lookalike diodes are not read
+    # Cut out pw2nd alone
     set diodes [slurp [file join $continuous models_diodes.spice]]
     if {![regexp {\n\.subckt\s+sky130_fd_pr__diode_pw2nd_05v5\s.*?\n\.ends} $diodes model]} {
         error "junction: no sky130_fd_pr__diode_pw2nd_05v5 model"
@@ -77,7 +77,7 @@ proc junction_parameters {kit} {
     return $result
 }
 
-# Depletion capacitance in F at a reverse bias in V
+# Work out C by hand
 proc hand_capacitance {junction area perim bias} {
     dict with junction {
         return [expr {$cj * $area / (1 + $bias / $pb) ** $mj
@@ -85,7 +85,7 @@ proc hand_capacitance {junction area perim bias} {
     }
 }
 
-# Simulate the diode alone and take C from the AC current
+# Simulate C in ngspice
 proc simulated_capacitance {kit run area perim bias} {
     set frequency 1e3
     set vac 1.0
@@ -133,7 +133,7 @@ proc femto {value} {
     format "%.1f fF" [expr {$value * 1e15}]
 }
 
-# Hand figures
+# Check hand figures
 test junction-1.1 {hand C_PD at 0 V is about 543 fF} -body {
     set capacitance [hand_capacitance [junction_parameters $kit] $area $perim 0.0]
     puts "junction: hand C_PD at 0 V = [femto $capacitance]"
@@ -150,7 +150,7 @@ test junction-1.3 {a missing kit fails} -body {
     junction_parameters [file join $pdk nokit]
 } -returnCodes error -match glob -result {*cannot read*nokit*}
 
-# Simulated figure
+# Check the simulated figure
 test junction-2.1 {simulated C_PD at 1 V matches the hand figure} -body {
     set hand [hand_capacitance [junction_parameters $kit] $area $perim 1.0]
     set simulated [simulated_capacitance $kit $run $area $perim 1.0]
@@ -158,11 +158,11 @@ test junction-2.1 {simulated C_PD at 1 V matches the hand figure} -body {
     within $simulated $hand 0.05
 } -result 1
 
-# Parameters of the diode card in one kit subcircuit, with corner values
+# Read a card by hand
 proc kit_card {kit corner subckt} {
     set continuous [file join $kit libs.tech combined continuous]
 
-    # Corner values with the Monte Carlo terms off
+    # Take the corner, Monte Carlo off
     set fet [slurp [file join $continuous parameters_fet_$corner.spice]]
     set global [slurp [file join $continuous models_global.spice]]
     set values [dict create corner_factor 1]
@@ -173,7 +173,7 @@ proc kit_card {kit corner subckt} {
         dict set values $name [spice_value [spice_param $global $name] $values]
     }
 
-    # Cut out the subcircuit up to its own .ends line
+    # Cut at its .ends
     set diodes [slurp [file join $continuous models_diodes.spice]]
     if {![regexp -indices [format {\n\.subckt\s+%s\s} $subckt] $diodes start]} {
         error "junction: no $subckt model"
@@ -200,12 +200,12 @@ proc kit_card {kit corner subckt} {
     return $result
 }
 
-# Parameter names in the order of a written card
+# List a written card's names
 proc card_names {text} {
     lmap {-> name} [regexp -all -inline -line {^\+\s*(\w+)\s*=} $text] {set name}
 }
 
-# Reverse saturation current in A at a temperature in C
+# Work out the saturation current
 # The card gives no ns, so ngspice scales the sidewall current with an
 # emission coefficient of 1 and puts it on the bottom junction's law.
 proc hand_saturation {card area perim celsius} {
@@ -220,7 +220,7 @@ proc hand_saturation {card area perim celsius} {
     return [expr {$bottom + $side}]
 }
 
-# Depletion capacitance in F at a reverse bias and a temperature in C
+# Work out the pocket's C
 # With tlevc 1, ngspice moves cj, cjsw, pb and php from 27 C, not from tref.
 proc hand_pocket_capacitance {card area perim bias celsius} {
     foreach name {cj mj pb cjsw mjsw php cta ctp tpb tphp} {
@@ -232,7 +232,7 @@ proc hand_pocket_capacitance {card area perim bias celsius} {
     return [expr {$bottom + $side}]
 }
 
-# Run a deck in the pocket folder and return its printed values
+# Run a pocket deck
 proc run_pocket_deck {kit name lines} {
     set folder [file join $::root build run pocket]
     file mkdir $folder
@@ -275,7 +275,7 @@ proc fine_femto {value} {
 set library [file join $kit libs.tech combined sky130.lib.spice]
 set pocket_subckt sky130_fd_pr__model__parasitic__diode_pw2dn
 
-# Pocket card
+# Write the pocket card
 test junction-3.1 {the pocket card is the kit's pw2dn card without rs} -body {
     set kit_names [dict keys [kit_card $kit tt $pocket_subckt]]
     set written [card_names [::hipla::junction::pocket_model $kit]]
@@ -287,7 +287,7 @@ test junction-3.2 {the pocket card opens with the hipla_pocket diode model} -bod
     lindex [split [::hipla::junction::pocket_model $kit] \n] 0
 } -result {.model hipla_pocket d}
 
-# Simulated pocket at 85 C, the tt corner and 1 V reverse bias
+# Simulate the pocket at 85 C
 # Every figure is read at gmin 1e-15, because the default gmin of 1e-12 puts
 # 1 pA across the junction at 1 V, more than the junction's own current.
 test junction-4.1 {pocket reverse current at 1 V and 85 C matches the hand figure} -body {
@@ -317,7 +317,7 @@ test junction-4.2 {pocket capacitance at 1 V and 85 C matches the hand figure} -
     within $simulated $hand 0.02
 } -result 1
 
-# Floating pocket, 24 pA into the p-well and the deep n-well at 1.8 V
+# Float the pocket
 test junction-4.3 {a floating node holds near 0 V on the kit's pw2dn, above 1.8 V on hipla_pocket} -body {
     set injected 24e-12
     set values [run_pocket_deck $kit floating [list \
@@ -330,7 +330,7 @@ test junction-4.3 {a floating node holds near 0 V on the kit's pw2dn, above 1.8 
         ".control" "op" "let kit_node = v(KIT)" "let own_node = v(OWN)" \
         "print kit_node own_node" ".endc"]]
 
-    # Forward drop that passes the injected current at 85 C
+    # Work out the forward drop
     set card [kit_card $kit ss $pocket_subckt]
     set saturation [hand_saturation $card $pocket_area $pocket_perim 85.0]
     set thermal [expr {8.617333e-5 * (85.0 + 273.15)}]
@@ -341,7 +341,7 @@ test junction-4.3 {a floating node holds near 0 V on the kit's pw2dn, above 1.8 
     list [expr {abs($kit_node) < 0.01}] [expr {$own_node > 1.8}] [expr {abs($own_node - $hand) < 0.005}]
 } -result {1 1 1}
 
-# Bad kits
+# Refuse bad kits
 proc case_kit {name} {
     file join $::root tests cases $name
 }
@@ -377,5 +377,76 @@ test junction-5.7 {a pocket card without tref fails} -body {
 test junction-5.8 {a complete small kit gives its card without rs} -body {
     card_names [::hipla::junction::pocket_model [case_kit kit_complete]]
 } -result {level tlevc cj mj pb cjsw mjsw php cta ctp tpb tphp js jsw n eg xti tref}
+
+# Check the read cache
+package require hipla::spec
+set tt [::hipla::spec::corner [::hipla::spec::read [file join $root signoff column8.limits.toml]] tt]
+set cache_run [file join $root build run junction_cache]
+
+# Count a command's calls
+proc calls {command script} {
+    set ::calls 0
+    set counter [list apply {args {incr ::calls}}]
+    trace add execution $command enter $counter
+    try {
+        uplevel 1 $script
+    } finally {
+        trace remove execution $command enter $counter
+    }
+    return $::calls
+}
+
+# Wait for a file to settle
+proc settle {path} {
+    puts "junction: waiting for [file tail $path] to settle"
+    file stat $path status
+    while {[clock seconds] - $status(ctime) < $::hipla::kit::settle} {
+        after 200
+    }
+}
+
+test junction-6.1 {a second read of a diode gives the same parameters without reading the kit again} -body {
+    array unset ::hipla::junction::answers
+    set count [calls ::hipla::junction::read_parameters {
+        set first [::hipla::junction::parameters $kit $tt pw2nd]
+        set second [::hipla::junction::parameters $kit $tt pw2nd]
+    }]
+    list $count [expr {$first eq $second}]
+} -result {1 1}
+
+test junction-6.2 {a kit file rewritten at the same size with its old time is read again} -body {
+    file delete -force $cache_run
+    file mkdir $cache_run
+    set path [file join $cache_run models_diodes.spice]
+    file copy [::hipla::junction::models_file $kit] $path
+    settle $path
+    set files [dict create diodes $path]
+    set count [calls ::hipla::junction::read_parameters {
+        set before [dict get [::hipla::junction::parameters $kit $tt pw2nd $files] parameters mj]
+        set size [file size $path]
+        set time [file mtime $path]
+
+        # Move mj, time put back
+        set text [slurp $path]
+        set at [string first "mj = 0.44" $text [string first "sky130_fd_pr__diode_pw2nd_05v5 a c" $text]]
+        set channel [open $path w]
+        puts -nonewline $channel [string replace $text $at [expr {$at + 8}] "mj = 0.45"]
+        close $channel
+        file mtime $path $time
+        settle $path
+        set after [dict get [::hipla::junction::parameters $kit $tt pw2nd $files] parameters mj]
+    }]
+    list $count [expr {[file size $path] == $size}] $before $after
+} -result {2 1 0.44 0.45}
+
+test junction-6.3 {a read that fails is not kept} -body {
+    set files [dict create diodes [file join $root tests cases junction_no_mj.spice]]
+    set count [calls ::hipla::junction::read_parameters {
+        foreach step {1 2} {
+            catch {::hipla::junction::parameters $kit $tt pw2nd $files} message
+        }
+    }]
+    list $count $message
+} -match glob -result {2 {junction: sky130_fd_pr__diode_pw2nd_05v5 in *junction_no_mj.spice has no mj}}
 
 cleanupTests

@@ -1,4 +1,4 @@
-# Kit reader tests: junctions, corners, limits and ngspice runs
+# Kit reader tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hipla::junction
+package require hipla::expr
 package require hipla::spec
 package require hipla::spice
 
@@ -20,7 +21,7 @@ set tt [::hipla::spec::corner $spec tt]
 set ss_hot [::hipla::spec::corner $spec ss_hot]
 set continuous [file join $kit libs.tech combined continuous]
 
-# Junctions of the committed design: photodiode and follower pocket, in um2 and um
+# Size the committed junctions
 set geometry {pw2nd {400.0 80.0} pw2dn {19.2 18.4}}
 
 proc slurp {path} {
@@ -34,7 +35,7 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Corner value of a kit parameter written as {base+corner_factor*shift}
+# Read a corner value by hand
 proc corner_value {path name} {
     set pattern [format {(?n)^\.param\s+%s\s*=\s*\{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}} $name]
     if {![regexp $pattern [slurp $path] -> base shift]} {
@@ -43,7 +44,7 @@ proc corner_value {path name} {
     return [expr {$base + $shift}]
 }
 
-# Run bin/hipla and return its exit code and output
+# Run bin/hipla
 proc hipla {args} {
     set status [catch {exec [info nameofexecutable] [file join $::root bin hipla] {*}$args 2>@1} output options]
     if {$status} {
@@ -73,7 +74,7 @@ proc pico {value} {
     format "%.5g pA" [expr {$value * 1e12}]
 }
 
-# Junction reader
+# Read junctions
 test kitread-1.1 {pw2nd card at tt} -body {
     set values [dict get [::hipla::junction::parameters $kit $tt pw2nd] parameters]
     lmap name {cj mj pb cjsw mjsw php tlevc tref} {format %g [dict get $values $name]}
@@ -131,7 +132,7 @@ test kitread-1.9 {the pocket is read through its short name and in full} -body {
         eq [::hipla::junction::parameters $kit $tt sky130_fd_pr__model__parasitic__diode_pw2dn]}
 } -result 1
 
-# Second method: each diode alone in ngspice
+# Check each diode alone
 set measured {}
 foreach {diode size} $geometry {
     lassign $size area perim
@@ -155,7 +156,7 @@ foreach {diode size} $geometry {
     }
 }
 
-# Kits, limits and corners that must be refused
+# Refuse bad kits and corners
 test kitread-3.1 {an empty PDK_ROOT has no kit} -setup {
     set empty [file join $run empty_pdk]
     file delete -force $empty
@@ -268,58 +269,7 @@ test kitread-3.20 {the command line refuses a forward bias} -body {
     hipla junction pw2nd -1 27 tt
 } -result {1 {hipla: junction: the reverse bias must not be negative (-1 V)}}
 
-# Expressions
-proc value_of {text {scope {{}}}} {
-    ::hipla::junction::evaluate [::hipla::junction::expression $scope $text test:1 value]
-}
-
-test kitread-6.1 {operators, powers and scale suffixes} -body {
-    lmap text {{2 * 3 ** 2 - 4 / 8} {1u * 1meg} {-(2 + 1)} {25mil / 25.4} {3.3e-3k}} {
-        format %.6g [value_of $text]
-    }
-} -result {17.5 1 -3 2.5e-05 3.3}
-
-test kitread-6.2 {functions and names from outer layers} -body {
-    value_of {max(a, 2) + sqrt(b) + log(exp(1))} [list {a {1 test:2}} {b {16 test:3}}]
-} -result 7.0
-
-test kitread-6.3 {an inner name hides an outer one, and an outer value sees only its own layer} -body {
-    value_of {a + c} [list {a {1 test:2}} {a {10 test:3} c {a test:4}}]
-} -result 11.0
-
-test kitread-6.4 {draws have their own spread and one draw serves every use of its parameter} -body {
-    set scope [list {x {{agauss(1, 0.2, 2)} test:2} y {{gauss(2, 0.1, 1)} test:3}}]
-    lmap text {x y {x - x}} {
-        lmap value [::hipla::junction::spread [::hipla::junction::expression $scope $text test:1 value]] {
-            format %.6g $value
-        }
-    }
-} -result {{1 0.1} {2 0.2} {0 0}}
-
-test kitread-6.5 {a draw inside a curve is refused} -body {
-    ::hipla::junction::spread [::hipla::junction::expression {{}} {exp(agauss(0, 1, 1))} test:1 value]
-} -returnCodes error -match glob -result {junction: * is not linear in the draw value:1}
-
-test kitread-6.6 {unknown names, functions and suffixes fail} -body {
-    lmap text {{a + 1} {erf(1)} {3x} {1 +} {2 $ 3}} {
-        catch {value_of $text} message
-        set message
-    }
-} -result {{junction: no parameter a, which value at test:1 needs} {junction: unknown function erf in 'erf(1)' at test:1} {junction: cannot read the number '3x' in '3x' at test:1} {junction: cannot read '1 +' at test:1} {junction: cannot read '$ 3' in '2 $ 3' at test:1}}
-
-test kitread-6.7 {a parameter that refers to itself fails} -body {
-    value_of a [list {a {{b + 1} test:2} b {{a * 2} test:3}}]
-} -returnCodes error -result {junction: a depends on itself}
-
-test kitread-6.8 {a value that depends on a node voltage fails} -body {
-    value_of {2 * v(a, b)}
-} -returnCodes error -result {junction: value at test:1 depends on a node voltage or current}
-
-test kitread-6.9 {a domain error fails} -body {
-    value_of {sqrt(-1)}
-} -returnCodes error -match glob -result {junction: cannot evaluate sqrt((-1.0)) (domain error*}
-
-# Resistor corners through kit::corner_lines
+# Check resistor corners
 # Two lengths in one run cancel the heads, and the body difference must equal
 # the kit's rbody0 difference for the corner's own res file. ngspice leaves the
 # body's temperature coefficients off, because the body's value depends on its
@@ -336,13 +286,13 @@ proc body_step {folder kit corner loaded} {
 
     set expected 0.0
     foreach {length sign} {20 1 10 -1} {
-        set value [::hipla::junction::subckt_value $kit $corner resistors \
+        set value [::hipla::expr::subckt_value $kit $corner resistors \
             sky130_fd_pr__res_xhigh_po rbody0 [list w 0.35 l $length]]
         set expected [expr {$expected + $sign * $value}]
     }
-    set sheet [dict get [::hipla::junction::globals $kit $corner] sw_sky130_fd_pr__res_xhigh_po_rs]
-    set sheet [::hipla::junction::evaluate [::hipla::junction::expression \
-        [list [::hipla::junction::globals $kit $corner]] {*}$sheet rs]]
+    set sheet [dict get [::hipla::expr::globals $kit $corner] sw_sky130_fd_pr__res_xhigh_po_rs]
+    set sheet [::hipla::expr::evaluate [::hipla::expr::expression \
+        [list [::hipla::expr::globals $kit $corner]] {*}$sheet rs]]
     return [dict create simulated $simulated expected $expected sheet $sheet \
         read [expr {$sheet * $simulated / $expected}]]
 }
@@ -371,7 +321,7 @@ test kitread-4.3 {a corner that loads the nominal resistor files at ss_hot is ca
     within $simulated $expected 1e-3
 } -result 0
 
-# ngspice runner
+# Run ngspice
 proc deck_case {name} {
     slurp [file join $::cases $name]
 }
@@ -395,5 +345,78 @@ test kitread-5.4 {a good deck gives its figure} -body {
 test kitread-5.5 {a deck without a control block fails} -body {
     ::hipla::spice::run [file join $run spice_no_control] "* no control\nV1 a 0 1\n.end\n"
 } -returnCodes error -match glob -result {spice: the deck for * has no .control block}
+
+# Stamp and keep reads
+# Write a file in the run folder
+proc scratch {name text} {
+    file mkdir $::run
+    set path [file join $::run $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc change_time {path} {
+    file stat $path status
+    return $status(ctime)
+}
+
+# Wait for a file to settle
+proc settle {path} {
+    puts "kitread: waiting for [file tail $path] to settle"
+    while {[clock seconds] - [change_time $path] < $::hipla::kit::settle} {
+        after 200
+    }
+    return $path
+}
+
+test kitread-7.1 {a file is stamped once it is settle seconds old and not a second sooner} -body {
+    set path [scratch stamp.txt "first\n"]
+    set settle $::hipla::kit::settle
+    set seen {}
+    puts "kitread: stamping [file tail $path] for [expr {$settle + 1}] s"
+    while {1} {
+        set age [expr {[clock seconds] - [change_time $path]}]
+        set stamp [::hipla::kit::stamp [list $path]]
+        if {[clock seconds] - [change_time $path] == $age} {
+            dict set seen $age [expr {$stamp ne {}}]
+        }
+        if {$age > $settle} break
+        after 100
+    }
+    list [dict get $seen [expr {$settle - 1}]] [dict get $seen $settle]
+} -result {0 1}
+
+test kitread-7.2 {a stamp names each file in order, a missing one as missing} -body {
+    set path [settle [scratch named.txt "first\n"]]
+    set stamp [::hipla::kit::stamp [list $path [file join $run nofile.txt]]]
+    list [llength $stamp] [llength [lindex $stamp 0]] [lindex $stamp 0 0] [lindex $stamp 1]
+} -result [list 2 6 [file normalize [file join $run named.txt]] [list [file normalize [file join $run nofile.txt]] missing]]
+
+test kitread-7.3 {a cached answer is kept, read again once its file changes, and an error is never kept} -body {
+    set path [settle [scratch kept.txt "first\n"]]
+    array unset ::kitread_cache
+    set ::runs 0
+    set answers {}
+    foreach step {1 2} {
+        lappend answers [::hipla::kit::cached ::kitread_cache read [list $path] {
+            incr ::runs
+            slurp $path
+        }]
+    }
+    scratch kept.txt "second\n"
+    lappend answers [::hipla::kit::cached ::kitread_cache read [list $path] {
+        incr ::runs
+        slurp $path
+    }]
+    foreach step {1 2} {
+        catch {::hipla::kit::cached ::kitread_cache broken [list $path] {
+            incr ::runs
+            error "kitread: broken"
+        }} message
+    }
+    list $::runs [lmap answer $answers {string trim $answer}] $message [info exists ::kitread_cache(broken)]
+} -result {4 {first first second} {kitread: broken} 0}
 
 cleanupTests

@@ -33,7 +33,7 @@ proc spit {path text} {
     close $channel
 }
 
-# Lay out case files as signoff sim's run folders, sample 1 first
+# Lay out the case samples
 proc lay_out {name benches {point tt}} {
     set folder [file join $::run $name]
     file delete -force $folder
@@ -49,7 +49,7 @@ proc lay_out {name benches {point tt}} {
     return $folder
 }
 
-# Run the script as make does and return its exit code and output
+# Run mc500.tcl as make does
 proc report {folder {samples 3} {benches {dc ac settle}}} {
     set code [catch {exec tclsh $::script -config $::limits -runs $folder -samples $samples -corner tt \
         -command "signoff sim case.toml BENCH --samples $samples --corner tt" -maker "mc500.test" \
@@ -61,7 +61,7 @@ proc rounded {values} {
     lmap value $values {format %.6g $value}
 }
 
-# Statistics
+# Check the statistics
 test mc500-1.1 {mean and sigma against hand values} -body {
     set numbers [::mc500::statistics {590 586 594}]
     rounded [list [dict get $numbers mean] [dict get $numbers sigma] [dict get $numbers count]]
@@ -81,7 +81,7 @@ test mc500-1.4 {a single sample has no sigma} -body {
     ::mc500::statistics {590}
 } -returnCodes error -match glob -result {*two samples or more*}
 
-# Worst sample
+# Pick the worst sample
 set least_45 {name slope_min min 45 statistic each}
 set most_90 {name slope_max max 90 statistic each}
 set sigma_8 {name fpn max 8 statistic sigma}
@@ -137,7 +137,7 @@ test mc500-2.12 {row with both limits takes the nearer one, high value first} -b
     ::mc500::judge $window {9.5 1}
 } -result {value 9.5 where {sample 1} met 1}
 
-# One run.log
+# Read one run.log
 test mc500-3.1 {read every dc figure} -body {
     ::mc500::read_log [file join $cases mc500_dc_sample_2.txt] \
         {slope_min slope_max vout_10n vcol_min swing source_max source_room}
@@ -173,7 +173,7 @@ test mc500-3.7 {nan fails} -setup {
     ::mc500::read_log $path f3db
 } -returnCodes error -match glob -result {*gives f3db as 'nan'*}
 
-# One bench's samples
+# Read one bench's samples
 test mc500-4.1 {read three samples in order} -body {
     set folder [lay_out samples $good]
     set read [::mc500::read_samples [file join $folder case.sim.ac] ac 3]
@@ -210,7 +210,7 @@ test mc500-4.7 {a bench without known figures fails} -body {
     ::mc500::read_samples [file join $run no_such] psrr 3
 } -returnCodes error -result {mc500: no figures are known for the bench psrr}
 
-# Rows
+# Choose the rows
 test mc500-5.1 {rows at tt leave out other corners and sweeps} -body {
     set setup [::mc500::setup $limits tt]
     list [dict get $setup name] [lmap row [dict get $setup rows] {dict get $row name}] \
@@ -237,7 +237,7 @@ test mc500-5.4 {an unknown corner fails} -body {
     ::mc500::setup $limits ff_cold
 } -returnCodes error -match glob -result {*has no corner ff_cold}
 
-# Whole report
+# Write whole reports
 test mc500-6.1 {report on three good benches} -body {
     set folder [lay_out whole $good]
     lassign [report $folder] code output

@@ -18,9 +18,10 @@ set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
 set tt [::hipla::spec::corner $spec tt]
 set continuous [file join $kit libs.tech combined continuous]
 
-# Monte Carlo plan: 400 samples a case, so the sample sigma has a relative
-# standard error of 1/sqrt(2 * 399) = 3.5 %, and it must lie within three
-# standard errors (10.6 %) of the law. Case k is seeded with 1 + k.
+# Plan the Monte Carlo cases
+# With 400 samples a case the sample sigma has a relative standard error of
+# 1/sqrt(2 * 399) = 3.5 %, and it must lie within three of them (10.6 %) of the
+# law. Case k is seeded with 1 + k.
 set samples 400
 set mc_cases {
     {device nfet_01v8 w 0.42 l 0.15}
@@ -45,7 +46,7 @@ proc millivolts {value} {
     format "%.3f mV" [expr {$value * 1e3}]
 }
 
-# Hand value of the nfet_01v8 law from the constant and geometry terms in the kit files
+# Work out the nfet law
 proc hand_nfet {continuous w l} {
     set global [slurp [file join $continuous models_global.spice]]
     if {![regexp -line {^\+\s*sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*(\S+)} $global -> constant]} {
@@ -64,7 +65,7 @@ proc hand_nfet {continuous w l} {
     return [expr {$constant / sqrt($w * $l) * $factor}]
 }
 
-# Monte Carlo results, run once for the tests that need them
+# Run Monte Carlo once
 proc monte_carlo {} {
     global run mc_cases samples tt
     if {![info exists ::monte_carlo]} {
@@ -92,7 +93,7 @@ proc case_result {device w l} {
     error "mismatch: no Monte Carlo result for $device $w/$l"
 }
 
-# Law from the kit
+# Read the kit's law
 test mismatch-1.1 {nfet_01v8 law at 0.6/0.4 equals the hand value from the kit's terms} -body {
     set law [dict get [::hipla::mismatch::sigma nfet_01v8 0.6 0.4] vth]
     set hand [hand_nfet $continuous 0.6 0.4]
@@ -133,7 +134,7 @@ test mismatch-1.7 {a law doubled against the hand value would fail} -body {
     within [expr {2 * $law}] [hand_nfet $continuous 0.6 0.4] 0.1
 } -result 0
 
-# Sizes and kit files that must be refused
+# Refuse bad sizes and files
 test mismatch-2.1 {zero width fails} -body {
     ::hipla::mismatch::sigma nfet_01v8 0 1
 } -returnCodes error -result {mismatch: W must be positive, not 0}
@@ -203,7 +204,7 @@ test mismatch-2.13 {the command line refuses a zero width} -body {
     set output
 } -result "hipla: mismatch: W must be positive, not 0\nchild process exited abnormally"
 
-# Comparison with the law
+# Compare with the law
 test mismatch-3.1 {the tolerance is three standard errors of a sample sigma} -body {
     format %.4f [::hipla::mismatch::tolerance 400]
 } -result 0.1062
@@ -232,7 +233,7 @@ test mismatch-3.6 {one sample is too few} -body {
     ::hipla::mismatch::statistics {1}
 } -returnCodes error -result {mismatch: 1 samples are too few for a standard deviation}
 
-# Monte Carlo against the law
+# Check Monte Carlo
 foreach case $mc_cases {
     dict with case {}
     test mismatch-4.$device-$w-$l "$device $w/$l sigma(V_th) over $samples samples agrees with the law" -body {
@@ -242,8 +243,9 @@ foreach case $mc_cases {
     } -result [list $samples 1]
 }
 
-# V_GS at a fixed drain current moves by V_th for the nfet; the minimum pfet's
-# moves by about 0.92 of it at this bias, so only the nfet is held to the law.
+# Hold the nfet's V_GS
+# V_GS at a fixed drain current moves by V_th for the nfet, but by less for the
+# minimum pfet at this bias, so only the nfet is held to the law.
 foreach case [lsearch -all -inline -glob $mc_cases {device nfet_01v8 *}] {
     dict with case {}
     test mismatch-5.$device-$w-$l "$device $w/$l sigma(V_GS) at a fixed current agrees with the law" -body {
@@ -255,5 +257,74 @@ foreach case [lsearch -all -inline -glob $mc_cases {device nfet_01v8 *}] {
 test mismatch-5.run-folders {every case ran in its own folder} -body {
     lsort [lmap result [monte_carlo] {file tail [dict get $result folder]}]
 } -result {nfet_01v8_0p42x0p15 nfet_01v8_10x1 nfet_01v8_2x0p5 pfet_01v8_0p42x0p15 pfet_01v8_2x0p5}
+
+# Check the read cache
+set cache_run [file join $root build run mismatch_cache]
+
+# Count a command's calls
+proc calls {command script} {
+    set ::calls 0
+    set counter [list apply {args {incr ::calls}}]
+    trace add execution $command enter $counter
+    try {
+        uplevel 1 $script
+    } finally {
+        trace remove execution $command enter $counter
+    }
+    return $::calls
+}
+
+# Wait for a file to settle
+proc settle {path} {
+    puts "mismatch: waiting for [file tail $path] to settle"
+    file stat $path status
+    while {[clock seconds] - $status(ctime) < $::hipla::kit::settle} {
+        after 200
+    }
+}
+
+test mismatch-6.1 {a second law at one size gives the same value without reading the kit again} -body {
+    array unset ::hipla::mismatch::answers
+    set count [calls ::hipla::mismatch::law {
+        set first [::hipla::mismatch::sigma nfet_01v8 0.7 0.35]
+        set second [::hipla::mismatch::sigma nfet_01v8 0.7 0.35]
+    }]
+    list $count [expr {$first eq $second}]
+} -result {1 1}
+
+test mismatch-6.2 {a kit file rewritten at the same size with its old time is read again} -body {
+    file delete -force $cache_run
+    file mkdir $cache_run
+    set path [file join $cache_run models_global.spice]
+    file copy [file join $continuous models_global.spice] $path
+    settle $path
+    set files [dict create global $path]
+    set count [calls ::hipla::mismatch::law {
+        set before [dict get [::hipla::mismatch::sigma nfet_01v8 1 1 -files $files] constant]
+        set size [file size $path]
+        set time [file mtime $path]
+
+        # Move the constant, time put back
+        set text [slurp $path]
+        set channel [open $path w]
+        puts -nonewline $channel [string map {"sky130_fd_pr__nfet_01v8 = 3.356e-03" "sky130_fd_pr__nfet_01v8 = 3.357e-03"} $text]
+        close $channel
+        file mtime $path $time
+        settle $path
+        set after [dict get [::hipla::mismatch::sigma nfet_01v8 1 1 -files $files] constant]
+    }]
+    list $count [expr {[file size $path] == $size}] [format %.4g [expr {$before * 1e3}]] \
+        [format %.4g [expr {$after * 1e3}]]
+} -result {2 1 3.356 3.357}
+
+test mismatch-6.3 {a law that fails is not kept} -body {
+    set files [dict create global [file join $cases mismatch_no_constant.spice]]
+    set count [calls ::hipla::mismatch::law {
+        foreach step {1 2} {
+            catch {::hipla::mismatch::sigma nfet_01v8 1 1 -files $files} message
+        }
+    }]
+    list $count $message
+} -match glob -result {2 {*no parameter sw_mm_vth0_sky130_fd_pr__nfet_01v8, which swx_vth at *}}
 
 cleanupTests

@@ -27,7 +27,7 @@ proc slurp {path} {
     return $text
 }
 
-# Run bin/hipla netlist from the project root
+# Run bin/hipla netlist
 proc hipla_netlist {params target} {
     set here [pwd]
     cd $::root
@@ -39,7 +39,7 @@ proc hipla_netlist {params target} {
     }
 }
 
-# Copy a case into its own folder and netlist it there
+# Netlist a copied case
 proc netlist_case {name} {
     set folder [file join $::run $name]
     file mkdir $folder
@@ -48,7 +48,7 @@ proc netlist_case {name} {
     return $folder
 }
 
-# List the X lines of a netlist as name, model and settings
+# List a netlist's instances
 proc instances {text} {
     set result {}
     foreach line [split $text \n] {
@@ -71,7 +71,7 @@ proc same {value expected} {
     expr {abs($value - $expected) <= 1e-9 * abs($expected)}
 }
 
-# Check every device size in folder against params
+# Check every device size
 proc size_check {params folder} {
     set groups {XML load XMF follower XMS select XMK keeper XMREF mirror}
     set width [dict get $params photodiode width]
@@ -131,7 +131,7 @@ proc param_ibias {path} {
     param_value $path ibias
 }
 
-# Pocket hole of half sizes l/2 + 1.1 and w/2 + 1.0 um around the follower
+# Work out the pocket by hand
 proc hand_pocket {params} {
     set half_x [expr {[dict get $params follower l] / 2.0 + 1.1}]
     set half_y [expr {[dict get $params follower w] / 2.0 + 1.0}]
@@ -155,7 +155,7 @@ proc all_same {values expected} {
 
 set design [::hipla::params::read [file join $root design column8.params]]
 
-# Ports
+# Check ports and gates
 test netlist-1.1 {column8 port order} -body {
     regexp -line {^\.subckt column8 (.*)$} [slurp [file join $root cells column8.spice]] -> ports
     set ports
@@ -182,7 +182,7 @@ test netlist-1.3 {the load gate is on VLOAD and the keeper's gate on VKEEP} -bod
     set result
 } -result {logpixel {XML VDD VLOAD PD GND} logpixel {XMK S VKEEP GND GND} logpixel_dummy {XML VDD VLOAD PD GND} logpixel_dummy {XMK S VKEEP GND GND}}
 
-# Device sizes
+# Check device sizes
 test netlist-2.1 {committed netlists carry the design sizes} -body {
     size_check $design $root
 } -result {checked 12 mismatches {}}
@@ -220,7 +220,7 @@ test netlist-2.7 {a garbled parameter file writes nothing} -body {
     list $failed [glob -nocomplain -directory $folder cells/*] $message
 } -match glob -result {1 {} *key 'select.w'*}
 
-# Bench parameters
+# Check bench parameters
 test netlist-3.1 {signoff/column8.param carries the design bias current} -body {
     same [param_ibias [file join $root signoff column8.param]] [dict get $design ibias]
 } -result 1
@@ -246,7 +246,7 @@ test netlist-3.3 {a resized follower and photodiode change the pocket} -body {
         [all_same $values [hand_pocket [::hipla::params::read [file join $folder variant.params]]]]
 } -result {1 1}
 
-# Generated files
+# Check generated files
 test netlist-4.1 {committed files match a fresh netlist} -body {
     set folder [file join $run fresh]
     hipla_netlist design/column8.params $folder

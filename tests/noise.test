@@ -9,11 +9,12 @@ package require hipla::noise
 package require hipla::spec
 package require hipla::params
 package require hipla::pixel
+package require hipla::constants
 
 configure -verbose {start pass skip body error}
 configure {*}$argv
 
-set charge 1.602176634e-19
+set charge $::hipla::constants::charge
 set work [file join $root build tests noise]
 file delete -force $work
 file mkdir $work
@@ -24,9 +25,9 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-# Write a contribution file as ngspice's wrdata does, with the follower's
-# flicker, the photocurrent's shot and the mirror's flicker and white noise
-# given in V/rtHz at each row's frequency
+# Write contributions as wrdata does
+# Each row gives the follower's flicker, the photocurrent's shot and the
+# mirror's flicker and white noise in V/rtHz at its frequency.
 set follower onoise.m.xdut.x3.xmf.msky130_fd_pr__nfet_01v8
 set light onoise_d.xlight3.dshot
 set mirror onoise.m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8
@@ -34,7 +35,7 @@ set columns [list $follower $follower.1overf $follower.id $light ${light}_id ${l
     $mirror $mirror.1overf $mirror.id inoise_spectrum onoise_spectrum]
 
 proc row {frequency flicker shot mirror_flicker mirror_white} {
-    set follower [expr {hypot($flicker, 0.0)}]
+    set follower $flicker
     set mirror [expr {hypot($mirror_flicker, $mirror_white)}]
     set whole [expr {sqrt($follower ** 2 + $shot ** 2 + $mirror ** 2)}]
     return [list $frequency $follower $flicker 0.0 $shot $shot 0.0 $mirror $mirror_flicker $mirror_white 1e-12 $whole]
@@ -53,7 +54,7 @@ proc write_split {name columns rows} {
 
 set good [write_split good.txt $columns [list [row 1e3 3e-7 2e-7 1e-7 1e-7] [row 1e4 1e-7 1e-7 3e-7 1e-7]]]
 
-# The bench's light
+# Check the bench's light
 test noise-1.1 {the bench's light carries its photocurrent with a shot noise of 2qI} -body {
     set figures [::hipla::noise::light [file join $work light] $tt [file join $root bench noise.sp] 10e-9]
     set shot [expr {sqrt(2 * $charge * 10e-9)}]
@@ -81,7 +82,7 @@ test noise-1.3 {a bench without the shot diode's model fails} -setup {
     ::hipla::noise::light_lines $path
 } -returnCodes error -match glob -result {noise: * has no model hipla_shot}
 
-# Reading the contributions
+# Read the contributions
 test noise-2.1 {shares by role and kind at 1 kHz} -body {
     set split [::hipla::noise::read_split $good 1e3]
     lmap {role kind} {follower flicker photocurrent white mirror flicker mirror white follower total} {
@@ -149,7 +150,7 @@ test noise-2.11 {a role that no device has fails} -body {
     ::hipla::noise::share [::hipla::noise::read_split $good 1e3] load
 } -returnCodes error -result {noise: no device has the role load}
 
-# Hand calculation
+# Work out noise by hand
 set flat {n 1.0 gain 1.0 fpd 1e15 fcol 1e15}
 
 test noise-3.1 {the hand density is 2 q I (U_T / I)^2 below the poles} -body {
@@ -177,7 +178,7 @@ test noise-3.5 {a photocurrent of zero fails} -body {
     ::hipla::noise::hand $flat 0 0.025 1e3
 } -returnCodes error -result {noise: photocurrent, U_T and frequency must be positive}
 
-# The bench against the hand calculation at tt and 10 nA
+# Check the bench by hand
 test noise-4.1 {the bench's white noise of the photocurrent and the load against the hand value} -body {
     set out [file join $work sim]
     file delete -force $out
@@ -187,13 +188,13 @@ test noise-4.1 {the bench's white noise of the photocurrent and the load against
     set run [file join $out spec noise tt_iph_10n]
     set split [::hipla::noise::read_split [file join $run noise_split.txt] 1e4]
 
-    # Hand values from the pixel model at tt
+    # Take hand values
     set params [::hipla::params::read [file join $root design column8.params]]
     set model [::hipla::pixel::model $params $tt -tables [file join $root build tables]]
     set band [::hipla::pixel::bandwidth $model 10e-9]
     set hand [::hipla::noise::hand $band 10e-9 [dict get $model ut] 1e4]
 
-    # The load's channel noise is the kit's, which one device alone gives
+    # Take the load's excess
     set device [::hipla::noise::channel [file join $work channel] $tt \
         [dict get $params load w] [dict get $params load l] 10e-9]
     set alone [::hipla::noise::read_split [dict get $device data] 1e4]

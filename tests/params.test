@@ -16,8 +16,9 @@ proc case {name} {
     return [file join $::root tests cases $name.params]
 }
 
-# Committed design
-# Expect the values as the file's own lines give them
+# Check the committed design
+# Take the expected values from the file's own lines, so that a re-size keeps
+# the test true.
 set committed [::hipla::spice::slurp [file join $root design column8.params]]
 regexp -line {^photodiode \{width (\S+) } $committed -> committed_width
 regexp -line {^mirror \{.* ratio (\S+)\}$} $committed -> committed_ratio
@@ -29,7 +30,7 @@ test params-1.1 {design/column8.params parses with its predicted section} -body 
         [dict exists $params predicted slope_max_extremes ss_hot margin]
 } -result [list $committed_width $committed_ratio $committed_ibias 1]
 
-# Missing and unknown keys
+# Refuse missing and unknown keys
 test params-2.1 {a missing top-level key is named} -body {
     ::hipla::params::read [case missing_key]
 } -returnCodes error -match glob -result {*missing key 'ibias'*}
@@ -54,7 +55,7 @@ test params-2.6 {a repeated key fails} -body {
     ::hipla::params::read [case repeated_key]
 } -returnCodes error -match glob -result {*'load'*}
 
-# Garbled values
+# Refuse garbled values
 test params-3.1 {a size with a unit suffix is named} -body {
     ::hipla::params::read [case garbled_size]
 } -returnCodes error -match regexp -result {key 'select\.w' .*'1u'}
@@ -75,7 +76,7 @@ test params-3.5 {a field that is not a dict is named} -body {
     ::hipla::params::read [case load_number]
 } -returnCodes error -match glob -result {*key 'load' is not a dict*}
 
-# Unreadable and malformed files
+# Refuse unreadable and malformed files
 test params-4.1 {a missing file fails} -body {
     ::hipla::params::read [case no_such_file]
 } -returnCodes error -match glob -result {*cannot read*no_such_file.params}
@@ -88,7 +89,7 @@ test params-4.3 {a folder given as the file is named} -body {
     ::hipla::params::read [file join $root tests cases]
 } -returnCodes error -match glob -result {*tests/cases*}
 
-# Size limits
+# Check the size limits
 test params-5.1 {a zero width fails} -body {
     ::hipla::params::read [case zero_width]
 } -returnCodes error -match regexp -result {key 'photodiode\.width' must be a positive number, got '0'}
@@ -101,7 +102,7 @@ test params-5.3 {a zero bias current fails} -body {
     ::hipla::params::read [case zero_ibias]
 } -returnCodes error -match glob -result {*key 'ibias' must be a positive number*}
 
-# Mirror ratio
+# Check the mirror ratio
 test params-6.1 {a zero mirror ratio fails} -body {
     ::hipla::params::read [case ratio_zero]
 } -returnCodes error -match glob -result {*key 'mirror.ratio'*'0'}
@@ -114,7 +115,7 @@ test params-6.3 {a ratio of three passes} -body {
     dict get [::hipla::params::read [case variant]] mirror ratio
 } -result 3
 
-# Predicted section
+# Check the predicted section
 test params-7.1 {a predicted section passes with a negative margin and a comment inside} -body {
     set params [::hipla::params::read [case size_predicted]]
     list [dict get $params predicted slope_min_extremes ss_cold margin] \
@@ -151,5 +152,30 @@ test params-7.8 {the netlist ignores the predicted section} -body {
     dict unset plain predicted
     expr {$netlist eq [::hipla::netlist::logpixel $plain x]}
 } -result 1
+
+# Written parameter files
+test params-8.1 {the sizes text parses and keeps the sizes alone} -body {
+    set params [::hipla::params::read [file join $root design column8.params]]
+    set text [::hipla::params::sizes_text $params "# Candidate"]
+    set parsed [::hipla::params::parse $text]
+    list [lindex [split $text \n] 0] [expr {[dict get $parsed load] eq [dict get $params load]}] \
+        [dict exists $parsed predicted]
+} -result {{# Candidate} 1 0}
+
+test params-8.2 {the predicted text groups entries by row and parses back} -body {
+    set params [::hipla::params::read [file join $root design column8.params]]
+    set entries {
+        {row slope_min corner tt figure 61.04884 held 61.0322 margin 0.356271}
+        {row slope_max corner tt figure 68.5 held 68.43 margin 0.2397}
+        {row slope_min corner ss_hot figure 55.2 held 55.1 margin 0.2244}
+    }
+    set parsed [::hipla::params::parse [::hipla::params::predicted_text $params "# Test" {{one note}} $entries]]
+    list [dict keys [dict get $parsed predicted]] [dict get $parsed predicted slope_min ss_hot]
+} -result {{slope_min slope_max} {figure 55.2 held 55.1 margin 0.2244}}
+
+test params-8.3 {numbers take four significant figures in plain text} -body {
+    list [::hipla::params::number 61.04884] [::hipla::params::number 0.000123456] \
+        [::hipla::params::number 123456.7] [::hipla::params::number 1.23456e-6] [::hipla::params::number 45]
+} -result {61.05 0.0001235 123456.7 0.000001 45}
 
 cleanupTests

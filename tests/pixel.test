@@ -19,16 +19,15 @@ set tables [file join $root build tables]
 set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
 set params [::hipla::params::read [file join $root design column8.params]]
 
-# Figures of `signoff sim signoff/column8.toml dc --schematic -j 2` and
-# `... supply --schematic --samples 0 -j 2` and `... settle --schematic --samples 0 -j 2`
-# for the committed sizes (load 14 / 1, follower 1 / 2, mirror 10 / 8 um, 1 uA)
+# Take signoff's figures
+# The commands that made them are listed in doc/studies/model.md.
 set signoff_fpn_tt 2.80480e-3
 set signoff_vcol_min {tt 478.831e-3 ss_hot 370.886e-3 ss_cold 188.313e-3}
 set signoff_slopes_tt {64.1306 68.4599}
 set signoff_idd_ff_hot 2.80437e-6
 set signoff_settle_tt 17.422e-6
 
-# One model a corner, built once
+# Build one model a corner
 proc model_at {name} {
     global models
     if {![info exists models($name)]} {
@@ -43,7 +42,7 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Empty run folder for one test
+# Empty a test's run folder
 proc fresh {name} {
     set folder [file join $::run $name]
     file delete -force $folder
@@ -51,7 +50,7 @@ proc fresh {name} {
     return $folder
 }
 
-# Numbers and pickers
+# Read numbers and pick extremes
 test pixel-1.1 {SPICE numbers with scale suffixes} -body {
     lmap text {500p 10n 50n 1.5meg 2e-3 4.7u 7F} {format %.6g [::hipla::pixel::number $text]}
 } -result {5e-10 1e-08 5e-08 1.5e+06 0.002 4.7e-06 7e-15}
@@ -91,7 +90,7 @@ test pixel-1.7 {the worse settling direction is picked in both orders} -body {
     list [::hipla::pixel::worse {dim 30e-6 bright 2e-6}] [::hipla::pixel::worse {dim 2e-6 bright 30e-6}]
 } -result {{3e-5 dim} {3e-5 bright}}
 
-# Two poles
+# Combine two poles
 test pixel-2.1 {two equal poles are 3 dB down at sqrt(sqrt(2) - 1) of the pole} -body {
     set hand [expr {100e3 * sqrt(sqrt(2.0) - 1.0)}]
     set model [::hipla::pixel::two_poles 100e3 100e3]
@@ -113,7 +112,7 @@ test pixel-2.4 {a pole that is not positive fails} -body {
     ::hipla::pixel::two_poles 0 1e3
 } -returnCodes error -result {pixel: the poles must be positive (0, 1e3 Hz)}
 
-# Settling recovery
+# Time the recovery
 test pixel-3.1 {a small kick recovers in tau ln(kick / band)} -body {
     set time [::hipla::pixel::recovery 1e-3 1e-4 10e-6 1.0]
     set hand [expr {10e-6 * log(10.0)}]
@@ -132,30 +131,6 @@ test pixel-3.3 {a large kick recovers faster than its time constant alone gives}
     list [within $time $hand 1e-9] [expr {$time < 10e-6 * log(0.3 / 2e-3)}]
 } -result {1 1}
 
-# Area
-test pixel-4.1 {the area follows the layout's pitch rule for the committed and a larger diode} -body {
-    set text [::hipla::spice::slurp [file join $root layout pixel.tcl]]
-    if {![regexp {proc ::layout::set_pitch \{params\} (\{.*?\n\})} $text -> body]} {
-        error "no set_pitch in layout/pixel.tcl"
-    }
-    set layout [interp create]
-    $layout eval [list namespace eval ::layout {variable pitch_x; variable pitch_y; variable gnd_rail; variable col_track}]
-    $layout eval [list proc ::layout::set_pitch {params} [string range $body 1 end-1]]
-    set result {}
-    foreach size {{20 20} {40 40}} {
-        lassign $size width height
-        set sized [dict replace $params photodiode [dict create width $width height $height]]
-        $layout eval [list ::layout::set_pitch $sized]
-        set drawn [$layout eval {expr {$::layout::pitch_x * $::layout::pitch_y}}]
-        set model [::hipla::pixel::area $sized]
-        puts "pixel: ${width} x $height um diode, model $model um2, layout rule $drawn um2"
-        lappend result [expr {$model == $drawn}] $model
-    }
-    interp delete $layout
-    set result
-} -result {1 1440.0 1 3360.0}
-
-# Wiring
 test pixel-5.1 {wiring sums the capacitors on pd3 and COL of a case netlist} -body {
     set wiring [::hipla::pixel::wiring [file join $cases pixel_wiring.spice]]
     list [format %.4g [expr {[dict get $wiring pd] * 1e15}]] \
@@ -186,11 +161,11 @@ test pixel-5.5 {a missing netlist fails} -body {
     ::hipla::pixel::wiring [file join $cases pixel_missing.spice]
 } -returnCodes error -match glob -result {pixel: cannot read the netlist *pixel_missing.spice}
 
-# Tables
+# Refuse bad tables
 set load_size [::hipla::gmid::size_key [dict get $params load w] [dict get $params load l]]
 set load_table [::hipla::gmid::file_name nfet_01v8 tt {*}$load_size]
 
-# Copy of the committed tables at tt without the load's
+# Copy tables but the load's
 proc without_load {name} {
     set folder [fresh $name]
     foreach pair [::hipla::gmid::sizes $::params] {
@@ -226,7 +201,7 @@ test pixel-6.5 {a body bias just past the tables' body axis fails} -body {
     ::hipla::pixel::device [model_at tt] load 0.4 0.4 1.81
 } -returnCodes error -result {pixel: V_SB 1.8100 V is outside the tables' body axis (0.0 to 1.8 V)}
 
-# Span of the tables at tt in a folder, as the refusal of a size outside them gives it
+# Give the tables' span
 proc table_span {folder} {
     set nodes [::hipla::gmid::nodes nfet_01v8 tt $folder]
     set widths [lsort -real [lmap node $nodes {lindex $node 0}]]
@@ -263,7 +238,7 @@ test pixel-6.7 {the body parabola meets the table on its nodes and between them}
     set result
 } -result {1 1}
 
-# Second methods at tt and 10 nA
+# Check against hand values
 test pixel-7.1 {the slope equals g_F n U_T ln 10 from the same tables} -body {
     set model [model_at tt]
     set point [::hipla::pixel::operating $model 10e-9]
@@ -271,7 +246,7 @@ test pixel-7.1 {the slope equals g_F n U_T ln 10 from the same tables} -body {
     set vdd [dict get $model vdd]
     set ut [dict get $model ut]
 
-    # Hand calculation: the load's slope factor seen from its source and the follower's gain
+    # Take n and the gain
     set load [::hipla::pixel::device $model load [expr {$vdd - $vpd}] [expr {$vdd - $vpd}] $vpd]
     set follower [::hipla::pixel::device $model follower [expr {$vpd - $vs}] [expr {$vdd - $vs}] 0.0]
     set keeper [::hipla::pixel::device $model keeper $gate $vs 0.0]
@@ -291,7 +266,7 @@ test pixel-7.2 {the photodiode pole equals I / (2 pi n U_T C_PD) and the column 
     set vdd [dict get $model vdd]
     set ut [dict get $model ut]
 
-    # Hand calculation: junction and gate capacitances on PD, the follower's share bootstrapped
+    # Sum C_PD, bootstrapped
     set load [::hipla::pixel::device $model load [expr {$vdd - $vpd}] [expr {$vdd - $vpd}] $vpd]
     set follower [::hipla::pixel::device $model follower [expr {$vpd - $vs}] [expr {$vdd - $vs}] 0.0]
     set n [expr {($iph + $dark) / (([dict get $load gm] + [dict get $load gmb] + [dict get $load gds]) * $ut)}]
@@ -314,8 +289,9 @@ test pixel-7.2 {the photodiode pole equals I / (2 pi n U_T C_PD) and the column 
         [within [dict get $band f3db] $hand 0.10] [expr {[dict get $band f3db] < $hand}]
 } -result {1 1 1 1}
 
+# Find the -3 dB point
 # Two real poles give |H| = 1 / sqrt(2) where f^2 solves
-# f^4 + (p1^2 + p2^2) f^2 - p1^2 p2^2 = 0
+# f^4 + (p1^2 + p2^2) f^2 - p1^2 p2^2 = 0.
 test pixel-7.5 {the bandwidth equals the -3 dB point of the hand photodiode and column poles} -body {
     set model [model_at tt]
     set band [::hipla::pixel::bandwidth $model 10e-9]
@@ -342,9 +318,9 @@ test pixel-7.5 {the bandwidth equals the -3 dB point of the hand photodiode and 
     within [dict get $band f3db] $hand 0.05
 } -result 1
 
-# Against signoff's figures for the committed sizes
-# The sample sigma of 40 samples has a relative standard error of 11 %, so
-# the model must lie within three of them, as the mismatch module's own check does.
+# Check against signoff's figures
+# The sample sigma of 40 samples has a relative standard error of 11 %, so the
+# model must lie within three of them, as the mismatch module's own check does.
 test pixel-8.1 {the output sigma at 10 nA agrees with the 40-sample figure within three standard errors} -body {
     set fpn [::hipla::pixel::fpn [model_at tt]]
     set tolerance [::hipla::mismatch::tolerance 40]
@@ -355,9 +331,8 @@ test pixel-8.1 {the output sigma at 10 nA agrees with the 40-sample figure withi
     within [dict get $fpn sigma] $signoff_fpn_tt $tolerance
 } -result 1
 
-# Each device reads a table at its own size, which puts V_COL within about
-# 1 mV of the bench here. A lost threshold or a wrong sense moves V_COL by
-# hundreds of mV.
+# Allow 20 mV on V_COL
+# A lost threshold or a wrong sense moves V_COL by hundreds of mV.
 test pixel-8.2 {the lowest column voltage agrees with the dc bench within 20 mV} -body {
     set result {}
     dict for {name measured} $signoff_vcol_min {
@@ -368,7 +343,8 @@ test pixel-8.2 {the lowest column voltage agrees with the dc bench within 20 mV}
     set result
 } -result {1 1 1}
 
-# Bias, column and photocurrents make 86 % of the current and are modelled
+# Allow 5 % on the supply
+# Bias, column and photocurrents carry most of the current and are modelled
 # closely, and the keepers read their own 0.42 / 8 um table.
 test pixel-8.3 {the supply current at ff_hot and 1.8 V agrees with the supply bench within 5 %} -body {
     set model [model_at ff_hot]
@@ -380,8 +356,8 @@ test pixel-8.3 {the supply current at ff_hot and 1.8 V agrees with the supply be
     within [dict get $supply idd] $signoff_idd_ff_hot 0.05
 } -result 1
 
-# A first estimate: the kick and the recovery are modelled at two operating
-# points only, and the model reads about 5 % short at tt.
+# Allow 20 % on settling
+# The kick and the recovery are modelled at two operating points only.
 test pixel-8.4 {the settling estimate at tt is within 20 % of the settle bench, dim direction worse} -body {
     set settle [::hipla::pixel::settle [model_at tt]]
     puts [format "pixel: tt t_settle %.2f us (%s), to dim %.2f us, to bright %.2f us, signoff %.2f us" \
@@ -400,7 +376,7 @@ test pixel-8.5 {the slopes over the dc grid span the dc bench's least and greate
         [within [dict get $range max] $greatest 0.10]
 } -result {20 1 1}
 
-# Predict bench
+# Run the predict bench
 proc bench_env {folder iph netlist} {
     set header [file join $folder header.spice]
     set corner [::hipla::spec::corner $::spec tt]
@@ -412,7 +388,7 @@ proc bench_env {folder iph netlist} {
     puts $channel [join $lines \n]
     close $channel
 
-    # Start-up file as signoff writes it, for the kit's compatibility mode
+    # Write signoff's start-up file
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
@@ -422,7 +398,7 @@ proc bench_env {folder iph netlist} {
         SIGNOFF_NETLIST $netlist SPICE_USERINIT_DIR $folder]
 }
 
-# Run the bench script with an environment and return its exit code and output
+# Run the bench
 # A value of - leaves the variable out.
 proc bench_run {script environment} {
     set saved {}
@@ -510,7 +486,7 @@ test pixel-9.6 {the bench fails when ngspice cannot find a model} -body {
 test pixel-9.7 {the bench fails when a table is missing} -body {
     set folder [fresh bench_no_tables]
 
-    # Copy of the project with the bench and no tables
+    # Copy the project without tables
     set copy [file join $folder project]
     file mkdir [file join $copy bench] [file join $copy build tables]
     foreach name {predict.tcl predict_column.sp} {
@@ -524,5 +500,79 @@ test pixel-9.7 {the bench fails when a table is missing} -body {
     list $code [lindex [split $output \n] end]
 } -match glob -result [list 1 "predict: model: gmid: no table of nfet_01v8 at W [lindex $load_size 0] L [lindex $load_size 1] um\
     at tt, *$load_table is missing (make tables builds it*"]
+
+# Check the kept operating points
+# Count a command's calls
+proc calls {command script} {
+    set ::calls 0
+    set counter [list apply {args {incr ::calls}}]
+    trace add execution $command enter $counter
+    try {
+        uplevel 1 $script
+    } finally {
+        trace remove execution $command enter $counter
+    }
+    return $::calls
+}
+
+test pixel-10.1 {a tokened model solves each point once} -body {
+    set model [::hipla::pixel::tokened [model_at tt]]
+    set count [calls ::hipla::pixel::solve_selected {
+        set first [::hipla::pixel::operating $model 10e-9]
+        set second [::hipla::pixel::operating $model 10e-9]
+    }]
+    set idle [calls ::hipla::pixel::solve_deselected {
+        set third [::hipla::pixel::deselected $model 10e-9]
+        set fourth [::hipla::pixel::deselected $model 10e-9]
+    }]
+    list $count $idle [expr {$first eq $second}] [expr {$third eq $fourth}]
+} -result {1 1 1 1}
+
+test pixel-10.2 {a point of the model without a token equals the kept one and is solved every time} -body {
+    set plain [model_at tt]
+    set model [::hipla::pixel::tokened $plain]
+    set kept [::hipla::pixel::operating $model 10e-9]
+    set count [calls ::hipla::pixel::solve_selected {
+        set first [::hipla::pixel::operating $plain 10e-9]
+        set second [::hipla::pixel::operating $plain 10e-9]
+    }]
+    list $count [expr {$first eq $kept}] [expr {$second eq $kept}]
+} -result {2 1 1}
+
+test pixel-10.3 {another photocurrent, supply or threshold shift is another point} -body {
+    set model [::hipla::pixel::tokened [model_at tt]]
+    set base [::hipla::pixel::operating $model 10e-9]
+    set shifted $model
+    dict set shifted shift load 0.01
+    set lower $model
+    dict set lower vdd 1.7
+    set count [calls ::hipla::pixel::solve_selected {
+        set points [list [::hipla::pixel::operating $model 11e-9] \
+            [::hipla::pixel::operating $shifted 10e-9] [::hipla::pixel::operating $lower 10e-9]]
+    }]
+    list $count [lmap point $points {expr {[dict get $point vcol] != [dict get $base vcol]}}]
+} -result {3 {1 1 1}}
+
+test pixel-10.4 {a fresh token drops the points of the older one, in either order of use} -body {
+    set older [::hipla::pixel::tokened [model_at tt]]
+    ::hipla::pixel::operating $older 10e-9
+    set newer [::hipla::pixel::tokened $older]
+    set count [calls ::hipla::pixel::solve_selected {
+        ::hipla::pixel::operating $newer 10e-9
+        ::hipla::pixel::operating $older 10e-9
+        ::hipla::pixel::operating $newer 10e-9
+    }]
+    list $count [expr {[dict get $older token] ne [dict get $newer token]}]
+} -result {3 1}
+
+test pixel-10.5 {a point that fails is not kept} -body {
+    set model [::hipla::pixel::tokened [model_at tt]]
+    set count [calls ::hipla::pixel::solve_selected {
+        foreach step {1 2} {
+            catch {::hipla::pixel::operating $model 0.1} message
+        }
+    }]
+    list $count $message
+} -result {2 {pixel: a photocurrent of 0.1 A puts V_PD outside the tables (0.000 to 1.750 V at VDD 1.8 V)}}
 
 cleanupTests

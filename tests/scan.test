@@ -23,10 +23,10 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-# Write a case's scan_plan.txt and scan.txt as the deck would. A case holds
-# the plan's lines, a line `window SELECT START_MS LENGTH_MS LEVEL_V` followed
-# by TONE_HZ AMPLITUDE_V pairs for each window (a SELECT of - leaves the
-# select low), and the options step_us, end_ms, vdd_v, rest_v, `omit FILE`
+# Lay out a case as the deck would
+# A case holds the plan's lines, one `window SELECT START_MS LENGTH_MS LEVEL_V`
+# line a window followed by its TONE_HZ AMPLITUDE_V pairs (a SELECT of - leaves
+# the select low), and the options step_us, end_ms, vdd_v, rest_v, `omit FILE`
 # and `replace ROW TEXT`.
 proc lay_out {name} {
     set path [file join $::cases scan_$name.txt]
@@ -85,7 +85,7 @@ proc lay_out {name} {
         }
     }
 
-    # draw the column and the selects
+    # draw the column and selects
     set count [expr {int(round($end / $step)) + 1}]
     set col [lrepeat $count $rest]
     set selects [lrepeat 8 [lrepeat $count 0.0]]
@@ -122,7 +122,7 @@ proc lay_out {name} {
         close $channel
     }
 
-    # write the waveforms as wrdata does
+    # write wrdata-style waveforms
     if {"scan.txt" ni $omitted} {
         set channel [open [file join $folder scan.txt] w]
         puts $channel " [join [lmap column {time v(vdd) v(col) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)} \
@@ -141,7 +141,7 @@ proc lay_out {name} {
     return $folder
 }
 
-# Run the script on a case
+# Run scan_tones on a case
 proc scan_case {name} {
     set folder [lay_out $name]
     set errors [file join $::work $name.stderr]
@@ -409,7 +409,7 @@ test scan-5.2 {a missed window's amplitude is left out of tone_min} -body {
     list [dict get $result missed] [verdicts $result] [near [dict get $result tone_min] 3.0 0.005]
 } -result {1 {found missed found} 1}
 
-# Check amplitudes against hand values
+# Check amplitudes by hand
 test scan-5.3 {a 2.000 mV tone on a bin reads within 0.5%} -body {
     set result [scan_case on_bin]
     puts [format "scan: %s mV against 2.000 mV, %+.3f%%" [dict get $result tone_min] \

@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 configure -verbose {start pass skip body error}
 configure {*}$argv
 
-# The schematic keeps the test short; doc/column8.md gives the extracted figure
+# Run on the schematic to keep the test short. doc/column8.md gives the extracted figure.
 test scan_gain-1.1 {the 500 pA pixel's scan tone at tt matches the ac gain at 9.9 kHz times the modulation within 10 %} -body {
     puts "scan_gain: tclsh doc/studies/scan_gain.tcl -schematic tt 0"
     set output [exec tclsh [file join $root doc studies scan_gain.tcl] -schematic tt 0 2>@1]

@@ -28,7 +28,7 @@ proc run {args} {
     return [list 0 $output]
 }
 
-# Run the suite on one source
+# Run the testbench on a source
 proc suite {name source} {
     set folder [file join $::work $name]
     file mkdir $folder
@@ -46,7 +46,7 @@ proc suite {name source} {
     puts "sequencer: vvp -n on $name"
     lassign [run vvp -n $image] code output
 
-    # Indent a planted run's lines, so its count is not read as the suite's
+    # Indent a planted run's lines, so that its count is not read as the suite's.
     if {$name eq "clean"} {
         puts $output
     } else {
@@ -67,7 +67,7 @@ proc suite {name source} {
     return [dict create code $code passed $passed failed $failed names $names]
 }
 
-# Run the suite on a patched copy
+# Test a patched copy
 proc fault {patch} {
     if {![file isfile $patch]} {
         error "sequencer: no patch $patch"
@@ -93,7 +93,7 @@ proc verdict {result} {
     return [list exit $code counted $counted failed [dict get $result names]]
 }
 
-# Clean suite
+# Test the committed sequencer
 test sequencer-1.1 {the testbench passes on the committed sequencer, with its count last} -body {
     set clean [suite clean $rtl]
     list [dict get $clean code] [expr {[dict get $clean passed] > 0}] [dict get $clean failed]
@@ -104,7 +104,7 @@ test sequencer-1.2 {iverilog -Wall prints nothing on the committed sequencer} -b
     run iverilog -g2012 -Wall -o [file join $work warnings.vvp] $rtl $bench
 } -result {0 {}}
 
-# Planted faults
+# Catch planted faults
 test sequencer-2.1 {a sequencer with no all-low clock fails the gap test} -body {
     set result [fault [file join $root tests faults sequencer_no_gap.patch]]
     verdict $result
@@ -123,7 +123,7 @@ test sequencer-2.4 {a patch that no longer applies fails} -body {
     fault [file join $root tests cases sequencer_stale.patch]
 } -returnCodes error -match glob -result {sequencer: sequencer_stale does not apply: *FAILED*}
 
-# Lint and synthesis
+# Lint and synthesize
 test sequencer-3.1 {verilator -Wall finds nothing to lint} -body {
     puts "sequencer: verilator --lint-only -Wall rtl/sequencer.v"
     lassign [run verilator --lint-only -Wall $rtl] code output

@@ -26,7 +26,7 @@ module sequencer_tb;
 
     always #50 clk = ~clk;
 
-    // Count one test and print its verdict
+    // Count and print a verdict
     task report(input string name, input string check, input string fault);
         if (fault == "") begin
             passed = passed + 1;
@@ -58,7 +58,7 @@ module sequencer_tb;
             @(negedge clk) trace[i] = sel;
     endtask
 
-    // Reset state, at power-on and mid-scan
+    // Check both resets
     task check_reset;
         string fault;
         integer i;
@@ -85,7 +85,7 @@ module sequencer_tb;
         report("reset", "every select low in reset, and a mid-scan reset restarts at address 0", fault);
     endtask
 
-    // First edge after release
+    // Check the first edge
     task check_start;
         string fault;
 
@@ -165,7 +165,7 @@ module sequencer_tb;
         dwells = 0;
         for (i = 1; i < TRACE_CLOCKS; i = i + 1) begin
 
-            // Close a high run when its select falls
+            // Close each high run
             if (trace[i] == trace[i-1]) begin
                 run = run + 1;
             end else begin
@@ -230,8 +230,8 @@ module sequencer_tb;
         check_dwell;
         check_order;
 
-        // Exit through $finish_and_return, an Icarus task, so vvp gives a
-        // non-zero status and the count stays the last line ($fatal prints after it)
+        // Exit through $finish_and_return, an Icarus task, so that vvp returns
+        // non-zero and the count stays the last line ($fatal would print after it).
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);
     end

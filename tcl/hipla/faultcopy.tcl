@@ -1,11 +1,11 @@
-# Patched copies of the registered faults
+# Patched fault copies
 
 package require json
 package require hipla::toml
 
 namespace eval ::hipla::faultcopy {}
 
-# Read the name, patch and build of every [[fault]] in a configuration
+# Read the configured faults
 proc ::hipla::faultcopy::faults {config} {
     if {[catch {::hipla::toml::read $config} data]} {
         error "fault-copies: $data"
@@ -32,10 +32,10 @@ proc ::hipla::faultcopy::faults {config} {
     return $faults
 }
 
-# Parse a JSON text that holds exactly one object
+# Parse one JSON object
 proc ::hipla::faultcopy::decode {text} {
-    # Check the first brace, the tokens and the number of values, because the
-    # tcllib parser ignores whatever follows the first value
+    # Check the first brace, the tokens and the count of values, because the
+    # tcllib parser ignores whatever follows the first value.
     if {[string index [string trimleft $text] 0] ne "\{" || ![::json::validate $text]} {
         error "not a JSON object"
     }
@@ -46,7 +46,7 @@ proc ::hipla::faultcopy::decode {text} {
     return [lindex $values 0]
 }
 
-# Require DRC and LVS to pass in a report of a run limited to them
+# Judge a DRC and LVS report
 proc ::hipla::faultcopy::judge {report name} {
     # Read and parse the report
     if {![file isfile $report]} {
@@ -60,14 +60,14 @@ proc ::hipla::faultcopy::judge {report name} {
         error "fault-copies: $name: cannot parse $report as JSON ($data)"
     }
 
-    # Check each status, then the verdict
+    # Check statuses, then the verdict
     foreach check {drc lvs} {
         if {[catch {dict get $data checks $check status} status]} {
             error "fault-copies: $name: $report has no checks.$check.status"
         }
         if {$status eq "pass"} continue
 
-        # List the items that did not pass
+        # List the failing items
         set details {}
         if {![catch {dict get $data checks $check items} items]} {
             foreach item $items {
@@ -78,6 +78,8 @@ proc ::hipla::faultcopy::judge {report name} {
         }
         error [join [list "fault-copies: $name: the patched copy fails DRC or LVS ($check is $status)" {*}$details] \n]
     }
+
+    # Expect PARTIAL, which signoff gives when --only leaves checks out.
     if {[catch {dict get $data verdict} verdict]} {
         error "fault-copies: $name: $report has no verdict"
     }
@@ -87,7 +89,7 @@ proc ::hipla::faultcopy::judge {report name} {
     return "$name: drc and lvs pass on the patched copy"
 }
 
-# Path of a configuration from the project root, so that a copy reads its own
+# Name the configuration from the project root, so that each copy reads its own.
 proc ::hipla::faultcopy::relative {root config} {
     set base [file normalize $root]
     set full [file normalize [file join $base $config]]
@@ -97,7 +99,7 @@ proc ::hipla::faultcopy::relative {root config} {
     return [string range $full [string length $base/] end]
 }
 
-# Build one patched copy and require DRC and LVS to pass on it
+# Check one patched copy
 proc ::hipla::faultcopy::check {root config fault folder} {
     set config [relative $root $config]
     set name [dict get $fault name]
@@ -106,7 +108,7 @@ proc ::hipla::faultcopy::check {root config fault folder} {
         error "fault-copies: $name: no patch $patch"
     }
 
-    # Copy the committed tree and plant the fault
+    # Copy HEAD, plant the fault
     file delete -force $folder
     file mkdir $folder
     exec git -C $root archive HEAD | tar -x -C $folder
@@ -117,11 +119,12 @@ proc ::hipla::faultcopy::check {root config fault folder} {
         exec sh -c "cd '$folder' && [dict get $fault build]" >@ stdout 2>@ stderr
     }
 
-    # Remove any earlier report, so only this run's report is judged
+    # Remove any earlier report, so that only this run's report is judged.
     set report [file join $folder build signoff [file rootname [file tail $config]] report.json]
     file delete $report
 
-    # Run DRC and LVS, which exits non-zero on a failure, so the report decides
+    # Run DRC and LVS and ignore the exit code, because it is non-zero on any
+    # failure and the report decides.
     catch {
         exec sh -c "cd '$folder' && signoff run '$config' --only drc,lvs" 2>@1
     } output

@@ -3,21 +3,23 @@
 package require hipla::spec
 package require hipla::kit
 package require hipla::spice
+package require hipla::constants
 
 namespace eval ::hipla::gmid {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable title "hipla::gmid 0.1 table"
     variable devices {nfet_01v8 pfet_01v8}
     variable polarity {nfet_01v8 1 pfet_01v8 -1}
-    # Grid of device sizes in um, two places an octave with the kit's width and
-    # length bin edges on it (W 0.55, 1, 3, 5, 7 and L 0.18, 0.25, 0.5, 1, 2, 4, 8)
+    # Space sizes two an octave
+    # The grid holds the kit's bin edges (W 0.55, 1, 3, 5, 7 and L 0.18, 0.25,
+    # 0.5, 1, 2, 4, 8).
     variable widths {0.42 0.55 0.75 1 1.4 2 3 4 5 7 10 14 20}
     variable lengths {0.15 0.18 0.25 0.35 0.5 0.7 1 1.4 2 2.8 4 5.6 8}
 
-    # Devices of the pixel and its column bias by their parameter file keys
+    # Name roles by parameter key
     variable roles {load follower select keeper mirror}
 
-    # Bias grid in V, pfet values mirrored
+    # Grid the bias in V
     # The 10 mV gate step puts six or more points in every decade of weak-inversion current.
     variable gate {0 1.8 0.01}
     variable drain {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.5 1.8}
@@ -28,17 +30,18 @@ namespace eval ::hipla::gmid {
     variable per_width {id gm gds gmb cgg cgs cgd}
     variable model_vectors {id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth}
 
-    # Boltzmann constant over the electron charge in V/K
-    variable k_over_q 8.617333262e-5
-
-    # Slack on the grid edges, in V and um
+    # Allow slack at grid edges
     variable slack 1e-9
 
-    # Largest change of the scaled current across a lookup's nodes
+    # Bound a lookup's current scaling
     variable scaling 0.05
 
-    # Plain decimal number with at most a two-digit exponent, so never infinite
+    # Match plain decimals, never infinite
     variable real {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d{1,2})?}
+
+    # Keep tables and loads
+    variable kept_tables
+    variable kept_loads
 }
 
 proc ::hipla::gmid::is_number {value} {
@@ -46,7 +49,7 @@ proc ::hipla::gmid::is_number {value} {
     return [regexp "^${real}\$" $value]
 }
 
-# Size as written in a table name, plain decimal without trailing zeros
+# Format a size for names
 proc ::hipla::gmid::size_text {value} {
     if {![is_number $value] || $value <= 0} {
         error "gmid: the size '$value' is not a positive number"
@@ -55,12 +58,12 @@ proc ::hipla::gmid::size_text {value} {
     return [string trimright [string trimright $text 0] .]
 }
 
-# Table file name, for example gmid_nfet_01v8_tt_w4_l0.15.txt
+# Name a table (gmid_nfet_01v8_tt_w4_l0.15.txt)
 proc ::hipla::gmid::file_name {device corner width length} {
     return gmid_${device}_${corner}_w[size_text $width]_l[size_text $length].txt
 }
 
-# Device, corner, width and length from a table file name
+# Parse a table name
 proc ::hipla::gmid::parse_name {path} {
     variable devices
     set pattern "^gmid_([join $devices |])_(\\w+?)_w(\[0-9.\]+)_l(\[0-9.\]+)\\.txt\$"
@@ -73,8 +76,7 @@ proc ::hipla::gmid::parse_name {path} {
     return [list $device $corner $width $length]
 }
 
-# Corner points of a limits file: its corners, then the inner temperatures
-# that rows sweep, which the pixel model reads too
+# List corners, then inner temperatures
 proc ::hipla::gmid::points {spec} {
     return [concat [::hipla::spec::corner_names $spec] [inner_corners $spec]]
 }
@@ -87,7 +89,7 @@ proc ::hipla::gmid::default_limits {limits} {
     return $limits
 }
 
-# Sizes of the devices in a parameter dict, each once, as W L pairs
+# List the sizes once each
 proc ::hipla::gmid::sizes {params} {
     variable roles
     set pairs {}
@@ -103,7 +105,7 @@ proc ::hipla::gmid::sizes {params} {
     return $pairs
 }
 
-# Table names of the nfet at the committed sizes, one a device and corner point
+# Name the committed tables
 proc ::hipla::gmid::committed {params {limits {}}} {
     set spec [::hipla::spec::read [default_limits $limits]]
     set names {}
@@ -115,7 +117,7 @@ proc ::hipla::gmid::committed {params {limits {}}} {
     return $names
 }
 
-# Table names of the nfet over the whole size grid at every corner point
+# Name the grid tables
 proc ::hipla::gmid::grid {{limits {}}} {
     variable widths
     variable lengths
@@ -131,7 +133,7 @@ proc ::hipla::gmid::grid {{limits {}}} {
     return $names
 }
 
-# Name of a corner held at another temperature, for example ss_hot_t45 or ss_cold_tm10
+# Name an inner corner
 proc ::hipla::gmid::temp_name {corner temp} {
     if {![string is integer -strict $temp]} {
         error "gmid: the temperature '$temp' of corner $corner is not a whole number of degrees"
@@ -140,7 +142,7 @@ proc ::hipla::gmid::temp_name {corner temp} {
     return ${corner}_t$text
 }
 
-# Corners at the temperatures that the limits file's rows sweep, in row order
+# List inner corners by row
 proc ::hipla::gmid::inner_corners {spec} {
     set names {}
     foreach row [dict get $spec spec] {
@@ -162,7 +164,7 @@ proc ::hipla::gmid::inner_corners {spec} {
     return $names
 }
 
-# Corner of the limits file by name, or a corner held at an inner temperature
+# Find a corner by name
 proc ::hipla::gmid::corner {spec name} {
     if {$name in [::hipla::spec::corner_names $spec]} {
         return [::hipla::spec::corner $spec $name]
@@ -180,7 +182,7 @@ proc ::hipla::gmid::corner {spec name} {
     return [::hipla::spec::corner $spec $name]
 }
 
-# Gate voltages of the sweep, rounded to the step
+# Round the gate axis
 proc ::hipla::gmid::gate_axis {} {
     variable gate
     lassign $gate start stop step
@@ -196,7 +198,7 @@ proc ::hipla::gmid::instance {device} {
     return m.xm.msky130_fd_pr__$device
 }
 
-# SPICE deck that sweeps one device at one corner and size
+# Write the sweep deck
 proc ::hipla::gmid::deck {kit device corner width length} {
     variable gate
     variable drain
@@ -214,7 +216,7 @@ proc ::hipla::gmid::deck {kit device corner width length} {
     lappend lines "XM d g 0 b sky130_fd_pr__$device w=$width l=$length"
     lappend lines .control "save v(d) v(b) [join $vectors]" "set wr_singlescale" "set wr_vecnames"
 
-    # Sweep the gate at every drain and body bias, one data file a sweep
+    # Sweep gates at each bias
     set gate_sweep [lmap value [list $start $stop $step] {expr {$sign * $value}}]
     set sweeps 0
     foreach vsb $body {
@@ -230,16 +232,16 @@ proc ::hipla::gmid::deck {kit device corner width length} {
     return "[join $lines \n]\n"
 }
 
-# Sweep one device in its own run folder and return the table
+# Sweep one device in ngspice
 proc ::hipla::gmid::simulate {folder kit device corner width length} {
     variable drain
     variable body
     variable polarity
-    variable k_over_q
     variable quantities
+    namespace upvar ::hipla::constants k_over_q k_over_q kelvin kelvin
     set sign [dict get $polarity $device]
     set temp [dict get $corner temp]
-    set ut [expr {$k_over_q * ($temp + 273.15)}]
+    set ut [expr {$k_over_q * ($temp + $kelvin)}]
     set gates [gate_axis]
 
     set figures [::hipla::spice::run $folder [deck $kit $device $corner $width $length] {sweeps}]
@@ -248,7 +250,9 @@ proc ::hipla::gmid::simulate {folder kit device corner width length} {
         error "gmid: $folder ran [dict get $figures sweeps] sweeps, not $sweeps"
     }
 
-    # Refuse errors that ngspice prints after a carriage return, which the line check misses
+    # Refuse hidden ngspice errors
+    # ngspice prints some errors after a carriage return, which the line check
+    # misses.
     set log [::hipla::spice::slurp [file join $folder run.log]]
     if {[regexp {(?:^|[\r\n])[ \t]*((?:Error|ERROR)\M[^\r\n]*)} $log -> line]} {
         error "gmid: '$line' in [file join $folder run.log]"
@@ -269,7 +273,7 @@ proc ::hipla::gmid::simulate {folder kit device corner width length} {
             foreach row $points vgs $gates {
                 lassign $row scale vd vb id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth
 
-                # Check the bias against the grid
+                # Check the bias grid
                 if {abs($sign * $scale - $vgs) > 1e-6 || abs($sign * $vd - $vds) > 1e-6
                         || abs(-$sign * $vb - $vsb) > 1e-6} {
                     error "gmid: $path has a point at V_G $scale, V_D $vd, V_B $vb off the grid"
@@ -279,7 +283,7 @@ proc ::hipla::gmid::simulate {folder kit device corner width length} {
                         so n is undefined"
                 }
 
-                # Add the overlap charges to the intrinsic gate capacitances
+                # Add the overlap capacitances
                 set values [list $id $gm $gds $gmbs \
                     [expr {$cgg + $cgso + $cgdo + $cgbo}] \
                     [expr {$cgso - $cgs}] [expr {$cgdo - $cgd}]]
@@ -293,7 +297,9 @@ proc ::hipla::gmid::simulate {folder kit device corner width length} {
         }
     }
 
-    # The model gives pfet currents in the mirrored sign, so a negative current is a sign error
+    # Refuse a sign error
+    # The model gives pfet currents in the mirrored sign, so a negative one at
+    # full bias is wrong.
     set strongest [lindex [dict get $data id] [expr {[llength $gates] * [llength $drain] - 1}]]
     if {$strongest <= 0} {
         error "gmid: $device at full bias carries $strongest A in $folder"
@@ -304,7 +310,7 @@ proc ::hipla::gmid::simulate {folder kit device corner width length} {
         axes [list $gates $drain $body] data $data]
 }
 
-# Table text: title, units, column header, rows, end line
+# Format a table
 proc ::hipla::gmid::format_table {table} {
     variable title
     variable bias_columns
@@ -335,14 +341,16 @@ proc ::hipla::gmid::format_table {table} {
     return "[join $lines \n]\n"
 }
 
-# Write a table through a temporary file and read it back
+# Write and check a table
+# The table goes through a temporary file and is read back past the cache,
+# which would otherwise keep every table a build writes.
 proc ::hipla::gmid::write_table {path table} {
     file mkdir [file dirname $path]
     set temporary $path.partial
     set channel [open $temporary w]
     puts -nonewline $channel [format_table $table]
     close $channel
-    if {[catch {read_table $temporary} message]} {
+    if {[catch {parse_table $temporary} message]} {
         file delete $temporary
         error $message
     }
@@ -350,7 +358,14 @@ proc ::hipla::gmid::write_table {path table} {
 }
 
 # Read and check one table
+# An answer is kept by the table's full path while the file stays unchanged.
 proc ::hipla::gmid::read_table {path} {
+    ::hipla::kit::cached ::hipla::gmid::kept_tables [file normalize $path] [list $path] {
+        parse_table $path
+    }
+}
+
+proc ::hipla::gmid::parse_table {path} {
     variable title
     variable bias_columns
     variable quantities
@@ -362,7 +377,7 @@ proc ::hipla::gmid::read_table {path} {
         set lines [lrange $lines 0 end-1]
     }
 
-    # Check the title line and its fields
+    # Check the title fields
     set first [lindex $lines 0]
     if {![string match "# $title *" $first]} {
         error "gmid: $path does not begin with '# $title'"
@@ -398,7 +413,7 @@ proc ::hipla::gmid::read_table {path} {
     dict unset table l
     dict unset table w
 
-    # Find the column header after the comment lines
+    # Find the column header
     set columns [concat [dict get $bias_columns $device] $quantities]
     set number 1
     while {$number < [llength $lines] && [string match #* [lindex $lines $number]]} {
@@ -408,7 +423,7 @@ proc ::hipla::gmid::read_table {path} {
         error "gmid: $path has no column header '$columns' after its comments"
     }
 
-    # Require the end line that the writer puts last
+    # Require the end line
     if {![regexp {^# end (\d+) rows$} [lindex $lines end] -> count]} {
         error "gmid: $path is truncated (no end line)"
     }
@@ -417,9 +432,9 @@ proc ::hipla::gmid::read_table {path} {
         error "gmid: $path has [llength $rows] rows and its end line says $count"
     }
 
-    # Read the rows as plain decimal numbers
-    # A character check and string is double stand in for a full number pattern,
-    # which takes twice as long on a 9050-row table.
+    # Read rows as decimals
+    # A character check and string is double stand in for a full number
+    # pattern, which is much slower on a table of nine thousand rows.
     set parsed {}
     set column_count [llength $columns]
     set number [expr {$number + 1}]
@@ -439,7 +454,7 @@ proc ::hipla::gmid::read_table {path} {
         error "gmid: $path has no rows"
     }
 
-    # Find the bias axes and check that every grid point is there once
+    # Check every grid point once
     set axes {}
     foreach column {0 1 2} {
         set axis [lsort -real -unique [lmap row $parsed {expr {double([lindex $row $column])}}]]
@@ -472,8 +487,8 @@ proc ::hipla::gmid::read_table {path} {
         }
         lset slots $index [lrange $row 3 end]
     }
-    # Keep plain doubles without their text, about 7 MB a table against 10 MB,
-    # because a search worker holds every table it has read
+    # Keep plain doubles
+    # The text is dropped, because a search worker holds every table it has read.
     set data {}
     foreach quantity $quantities index [lsearch -all $quantities *] {
         dict set data $quantity [lmap slot $slots {expr {double([lindex $slot $index])}}]
@@ -483,12 +498,12 @@ proc ::hipla::gmid::read_table {path} {
     return $table
 }
 
-# Key of a size in a loaded set, as written in table names
+# Key a size
 proc ::hipla::gmid::size_key {width length} {
     return [list [size_text $width] [size_text $length]]
 }
 
-# Whether a size is a node of the size grid
+# Test for a grid node
 proc ::hipla::gmid::on_grid {width length} {
     variable widths
     variable lengths
@@ -496,7 +511,7 @@ proc ::hipla::gmid::on_grid {width length} {
         && [size_text $length] in [lmap value $lengths {size_text $value}]}]
 }
 
-# Sizes of the tables of one device and corner in a folder, found by their names
+# List a folder's table sizes
 proc ::hipla::gmid::nodes {device corner folder} {
     set pattern gmid_${device}_${corner}_w*_l*.txt
     set result {}
@@ -509,7 +524,7 @@ proc ::hipla::gmid::nodes {device corner folder} {
     return [lsort -unique $result]
 }
 
-# Nearest node at or below and at or above a value, or nothing outside the nodes
+# Find nodes around a value
 proc ::hipla::gmid::around {values value} {
     variable slack
     set below {}
@@ -528,7 +543,7 @@ proc ::hipla::gmid::around {values value} {
     return [list $below $above]
 }
 
-# Refuse a missing table, naming the size and the file
+# Refuse a missing table
 proc ::hipla::gmid::missing {path device width length corner {node {}}} {
     if {$node eq {} || $node eq $path} {
         error "gmid: no table of $device at W $width L $length um at $corner, $path is missing\
@@ -538,17 +553,51 @@ proc ::hipla::gmid::missing {path device width length corner {node {}}} {
         and so is $node around it (make tables builds the first, make grid the second)"
 }
 
-# Tables of one device and corner at the given sizes, each a W L pair in um
+# Load tables at given sizes
 # A size without a table of its own is read from the four tables around it
 # (two where its width or length is a node), found by their names in the
 # folder. Grid nodes never take that route, so a grid that is not fully built
-# fails on the missing table.
+# fails on the missing table. An answer is kept while the folder and every
+# table it read stay unchanged.
 proc ::hipla::gmid::load {device corner folder sizes} {
     variable root
-    variable devices
+    variable kept_tables
+    variable kept_loads
     if {$folder eq {}} {
         set folder [file join $root build tables]
     }
+    set key [list $device $corner $folder $sizes]
+    if {[info exists kept_loads($key)]} {
+        lassign $kept_loads($key) stamp paths answer
+        if {[::hipla::kit::stamp [linsert $paths 0 $folder]] eq $stamp} {
+            return $answer
+        }
+        unset kept_loads($key)
+    }
+
+    # Stamp the folder first
+    # The tables take the stamps that read_table took before each read.
+    set stamp [::hipla::kit::stamp [list $folder]]
+    set answer [load_tables $device $corner $folder $sizes]
+    if {$stamp eq {}} {
+        return $answer
+    }
+    set paths [lmap size [dict keys [dict get $answer tables]] {
+        file join $folder [file_name $device $corner {*}$size]
+    }]
+    foreach path $paths {
+        set full [file normalize $path]
+        if {![info exists kept_tables($full)]} {
+            return $answer
+        }
+        lappend stamp {*}[lindex $kept_tables($full) 0]
+    }
+    set kept_loads($key) [list $stamp $paths $answer]
+    return $answer
+}
+
+proc ::hipla::gmid::load_tables {device corner folder sizes} {
+    variable devices
     if {$device ni $devices} {
         error "gmid: unknown device '$device' (known: [join $devices {, }])"
     }
@@ -562,7 +611,7 @@ proc ::hipla::gmid::load {device corner folder sizes} {
     }
     set nodes [nodes $device $corner $folder]
 
-    # Own tables first, then the nodes around each other size
+    # Find own tables, then nodes
     set needed {}
     set lookups {}
     foreach pair $sizes {
@@ -598,7 +647,7 @@ proc ::hipla::gmid::load {device corner folder sizes} {
         dict set lookups $key [concat $span_w $span_l]
     }
 
-    # Read each table once and check it against its name and the others
+    # Read and match each table
     set tables {}
     dict for {key path} $needed {
         set table [read_table $path]
@@ -626,7 +675,7 @@ proc ::hipla::gmid::load {device corner folder sizes} {
     return [dict create device $device corner $corner folder $folder tables $tables lookups $lookups]
 }
 
-# Lower grid index and fraction of a value on an axis
+# Bracket a value
 proc ::hipla::gmid::bracket {axis value name} {
     variable slack
     set first [lindex $axis 0]
@@ -634,8 +683,8 @@ proc ::hipla::gmid::bracket {axis value name} {
     if {$value < $first - $slack || $value > $last + $slack} {
         error "gmid: $name $value is outside the table ($first to $last)"
     }
-    # Halve the search for the first node at or above the value, which the
-    # 181-point gate axis needs on every table read
+    # Halve the search
+    # The 181-point gate axis is searched on every table read.
     set index 0
     set top [expr {[llength $axis] - 2}]
     while {$index < $top} {
@@ -651,7 +700,7 @@ proc ::hipla::gmid::bracket {axis value name} {
     return [list $index [expr {min(1.0, max(0.0, $fraction))}]]
 }
 
-# Interpolate between two values, on a log scale when both are positive
+# Blend on a log scale
 # Currents rise exponentially with gate voltage in weak inversion and scale
 # roughly as 1/L, so a log scale keeps the error small between grid points.
 # V_th and any pair that changes sign (C_gd of the short pfet) stay linear.
@@ -662,7 +711,7 @@ proc ::hipla::gmid::blend {quantity low high fraction} {
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
-# Quantities of one table at a bias, per um of width, all of them or the named ones
+# Read a table per um
 proc ::hipla::gmid::table_point {table vgs vds vsb {only {}}} {
     set wanted $only
     if {$wanted eq {}} {
@@ -695,11 +744,12 @@ proc ::hipla::gmid::table_point {table vgs vds vsb {only {}}} {
     return $result
 }
 
-# Quantities of a device of width W and length L at a bias, pfet bias mirrored (V_SG, V_SD, V_BS)
-# A size with a table of its own is read from it. Any other loaded size is
-# interpolated in log W and log L between the tables around it, and only where
-# the current scales within the allowed share at this bias. A list of
-# quantities as the last argument limits the work to those.
+# Read a device's point
+# The pfet bias is mirrored (V_SG, V_SD, V_BS). A size with a table of its own
+# is read from it. Any other loaded size is interpolated in log W and log L
+# between the tables around it, and only where the current scales within the
+# allowed share at this bias. A list of quantities as the last argument limits
+# the work to those.
 proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {}}} {
     variable per_width
     set wanted $only
@@ -744,14 +794,14 @@ proc ::hipla::gmid::point {tables device corner width length vgs vds vsb {only {
             dict set values $quantity [expr {[dict get $values $quantity] * $width}]
         }
     }
-    # Add gm/ID where the current is positive
+    # Add gm/ID where positive
     if {"gm" in $wanted && "id" in $wanted && [dict get $values id] > 0} {
         dict set values gmid [expr {[dict get $values gm] / [dict get $values id]}]
     }
     return $values
 }
 
-# Per-um quantities of a size between table nodes, in log W and log L
+# Interpolate between table nodes
 # The width check compares the current per um of the two widths at each
 # length, and the length check the current times L of the two lengths at each
 # width, so that a lookup is refused where the kit's bins or short-channel
@@ -775,7 +825,7 @@ proc ::hipla::gmid::lookup {tables key vgs vds vsb wanted} {
     }
     set bias [format "V_GS %s, V_DS %s, V_SB %s V" $vgs $vds $vsb]
 
-    # Check the scaling in width, then in length
+    # Check width, then length scaling
     set checks {}
     if {$low_w ne $high_w} {
         foreach node_l [lsort -unique [list $low_l $high_l]] {
@@ -803,7 +853,7 @@ proc ::hipla::gmid::lookup {tables key vgs vds vsb wanted} {
         }
     }
 
-    # Blend in log W at each length, then in log L
+    # Blend log W then L
     set fraction_w [expr {$low_w eq $high_w ? 0.0 : log($width / $low_w) / log($high_w / $low_w)}]
     set fraction_l [expr {$low_l eq $high_l ? 0.0 : log($length / $low_l) / log($high_l / $low_l)}]
     set values {}
@@ -818,7 +868,7 @@ proc ::hipla::gmid::lookup {tables key vgs vds vsb wanted} {
     return $values
 }
 
-# Build one table in its run folder and return its size and time
+# Build one table
 proc ::hipla::gmid::build {path {runs {}} {limits {}}} {
     variable root
     if {$runs eq {}} {

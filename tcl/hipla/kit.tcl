@@ -1,13 +1,16 @@
-# Kit corners and paths
+# Kit corners, paths and read caches
 
 namespace eval ::hipla::kit {
     variable libraries {
         global models_global fets models_fet bjt models_bjt
         diodes models_diodes resistors models_resistors capacitors models_capacitors
     }
+
+    # Trust stamps after two seconds
+    variable settle 2
 }
 
-# Kit folder, which must hold the combined models
+# Find the kit folder
 proc ::hipla::kit::root {{name sky130A}} {
     set pdk /opt/pdk
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
@@ -25,22 +28,23 @@ proc ::hipla::kit::combined {kit} {
     return [file join $kit libs.tech combined]
 }
 
-# Rescap file stem, where the kit calls nominal typical
+# Name the rescap file
 proc ::hipla::kit::rescap {res cap} {
     set res [expr {$res eq "nom" ? "typical" : $res}]
     set cap [expr {$cap eq "nom" ? "typical" : $cap}]
     return res_${res}__cap_$cap
 }
 
-# Resistor and capacitor corners, nominal unless the corner names them
+# Take the passive corners
 proc ::hipla::kit::passives {corner} {
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
     set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
     return [list $res $cap]
 }
 
-# Files that load a corner, in the order of the process's library section,
-# with the parameter and rescap files of the corner's own res and cap
+# List a corner's files
+# The order is the process's library section's, with the parameter and rescap
+# files of the corner's own res and cap.
 proc ::hipla::kit::corner_files {kit corner} {
     variable libraries
     set process [dict get $corner process]
@@ -65,7 +69,7 @@ proc ::hipla::kit::corner_files {kit corner} {
     return $paths
 }
 
-# SPICE lines that load a corner: process, resistor and capacitor corners, temperature
+# Write the corner lines
 proc ::hipla::kit::corner_lines {kit corner {mismatch 0}} {
     lassign [passives $corner] res cap
     dict with corner {}
@@ -80,6 +84,48 @@ proc ::hipla::kit::corner_lines {kit corner {mismatch 0}} {
     }
     lappend lines ".temp $temp"
     return $lines
+}
+
+# Keep reads
+
+# Stamp files for caches
+# A file changed in the last settle seconds gives no stamp, so nothing read
+# from it is kept. File times have whole seconds, and a second write within
+# one would leave the stamp as it was. The change time is used, because no
+# copy or touch can set it back.
+proc ::hipla::kit::stamp {paths} {
+    variable settle
+    set limit [expr {[clock seconds] - $settle}]
+    set stamp {}
+    foreach path $paths {
+        if {[catch {file stat $path status}]} {
+            lappend stamp [list [file normalize $path] missing]
+            continue
+        }
+        if {$status(ctime) > $limit} {
+            return {}
+        }
+        lappend stamp [list [file normalize $path] $status(dev) $status(ino) $status(size) \
+            $status(mtime) $status(ctime)]
+    }
+    return $stamp
+}
+
+# Answer or read and keep
+# An answer is kept only while the stamp of every file read is unchanged, and
+# a read that fails keeps nothing.
+proc ::hipla::kit::cached {cache key paths script} {
+    upvar #0 $cache answers
+    set stamp [stamp $paths]
+    if {$stamp ne {} && [info exists answers($key)] && [lindex $answers($key) 0] eq $stamp} {
+        return [lindex $answers($key) 1]
+    }
+    unset -nocomplain answers($key)
+    set answer [uplevel 1 $script]
+    if {$stamp ne {}} {
+        set answers($key) [list $stamp $answer]
+    }
+    return $answer
 }
 
 package provide hipla::kit 0.1

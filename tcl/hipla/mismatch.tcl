@@ -1,23 +1,26 @@
 # Device mismatch from the kit
 
 package require hipla::kit
-package require hipla::junction
+package require hipla::expr
 
 namespace eval ::hipla::mismatch {
     variable library [file dirname [file normalize [info script]]]
     variable prefix sky130_fd_pr__
     variable nominal {name tt process tt vdd 1.8 temp 27 res nom cap nom}
 
-    # Instance parameters that carry a mismatch term, and what they move
+    # Map covered terms
     variable covered {delvto vth mulu0 beta}
 
-    # Monte Carlo bench: drain current per square in A and drain voltage in V
+    # Bias the bench per square
     variable bench_current 1e-9
     variable bench_drain 0.9
     variable bench_gain 1000
+
+    # Keep laws
+    variable answers
 }
 
-# Kit name of a device given with or without the library prefix
+# Name a device in full
 proc ::hipla::mismatch::device_name {device} {
     variable prefix
     if {[string first __ $device] >= 0} {
@@ -26,7 +29,7 @@ proc ::hipla::mismatch::device_name {device} {
     return $prefix$device
 }
 
-# Refuse a size that is not a positive finite number of um
+# Refuse a bad size
 proc ::hipla::mismatch::check_size {w l} {
     foreach {label value} [list W $w L $l] {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
@@ -38,12 +41,12 @@ proc ::hipla::mismatch::check_size {w l} {
     }
 }
 
-# Standard deviations of one device's mismatch at a size in um
-# Options: -kit PATH, -corner DICT (tt by default), -files DICT of kit files
-# to read in place of the kit's own (see ::hipla::junction::corner_files).
+# Read a device's law
+# Options: -kit PATH, -corner DICT (tt by default) and -files DICT of kit files
+# to read in place of the kit's own (see ::hipla::expr::corner_files). An
+# answer is kept while every kit file it read stays unchanged.
 proc ::hipla::mismatch::sigma {device w l args} {
     variable nominal
-    variable covered
     check_size $w $l
     set options [dict merge [dict create -kit {} -corner $nominal -files {}] $args]
     if {[dict size $options] != 3} {
@@ -55,20 +58,29 @@ proc ::hipla::mismatch::sigma {device w l args} {
     }
     set corner [dict get $options -corner]
     set files [dict get $options -files]
+    set paths [::hipla::expr::corner_files $kit $corner $files]
+    set read [lmap key {lib fet res cap global fets} {dict get $paths $key}]
+    ::hipla::kit::cached ::hipla::mismatch::answers [list $device $w $l $kit $corner $files] $read {
+        law $device $w $l $kit $corner $files
+    }
+}
+
+proc ::hipla::mismatch::law {device w l kit corner files} {
+    variable covered
     set name [device_name $device]
 
-    # Read the device and the corner's globals with the mismatch switch on
-    set paths [::hipla::junction::corner_files $kit $corner $files]
+    # Read the device, mismatch on
+    set paths [::hipla::expr::corner_files $kit $corner $files]
     set path [dict get $paths fets]
-    set circuit [::hipla::junction::subckt $path $name]
-    set globals [::hipla::junction::globals $kit $corner $files]
+    set circuit [::hipla::expr::subckt $path $name]
+    set globals [::hipla::expr::globals $kit $corner $files]
     if {![dict exists $globals mc_mm_switch]} {
         error "mismatch: the kit's library section for [dict get $corner process] sets no mc_mm_switch"
     }
     dict set globals mc_mm_switch [list 1 "the mismatch switch"]
-    set scope [::hipla::junction::scope $circuit $globals [dict create w $w l $l]]
+    set scope [::hipla::expr::scope $circuit $globals [dict create w $w l $l]]
 
-    # Refuse mismatch terms in model cards, which are not read, and take the polarity
+    # Refuse terms in unread cards
     set types {}
     dict for {model entry} [dict get $circuit models] {
         if {[string first mc_mm_switch [lindex $entry 0]] >= 0} {
@@ -88,15 +100,15 @@ proc ::hipla::mismatch::sigma {device w l args} {
     }
     lassign [lindex $transistors 0] words pairs where
 
-    # Spread of every instance parameter; only the covered ones may vary
+    # Spread every instance parameter
     set result [dict create device $name w $w l $l vth 0.0 beta 0.0 \
         instance [lindex $words 0] polarity $types]
     set reached {}
     dict for {key pair} $pairs {
         lassign $pair value location
-        set text [::hipla::junction::expression $scope $value $location $key]
-        lassign [::hipla::junction::spread $text] center deviation
-        lappend reached {*}[::hipla::junction::draws $text]
+        set text [::hipla::expr::expression $scope $value $location $key]
+        lassign [::hipla::expr::spread $text] center deviation
+        lappend reached {*}[::hipla::expr::draws $text]
         if {$deviation == 0} continue
         if {![dict exists $covered $key]} {
             error "mismatch: $key of $name at $location has a mismatch term, which is not covered"
@@ -113,7 +125,7 @@ proc ::hipla::mismatch::sigma {device w l args} {
         error "mismatch: delvto of $name in $path has no mismatch term"
     }
 
-    # Every subcircuit parameter with a mismatch term must feed the instance
+    # Refuse unused mismatch terms
     dict for {key pair} [dict get $circuit parameters] {
         if {[string first mc_mm_switch [lindex $pair 0]] < 0} continue
         if {[lsearch -glob $reached 0:$key:*] < 0} {
@@ -125,14 +137,14 @@ proc ::hipla::mismatch::sigma {device w l args} {
         error "mismatch: $name in $path has model cards of type '[join $types {, }]', not of one polarity"
     }
 
-    # Plain area law from the kit's matching constant, for comparison
+    # Compare with the area law
     set constant sw_mm_vth0_$name
     if {![dict exists $globals $constant]} {
         error "mismatch: the kit has no matching constant $constant"
     }
     lassign [dict get $globals $constant] value location
-    set constant [::hipla::junction::evaluate \
-        [::hipla::junction::expression [list $globals] $value $location $constant]]
+    set constant [::hipla::expr::evaluate \
+        [::hipla::expr::expression [list $globals] $value $location $constant]]
     set pelgrom [expr {$constant / sqrt($w * $l)}]
     dict set result constant $constant
     dict set result pelgrom $pelgrom
@@ -140,7 +152,7 @@ proc ::hipla::mismatch::sigma {device w l args} {
     return $result
 }
 
-# Mean and sample standard deviation of a list
+# Take mean and sigma
 proc ::hipla::mismatch::statistics {values} {
     set count [llength $values]
     if {$count < 2} {
@@ -158,12 +170,12 @@ proc ::hipla::mismatch::statistics {values} {
     return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
-# Tolerance on a sample standard deviation: three standard errors
+# Allow three standard errors
 proc ::hipla::mismatch::tolerance {samples} {
     return [expr {3.0 / sqrt(2.0 * ($samples - 1))}]
 }
 
-# True when a sample standard deviation agrees with the law
+# Compare with the law
 proc ::hipla::mismatch::agrees {measured law samples} {
     if {$law <= 0 || $measured < 0} {
         error "mismatch: cannot compare $measured with $law"
@@ -171,16 +183,16 @@ proc ::hipla::mismatch::agrees {measured law samples} {
     return [expr {abs($measured / $law - 1.0) <= [tolerance $samples]}]
 }
 
-# Folder name of one Monte Carlo case
+# Name a case's folder
 proc ::hipla::mismatch::case_name {device w l} {
     set name [string map {. p} [device_name $device]_${w}x$l]
     return [regsub {^sky130_fd_pr__} $name {}]
 }
 
-# Monte Carlo deck of one device: every sample is its own instance, held at a
-# fixed drain current and drain voltage by a gate loop
-# Each sample prints its V_GS and the model's own V_th; transistor is the
-# instance name inside the kit's subcircuit.
+# Write a Monte Carlo deck
+# Every sample is its own instance, held at a fixed drain current and drain
+# voltage by a gate loop. Each prints its V_GS and the model's own V_th, and
+# transistor is the instance name inside the kit's subcircuit.
 proc ::hipla::mismatch::deck {kit corner device w l samples seed transistor polarity} {
     variable bench_current
     variable bench_drain
@@ -193,7 +205,8 @@ proc ::hipla::mismatch::deck {kit corner device w l samples seed transistor pola
     set lines [list "* $name W $w L $l, $samples mismatch samples"]
     lappend lines {*}[::hipla::kit::corner_lines $kit $corner 1]
 
-    # Seed the draws, which ngspice makes while it reads the deck
+    # Seed the draws
+    # ngspice makes them while it reads the deck.
     lappend lines ".option seed=$seed"
     if {$pmos} {
         lappend lines "Vs s 0 $vdd" "Vref ref 0 [expr {$vdd - $bench_drain}]"
@@ -217,8 +230,9 @@ proc ::hipla::mismatch::deck {kit corner device w l samples seed transistor pola
     return [join $lines \n]\n
 }
 
-# Run Monte Carlo cases in parallel, one ngspice process and one folder each
-# Cases are dicts of device, w and l; case k uses the seed seed + k.
+# Run cases in parallel
+# Cases are dicts of device, w and l, each run in its own folder and ngspice
+# process. Case k uses the seed seed + k.
 proc ::hipla::mismatch::monte_carlo {root cases args} {
     variable library
     variable nominal
@@ -235,7 +249,7 @@ proc ::hipla::mismatch::monte_carlo {root cases args} {
         error "mismatch: the sample count must be a whole number of at least 2"
     }
 
-    # Build every deck and law before any folder is written
+    # Build decks before any folder
     set jobs {}
     set index 0
     foreach case $cases {
@@ -257,7 +271,7 @@ proc ::hipla::mismatch::monte_carlo {root cases args} {
         incr index
     }
 
-    # Start one tclsh a case, each running ::hipla::spice::run
+    # Start one tclsh a case
     set pipes {}
     foreach job $jobs {
         dict with job {}
@@ -277,7 +291,8 @@ proc ::hipla::mismatch::monte_carlo {root cases args} {
         dict set pipes $folder $pipe
     }
 
-    # Collect the figures; a failed run fails the whole call
+    # Collect the figures
+    # A failed run fails the whole call.
     set results {}
     set problems {}
     foreach job $jobs {

@@ -1,16 +1,15 @@
-# Noise contributions and the shot-noise hand calculation
+# Noise contributions
 
 package require hipla::spice
 package require hipla::kit
+package require hipla::constants
 
 namespace eval ::hipla::noise {
-    variable charge 1.602176634e-19
-
-    # Parts that ngspice writes after a device's name, BSIM4 after a dot and
-    # the diode and resistor after an underscore
+    # Name the parts ngspice writes
+    # BSIM4 puts them after a dot, the diode and resistor after an underscore.
     variable parts {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs thermal}
 
-    # Roles of the devices of pixel 3 and the column bias in the schematic
+    # Map devices to roles
     variable roles {
         xlight3.dshot photocurrent
         xdut.x3.xml load
@@ -22,12 +21,13 @@ namespace eval ::hipla::noise {
         rfilter filter
     }
 
-    # Share of the whole density that the device totals may miss or exceed
+    # Bound the totals' miss
     variable tolerance 0.005
 }
 
-# Kind of a noise part: flicker, white (a channel's thermal or a junction's
-# shot noise, which ngspice names id), or other (resistances, gate currents)
+# Sort a part by kind
+# White is a channel's thermal or a junction's shot noise, which ngspice both
+# names id. Other covers resistances and gate currents.
 proc ::hipla::noise::kind {part} {
     switch -- $part {
         1overf {return flicker}
@@ -36,8 +36,7 @@ proc ::hipla::noise::kind {part} {
     }
 }
 
-# Role of a device by its instance path; every device off pixel 3 and the
-# bias is one of the other pixels
+# Find a device's role
 proc ::hipla::noise::role {device} {
     variable roles
     foreach {pattern role} $roles {
@@ -48,8 +47,7 @@ proc ::hipla::noise::role {device} {
     return others
 }
 
-# Instance path of a contribution's device: the element letter and the kit's
-# inner instance are dropped
+# Find a contribution's device
 proc ::hipla::noise::device {name} {
     set path [split $name .]
     if {[llength $path] > 1 && [string length [lindex $path 0]] == 1} {
@@ -61,9 +59,10 @@ proc ::hipla::noise::device {name} {
     return [join $path .]
 }
 
-# Contributions at one frequency from a wrdata file of ngspice's noise1 plot
-# Every part must add up to its device's total, and the device totals to the
-# whole output density, so that no contribution is read twice or left out.
+# Read contributions at a frequency
+# The file is a wrdata file of ngspice's noise1 plot. Every part must add up
+# to its device's total, and the device totals to the whole output density, so
+# that no contribution is read twice or left out.
 proc ::hipla::noise::read_split {path frequency} {
     variable parts
     variable tolerance
@@ -75,7 +74,7 @@ proc ::hipla::noise::read_split {path frequency} {
         }
     }
 
-    # Find the row of the frequency
+    # Find the frequency's row
     set column [lsearch -exact $names frequency]
     set row {}
     foreach candidate [dict get $data rows] {
@@ -88,7 +87,7 @@ proc ::hipla::noise::read_split {path frequency} {
         error "noise: $path has no row at [format %g $frequency] Hz"
     }
 
-    # Sort the columns into device totals and their parts
+    # Sort totals and parts
     set values {}
     foreach name $names value $row {
         if {[string match onoise?* $name] && $name ne "onoise_spectrum"} {
@@ -112,7 +111,7 @@ proc ::hipla::noise::read_split {path frequency} {
         error "noise: $path holds no device's contribution"
     }
 
-    # Check each device's parts and the sum of all devices
+    # Check parts and totals
     set whole [lindex $row [lsearch -exact $names onoise_spectrum]]
     if {$whole <= 0} {
         error "noise: the output density in $path is $whole"
@@ -144,7 +143,7 @@ proc ::hipla::noise::read_split {path frequency} {
     return [dict create frequency $frequency whole $whole devices $split]
 }
 
-# Densities in V^2/Hz by role and kind, with the role's total
+# Sum densities by role
 proc ::hipla::noise::by_role {split} {
     set result {}
     dict for {device kinds} [dict get $split devices] {
@@ -159,7 +158,7 @@ proc ::hipla::noise::by_role {split} {
     return $result
 }
 
-# Output density in V^2/Hz of a role, or of one kind within it
+# Look up a role's density
 proc ::hipla::noise::density {split role {kind total}} {
     set roles [by_role $split]
     if {![dict exists $roles $role]} {
@@ -168,12 +167,12 @@ proc ::hipla::noise::density {split role {kind total}} {
     return [expr {[dict exists $roles $role $kind] ? [dict get $roles $role $kind] : 0.0}]
 }
 
-# Share of the output noise power of a role, or of one kind within it
+# Find a role's share
 proc ::hipla::noise::share {split role {kind total}} {
     return [expr {[density $split $role $kind] / [dict get $split whole] ** 2}]
 }
 
-# Role with the largest share of the output noise power
+# Find the largest role
 proc ::hipla::noise::largest {split} {
     set best {}
     set most -1.0
@@ -186,11 +185,12 @@ proc ::hipla::noise::largest {split} {
     return $best
 }
 
-# Output densities in V^2/Hz of the photocurrent's and the load's shot noise
-# Each is 2 q I into the photodiode node's resistance n U_T / I, through both
-# poles of the pixel model's small-signal figures, and the follower's gain.
+# Work out shot noise
+# The photocurrent's and the load's are each 2 q I into the photodiode node's
+# resistance n U_T / I, through both poles of the pixel model and the
+# follower's gain.
 proc ::hipla::noise::hand {band iph ut frequency} {
-    variable charge
+    namespace upvar ::hipla::constants charge charge
     foreach key {n gain fpd fcol} {
         if {![dict exists $band $key]} {
             error "noise: the small-signal model has no $key"
@@ -206,7 +206,7 @@ proc ::hipla::noise::hand {band iph ut frequency} {
     return [dict create photocurrent $density load $density]
 }
 
-# Hand value of the integrated shot noise in V rms over a band, on a log grid
+# Integrate the hand noise
 proc ::hipla::noise::hand_rms {band iph ut low high {points 2000}} {
     set sum 0.0
     set step [expr {log($high / $low) / $points}]
@@ -220,7 +220,7 @@ proc ::hipla::noise::hand_rms {band iph ut low high {points 2000}} {
     return [expr {sqrt($sum)}]
 }
 
-# Lines of a bench's light subcircuit and its shot diode's model
+# Cut out the bench's light
 proc ::hipla::noise::light_lines {bench} {
     set text [::hipla::spice::slurp $bench]
     if {![regexp -nocase {\n(\.subckt\s+light\s.*?\n\.ends\s+light)\s*\n} $text -> subckt]} {
@@ -232,10 +232,11 @@ proc ::hipla::noise::light_lines {bench} {
     return [list $subckt $model]
 }
 
-# Output density of a noise source seen through a 0 V source and a noiseless
-# 1e9 V/A transresistance, in A/rtHz at 1 and 10 kHz, with its DC current
-# Pass the element lines; the 0 V source must be named Vmeas.
+# Measure a noise source
+# The source is seen through a 0 V source named Vmeas and a noiseless 1e9 V/A
+# transresistance, at 1 and 10 kHz with its DC current.
 proc ::hipla::noise::measure {folder corner elements} {
+    # Write the deck
     set kit [::hipla::kit::root]
     set lines [list "hipla noise source"]
     lappend lines {*}[::hipla::kit::corner_lines $kit $corner]
@@ -245,12 +246,13 @@ proc ::hipla::noise::measure {folder corner elements} {
         {let low = onoise_spectrum[0] / 1e9} {let high = onoise_spectrum[1] / 1e9} \
         {echo "low = $&low"} {echo "high = $&high"} \
         {set wr_vecnames} {set wr_singlescale} {wrdata contributions.txt all} .endc .end
+    # Run and name the data
     set figures [::hipla::spice::run $folder [join $lines \n]\n {current low high}]
     dict set figures data [file join $folder contributions.txt]
     return $figures
 }
 
-# Shot noise of the bench's light at a photocurrent, in A/rtHz at 1 and 10 kHz
+# Measure the light's shot noise
 # The light draws its current out of a node held by Vmeas, and the pocket's
 # share goes between two held nodes.
 proc ::hipla::noise::light {folder corner bench current} {
@@ -262,7 +264,7 @@ proc ::hipla::noise::light {folder corner bench current} {
     return [measure $folder $corner $elements]
 }
 
-# Channel noise of one nfet at a drain current with its source held, in A/rtHz
+# Measure one nfet's channel noise
 # The source takes the current from an ideal source and a 1 F capacitor holds
 # it still, so the whole channel noise passes Vmeas in the drain.
 proc ::hipla::noise::channel {folder corner width length current {gate 1.8}} {

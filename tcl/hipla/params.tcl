@@ -2,6 +2,8 @@
 
 namespace eval ::hipla::params {
     namespace export read parse
+
+    # List the required keys
     variable schema {
         photodiode {width height}
         load {w l}
@@ -12,12 +14,12 @@ namespace eval ::hipla::params {
         ibias {}
     }
 
-    # Optional keys, which the netlist and the layout do not read
+    # Allow the predicted section
     variable optional {predicted}
     variable predicted_fields {figure held margin}
 }
 
-# Read and validate a parameter file
+# Read a parameter file
 proc ::hipla::params::read {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "params: cannot read $path"
@@ -28,7 +30,7 @@ proc ::hipla::params::read {path} {
     return [parse $text $path]
 }
 
-# Parse the text of a parameter file into a checked dict
+# Parse and check the text
 proc ::hipla::params::parse {text {source "params"}} {
     variable schema
 
@@ -76,7 +78,7 @@ proc ::hipla::params::parse {text {source "params"}} {
         }
     }
 
-    # Mirror ratio is a device count
+    # Require a whole mirror ratio
     set ratio [dict get $body mirror ratio]
     if {![regexp {^[1-9][0-9]*$} $ratio]} {
         error "$source: key 'mirror.ratio' must be a whole number, got '$ratio'"
@@ -88,7 +90,7 @@ proc ::hipla::params::parse {text {source "params"}} {
     return $body
 }
 
-# Check the predicted section: row, then corner, then figure, held figure and margin
+# Check the predicted section
 proc ::hipla::params::check_predicted {source predicted} {
     variable predicted_fields
     set real {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -131,7 +133,7 @@ proc ::hipla::params::check_predicted {source predicted} {
     }
 }
 
-# Refuse a key given twice, which a dict would silently collapse
+# Refuse a key given twice, because a dict keeps only the last.
 proc ::hipla::params::check_unique {source prefix pairs} {
     set seen {}
     foreach {key value} $pairs {
@@ -142,12 +144,63 @@ proc ::hipla::params::check_unique {source prefix pairs} {
     }
 }
 
-# Accept plain decimal numbers only, so NaN, Inf and hex fail
+# Accept plain positive decimals only, because Tcl reads NaN, Inf and hex as numbers.
 proc ::hipla::params::check_number {source key value} {
     set decimal {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     if {![regexp $decimal $value] || $value <= 0} {
         error "$source: key '$key' must be a positive number, got '$value'"
     }
+}
+
+# Write a parameter file with the sizes alone
+proc ::hipla::params::sizes_text {params header} {
+    set lines [list $header "# Widths and lengths in um, currents in A" ""]
+    foreach key {photodiode load follower select keeper mirror} {
+        lappend lines "$key {[dict get $params $key]}"
+    }
+    lappend lines "ibias [dict get $params ibias]"
+    return "[join $lines \n]\n"
+}
+
+# Write a parameter file with the model's figures of each row
+proc ::hipla::params::predicted_text {params header notes entries} {
+    set text [sizes_text $params $header]
+    append text \n
+    foreach line $notes {
+        append text "# $line\n"
+    }
+    append text "predicted \{\n"
+    set rows {}
+    foreach entry $entries {
+        dict lappend rows [dict get $entry row] $entry
+    }
+    dict for {row list} $rows {
+        append text "    $row \{\n"
+        foreach entry $list {
+            append text [format "        %s {figure %s held %s margin %s}\n" [dict get $entry corner] \
+                [number [dict get $entry figure]] [number [dict get $entry held]] \
+                [format %.4f [dict get $entry margin]]]
+        }
+        append text "    \}\n"
+    }
+    append text "\}\n"
+    return $text
+}
+
+# Format four significant figures as plain text
+proc ::hipla::params::number {value} {
+    set text [format %.4g $value]
+    if {[string first e $text] >= 0} {
+        set text [trim [format %.6f $value]]
+    }
+    return $text
+}
+
+proc ::hipla::params::trim {text} {
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
 }
 
 package provide hipla::params 0.1

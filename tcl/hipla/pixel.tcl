@@ -6,40 +6,45 @@ package require hipla::gmid
 package require hipla::junction
 package require hipla::mismatch
 package require hipla::pocket
+package require hipla::constants
 
 namespace eval ::hipla::pixel {
     variable device nfet_01v8
-    variable k_over_q 8.617333262e-5
     variable column_load 10e-12
     variable pixels 8
     variable dummies 2
 
-    # Photocurrent grid of the dc bench: 21 points a tenth of a decade apart from 500 pA
+    # Match the dc bench's sweep
     variable grid_start 500e-12
     variable grid_points 21
     variable grid_step 0.1
 
-    # Bisection steps, which narrow a 2 V range to under 1 nV
+    # Bisect to under 1 nV
     variable halvings 32
 
-    # Currents of the settle bench and its band around the final level, in A and V
+    # Match the settle bench
     variable settle_dim 500e-12
     variable settle_bright 50e-9
     variable settle_band 2e-3
 
-    # Pixel pitch with a 20 x 20 um photodiode, from the layout's pitch rule, in um
+    # Pitch a 20 um diode
     variable pitch_x 36.0
     variable pitch_y 40.0
 
-    # Roles of the devices and their keys in the parameter file
+    # Map roles to parameter keys
     variable roles {load load follower follower select select keeper keeper master mirror slave mirror}
 
     variable slack 1e-9
+
+    # Keep the newest token's points
+    variable token {}
+    variable tokens 0
+    variable points
 }
 
-# Numbers
+# Read numbers
 
-# Value of a SPICE number with an optional scale suffix, such as 500p or 1.5meg
+# Read a SPICE number
 proc ::hipla::pixel::number {text} {
     set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     set pattern {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d{1,3})?)([a-zA-Z]*)$}
@@ -61,7 +66,7 @@ proc ::hipla::pixel::number {text} {
     return $value
 }
 
-# Least and greatest of a list, each with its first index
+# Pick the first least value
 proc ::hipla::pixel::least {values} {
     if {[llength $values] == 0} {
         error "pixel: no values to take the least of"
@@ -82,8 +87,8 @@ proc ::hipla::pixel::greatest {values} {
     return [list [expr {-$best}] $index]
 }
 
-# Root of a decreasing function between two bounds
-# The caller gives the function as a command prefix that takes the variable.
+# Bisect a decreasing function
+# The function is a command prefix that takes the variable.
 proc ::hipla::pixel::bisect {function low high what} {
     variable halvings
     set at_low [{*}$function $low]
@@ -103,14 +108,14 @@ proc ::hipla::pixel::bisect {function low high what} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# Model set-up
+# Set up the model
 
-# Model of the pixel and its column at one corner
+# Build the model
 # Options: -tables FOLDER of gm/ID tables, -kit PATH, -wiring DICT of pd,
 # pd_follower and col capacitance in F (see wiring).
 proc ::hipla::pixel::model {params corner args} {
     variable device
-    variable k_over_q
+    namespace upvar ::hipla::constants k_over_q k_over_q kelvin kelvin
     set options [dict merge [dict create -tables {} -kit {} -wiring {pd 0.0 pd_follower 0.0 col 0.0}] $args]
     if {[dict size $options] != 3} {
         error "pixel: unknown option in '$args'"
@@ -131,7 +136,7 @@ proc ::hipla::pixel::model {params corner args} {
         set kit [::hipla::kit::root]
     }
 
-    # Tables of the devices' sizes at the corner, which must be at the corner's temperature
+    # Load the corner's tables
     set name [dict get $corner name]
     set tables [::hipla::gmid::load $device $name [dict get $options -tables] [::hipla::gmid::sizes $params]]
     set first [lindex [dict values [dict get $tables tables]] 0]
@@ -140,7 +145,7 @@ proc ::hipla::pixel::model {params corner args} {
             [dict get $corner temp] C"
     }
 
-    # Photodiode and pocket junctions
+    # Size the photodiode and pocket
     set diode [dict get $params photodiode]
     set width [dict get $diode width]
     set height [dict get $diode height]
@@ -148,7 +153,7 @@ proc ::hipla::pixel::model {params corner args} {
 
     set temp [dict get $corner temp]
     set model [dict create params $params corner $corner vdd [dict get $corner vdd] temp $temp \
-        ut [expr {$k_over_q * ($temp + 273.15)}] kit $kit tables $tables \
+        ut [expr {$k_over_q * ($temp + $kelvin)}] kit $kit tables $tables \
         axes [dict get $first axes] \
         photodiode [::hipla::junction::parameters $kit $corner pw2nd] \
         diode_area [expr {$width * $height}] diode_perim [expr {2.0 * ($width + $height)}] \
@@ -157,14 +162,15 @@ proc ::hipla::pixel::model {params corner args} {
         pocket_share [expr {[dict get $pocket area] / ($width * $height)}] \
         wiring [dict get $options -wiring]]
 
-    # Mirror gate, which the keepers share, once for the model
+    # Solve the mirror gate once
     dict set model gate [bias_gate $model]
     return $model
 }
 
-# Wiring capacitance of pixel 3's photodiode and of the column in a netlist, in F
-# Capacitors from PD to the follower's source or to COL are kept apart, because
-# the follower bootstraps them. A netlist without capacitors (the schematic) gives zeros.
+# Sum the wiring capacitance
+# Capacitors from pixel 3's PD to the follower's source or to COL are kept
+# apart, because the follower bootstraps them. A netlist without capacitors
+# (the schematic) gives zeros.
 proc ::hipla::pixel::wiring {path {pixel 3}} {
     if {![file isfile $path] || ![file readable $path]} {
         error "pixel: cannot read the netlist $path"
@@ -194,7 +200,7 @@ proc ::hipla::pixel::wiring {path {pixel 3}} {
         lassign $nets one other
         if {$one eq $other} continue
 
-        # Photodiode: to the follower's source or the column, or to a quiet net
+        # Split the photodiode's share
         foreach here [list $one $other] there [list $other $one] {
             if {$here ne $pd} continue
             if {$there in [list $source col]} {
@@ -204,7 +210,7 @@ proc ::hipla::pixel::wiring {path {pixel 3}} {
             }
         }
 
-        # Column, apart from the selected source that moves with it
+        # Add the quiet column share
         if {"col" in $nets && $source ni $nets && $pd ni $nets} {
             dict set result col [expr {[dict get $result col] + $farads}]
         }
@@ -212,9 +218,9 @@ proc ::hipla::pixel::wiring {path {pixel 3}} {
     return $result
 }
 
-# Devices
+# Read devices
 
-# Width and length of a device role
+# Size a role
 proc ::hipla::pixel::size {model role} {
     variable roles
     if {![dict exists $roles $role]} {
@@ -224,20 +230,20 @@ proc ::hipla::pixel::size {model role} {
     return [list [dict get $size w] [dict get $size l]]
 }
 
-# Quantities of a device size from the tables, every one or only those named
+# Read a size's point
 proc ::hipla::pixel::sized_point {model width length vgs vds vsb {only {}}} {
     variable device
     set tables [dict get $model tables]
     return [::hipla::gmid::point $tables $device [dict get $tables corner] $width $length $vgs $vds $vsb $only]
 }
 
-# Greatest body bias the model reads, the last node of the tables
+# Find the body axis's end
 proc ::hipla::pixel::body_reach {model} {
     set bodies [lindex [dict get $model axes] 2]
     return [lindex $bodies end]
 }
 
-# Quantities interpolated on a parabola through three body nodes
+# Interpolate on a body parabola
 # The tables' body axis is coarse (0.3 V), and a straight line between two
 # nodes misses the body effect's curvature.
 proc ::hipla::pixel::body_point {model width length vgs vds vsb {only {}}} {
@@ -259,7 +265,7 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb {only {}}} {
         return [sized_point $model $width $length $vgs $vds $vsb $only]
     }
 
-    # Pick the three nodes nearest the bias
+    # Pick the three nearest nodes
     set index 0
     while {$index < $count - 1 && [lindex $bodies $index+1] <= $vsb} {
         incr index
@@ -304,7 +310,7 @@ proc ::hipla::pixel::body_point {model width length vgs vds vsb {only {}}} {
     return $result
 }
 
-# Quantities of a device role at a bias
+# Read a role's point
 # Below the first drain node the current is taken as aV + bV^2 through the
 # origin with the current and g_ds of that node, which fits a device in triode.
 # A model with a threshold shift for the role (key shift, a dict of role and
@@ -348,14 +354,14 @@ proc ::hipla::pixel::device {model role vgs vds vsb {only {}}} {
     return $edge
 }
 
-# Drain current alone, which needs neither the conductances nor the capacitances
+# Read the drain current alone
 proc ::hipla::pixel::current {model role vgs vds vsb} {
     return [dict get [device $model $role $vgs $vds $vsb {id gds}] id]
 }
 
-# Operating point
+# Solve operating points
 
-# Reverse current of the photodiode and of the pocket junction, in A
+# Find the dark currents
 proc ::hipla::pixel::dark {model bias} {
     return [::hipla::junction::current [dict get $model photodiode] [dict get $model diode_area] \
         [dict get $model diode_perim] [expr {max(0.0, $bias)}] [dict get $model temp]]
@@ -372,7 +378,7 @@ proc ::hipla::pixel::load_balance {model iph vpd} {
     return [expr {$load - $iph - [dark $model $vpd]}]
 }
 
-# Photodiode voltage at a photocurrent, from the load's table
+# Solve the photodiode voltage
 # The load's gate is on VLOAD at VDD, so V_GS and V_DS are both VDD - V_PD.
 proc ::hipla::pixel::photodiode {model iph} {
     set vdd [dict get $model vdd]
@@ -393,7 +399,7 @@ proc ::hipla::pixel::photodiode {model iph} {
     return [bisect $balance $low $high "V_PD for [format %.4g $iph] A"]
 }
 
-# Gate voltage of the mirror master, which also feeds the keepers
+# Solve the mirror gate
 proc ::hipla::pixel::bias_gate {model} {
     set ibias [dict get $model params ibias]
     set gates [lindex [dict get $model axes] 0]
@@ -405,7 +411,7 @@ proc ::hipla::pixel::master_balance {model ibias vgs} {
     return [expr {$ibias - [current $model master $vgs $vgs 0.0]}]
 }
 
-# Current the follower must carry at a source voltage
+# Balance the follower's source
 proc ::hipla::pixel::follower_balance {model vpd column gate iph vs} {
     set vdd [dict get $model vdd]
     set follower [current $model follower [expr {$vpd - $vs}] [expr {$vdd - $vs}] 0.0]
@@ -414,7 +420,7 @@ proc ::hipla::pixel::follower_balance {model vpd column gate iph vs} {
     return [expr {$follower + $pocket - $keeper - $column}]
 }
 
-# Follower source at a photodiode voltage, with the column current drawn or not
+# Solve the follower source
 proc ::hipla::pixel::follower_source {model vpd column gate iph} {
     set vdd [dict get $model vdd]
     set gates [lindex [dict get $model axes] 0]
@@ -430,7 +436,7 @@ proc ::hipla::pixel::select_balance {model vs column vcol} {
     return [expr {$column - [current $model select [expr {$vdd - $vcol}] [expr {$vs - $vcol}] $vcol]}]
 }
 
-# Column voltage below the source by the switch's drop
+# Solve the column voltage
 # The switch's gate is at VDD, so the column may not fall so far that its
 # V_GS leaves the tables (1.98 V at ff_cold against a 1.8 V axis).
 proc ::hipla::pixel::column_voltage {model vs column} {
@@ -439,10 +445,51 @@ proc ::hipla::pixel::column_voltage {model vs column} {
         "column voltage below V_S [format %.4f $vs] V"]
 }
 
-# Operating point of a selected pixel at a photocurrent
-# The column current depends on V_COL through the slave's g_ds, so the
-# source and column are solved again until it settles.
+# Give a fresh token
+# Operating points of a model that carries a token are kept by its supply,
+# threshold shifts and photocurrent, and only for the newest token. Any other
+# change to a tokened model needs a fresh token.
+proc ::hipla::pixel::tokened {model} {
+    variable tokens
+    variable points
+    array unset points
+    dict set model token pixel[incr tokens]
+    return $model
+}
+
+# Keep a tokened model's point
+proc ::hipla::pixel::kept {command model iph} {
+    variable token
+    variable points
+    if {![dict exists $model token]} {
+        return [$command $model $iph]
+    }
+    if {[dict get $model token] ne $token} {
+        array unset points
+        set token [dict get $model token]
+    }
+    set shift [expr {[dict exists $model shift] ? [dict get $model shift] : {}}]
+    set key [list $command $token [dict get $model vdd] $shift $iph]
+    if {![info exists points($key)]} {
+        set points($key) [$command $model $iph]
+    }
+    return $points($key)
+}
+
+# Solve a selected pixel
 proc ::hipla::pixel::operating {model iph} {
+    kept solve_selected $model $iph
+}
+
+# Solve a deselected pixel
+proc ::hipla::pixel::deselected {model iph} {
+    kept solve_deselected $model $iph
+}
+
+# Iterate the column current
+# The column current depends on V_COL through the slave's g_ds, so the source
+# and column are solved again until it settles.
+proc ::hipla::pixel::solve_selected {model iph} {
     set ratio [dict get $model params mirror ratio]
     set gate [dict get $model gate]
     set vpd [photodiode $model $iph]
@@ -465,9 +512,9 @@ proc ::hipla::pixel::operating {model iph} {
         dark [dark $model $vpd] keeper [current $model keeper $gate $vs 0.0]]
 }
 
-# Source of a deselected pixel, where the follower carries the keeper's
-# current less the pocket's
-proc ::hipla::pixel::deselected {model iph} {
+# Balance the deselected follower
+# The follower carries the keeper's current less the pocket's.
+proc ::hipla::pixel::solve_deselected {model iph} {
     set gate [dict get $model gate]
     set vpd [photodiode $model $iph]
     set vs [follower_source $model $vpd 0.0 $gate $iph]
@@ -475,10 +522,11 @@ proc ::hipla::pixel::deselected {model iph} {
         keeper [current $model keeper $gate $vs 0.0]]
 }
 
-# Slope
+# Find slopes
 
-# Local slope in mV/dec over a tenth of a decade centred on a photocurrent,
-# positive when the output falls as the current rises
+# Find the local slope
+# The slope in mV/dec spans a tenth of a decade centred on the photocurrent
+# and is positive when the output falls as the current rises.
 proc ::hipla::pixel::slope {model iph} {
     variable grid_step
     set low [dict get [operating $model [expr {$iph * 10 ** (-$grid_step / 2.0)}]] vcol]
@@ -486,7 +534,7 @@ proc ::hipla::pixel::slope {model iph} {
     return [expr {($low - $high) / $grid_step * 1000.0}]
 }
 
-# Photocurrents of the dc bench's sweep
+# List the dc bench's photocurrents
 proc ::hipla::pixel::grid {} {
     variable grid_start
     variable grid_points
@@ -498,7 +546,7 @@ proc ::hipla::pixel::grid {} {
     return $currents
 }
 
-# Local slopes between neighbouring points of the dc bench's sweep, in mV/dec
+# Find the sweep's local slopes
 proc ::hipla::pixel::slopes {model} {
     variable grid_step
     set levels [lmap iph [grid] {dict get [operating $model $iph] vcol}]
@@ -509,7 +557,7 @@ proc ::hipla::pixel::slopes {model} {
     return $result
 }
 
-# Least and greatest local slope, with the photocurrent where each starts
+# Find the slope range
 proc ::hipla::pixel::slope_range {model {slopes {}}} {
     if {$slopes eq {}} {
         set slopes [slopes $model]
@@ -521,21 +569,22 @@ proc ::hipla::pixel::slope_range {model {slopes {}}} {
         max_at [lindex $currents $high] slopes $slopes]
 }
 
-# Bandwidth
+# Find the bandwidth
 
-# Frequency where two real poles together are 3 dB down
+# Combine two real poles
 proc ::hipla::pixel::two_poles {first second} {
     if {$first <= 0 || $second <= 0} {
         error "pixel: the poles must be positive ($first, $second Hz)"
     }
-    # Solve (1 + x/p1^2)(1 + x/p2^2) = 2 for x = f^2
+    # Solve for x = f^2
+    # (1 + x/p1^2)(1 + x/p2^2) = 2
     set a [expr {1.0 / ($first * $first * $second * $second)}]
     set b [expr {1.0 / ($first * $first) + 1.0 / ($second * $second)}]
     set x [expr {2.0 / ($b + sqrt($b * $b + 4.0 * $a))}]
     return [expr {sqrt($x)}]
 }
 
-# Small-signal model at a photocurrent: the photodiode pole, the column pole and their -3 dB frequency
+# Find poles and bandwidth
 proc ::hipla::pixel::bandwidth {model iph {point {}}} {
     variable column_load
     variable pixels
@@ -550,7 +599,7 @@ proc ::hipla::pixel::bandwidth {model iph {point {}}} {
     set pi [expr {acos(-1.0)}]
     set wiring [dict get $model wiring]
 
-    # Follower and the source node
+    # Load the source node
     set follower [device $model follower [expr {$vpd - $vs}] [expr {$vdd - $vs}] 0.0]
     set keeper [device $model keeper $gate $vs 0.0]
     set select [device $model select [expr {$vdd - $vcol}] [expr {$vs - $vcol}] $vcol]
@@ -562,8 +611,7 @@ proc ::hipla::pixel::bandwidth {model iph {point {}}} {
     set gain [expr {[dict get $follower gm] / ($source_conductance
         + $slave_gds / (1.0 + $slave_gds * $switch))}]
 
-    # Photodiode node: junction, the load's source, the follower's gate with
-    # its source and body following, and the wiring
+    # Load the photodiode node
     set load [device $model load [expr {$vdd - $vpd}] [expr {$vdd - $vpd}] $vpd]
     set junction [::hipla::junction::capacitance [dict get $model photodiode] \
         [dict get $model diode_area] [dict get $model diode_perim] $vpd [dict get $model temp]]
@@ -576,8 +624,7 @@ proc ::hipla::pixel::bandwidth {model iph {point {}}} {
     set gpd [expr {[dict get $load gm] + [dict get $load gmb] + [dict get $load gds] + $leak}]
     set fpd [expr {$gpd / (2 * $pi * $cpd)}]
 
-    # Column node: the 10 pF load, every select switch's source side, the
-    # slave's drain and the wiring
+    # Load the column node
     # The switches that are off hold only their overlap on COL, so their drain
     # is taken at the first drain node.
     set off [device $model select 0.0 [lindex [dict get $model axes] 1 0] $vcol]
@@ -591,13 +638,13 @@ proc ::hipla::pixel::bandwidth {model iph {point {}}} {
         n [expr {($iph + $dark) / ($gpd * [dict get $model ut])}]]
 }
 
-# Fixed-pattern noise
+# Find fixed-pattern noise
 
-# Output sigma at a photocurrent over device mismatch, in V
-# Each threshold shift is referred to the column through its own node: the
-# load's through the photodiode node, the follower's and the column current's
-# through the source node. The shares of the switch and the keeper are under
-# 0.1 mV each and are left out.
+# Find the output sigma
+# Each threshold shift is referred to the column through its own node, the
+# load's through the photodiode node and the follower's and the column
+# current's through the source node. The switch and the keeper are left out,
+# because their shares are small.
 proc ::hipla::pixel::fpn {model {iph 10e-9}} {
     set point [operating $model $iph]
     foreach key {vpd vs gate column} {
@@ -618,7 +665,7 @@ proc ::hipla::pixel::fpn {model {iph 10e-9}} {
     set source [expr {[dict get $follower gm] + [dict get $follower gds] + [dict get $keeper gds]}]
     set gain [expr {[dict get $follower gm] / $source}]
 
-    # Threshold and current-factor spread as one threshold spread
+    # Merge beta into threshold spread
     set spread {}
     foreach {role quantities current} [list load $load [dict get $load id] \
             follower $follower [dict get $follower id] master $master [dict get $master id]] {
@@ -631,7 +678,8 @@ proc ::hipla::pixel::fpn {model {iph 10e-9}} {
         / ([dict get $load gm] + [dict get $load gmb] + [dict get $load gds]) * $gain}]
     set through_follower [expr {[dict get $spread follower] * $gain}]
 
-    # Master and slave have the same size, so each contributes the same spread
+    # Count master and slave alike
+    # They have the same size, so each contributes the same spread.
     set relative [expr {sqrt(2.0) * [dict get $spread master] * [dict get $master gmid]}]
     set through_column [expr {$relative * $column / $source}]
 
@@ -641,11 +689,12 @@ proc ::hipla::pixel::fpn {model {iph 10e-9}} {
         law_mirror [dict get $laws master vth]]
 }
 
-# Supply, headroom and area
+# Find supply, headroom and area
 
-# VDD current with every pixel at a photocurrent and one selected, in A
-# The dummies see only their dark current; their keepers are taken at the
-# deselected pixels' source, where they are saturated.
+# Find the supply current
+# Every pixel is at the photocurrent and one is selected. The dummies see only
+# their dark current, and their keepers are taken at the deselected pixels'
+# source, where they are saturated.
 proc ::hipla::pixel::supply {model {iph 50e-9}} {
     variable pixels
     variable dummies
@@ -661,12 +710,12 @@ proc ::hipla::pixel::supply {model {iph 50e-9}} {
         photo [expr {$pixels * $pixel_current + $dummies * $dark}] bias $ibias]
 }
 
-# Lowest column voltage, at 50 nA and the corner's own supply, in V
+# Find the lowest column voltage
 proc ::hipla::pixel::vcol_min {model} {
     return [dict get [operating $model 50e-9] vcol]
 }
 
-# Pixel area in um2 from the pitch rule, which widens the pitch by any growth of the photodiode
+# Find the area in um2
 proc ::hipla::pixel::area {params} {
     variable pitch_x
     variable pitch_y
@@ -675,16 +724,16 @@ proc ::hipla::pixel::area {params} {
     return [expr {($pitch_x + max(0.0, $width - 20.0)) * ($pitch_y + max(0.0, $height - 20.0))}]
 }
 
-# Settling
+# Estimate settling
 
-# Worse of two settling times, with its name
+# Pick the worse settling time
 proc ::hipla::pixel::worse {times} {
     set names [dict keys $times]
     lassign [greatest [dict values $times]] value index
     return [list $value [lindex $names $index]]
 }
 
-# Time for the photodiode to recover from a kick, in s
+# Time a kick's recovery
 # Below its final level the load's current grows as exp(v / n U_T), so a
 # large kick recovers faster than its time constant alone would give.
 # Without a swing the recovery is linear.
@@ -700,7 +749,7 @@ proc ::hipla::pixel::recovery {kick band tau {swing {}}} {
     return [expr {$tau * log($start / $end)}]
 }
 
-# Settling estimate after a select change, in s, both directions
+# Estimate the settling time
 # When a pixel is selected its source falls from the deselected level, and
 # the step couples through the follower's gate into the photodiode, which the
 # load then recharges. The column itself slews at I_col / C and then settles
@@ -718,7 +767,7 @@ proc ::hipla::pixel::settle {model} {
         set band [bandwidth $model $iph $on]
         set vpd [dict get $on vpd]
 
-        # Charge the source step moves through the follower's gate
+        # Couple the source step
         set coupling {}
         foreach state [list $on $off] {
             set vs [dict get $state vs]
@@ -740,7 +789,7 @@ proc ::hipla::pixel::settle {model} {
             linear [expr {[dict get $on column] * [dict get $band resistance]}]]
     }
 
-    # Column move between the two levels: slewing down, following up
+    # Slew down, follow up
     set move [expr {[dict get $levels dim vcol] - [dict get $levels bright vcol]}]
     set times {}
     foreach {name sign} {dim 1 bright -1} {

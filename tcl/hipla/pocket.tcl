@@ -1,14 +1,14 @@
 # Follower pocket geometry
 
 namespace eval ::hipla::pocket {
-    # Rules around the follower inside its deep n-well pocket, in um
+    # Set the pocket's rules, in um
     variable device_margin_x 0.98
     variable device_margin_y 0.895
     variable well_gap_x 0.12
     variable well_gap_y 0.105
 }
 
-# Half sizes of the isolated p-well that holds the follower
+# Give the p-well's half sizes
 proc ::hipla::pocket::hole {follower} {
     variable device_margin_x
     variable device_margin_y
@@ -19,7 +19,7 @@ proc ::hipla::pocket::hole {follower} {
     return [list $half_x $half_y]
 }
 
-# Area in um2 and perimeter in um of the p-well to deep n-well junction
+# Measure the pocket junction
 proc ::hipla::pocket::junction {params} {
     lassign [hole [dict get $params follower]] half_x half_y
     set area [expr {4.0 * $half_x * $half_y}]

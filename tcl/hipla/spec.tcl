@@ -6,12 +6,14 @@ namespace eval ::hipla::spec {
     variable kits {sky130}
 }
 
-# Read a limits file and check its kit and corners
+# Read a limits file
 proc ::hipla::spec::read {path} {
     variable kits
     if {[catch {::hipla::toml::read $path} data]} {
         error "spec: $data"
     }
+
+    # Require the kit, corners and rows
     foreach key {kit corner spec} {
         if {![dict exists $data $key]} {
             error "spec: $path has no $key"
@@ -52,12 +54,12 @@ proc ::hipla::spec::read {path} {
     return $data
 }
 
-# Names of the corners, in file order
+# List the corner names
 proc ::hipla::spec::corner_names {spec} {
     return [lmap corner [dict get $spec corner] {dict get $corner name}]
 }
 
-# One corner by name, with res and cap filled in
+# Look up a corner
 proc ::hipla::spec::corner {spec name} {
     foreach corner [dict get $spec corner] {
         if {[dict get $corner name] ne $name} continue
@@ -71,7 +73,7 @@ proc ::hipla::spec::corner {spec name} {
     error "spec: no corner '$name' (known: [join [corner_names $spec] {, }])"
 }
 
-# One row by name
+# Look up a row
 proc ::hipla::spec::row {spec name} {
     foreach row [dict get $spec spec] {
         if {[dict get $row name] eq $name} {

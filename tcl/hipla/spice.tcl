@@ -2,8 +2,11 @@
 
 namespace eval ::hipla::spice {
     variable seed 1
-    # Iteration counts for the DC point and DC sweeps; a run past them fails
+
+    # Cap the iterations of the DC point and DC sweeps, so that a run past them fails.
     variable limits {itl1 200 itl2 100}
+
+    # Fail on these log lines
     variable fatal {
         {^\s*Error\M}
         {^\s*ERROR\M}
@@ -16,6 +19,7 @@ namespace eval ::hipla::spice {
     }
 }
 
+# Read a whole file
 proc ::hipla::spice::slurp {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -23,14 +27,14 @@ proc ::hipla::spice::slurp {path} {
     return $text
 }
 
-# Write a deck into its own folder, run it on one thread and return its name = value figures
+# Run a deck, read its figures
 proc ::hipla::spice::run {folder deck {required {}}} {
     variable seed
     variable limits
     variable fatal
 
     # Set the seed as an option, because mismatch is drawn while the deck is
-    # read, and put one thread into the control block
+    # read, and run on one thread.
     set start [string first "\n.control\n" $deck]
     if {$start < 0} {
         error "spice: the deck for $folder has no .control block"
@@ -40,6 +44,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
     set options [join [lmap {name value} $limits {format "%s=%s" $name $value}]]
     set deck "$head.option $options seed=$seed\n.control\nset num_threads=1\nset rndseed=$seed\n$tail"
 
+    # Write the deck
     file delete -force $folder
     file mkdir $folder
     set path [file join $folder deck.sp]
@@ -48,7 +53,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
     puts -nonewline $channel $deck
     close $channel
 
-    # Run in the folder so that every file ngspice writes stays there
+    # Run inside the folder, so that every file ngspice writes stays there.
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
@@ -61,7 +66,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
         error "spice: ngspice failed ([string trim $message]); see $log"
     }
 
-    # Refuse any error line, then read the figures
+    # Refuse errors, read figures
     set figures {}
     foreach line [split $output "\n\r"] {
         foreach pattern $fatal {
@@ -84,7 +89,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
     return $figures
 }
 
-# Read a wrdata file written with wr_vecnames and wr_singlescale into its names and rows
+# Read a wr_vecnames wrdata file
 proc ::hipla::spice::read_data {path} {
     if {![file isfile $path]} {
         error "spice: no data file $path"

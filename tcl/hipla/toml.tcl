@@ -5,7 +5,7 @@ package require json
 namespace eval ::hipla::toml {
     namespace export read
 
-    # Dates have no JSON form, so they are passed on as ISO 8601 strings
+    # Pass dates on as ISO 8601 strings, because JSON has no date type.
     variable script {
 import json, sys, tomllib
 try:
@@ -19,11 +19,11 @@ json.dump(data, sys.stdout, default=lambda value: value.isoformat())
 }
 }
 
-# Read a TOML file into a dict
+# Read a TOML file
 proc ::hipla::toml::read {path} {
     variable script
 
-    # Convert the file to JSON with tomllib
+    # Convert to JSON with tomllib
     if {[catch {exec python3 -c $script $path} output]} {
         set reason [lindex [split [string trim $output] \n] end]
         error "cannot read $path: $reason"

@@ -1,6 +1,8 @@
 # Column slice
 
-`column8` is a column of eight logarithmic pixels between two dummy pixels, with an nfet current mirror at the bottom that biases the column line. Each pixel converts its photocurrent into a voltage on the photodiode node (PD) through a load transistor in weak inversion. The load's gate sits on its own quiet line (VLOAD), so supply ripple does not reach PD. A source follower in its own isolated p-well buffers PD, and a select switch puts the follower's source (S) on the shared column line (COL). A long keeper transistor in every pixel sinks about 20 nA from S at all times, so a deselected source never floats.
+`column8` is a column of eight logarithmic pixels between two dummy pixels, with an nfet current mirror at the bottom that biases the column line. Each pixel converts its photocurrent into a voltage on the photodiode node (PD) through a load transistor in weak inversion. The load's gate sits on its own quiet line (VLOAD), so supply ripple does not reach PD. A source follower in its own isolated p-well buffers PD, and a select switch puts the follower's source (S) on the shared column line (COL). A long keeper transistor in every pixel sinks a small current from S at all times (Devices gives it at each corner), so a deselected source never floats.
+
+The address sequencer (`rtl/sequencer.v`) scans the eight pixels at a fixed rate. It counts a 10 kHz clock and gives each address 25 clocks (2.5 ms). Every select is low during the first clock of an address, and the address's own select is high for the other 24 clocks (2.4 ms), so one select falls a whole clock (100 us) before the next one rises. The selects are driven straight from flops. The address runs from 0 to 7 and wraps to 0, so a scan takes 20 ms. A reset puts the sequencer at address 0 with every select low, and SEL0 rises on the first clock edge after the reset is released. `DWELL` (25) and `ADDRESSES` (8) are parameters of the module.
 
 ## Ports
 
@@ -13,13 +15,21 @@
 | SEL0 to SEL7 | input | pixel select, active high, one at a time |
 | COL | output | column output, drives the 10 pF column load |
 
-VLOAD must be driven from outside, either by a first-order RC filter from VDD with a corner of at most 10 Hz (for example 1 MOhm and 16 nF) or by a reference at VDD's DC level whose ripple at 1 kHz is at least 35 dB below VDD's. It carries gate leakage only. With the RC filter, VLOAD needs about 6.5 time constants after power-up, about 100 ms at 10 Hz, before it is within 2 mV of VDD, and the column must not be read before then. A 30 Hz corner already leaves no margin on the supply rejection row.
+You must drive VLOAD from outside the column, either through a first-order RC filter from VDD with a corner of at most 10 Hz (for example 1 MOhm and 16 nF) or from a reference at VDD's DC level whose ripple at 1 kHz is at least 35 dB below VDD's. VLOAD carries gate leakage only. With the RC filter, VLOAD needs about 6.5 time constants after power-up, about 100 ms at 10 Hz, before it is within 2 mV of VDD, and you must not read the column before then. A 30 Hz corner already leaves no margin on the supply rejection row. These four figures (35 dB, 6.5 time constants, 100 ms and the 30 Hz corner) came into this guide at e50a580, which names no command or run for them, so they are not traced to a run.
 
 The photodiode nets carry the labels `pd0` to `pd7` in the top cell, and the dummies' follower sources carry `sdt` and `sdb`. They are not ports, but a testbench reaches them as `xdut.pd0` or `xdut.sdt` on the schematic and on the extracted netlist alike. A live pixel's source is reached as `xdut.x3.s`.
 
+The sequencer has these ports:
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 10 kHz clock, rising edge |
+| rst | input | reset, asynchronous and active high |
+| sel[7:0] | output | one-hot pixel selects, sel[k] to SELk of `column8` |
+
 ## Devices
 
-The sizes come from the sizing search, `bin/hipla size`, which writes `design/column8.params` from the limits file, the device tables, the mismatch law and the pixel model. `bin/hipla netlist` writes the schematics in `cells/`, `signoff/column8.param` and `signoff/pocket.spice` from that file and the PDK.
+The sizes come from the sizing search, `bin/hipla size`, which writes `design/column8.params` from the limits file, the device tables, the mismatch law and the pixel model. The committed file was written by that command at 1814548. `bin/hipla netlist` writes the schematics in `cells/`, `signoff/column8.param` and `signoff/pocket.spice` from that file and the PDK.
 
 | device | cell | W / L (um) | connection |
 |---|---|---|---|
@@ -30,17 +40,33 @@ The sizes come from the sizing search, `bin/hipla size`, which writes `design/co
 | MK | logpixel | 0.42 / 8 | drain S, gate IBIAS line, source and body GND |
 | MREF, MOUT0 | column_bias | 10 / 8 | mirror master and slave, 1 uA |
 
-The reference current is 1 uA (`ibias` in `signoff/column8.param`). The dummy pixel is the same cell with MS's gate on GND. MK mirrors off the master, so its current follows IBIAS. The pixel model gives it 21.8 nA at ss_cold, 25.1 nA at ss_hot, 31.0 nA at tt, 39.0 nA at ff_cold and 40.4 nA at ff_hot (`bin/hipla margins`, rows keeper_low and keeper_high), inside the 10 to 50 nA that the sizing holds it to. Ten keepers draw about 0.3 uA at tt.
+The reference current is 1 uA (`ibias` in `signoff/column8.param`). The dummy pixel is the same cell with MS's gate on GND. MK mirrors off the master, so its current follows IBIAS. The pixel model gives it 21.8 nA at ss_cold, 25.1 nA at ss_hot, 31.0 nA at tt, 39.0 nA at ff_cold and 40.4 nA at ff_hot (`bin/hipla margins`, rows keeper_low and keeper_high, added at e594389 on the parameter file of 1814548). The sizing holds it to 10 to 50 nA. Ten keepers draw about 0.3 uA at tt.
 
-The follower's p-well to deep n-well junction is a photodiode of its own. Its area and perimeter (12.6 um2 and 14.4 um with MF at 1 / 2) come from the same formula that draws the pocket (`tcl/hipla/pocket.tcl`), and `signoff/column8.param` gives them to the benches together with the pocket's share of the photodiode area (0.0315).
+The follower's p-well to deep n-well junction is a photodiode of its own. Its area and perimeter (12.6 um2 and 14.4 um with MF at 1 / 2) come from the same formula that draws the pocket (`tcl/hipla/pocket.tcl`). `bin/hipla netlist` gives them to the benches in `signoff/column8.param` together with the pocket's share of the photodiode area (0.0315). The three values are those of `signoff/column8.param` as `bin/hipla netlist` wrote it at 1814548.
+
+The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, which `bin/hipla netlist` writes from the PDK's own pw2dn card with its series resistance left out. The PDK subcircuit puts 900e-12 / area ohm at its anode. With that resistance, a floating node that receives 24 pA stays at 6.9 uV at ss and 85 C, where the rewritten card lets it rise to 1.931 V against 1.9309 V from the diode equation (`tclsh tests/junction.test`, added at e50a580). The same test reads the card's reverse current at 1 V and 85 C as 0.48208 pA against a hand calculation of 0.48210 pA, and its capacitance as 10.8332 fF on both counts.
 
 ## Layout
 
-`layout/column8.tcl` draws the four cells with Magic and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light. VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge, VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch. The bias cell's height follows the mirror's width (14.03 um for 10 / 8 um), so `column8` is 36 x 414.03 um. The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
+`layout/column8.tcl` draws the four cells with Magic (`make layout`) and writes `build/gds/*.gds` and `build/lef/column8.lef`. A pixel is 36 x 40 um with every layer inside. The photodiode is a 20 x 20 um n+ region with one contact strip at its edge, inside a closed, contacted p+ guard ring on GND. MF sits in a deep n-well pocket whose n-well ring is tied to VDD, and the VDD strap in metal3 is widened over the pocket to shield it from light.
 
-`layout/check_guard_ring.py` proves on the GDS that every photodiode lies in the hole of a closed p+ tap ring and that the ring is one net with the GND label of the top cell. It reads the layer numbers from the PDK's KLayout layer properties (`sky130A.lyp`) and prints one line per diode with the cell and instance that hold it, its box in um and the verdict. `make guard-ring` runs it on `logpixel`, `logpixel_dummy` and `column8`, and `make guard-ring-faults` on the same cells of every copy that `bin/hipla fault-copies` builds. In `column8` all ten diodes pass, each at x = 1.2 to 21.2 um, and the 40 x 40 um diodes of the photodiode fault copies pass too. `layout/README.md` lists the verdicts. `tests/guard_ring.test` draws its planted layouts into `build/guard_ring/` and requires the check to fail on a ring with a 0.005 um gap, a diode 0.005 um into its ring, a ring whose strap ends 0.005 um short of the GND rail, a ring with no metal, a diode with no ring or with an n+ tap ring only, a column of eight whose first or last ring is open (only that diode fails), a file with no photodiode or no GND label, and a missing, garbled or truncated file.
+VLOAD and the keeper's gate line run in metal3 through every pixel at x = 22.45 and 24.35 um, between the photodiode and the pocket, and join by abutment. In `column_bias` the keeper line is joined to the mirror's gate line. COL runs in metal2 along the right edge. VDD and GND run in metal1 across each pixel and are strapped in metal3, and each select line leaves the pixel on its left edge. The keeper lies above the photodiode beside the select switch.
 
-## Testbenches
+The bias cell's height follows the mirror's width (14.03 um for 10 / 8 um), so `column8` is 36 x 414.03 um (the `SIZE` line of `build/lef/column8.lef`, added to this guide at e594389). The pitch grows with a photodiode larger than 20 x 20 um, which the photodiode fault uses.
+
+Every photodiode must lie in the hole of a closed p+ tap ring that is one net with the GND label of the top cell. `layout/check_guard_ring.py` checks this on the GDS. It reads the layer numbers from the PDK's KLayout layer properties (`sky130A.lyp`) and prints one line per diode with the cell and instance that hold it, its box in um and the verdict. `layout/README.md` explains the verdicts. Run it on the built cells and on the fault copies with:
+
+    make guard-ring guard-ring-faults
+
+`make guard-ring` checks `logpixel`, `logpixel_dummy` and `column8`, and `make guard-ring-faults` checks the same cells of every copy that `bin/hipla fault-copies` builds. In `column8` all ten diodes pass, each at x = 1.2 to 21.2 um, and the 40 x 40 um diodes of the photodiode fault copies pass too (`make guard-ring` and `make guard-ring-faults`, added at dfc0333).
+
+## Running and signing off
+
+### Building
+
+Build the netlists, the layout and the sequencer with `make`. `make rtl` compiles the sequencer with Verilator through ngspice's `vlnggen` script into `build/rtl/sequencer.so`, which the scan bench loads with `d_cosim`. The library is a build product, which CI builds before the sign-off, and nothing of the sequencer enters the signed-off cells.
+
+### Testbenches
 
 Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from VDD, loads COL with 10 pF and drives VLOAD through 1 MOhm and 16 nF from its own VDD source. Light reaches a pixel through the bench subcircuit `light`, which draws the photocurrent from `xdut.pdN` and the pocket's share of it from VDD into `xdut.xN.s`, across the pocket junction from S to VDD. The dummies' sources carry the pocket junction alone.
 
@@ -57,15 +83,113 @@ Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from V
 
 `source_max` is the highest follower source of a deselected pixel, dummies included, at 10 nA on pixel 3 and 500 pA elsewhere, and `source_room` is VDD less that level. The project row `source_room` requires it to stay above zero, because a source above VDD forward-biases the pocket junction.
 
-The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two. Each direction first runs a 30 us window with a maximum step of 50 ns. Where the column has not settled within the first 15 us of it, the direction runs again over a 150 us window with a maximum step of 500 ns, which reads a settle time of tens of microseconds within 0.1 %. A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of the long window, or when a transient reaches 2500 time points before its end. The count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. `doc/studies/settle_step.md` compares the figures with those of the former deck, which ran both directions over 152 us with a 50 ns step, and explains the early select edge.
+The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), and the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two.
 
-An ideal current source has no noise in ngspice, so the noise bench gives its light the photocurrent's shot noise. The photocurrent flows through a forward diode (`hipla_shot`) in a side branch whose anode a 1 F capacitor holds still, so the diode's whole shot noise of 2qI passes its 0 V sense source, and a current-controlled source copies that current, noise included, out of PD. `tests/noise.test` runs the bench's own subcircuit alone at 10 nA and tt and reads 5.6607e-14 A/rtHz at 1 and 10 kHz, against 5.6607e-14 A/rtHz for 2qI. The bench integrates the output noise from 1 to 10 kHz with 100 points a decade, and runs a second analysis at 1 and 10 kHz that writes every device's contribution to `noise_split.txt` in its run folder.
+Each direction first runs a 30 us window with a maximum step of 50 ns. Where the column has not settled within the first 15 us of it, the direction runs again over a 150 us window with a maximum step of 500 ns. That window reads a settle time of tens of microseconds within 0.1 % (the comparison with the former deck by `tclsh doc/studies/settle_step.tcl OLD NEW` in `doc/studies/settle_step.md`, added to this guide at 3aa8bc6). A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of the long window, or when a transient reaches 2500 time points before its end. The count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. The study behind the windows and the early select edge is in `doc/studies/settle_step.md`.
 
-The pocket junction is modelled by `hipla_pocket` in `signoff/pocket.spice`, which `bin/hipla netlist` writes from the PDK's own pw2dn card with its series resistance left out. The PDK subcircuit puts 900e-12 / area ohm at its anode, and with it a floating node that receives 24 pA stays at 6.9 uV at ss and 85 C, where the rewritten card lets it rise to 1.931 V against 1.9309 V from the diode equation (`tclsh tests/junction.test`). The same test reads the card's reverse current at 1 V and 85 C as 0.48208 pA against a hand calculation of 0.48210 pA, and its capacitance as 10.8332 fF on both counts.
+An ideal current source has no noise in ngspice, so the noise bench gives its light the photocurrent's shot noise. The photocurrent flows through a forward diode (`hipla_shot`) in a side branch whose anode a 1 F capacitor holds still, so the diode's whole shot noise of 2qI passes its 0 V sense source. A current-controlled source copies that current, noise included, out of PD. The bench integrates the output noise from 1 to 10 kHz with 100 points a decade. A second analysis at 1 and 10 kHz writes every device's contribution to `noise_split.txt` in the run folder.
+
+### Scan bench
+
+`bench/scan.sp` runs the extracted column with the sequencer for two full scans (40 ms, 16 windows). The clock and the reset enter the sequencer through an `adc_bridge` with its threshold at VDD / 2, and the selects leave it through a `dac_bridge` between 0 and VDD with 10 ns edges. The reset is held for the first 20 us.
+
+The clock is a 10 kHz sine that the bridge squares. A pulse source would do the same, but each of its edges is a breakpoint that cuts the time step, which costs time points (the counts are in `doc/studies/column8_history.md`). The bridge turns the sine into edges at the time points, so the clock edges can lie up to one time step late. That moves the windows by at most 2 us and leaves the count of clocks exact. The time step is capped at 2 us, and the transient is bounded at 80000 time points, about 2.5 times a normal run of about 32,400 time points. The 32,400 came in at e344d74 with the scan bench's CPU time, and no command there counts time points, so it is not traced to a run.
+
+Pixel k carries I_k (1 + 0.15 sin 2 pi f_k t), and the pocket's share of it flows into its source as in the other benches. The eight DC levels are log-spaced from 500 pA to 50 nA. Dim and bright pixels alternate along the column, so every address change steps the column by a large level. The 500 pA pixel has the highest tone, 9.9 kHz, because its photodiode pole is the lowest of the eight, so the weakest case is the one judged. That pole lies near 8 kHz at tt. The figure came into this guide at dfc0333 and was reworded at 960323a, and neither names the run that gave it, so it is not traced. The other tones rise with the level.
+
+| pixel | DC level | tone |
+|---|---|---|
+| 0 | 500 pA | 9.9 kHz |
+| 1 | 50 nA | 8.8 kHz |
+| 2 | 965.3 pA | 1.6 kHz |
+| 3 | 25.90 nA | 7.6 kHz |
+| 4 | 1.864 nA | 2.8 kHz |
+| 5 | 13.41 nA | 6.4 kHz |
+| 6 | 3.598 nA | 4.0 kHz |
+| 7 | 6.947 nA | 5.2 kHz |
+
+The tones must lie from 1 to 10 kHz, at least 1 kHz apart, and no second or third harmonic of a tone may lie within 300 Hz of another tone. In this plan the nearest harmonic lies 400 Hz from another tone (for example twice 1.6 kHz against 2.8 kHz). `scan_tones::check_tones` in `bench/scan_tones.tcl` holds the rule, and the post script refuses a run whose tones break it. If you change a tone, keep to this rule.
+
+The deck writes VDD, COL and the eight select lines with `wrdata` into `scan.txt`, and each pixel's level, depth and tone into `scan_plan.txt`. It reads those from the current sources themselves, so the post script judges the tones that were simulated.
+
+### Tone analysis
+
+`bench/scan_tones.tcl` is the scan bench's post script. It cuts each window from the select lines, from the rise through VDD / 2 to the fall, interpolated between time points, and refuses a run in which two selects are high at the same time point. It blanks the first 100 us after the rise, resamples the rest (2.3 ms) onto exactly 2048 points, subtracts the window's mean, applies a Hann window and takes tcllib's `math::fourier::dft`, which is a radix-2 FFT at this length. The bin spacing is 1 / 2.3 ms, about 435 Hz. The strongest bin from 0.5 to 12 kHz is the peak.
+
+A window is found when the peak lies within one bin spacing of the addressed pixel's own tone and that tone is the nearest of the eight to it. Any other window is missed, and so is a tie. The amplitude is taken from the energy of the seven bins around the peak, which holds for a tone between bins as well as on one. The script prints one line a window and then `windows`, `missed` and `tone_min`, the least amplitude of the found windows in mV.
+
+COL sits at 0.3 to 0.8 V under tones of 2 to 5 mV. With a periodic Hann window over exactly 2048 points a flat level reaches bins 0 and 1 only, both under the 0.5 kHz band edge, and the mean is subtracted as well. Padding a window to 4096 points spreads the level over 870 Hz, which is why the length is fixed.
+
+A run fails in any of these cases:
+
+- a file or a plan line is missing or cannot be read,
+- the transient stopped before the planned end,
+- no select rises and falls,
+- a select is high at the first or the last time point, or two selects are high together,
+- a window is shorter than 2 ms after blanking (two bins to the nearest other tone) or longer than 85.3 ms (so 2048 points still reach 12 kHz),
+- a time step inside a window exceeds a twentieth of the highest tone's period.
+
+Linear resampling reads a tone about 1 % low at 20 points a period, and the bench's 2 us step gives 50. The 1 % figure came in at ce5aa21 with no command, so it is not traced to a run.
+
+### Signing off
+
+Sign the column off with `make signoff`, which builds the netlists, the layout and the sequencer and runs `signoff run signoff/column8.toml`. The figures of this guide come from runs with `-v` and a job count, for example:
+
+    signoff run signoff/column8.toml -v -j 6
+
+signoff judges the extracted netlists with wire resistance (`parasitics = "rc"`). Rows with samples are judged over 40 mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. The column's verdict is SIGNOFF OPEN, because the behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row. `signoff/pending` lists each open item with its reason.
+
+Print the worst sample of every row at each corner, as in the results table, with:
+
+    tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv
+
+`doc/mc500.md` gives the dc, ac and settle benches at tt with 500 samples. Regenerate it with `make mc500`.
+
+### Tests
+
+Run a single test file with `tclsh tests/NAME.test`, or all of them with `make test`.
+
+`tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value. The settle stand-ins cover a settle inside the short window's first half, one just past it and one past the whole short window, each against its hand value. A stand-in with a 100 MHz source on its own RC holds the time step down, so both settle transients must stop at the point count and fail.
+
+`tests/noise.test` runs the noise bench's own subcircuit alone at 10 nA and tt and reads 5.6607e-14 A/rtHz at 1 and 10 kHz, against 5.6607e-14 A/rtHz for 2qI (added at dfc0333). It also runs the noise bench on the schematic at tt and 10 nA and holds the white noise of the photocurrent and of the load within 5 % of their hand values, which `doc/studies/column8_history.md` derives.
+
+`tests/junction.test` holds the pocket card against the diode equation and the hand calculations given in Devices.
+
+`tests/guard_ring.test` draws its planted layouts into `build/guard_ring/` and requires the guard-ring check to fail on each of these:
+
+- a ring with a 0.005 um gap,
+- a diode 0.005 um into its ring,
+- a ring whose strap ends 0.005 um short of the GND rail,
+- a ring with no metal,
+- a diode with no ring or with an n+ tap ring only,
+- a column of eight whose first or last ring is open, where only that diode fails,
+- a file with no photodiode or no GND label,
+- a missing, garbled or truncated file.
+
+`make test-rtl` runs the Icarus unit tests of the sequencer in `tests/sequencer_tb.v`, which `make test` includes. They test the reset state (also a reset in the middle of a scan), the first select after reset, that at most one select is high at every clock over two scans, that exactly one all-low clock lies between two addresses and no select rises on the edge where another falls, that each select is high for 24 clocks and rises 25 clocks after the one before, and the order and the wrap from 7 to 0. The suite ends with a line such as `6 passed, 0 failed` and exits non-zero when a test fails. `tests/sequencer.test` runs the same suite on copies of the sequencer with each planted bug of `tests/faults/` applied. `sequencer_no_gap.patch` fails the gap and dwell tests, and `sequencer_dwell_24.patch` the dwell test. It also lints the module with Verilator (`-Wall`) and synthesizes it with Yosys, which gives 16 flops with an asynchronous reset and no latch (`tclsh tests/sequencer.test`, added at ce5aa21).
+
+`tests/scan.test` writes synthetic runs from the cases `tests/cases/scan_*.txt` into `build/tests/scan/` and runs the post script on them. Its figures come from `tclsh tests/scan.test` and were added at ce5aa21, except the 652 Hz of the padded copy, added at 26fe9b2.
+
+- A clean scan finds all eight and all sixteen windows.
+- A 0.5 V level under 2 mV tones is found in every window. A copy of the script with the deliberate bug `tests/faults/scan_tones_padded.patch`, which keeps the mean and pads each window to 4096 points, misses all eight of those windows at 652 Hz.
+- A tone half a bin off its bin is found 211 Hz from its own tone.
+- A window that carries another pixel's tone is the one missed window.
+- With the peak on a bin at 6087 Hz, an own tone 5 Hz beyond one bin spacing is missed and one 5 Hz inside is found.
+- A select that never rises in the second scan leaves 15 windows, so the windows row would fail.
+- The least tone is the same whichever window comes first, and a missed window's amplitude is left out of it.
+- A pure 2.000 mV tone reads 1.9996 mV on a bin and 1.9995 mV half a bin off.
+
+`tests/scan_gain.test` compares the scan's tone of the 500 pA pixel with the ac bench's gain at the same level and frequency on the schematic at tt and requires the two within 10 %. It reads -0.18 % (`tclsh tests/scan_gain.test`, added at e344d74). The same comparison on the extracted column is in `doc/studies/column8_history.md`.
+
+### CPU time
+
+CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run.
+
+Measure the CPU time of each bench run of the last sign-off with `make cpu`. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. The scan bench's post script is not included in the measurement either. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each of those benches costs about twice its own measured figure.
+
+The CPU time of every bench at 447b303, the scan bench's and the split of a whole CI run at 5e24dc5 are in `doc/studies/column8_history.md`.
 
 ## Results
-
-These figures come from `signoff run signoff/column8.toml -v -j 6` on the extracted netlists with wire resistance (`parasitics = "rc"`), at commit 447b303. The same command with `-j 5` at dfc0333, which adds the noise bench, gave every figure of the table again to the digits shown, and the noise row. The sign-off step of `.ci/run` on a clean clone of 5e24dc5, which adds the scan bench, gave every figure again to the digits shown, and the scan rows. The verdict is SIGNOFF OPEN, because the behavioural-view rows have no bench yet and the photodiode fault is not caught by the bandwidth row (`signoff/pending`). Rows with samples are judged over 40 mismatch samples, and the table gives the worst sample at each corner (`tclsh doc/studies/corner_table.tcl build/signoff/column8/spec/values.csv`). COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -85,15 +209,23 @@ These figures come from `signoff run signoff/column8.toml -v -j 6` on the extrac
 | scan windows judged, missed | 16, 0 | 16, 0 | 16, 0 | 16, 0 | 16, 0 | at least 16, at most 0 |
 | least scan tone (mV) | 2.525 | 2.129 | 2.082 | 2.506 | 2.597 | |
 
-The slow process at 1.62 V settles in at most 13.54 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). They were 6.95 % and 6.20 % with the tables at W = 1 um. The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there. The pixel's bounding box is 1440 um2 against 1600 um2.
+The rows come from these runs, on the extracted netlists, with the worst sample at each corner printed by `doc/studies/corner_table.tcl`:
 
-LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8`. `doc/mc500.md` gives the dc, ac and settle benches at tt with 500 samples, and every sample meets its row.
+| rows | command | commit |
+|---|---|---|
+| least slope to supply rejection | `signoff run signoff/column8.toml -v -j 6` | 447b303 |
+| output noise | `signoff run signoff/column8.toml -v -j 5` | dfc0333 |
+| scan windows and least scan tone | the sign-off step of `.ci/run` on a clean clone | 5e24dc5 |
 
-`tests/bench.test` runs every bench deck on behavioural stand-ins for `column8` in `tests/cases/`, with known slopes, a 100 kHz pole, known supply currents, known source levels and a known settling time constant in each direction, and compares each printed figure with its hand value. The settle stand-ins cover a settle inside the short window's first half, one just past it and one past the whole short window, each against its hand value, and a stand-in with a 100 MHz source on its own RC holds the time step down, so both settle transients must stop at the point count and fail.
+COL at 50 nA and the highest deselected source are the dc bench's figures without mismatch. Later runs that gave the table's figures again are listed in `doc/studies/column8_history.md`.
 
-## Noise
+The figures in this paragraph come from the same sign-off at 447b303. The slow process at 1.62 V settles in at most 13.54 us, at 60 C (`settling_midrange`), which is the slowest case of the column. The dim direction sets `t_settle` at every corner, and the bright one takes about 3.7 us at tt. The model errors meet the 5 % goal with at most 1.28 % (slope) and 0.91 % (bandwidth). The lowest column voltage, 188.2 mV at ss_cold, leaves the mirror slave 45 mV above the 143 mV that the sizing asks for there (the headroom row of `bin/hipla margins`, added at e594389). The pixel's bounding box is 1440 um2 against 1600 um2.
 
-The output noise row is a stretch row, so it is printed and gates nothing. It is met at every corner and current, with the greatest figure 119.96 uV rms at ff_hot and 500 pA, 40 % of the 300 uV limit. The figures come from `signoff run signoff/column8.toml -v -j 5` at dfc0333, on the extracted netlists without mismatch samples:
+LVS matches 5 devices in each pixel cell, 2 in `column_bias` and 52 in `column8` (the lvs step of `signoff run signoff/column8.toml -v`, added at e50a580). In `doc/mc500.md` (`make mc500`, committed at 9c14300) every sample meets its row.
+
+### Noise
+
+The output noise row is a stretch row, so it is printed and gates nothing. It is met at every corner and current, with the greatest figure 119.96 uV rms at ff_hot and 500 pA, 40 % of the 300 uV limit. The figures come from `signoff run signoff/column8.toml -v -j 5` at dfc0333, on the extracted netlists without mismatch samples.
 
 | photocurrent | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -101,71 +233,16 @@ The output noise row is a stretch row, so it is printed and gates nothing. It is
 | 10 nA | 49.60 | 54.42 | 45.01 | 43.79 | 53.10 |
 | 50 nA | 42.74 | 45.79 | 40.52 | 39.14 | 43.93 |
 
-The white noise of the photodiode node falls as the photocurrent rises, because the node's resistance n U_T / I falls faster than the shot noise grows. At 10 nA and above, the follower's flicker noise, which the photocurrent hardly changes, holds the figure near 40 to 55 uV. At 500 pA the photodiode pole lies near 8 kHz at tt, inside the band.
+The white noise of the photodiode node falls as the photocurrent rises, because the node's resistance n U_T / I falls faster than the shot noise grows. At 10 nA and above, the follower's flicker noise, which the photocurrent hardly changes, holds the figure near 40 to 55 uV. At 500 pA the photodiode pole lies near 8 kHz at tt, inside the band. As in Scan bench, this pole figure is not traced to a run. The split of the noise by device and its hand calculation are in `doc/studies/column8_history.md`.
 
-`doc/studies/noise_split.tcl` reads the contributions of a schematic run and sorts them by device and by kind (flicker, white, other). The shares of the output noise power below come from `signoff sim signoff/column8.toml noise --schematic --corner tt --at iph=500p,10n,50n --out build/noise_split` followed by `tclsh doc/studies/noise_split.tcl tt 10n build/noise_split/spec/noise/tt_iph_10n` (and the same for 500p and 50n). The schematic gives 49.59 uV at 10 nA against 49.60 uV extracted.
+To split a noise run by device yourself, run the noise bench on the schematic and sort its contributions with `doc/studies/noise_split.tcl`:
 
-| share at 1 kHz, tt | 500 pA | 10 nA | 50 nA |
-|---|---|---|---|
-| follower (MF) flicker | 0.212 | 0.738 | 0.824 |
-| load (ML) channel | 0.539 | 0.095 | 0.021 |
-| load (ML) flicker | 0.015 | 0.054 | 0.064 |
-| mirror (MREF, MOUT0) flicker | 0.017 | 0.058 | 0.064 |
-| photocurrent shot | 0.212 | 0.040 | 0.010 |
-| output density (nV/rtHz) | 1516.5 | 814.3 | 771.1 |
+    signoff sim signoff/column8.toml noise --schematic --corner tt --at iph=10n --out build/noise_split
+    tclsh doc/studies/noise_split.tcl tt 10n build/noise_split/spec/noise/tt_iph_10n
 
-At 10 nA and above, the follower's flicker noise sets the output noise in the lower half of the band, and the mirror's flicker noise, which reaches COL as a current through 1 / g_m of the follower, takes about 6 %. At 500 pA the white noise of the photodiode node dominates. At 10 kHz and 10 nA the follower's flicker share falls to 0.393 and the white noise of the photocurrent and the load rises to 0.496.
+### Array scan
 
-The hand calculation takes 2qI of the photocurrent and 2qI of the load into the photodiode node's resistance n U_T / I, through the photodiode pole and the column pole, and multiplies by the follower's gain. n, the gain and both poles are the pixel model's at tt (n 1.126, gain 0.991, poles 145.5 and 215.6 kHz at 10 nA). At 10 kHz and 10 nA the photocurrent's part is 162.8 nV/rtHz by hand and 162.5 nV/rtHz in the bench, and at 500 pA, where the pole lies below 10 kHz, 437.6 against 436.0 nV/rtHz. The load's channel noise in the bench is 1.540 times the 2qI figure in amplitude (250.7 against 162.8 nV/rtHz). One 14 / 1 um nfet alone with its source held, at 10 nA and tt, gives the same ratio, 2.374 in power, so the excess is the device model's own. Every card of the kit's `models_fet.spice` sets `tnoimod = 1`, BSIM4's holistic thermal noise model, which is the likely source. The model's noise equations were not worked through here. With that factor the load's hand value is 250.9 nV/rtHz. The sum of both parts by hand, 4qI, gives 230.3 nV/rtHz, 23 % under the bench's 298.8 nV/rtHz for the same reason. Equation 3.13 of the reference thesis (Linear Array CMOS Detectors for Laser Doppler Blood Flow Imaging, section 3.2.1.4) counts the load as a resistor with the thermal noise 4kT / R_ac, which gives (2 + 4 / n) qI, or 5.55 qI and 271 nV/rtHz at n = 1.126, between the two. `tests/noise.test` holds both parts within 5 % of their hand values.
-
-## Array scan
-
-The address sequencer (`rtl/sequencer.v`) scans the eight pixels at a fixed rate. It counts a 10 kHz clock and gives each address 25 clocks (2.5 ms). Every select is low during the first clock of an address, and the address's own select is high for the other 24 clocks (2.4 ms), so one select falls a whole clock (100 us) before the next one rises. The selects are driven straight from flops. The address runs from 0 to 7 and wraps to 0, so a scan takes 20 ms. A reset puts the sequencer at address 0 with every select low, and SEL0 rises on the first clock edge after the reset is released. `DWELL` (25) and `ADDRESSES` (8) are parameters of the module.
-
-| port | direction | description |
-|---|---|---|
-| clk | input | 10 kHz clock, rising edge |
-| rst | input | reset, asynchronous and active high |
-| sel[7:0] | output | one-hot pixel selects, sel[k] to SELk of `column8` |
-
-`make test-rtl` runs the Icarus unit tests in `tests/sequencer_tb.v`, which `make test` includes. They check the reset state (also a reset in the middle of a scan), the first select after reset, that at most one select is high at every clock over two scans, that exactly one all-low clock lies between two addresses and no select rises on the edge where another falls, that each select is high for 24 clocks and rises 25 clocks after the one before, and the order and the wrap from 7 to 0. The suite ends with a line such as `6 passed, 0 failed` and exits non-zero when a test fails. `tests/sequencer.test` runs the same suite on copies of the sequencer with each planted bug of `tests/faults/` applied: `sequencer_no_gap.patch` fails the gap and dwell tests and `sequencer_dwell_24.patch` the dwell test. It also lints the module with Verilator (`-Wall`) and synthesizes it with Yosys, which gives 16 flops with an asynchronous reset and no latch.
-
-`make rtl` compiles the sequencer with Verilator through ngspice's `vlnggen` script into `build/rtl/sequencer.so`. The scan bench loads that library with `d_cosim`. It is a build product, which CI builds before the sign-off, and nothing of the sequencer enters the signed-off cells.
-
-### Scan bench
-
-`bench/scan.sp` runs the extracted column with the sequencer for two full scans (40 ms, 16 windows). The clock and the reset enter the sequencer through an `adc_bridge` with its threshold at VDD / 2, and the selects leave it through a `dac_bridge` between 0 and VDD with 10 ns edges. The reset is held for the first 20 us. The clock is a 10 kHz sine that the bridge squares. A pulse source would do the same, but each of its edges is a breakpoint that cuts the time step, and in 6 ms of the extracted column at tt it took 4885 time points against 3226 with the sine (3023 with no clock at all). These counts come from copies of the bench's run deck at tt, cut to 6 ms and with only the clock line changed, each run with `ngspice -b` under signoff's start-up file, as `bench/cpu.tcl` runs them. The bridge turns the sine into edges at the time points, so the clock edges can lie up to one time step late, which moves the windows by at most 2 us and leaves the count of clocks exact. The time step is capped at 2 us, and the transient is bounded at 80000 time points, about 2.5 times a normal run.
-
-Pixel k carries I_k (1 + 0.15 sin 2 pi f_k t), and the pocket's share of it flows into its source as in the other benches. The eight DC levels are log-spaced from 500 pA to 50 nA. Dim and bright pixels alternate along the column, so every address change steps the column by a large level. The 500 pA pixel has the highest tone, 9.9 kHz, because its photodiode pole is the lowest of the eight (near 8 kHz at tt), so the weakest case is the one judged. The other tones rise with the level.
-
-| pixel | DC level | tone |
-|---|---|---|
-| 0 | 500 pA | 9.9 kHz |
-| 1 | 50 nA | 8.8 kHz |
-| 2 | 965.3 pA | 1.6 kHz |
-| 3 | 25.90 nA | 7.6 kHz |
-| 4 | 1.864 nA | 2.8 kHz |
-| 5 | 13.41 nA | 6.4 kHz |
-| 6 | 3.598 nA | 4.0 kHz |
-| 7 | 6.947 nA | 5.2 kHz |
-
-The tones must lie from 1 to 10 kHz, at least 1 kHz apart, and no second or third harmonic of a tone may lie within 300 Hz of another tone. In this plan the nearest harmonic lies 400 Hz from another tone (for example twice 1.6 kHz against 2.8 kHz). `scan_tones::check_tones` in `bench/scan_tones.tcl` holds the rule, and the post script refuses a run whose tones break it.
-
-The deck writes VDD, COL and the eight select lines with `wrdata` into `scan.txt`, and each pixel's level, depth and tone into `scan_plan.txt`. It reads those from the current sources themselves, so the post script judges the tones that were simulated.
-
-### Tone analysis
-
-`bench/scan_tones.tcl` is the bench's post script. It cuts each window from the select lines, from the rise through VDD / 2 to the fall, interpolated between time points, and refuses a run in which two selects are high at the same time point. It blanks the first 100 us after the rise, resamples the rest (2.3 ms) onto exactly 2048 points, subtracts the window's mean, applies a Hann window and takes tcllib's `math::fourier::dft`, which is a radix-2 FFT at this length. The bin spacing is 1 / 2.3 ms, about 435 Hz. The strongest bin from 0.5 to 12 kHz is the peak. A window is found when the peak lies within one bin spacing of the addressed pixel's own tone and that tone is the nearest of the eight to it (a tie counts as missed). Otherwise it is missed. The amplitude is taken from the energy of the seven bins around the peak, which holds for a tone between bins as well as on one. The script prints one line a window and then `windows`, `missed` and `tone_min`, the least amplitude of the found windows in mV.
-
-COL sits at 0.3 to 0.8 V under tones of 2 to 5 mV. With a periodic Hann window over exactly 2048 points a flat level reaches bins 0 and 1 only, both under the 0.5 kHz band edge, and the mean is subtracted as well. Padding a window to 4096 points spreads the level over 870 Hz, which is why the length is fixed.
-
-A run fails when a file or a plan line is missing or cannot be read, when the transient stopped before the planned end, when no select rises and falls, when a select is high at the first or the last time point, when two selects are high together, when a window is shorter than 2 ms after blanking (two bins to the nearest other tone) or longer than 85.3 ms (so 2048 points still reach 12 kHz), or when a time step inside a window exceeds a twentieth of the highest tone's period. Linear resampling reads a tone about 1 % low at 20 points a period, and the bench's 2 us step gives 50.
-
-`tests/scan.test` writes synthetic runs from the cases `tests/cases/scan_*.txt` into `build/tests/scan/` and runs the script on them. A clean scan finds all eight and all sixteen windows. A 0.5 V level under 2 mV tones is found in every window, and a copy of the script with the deliberate bug `tests/faults/scan_tones_padded.patch`, which keeps the mean and pads each window to 4096 points, misses all eight of those windows at 652 Hz. A tone half a bin off its bin is found 211 Hz from its own tone. A window that carries another pixel's tone is the one missed window. With the peak on a bin at 6087 Hz, an own tone 5 Hz beyond one bin spacing is missed and one 5 Hz inside is found. A select that never rises in the second scan leaves 15 windows, so the windows row would fail. The least tone is the same whichever window comes first, and a missed window's amplitude is left out of it. A pure 2.000 mV tone reads 1.9996 mV on a bin and 1.9995 mV half a bin off.
-
-### Scan results
-
-Both scan rows are met at every corner: 16 windows judged and none missed. The figures come from the sign-off step of `.ci/run` on a clean clone of 5e24dc5 (the CPU time below), on the extracted column, and `signoff run signoff/column8.toml -v -j 6` in the working tree before it gave the same figures. The amplitude of each pixel's tone is the mean of its two windows in mV, from the post script's lines in `build/signoff/column8/spec/scan/CORNER/post.log`:
+Both scan rows are met at every corner, with 16 windows judged and none missed. The figures come from the sign-off step of `.ci/run` on a clean clone of 5e24dc5, on the extracted column. The amplitude of each pixel's tone is the mean of its two windows in mV, from the post script's lines in `build/signoff/column8/spec/scan/CORNER/post.log`.
 
 | pixel, level, tone | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -181,82 +258,6 @@ Both scan rows are met at every corner: 16 windows judged and none missed. The f
 
 `tone_min` is the 500 pA pixel at every corner, least at ss_cold (2.082 mV). The tones of the other pixels follow the slope, which is proportional to absolute temperature, and lie from 3.3 to 5.3 mV. At both cold corners the slope is at its lowest and the other tones read alike, while the 500 pA pixel reads 2.506 mV at ff_cold against 2.082 mV at ss_cold, which points to a slower photodiode pole at ss_cold. Every peak lies within 212 Hz of its own tone, half a bin spacing, and the nearest other tone is at least 1 kHz away.
 
-The scan's tone is held against a second simulation. `doc/studies/scan_gain.tcl` runs the ac bench's circuit with every pixel at its scan level, the select and a small signal on the scanned pixel, at that pixel's tone alone, and multiplies the gain by the modulation (0.15 times the level). For pixel 0 on the extracted column the scan gives 2.5249 mV at tt against 2.5296 mV from the gain (3.373e7 V/A, -0.19 %), and 2.1290 mV at ss_hot against 2.1333 mV (-0.20 %), with the scan folders of the working tree's sign-off (`tclsh doc/studies/scan_gain.tcl -scan build/signoff/column8/spec/scan/tt tt 0`, and the same for ss_hot). As a hand check, the least slope at tt (64.12 mV/dec) gives 5.57e7 V/A at low frequency, and 3.373e7 V/A at 9.9 kHz matches one pole at 7.6 kHz, close to the 8 kHz photodiode pole at 500 pA in Noise. `tests/scan_gain.test` runs the same comparison on the schematic at tt in CI (-0.18 %) and requires it within 10 %.
-
-The scan bench costs 61.4 CPU-s a run on average (55.6 at ss_cold to 68.9 at ff_cold), 306.9 CPU-s for the five corners, measured five at a time with `tclsh bench/cpu.tcl -measure -jobs 5` and `-skip` for every other bench. The post script adds about 1.5 CPU-s a run. Each run takes about 32,400 time points. The five runs take 5.2 CPU-minutes, over the 4 CPU-minutes that the plan gives the scan.
-
-## Sizing
-
-`bin/hipla size` (or `make size`) starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time, in steps of two and then one ladder place. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch, slopes are scaled by 0.999 and settling times by 1.041 for the model's measured error, and the keeper must carry 10 to 50 nA at every corner. The model does not predict supply rejection, so MS keeps at least 4 / 0.15 um, and the load and the follower keep L of at least 1 um (see below).
-
-Candidates are ranked by their sorted margins rather than by the least margin alone, because the least margin is the slope window, which the PTAT slope pins near its ceiling. A candidate is admitted only when every held margin, the area and the project's constraints included, is at least zero and its least margin lies within the model's error of the best least margin found in the whole search. Admitted candidates are compared place by place along their row margins sorted from the least up, and at each place those more than the model's error below the best one there drop out. Candidates left level at every place are taken in plain order of their sorted margins. A step of the search never returns to a point it has stood on. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, the two are ranked by the same rule on their ngspice margins, and the first is written together with the model's figure and margin of every row at every corner.
-
-The model's error of each figure is taken from the extracted sign-off of the sizes before this search (`errors` in `tcl/hipla/size.tcl`):
-
-| figure | error | source |
-|---|---|---|
-| local slope | 1.2 % | predict rows, at most 1.13 % (ff_hot, 500 pA); held slopes within 0.5 % of the worst of 40 samples |
-| bandwidth | 1.1 % | predict rows, at most 1.07 % (ff_hot, 50 nA) |
-| settling | 4.2 % | held figure against the worst sample, 35.18 against 33.77 us at tt |
-| fixed-pattern noise | 16 % | 2.888 against 2.500 mV at ff_cold |
-| supply | 1 % | within 0.04 % at every corner |
-
-The slope error was 3.65 % with the W = 1 um tables (77.26 against 80.08 mV/dec at ff_hot). The tables at each device's size bring it to the figures above, so the admission band on the binding slope row is about 0.011 of margin.
-
-The width and length ladders are the nodes of the device table grid inside each axis's bounds, two places an octave with the PDK's width and length bin edges among them, so every candidate reads tables at its own sizes. The bias current takes a ladder of four places an octave. `make size` builds the grid's 1521 tables first:
-
-    make -j8 grid
-
-The pixel model reads a device from the table at its own width and length. A size without a table of its own is interpolated in log W and log L between the tables around it, and only where the current scales within 5 % across them at the bias read (the current per um across width, the current times L across length). A size outside the tables is refused, never extrapolated.
-
-A first search without the length bounds chose a 14 / 0.25 um load, a 10 / 0.25 um follower and 0.297 uA. It met every built row in ngspice, but its extracted column read 25.7 dB of supply rejection at ff_hot and 500 pA against the 30 dB stretch row, which the sizes before it had met with 33.19 dB. A schematic study at its widths and bias (`signoff sim signoff/column8.toml psrr --schematic --samples 0 --corner ff_hot,ss_hot,tt`) gave the least of the three corners as follows.
-
-| load L (um) | follower L (um) | supply rejection (dB) |
-|---|---|---|
-| 0.25 | 0.25 | 25.7 |
-| 0.5 | 0.25 | 28.9 |
-| 0.25 | 1 | 27.5 |
-| 1 | 0.25 | 30.2 |
-| 0.5 | 0.5 | 30.4 |
-| 0.7 | 0.7 | 31.9 |
-| 1 | 0.7 | 32.5 |
-| 1 | 1 | 33.0 |
-
-Short devices let the ripple through their drains, so the load and the follower keep L of at least 1 um. The search with those bounds evaluated 67 candidates in 5 steps in 906 s on 8 cores (`make size`), and chose the sizes in the table below. Without the bounds, one run before and one after the rule against stepping back wrote byte-identical files.
-
-The table holds every row of the specification from two runs of `signoff run signoff/column8.toml -v` with the same benches and tables: the sizes before this search (ML 10 / 1, MF 4.755 / 1, MK 0.42 / 8, mirror 20 / 0.5 at 4 uA, their parameter file from bfb23f5 in a checkout of 7cbfe76) and the new ones (447b303). It is printed by `tclsh doc/studies/side_by_side.tcl OLD/report.json NEW/report.json`, and a margin is the distance to the limit as a share of the limit (slope_max_extremes, for example, (90 - 80.17) / 90 = 0.109). The supply rejection, a stretch row that the table leaves out, reads 33.19 dB before and 36.64 dB after, both at least of three currents at their worst corner.
-
-| | before | after |
-|---|---|---|
-| bias (IBIAS) | 4 uA | 1 uA |
-| supply at 1.8 V, worst corner | 8.726 uA | 2.805 uA |
-| least margin, model with the tables at each size (`bin/hipla margins`) | 0.1112 | 0.1094 |
-| least margin, ngspice on the schematic | 0.1101 | 0.1091 |
-
-| row | limit | old worst | old margin | new worst | new margin |
-|---|---|---|---|---|---|
-| area | at most 1600 um2 | 1440 (the bounding box of logpixel) | 0.100 | 1440 (the bounding box of logpixel) | 0.100 |
-| bandwidth | at least 20 kHz | 139.5 (tt) | 5.973 | 107.9 (tt) | 4.394 |
-| bandwidth_extremes | at least 20 kHz | 102.2 (ss_hot) | 4.108 | 83.96 (ss_hot) | 3.198 |
-| fpn | at most 8 mV | 2.472 (tt) | 0.691 | 3.258 (tt) | 0.593 |
-| fpn_extremes | at most 8 mV | 2.5 (ff_cold) | 0.688 | 3.285 (ss_hot) | 0.589 |
-| predict_bandwidth | at most 25 % | 1.067 (ff_hot iph=50n) | 0.957 | 0.905 (ss_cold iph=500p) | 0.964 |
-| predict_slope | at most 25 % | 1.13 (ff_hot iph=500p) | 0.955 | 1.278 (ff_hot iph=500p) | 0.949 |
-| reach | at least 90 mV | 103.9 (ss_cold) | 0.155 | 104.3 (ss_cold) | 0.159 |
-| settling | at most 50 us | 33.78 (tt) | 0.324 | 10.09 (tt) | 0.798 |
-| settling_extremes | at most 50 us | 34.52 (ss_hot) | 0.310 | 11.8 (ss_hot) | 0.764 |
-| settling_midrange | at most 50 us | 41.62 (ss_hot temp=60) | 0.168 | 13.54 (ss_hot temp=60) | 0.729 |
-| slope_max | at most 90 mV/dec | 68.61 (tt) | 0.238 | 68.46 (tt) | 0.239 |
-| slope_max_extremes | at most 90 mV/dec | 80.08 (ff_hot) | 0.110 | 80.17 (ss_hot) | 0.109 |
-| slope_min | at least 45 mV/dec | 63.43 (tt) | 0.410 | 64.12 (tt) | 0.425 |
-| slope_min_extremes | at least 45 mV/dec | 50 (ss_cold) | 0.111 | 50.41 (ff_cold) | 0.120 |
-| source_room | at least 0 mV | 740 (ss_hot) | - | 844.7 (ss_hot) | - |
-| supply | at most 10 uA | 8.726 (ff_hot vdd=1.8) | 0.127 | 2.805 (ff_hot vdd=1.8) | 0.720 |
-
-The new sizes keep the binding slope margin within 0.001 of the old (slope_max_extremes, 80.17 against 80.08 mV/dec) and give back supply and settling margin: the column draws 2.80 uA instead of 8.73 uA and settles in 13.54 us instead of 41.62 us at the slowest point. The bias is 1 uA instead of 4 uA. The fixed-pattern noise grows from 2.50 to 3.29 mV with the smaller follower, against 8 mV.
-
-CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it. Note that the parameter file's own note names only MS's bound for supply rejection, and not the load's and follower's length bounds, which are in `tcl/hipla/size.tcl`.
-
 ## Faults
 
 Each fault is a patch under `tests/faults/` that signoff plants in a copy of the project and rebuilds with `bin/hipla netlist && make -B layout`.
@@ -267,43 +268,34 @@ Each fault is a patch under `tests/faults/` that signoff plants in a copy of the
 | `photodiode_4x_slope`, D at 40 x 40 um | `slope_min_extremes` | caught, 32.88 mV/dec at ff_hot |
 | `photodiode_4x_bandwidth`, the same patch | `bandwidth_extremes` | not caught, 27.99 kHz at ss_hot, a listed miss |
 
-signoff's faults check judges only the named row on a patched copy. `bin/hipla fault-copies` builds each copy again, runs `signoff run --only drc,lvs` in it and reads the copy's `build/signoff/column8/report.json`, and it fails unless drc and lvs both pass, because a copy with broken wiring can fail a row for the wrong reason.
+These figures come from the faults check of `signoff run signoff/column8.toml`. They were added at e594389, together with the results of `signoff run signoff/column8.toml -v -j 6` at f3261f8, but the guide never named the run that gave the fault figures, so they are not traced to a run.
 
-## CPU time
+signoff's faults check judges only the named row on a patched copy. `bin/hipla fault-copies` builds each copy again, runs `signoff run --only drc,lvs` in it and reads the copy's `build/signoff/column8/report.json`. It fails unless drc and lvs both pass, because a copy with broken wiring can fail a row for the wrong reason.
 
-CI must end within 60 minutes on a machine with two cores, so its work is counted in CPU time. `.ci/run` prints the wall and CPU time of every step and of the whole run. The split below comes from one run of it on a clean clone of 5e24dc5, pinned to two cores with an empty HOME:
+## Re-sizing the column
 
-    git clone -q . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run
+You re-size the column with `bin/hipla size` (or `make size`), which rewrites `design/column8.params`. CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it.
 
-| step | wall (s) | CPU (s) |
-|---|---|---|
-| install | 6 | 4.2 |
-| tools | 0 | 0.2 |
-| tables (45 tables) | 57 | 111.8 |
-| rtl (the sequencer's library) | 15 | 13.4 |
-| test (538 tests and one listed miss) | 174 | 206.8 |
-| netlist | 0 | 0.7 |
-| layout | 3 | 2.2 |
-| fault copies | 34 | 52.7 |
-| guard ring (12 files, 48 diodes) | 4 | 3.5 |
-| signoff (spec 1136 s, faults 351 s) | 1488 | 2875.9 |
-| total | 1781 | 3271.4 (54.5 CPU-min) |
+The search starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time, in steps of two and then one ladder place. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch. Slopes are scaled by 0.999 and settling times by 1.041 for the model's measured error, and the keeper must carry 10 to 50 nA at every corner. The model does not predict supply rejection, so MS keeps at least 4 / 0.15 um, and the load and the follower keep L of at least 1 um, because short devices let the ripple through their drains. These bounds are the search's axes in `tcl/hipla/size.tcl`. Note that the parameter file's own note names only MS's bound for supply rejection, and not the load's and follower's length bounds.
 
-The run took 29.7 minutes on two cores, while the other cores of the machine were nearly idle. The run at dfc0333, before the scan bench, took 37.3 minutes and 69.3 CPU-minutes with the other six cores busy with other runs, so the two totals cannot be compared. The scan bench adds about 5.2 CPU-minutes to the sign-off (Array scan), and no fault names its rows. `tests/scan.test` takes 14.3 CPU-s, `tests/scan_gain.test` 14.1 CPU-s and `tests/sequencer.test` 0.5 CPU-s (user and system time of `time tclsh` on each file), and the Verilator build 13.4 CPU-s. signoff's faults check runs the dc, ac, settle and supply benches once more on a clean copy of the project, as well as the named row on each patched copy, so each of those benches costs about twice its own figure below.
+Candidates are ranked by their sorted margins rather than by the least margin alone, because the least margin is the slope window, which the PTAT slope pins near its ceiling. A candidate is admitted only when every held margin, the area and the project's constraints included, is at least zero and its least margin lies within the model's error of the best least margin found in the whole search. Admitted candidates are compared place by place along their row margins sorted from the least up, and at each place those more than the model's error below the best one there drop out. Candidates left level at every place are taken in plain order of their sorted margins. A step of the search never returns to a point it has stood on. The best candidate and the start are then run in ngspice on the schematic with the rows' own samples, the two are ranked by the same rule on their ngspice margins, and the first is written together with the model's figure and margin of every row at every corner.
 
-`make cpu` gives the CPU time of each bench run of the last sign-off. Neither signoff nor ngspice logs it, so `bench/cpu.tcl -measure` starts each run again from its folder and takes the user and system time of the run from bash. These figures come from `make cpu CPU_JOBS=4` after the sign-off at 447b303 in Results:
+The model's error of each figure is set in `errors` in `tcl/hipla/plan.tcl`:
 
-| bench | runs | mean CPU-s a run | greatest (run) | total CPU-s |
-|---|---|---|---|---|
-| dc | 205 | 2.64 | 4.45 (ff_cold sample 3) | 540.7 |
-| ac | 200 | 1.37 | 1.97 (tt sample 38) | 274.8 |
-| settle | 360 | 5.16 | 8.27 (ff_hot sample 17) | 1858.9 |
-| supply | 5 | 0.95 | 1.06 | 4.7 |
-| psrr | 15 | 0.97 | 1.08 | 14.6 |
-| reach | 5 | 2.28 | 2.52 | 11.4 |
-| noise | 15 | 1.44 | 1.66 (ff_cold, 10 nA) | 21.6 |
-| scan | 5 | 61.38 | 68.90 (ff_cold) | 306.9 |
-| predict | 15 | not measured | | |
-| total | 810 | | | 3033.6 (50.6 CPU-min) |
+| figure | error |
+|---|---|
+| local slope | 1.2 % |
+| bandwidth | 1.1 % |
+| settling | 4.2 % |
+| fixed-pattern noise | 16 % |
+| supply | 1 % |
 
-The runs were measured four at a time while the other cores ran other work, so they read somewhat high. The noise runs were measured one at a time after the sign-off at dfc0333 with `tclsh bench/cpu.tcl -measure -jobs 1` and `-skip` for every other bench, and the scan runs five at a time after the working tree's sign-off with the scan bench, with `-jobs 5`. The scan's post script adds about 1.5 CPU-s a run, which the measurement does not include. The predict bench is left out, because signoff starts a command bench with settings that its run folder does not keep. Settling is still the largest share. A settle run of the former deck, which ran both directions over 152 us with a 50 ns step, took 24.4 CPU-s on these sizes (`tclsh bench/cpu.tcl -measure -jobs 3` on five of its runs at ff_hot), so the 360 settle runs would have cost 146 CPU-minutes, against 31 now.
+The runs that set these errors are in `doc/studies/column8_history.md`.
+
+The width and length ladders are the nodes of the device table grid inside each axis's bounds, two places an octave with the PDK's width and length bin edges among them, so every candidate reads tables at its own sizes. The bias current takes a ladder of four places an octave. `make size` builds the grid's 1521 tables first. You can build them on their own with:
+
+    make -j8 grid
+
+The pixel model reads a device from the table at its own width and length. A size without a table of its own is interpolated in log W and log L between the tables around it, and only where the current scales within 5 % across them at the bias read (the current per um across width, the current times L across length). A size outside the tables is refused, never extrapolated.
+
+Print the model's figure and margin of every row at every corner for the committed sizes with `bin/hipla margins`. The first sizing searches, the supply rejection study behind the length bounds and the sizes before and after the current search are in `doc/studies/column8_history.md`.

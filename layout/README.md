@@ -4,7 +4,19 @@ The Magic Tcl generator draws the four cells of the column slice from `design/co
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column8.tcl
 
-The run exits with status 1 and leaves no GDS behind if a size in the parameter file no longer fits the pitch. The pitch is 36 x 40 um for the 20 x 20 um photodiode and grows with a larger one. The height of `column_bias` follows the mirror's width. `doc/column8.md` describes the drawing.
+Every position is computed by the `hipla::place` package (`tcl/hipla/place.tcl`), which needs no Magic, and the files here only draw what it returns. The pitch is 36 x 40 um for the 20 x 20 um photodiode and grows with a larger one. The height of `column_bias` follows the mirror's width. `doc/column8.md` describes the drawing.
+
+The placement refuses sizes that do not fit, and the run then exits with status 1 and leaves no GDS behind. You can run the same checks from Tcl, without Magic, with `::hipla::place::fits`, which returns `1 {}` or `0` with the first message below. The cells are checked in the order `logpixel`, `logpixel_dummy`, `column_bias`.
+
+| message | cause |
+|---|---|
+| `layout: NAME has no room for the VLOAD and VKEEP tracks` | less than 0.8 um between the tracks' centres, which the placement keeps at 0.9 um plus the load's length |
+| `layout: PD track at Y misses the load's source strip` | the PD track, which runs over the follower's gate, lies less than 0.5 um inside the load's source strip, because the follower is too wide for the load |
+| `layout: NAME does not fit the pitch with these sizes` | the switch row reaches the GND rail, the VDD strap reaches COL, or the pocket or the load reaches the switch row |
+| `layout: select switch overlaps the S route` | the load, the follower or the switch is so long that the S route meets the switch's ring |
+| `layout: keeper does not fit beside the S route in NAME` | the keeper is so long that its GND tie reaches the guard ring's tie at the left edge |
+| `layout: NAME does not fit with ratio N` | the mirror's last slave comes within 2 um of COL |
+| `layout: empty rectangle X1 Y1 X2 Y2` | a wire has no length on the 0.005 um grid, for example the n-well tap's tie when the follower is as wide as the load |
 
 The size of the follower's isolated p-well is taken from the `hipla::pocket` package, which also gives the benches their pocket junction, so that the drawing and the simulated junction cannot drift apart.
 
@@ -21,12 +33,14 @@ Two metal3 tracks run through every pixel between the photodiode and the VDD str
 
 After you change the drawing, copy `build/lef/column8.lef` to `lef/column8.lef`, because the signoff compares the two.
 
-| file | draws |
+| file | holds |
 |---|---|
-| `draw.tcl` | rectangles, vias, tap rings and placement of the kit's nfet generator |
-| `pixel.tcl` | `logpixel` and `logpixel_dummy` from one procedure, with the keeper in its own |
-| `bias.tcl` | `column_bias`, one master and `mirror.ratio` slaves |
-| `column.tcl` | `column8` with its pins and the `pd0` to `pd7` labels, and the GDS and LEF writers |
+| `column8.tcl` | the run: placement of every cell, then drawing and writing |
+| `draw.tcl` | rectangles, vias, tap rings and the kit's nfet generator |
+| `pixel.tcl` | the drawing of `logpixel` and `logpixel_dummy` |
+| `bias.tcl` | the drawing of `column_bias`, one master and `mirror.ratio` slaves |
+| `column.tcl` | the drawing of `column8` with its pins and the `pd0` to `pd7` labels, and the GDS and LEF writers |
+| `../tcl/hipla/place.tcl` | the pitch, every position and every fit check, tested by `tests/place.test` |
 
 ## Guard ring check
 
