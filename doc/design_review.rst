@@ -220,20 +220,21 @@ every place are taken in plain order of their sorted margins. Because each
 place is anchored at its best and not at the previous step, a chain of near
 ties cannot walk the least margin down. The ngspice check ranks the
 candidates that pass by the same rule on their ngspice margins. The model's
-error of each row, and where it comes from, is given above the ``errors``
-table in ``tcl/hipla/size.tcl``. Covered by ``tests/size.test``:
+error of each figure is the ``errors`` table in ``tcl/hipla/plan.tcl``, and
+``doc/studies/sizing.md`` names where it comes from. Covered by
+``tests/rank.test``, ``tests/size.test`` and ``tests/verify.test``:
 
-- size-2.7 and size-2.8: a candidate just under zero on one row, on a
+- rank-2.7 and rank-2.8: a candidate just under zero on one row, on a
   constraint or on the area is refused however good its other margins;
-- size-2.9: two margin lists that differ only in their second least entry,
+- rank-2.9: two margin lists that differ only in their second least entry,
   in both orders;
-- size-2.10 to size-2.12: a least margin within the error ties and the next
+- rank-2.10 to rank-2.12: a least margin within the error ties and the next
   margins decide, a second margin within its error falls through to the
   third, and lists level at every place go to the greater list, each in both
   orders;
 - size-2.17: a chain of near ties on a stand-in, where each bias step gives
   0.6 of the slope error for more settling margin, stops after one step;
-- size-2.18: ngspice margins carry the error of their row and are ranked
+- verify-2.18: ngspice margins carry the error of their row and are ranked
   by the same rule;
 - size-2.19: a step never returns to a point the search has stood on, which
   the ranking needs because a different set of neighbours can turn a choice

@@ -17,7 +17,7 @@ set plan [::hipla::plan::build $spec]
 set committed [::hipla::params::read [file join $root design column8.params]]
 set cases [file join $root tests cases]
 
-# Model figures
+# Read the model
 set load_size [::hipla::gmid::size_key [dict get $committed load w] [dict get $committed load l]]
 test margins-6.1 {a missing table fails naming the device and its size} -body {
     set folder [file join $run missing_table]
@@ -53,7 +53,7 @@ test margins-6.6 {the current alone equals the full read's current, in saturatio
     set result
 } -result {1 1 1}
 
-# Pool jobs
+# Run pool jobs
 test margins-7.1 {a job with a missing table is fatal} -body {
     set folder [file join $run empty]
     file delete -force $folder
@@ -66,12 +66,12 @@ test margins-7.2 {a job whose bias the model cannot solve only fails} -body {
     ::hipla::margins::job [dict replace $committed ibias 1e-2] [dict get $plan points ss_hot_t45] $tables
 } -match glob -result {fail {pixel: no the mirror's gate between*}}
 
-# Margin table
+# Build margin tables
 test margins-8.1 {the spread of two shifts is their root sum square} -body {
     ::hipla::margins::spread 10.0 13.0 14.0
 } -result 5.0
 
-# Stand-in results: 60 and 80 mV/dec with a 0.5 mV/dec sigma, every other figure comfortable
+# Stand in for the results
 proc results {plan keeper} {
     set results {}
     dict for {key point} [dict get $plan points] {

@@ -14,7 +14,7 @@ set cases [file join $root tests cases]
 set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
 set plan [::hipla::plan::build $spec]
 
-# Rows and points
+# Plan rows and points
 test plan-5.1 {the limits file gives 13 rows at 5 corners and 4 inner temperatures} -body {
     set points [dict get $plan points]
     list [llength [dict get $plan rows]] [dict keys $points] [dict get $plan skipped]
@@ -39,13 +39,13 @@ test plan-5.5 {the locked window passes the check} -body {
     ::hipla::plan::check_windows $plan
 } -result {}
 
-# Model error
+# Scale the model error
 test plan-2.15 {the model's error of a figure in margin units, and an unknown figure fails} -body {
     list [format %.4f [::hipla::plan::error_band slope_max 80.0 90]] \
         [catch {::hipla::plan::error_band vout 1.0 2.0} message] $message
 } -result {0.0107 1 {size: no model error is known for the figure vout}}
 
-# Held figures
+# Hold figures
 test plan-6.1 {a lower bound with samples is held three sigma down, times the slope factor} -body {
     set row {figure slope_min bound min samples 40 scale 1.0}
     format %.4f [::hipla::plan::hold $row 60.0 0.5]
@@ -60,7 +60,7 @@ test plan-6.3 {a row without samples is held at its figure} -body {
     ::hipla::plan::hold {figure supply bound max samples 0 scale 1e6} 2.5 1e-7
 } -result 2.5
 
-# Refused rows
+# Refuse rows
 proc one_row {change} {
     set row [lindex [dict get $::spec spec] 0]
     set row [dict merge $row $change]

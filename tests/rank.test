@@ -12,7 +12,7 @@ configure {*}$argv
 
 source [file join $root tests scores.tcl]
 
-# Margins
+# Compute margins
 test rank-1.1 {a lower bound just past its limit on either side} -body {
     list [format %.4f [::hipla::rank::margin 45.09 min 45]] [format %.4f [::hipla::rank::margin 44.91 min 45]]
 } -result {0.0020 -0.0020}
@@ -37,7 +37,7 @@ test rank-1.6 {an unknown bound fails} -body {
     ::hipla::rank::margin 1 above 2
 } -returnCodes error -result {size: unknown bound 'above' (min or max)}
 
-# Least margin and ranking
+# Rank scores
 test rank-2.1 {the least margin is found with unequal values in both orders} -body {
     set first {row slope_min corner ss_cold margin 0.08}
     set second {row slope_max corner ss_hot margin 0.13}

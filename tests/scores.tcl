@@ -1,6 +1,6 @@
 # Scores for ranking tests
 
-# Score of a candidate from plain margins, each row with the same error band
+# Score plain margins
 proc margins_score {margins {band 0.03} {constraint 0.5}} {
     set entries {}
     set index 0

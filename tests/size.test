@@ -27,8 +27,8 @@ proc fresh {name} {
     return $folder
 }
 
-# Stand-in for the model: slopes that follow the load's size, comfortable
-# figures elsewhere, in the model's SI units
+# Stand in for the model
+# Only the slopes follow the load's size, in the model's SI units.
 proc stub {params point} {
     set length [dict get $params load l]
     set width [dict get $params load w]
@@ -45,8 +45,7 @@ proc stub {params point} {
     return $result
 }
 
-# Search axes held to the load's size, with every other axis fixed at the start,
-# and the stand-in's slopes taken as they are
+# Search the load alone
 proc load_axes {} {
     set ::hipla::plan::slope_factor 1.0
     set axes {}
@@ -61,8 +60,9 @@ proc load_axes {} {
 
 source [file join $root tests scores.tcl]
 
-# Stand-in where each ibias step gives 0.0067 of slope margin (0.6 of its band)
-# for 0.08 of settling margin: pairwise near-ties would walk up every step
+# Trade slope for settling
+# Each ibias step gives 0.0067 of slope margin (0.6 of its band) for 0.08 of
+# settling margin, so pairwise near-ties would walk up every step.
 proc walk {params point} {
     set step [expr {round(4.0 * log([dict get $params ibias] / 2e-6) / log(2.0))}]
     set figures [dict create slope_min {value 60.0 sigma 0.0} \
@@ -108,13 +108,13 @@ test size-2.19 {a step never returns to a point the search has stood on} -body {
         [::hipla::size::step_choice $cache a {b c} {a} $anchor]
 } -result {0 -1 0}
 
-# Grid
+# Build the ladders
 test size-3.0 {the search starts from the hand-picked sizes} -body {
     expr {[::hipla::size::key $start] eq [::hipla::size::key [::hipla::params::read \
         [file join $cases size_hand_picked.params]]]}
 } -result 1
 
-# Bounds of the search's follower.l axis, and its grid nodes 1, 1.4, 2, 2.8 and 4 um
+# Take the follower.l bounds
 lassign [dict get $::hipla::size::axes follower.l] follower_low follower_high
 
 test size-3.1 {a length ladder holds its bounds and the start, on the kit's 0.005 um grid} -body {
@@ -181,7 +181,7 @@ test size-3.4 {currents take three significant figures} -body {
     lrange [::hipla::size::ladder ibias 2e-6] 10 13
 } -result {1.41e-6 1.68e-6 2e-6 2.38e-6}
 
-# Model figures
+# Evaluate with the model
 set load_size [::hipla::gmid::size_key [dict get $committed load w] [dict get $committed load l]]
 test size-6.2 {a missing table stops the search} -body {
     set folder [fresh missing_table_search]
@@ -198,7 +198,7 @@ test size-6.4 {a bias that the model cannot solve rules out the candidate alone}
     list [dict get $entry ok] [dict get $entry reason]
 } -match glob -result {-1 {model at ss_hot_t45: pixel: no the mirror's gate between*}}
 
-# One corner and two rows keep the model to a few seconds a run
+# Keep the model to one corner
 test size-6.3 {two runs of the margin table on the same inputs give the same text} -body {
     set small [::hipla::plan::build [::hipla::spec::read [file join $cases size_one_corner.limits.toml]]]
     set texts {}
@@ -222,7 +222,7 @@ test size-7.1 {the search reaches the best point of a small grid} -body {
     set result [::hipla::size::search $start $plan $tables -evaluator stub -report $quiet]
     set cache [dict get $result cache]
 
-    # Every point of the grid
+    # Evaluate every grid point
     set everything {}
     set ladders [dict get $result ladders]
     foreach width [dict get $ladders load.w] {
@@ -268,7 +268,7 @@ test size-7.3 {a window too narrow for any candidate names the missed row} -body
         [dict get $result evaluated]
 } -returnCodes error -match glob -result {size: no candidate meets slope_max*against at most 60 mV/dec (margin -*)}
 
-# Command line
+# Run the command line
 test size-8.1 {an empty slope window exits non-zero and leaves the parameter file as it was} -body {
     set folder [fresh empty_window]
     set copy [file join $folder column8.params]
@@ -288,7 +288,7 @@ test size-8.2 {an unknown option prints the usage} -body {
     exec tclsh $hipla size -fast 1
 } -returnCodes error -match glob -result {usage: hipla netlist*hipla size ?-limits FILE?*}
 
-# Parameter file
+# Write the parameter file
 test size-10.1 {the written text parses, names its generator and keeps the sizes} -body {
     set entries {
         {row slope_min corner tt figure 61.04884 held 61.0322 margin 0.356271 bound min limit 45 unit mV/dec kind row}

@@ -15,7 +15,7 @@ set spec [::hipla::spec::read [file join $root signoff column8.limits.toml]]
 set plan [::hipla::plan::build $spec]
 source [file join $root tests scores.tcl]
 
-# Checking in ngspice
+# Judge ngspice runs
 test verify-9.1 {the rows of a bench come from the configuration and its limits} -body {
     list [::hipla::verify::bench_rows $root signoff/column8.toml ac] \
         [::hipla::verify::bench_rows $root signoff/column8.toml settle]
@@ -59,7 +59,7 @@ test verify-2.18 {ngspice margins carry the model's error of their row and rank 
     list $bands [choose_of $scores] [choose_of [lreverse $scores]]
 } -result {{0.0107 0.0344} 1 0}
 
-# Values file
+# Read the values file
 test verify-10.1 {the worst value is the least for a lower bound and the greatest for an upper one, in both orders} -body {
     set result {}
     foreach name {verify_values.csv verify_values_reversed.csv} {

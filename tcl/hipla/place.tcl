@@ -1,6 +1,7 @@
 # Cell placement
 
 package require hipla::pocket
+package require hipla::params
 
 namespace eval ::hipla::place {
     namespace export pitch pixel bias column fits nfet shape snap check
@@ -14,21 +15,11 @@ namespace eval ::hipla::place {
     variable diode_height 20.0
     variable vdd_rail {0.4 1.4}
     variable gnd_strap {0.3 1.1}
-
-    # List the sizes each group needs
-    variable schema {
-        photodiode {width height}
-        load {w l}
-        follower {w l}
-        select {w l}
-        keeper {w l}
-        mirror {w l ratio}
-    }
 }
 
 # Check the named groups' sizes
 proc ::hipla::place::check {params groups} {
-    variable schema
+    set schema $::hipla::params::schema
     if {[catch {dict size $params}]} {
         throw {HIPLA PLACE INPUT} "place: the parameters are not a dict"
     }

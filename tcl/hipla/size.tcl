@@ -479,7 +479,6 @@ proc ::hipla::size::params_text {params entries source least} {
 }
 
 # Size the column
-# Nothing is written unless a candidate passes in ngspice.
 proc ::hipla::size::run {args} {
     variable root
     variable start

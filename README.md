@@ -4,7 +4,7 @@ Hipla sizes, draws and signs off logarithmic photodiode pixels and their column 
 
 ## Setting up and running
 
-You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout, Verilator, Icarus Verilog and Yosys), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib, Python 3.11 or later (its tomllib reads the TOML files), a Python with KLayout's `klayout` module named by `$PYTHON_EXE`, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
+You need the machine's chip tools on the PATH (Magic, Netgen, ngspice, KLayout, Verilator, Icarus Verilog and Yosys), the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), Tcl 8.6 with tcllib and the Thread package (Debian's `tcl-thread`), Python 3.11 or later (its tomllib reads the TOML files), a Python with KLayout's `klayout` module named by `$PYTHON_EXE`, and the `signoff` command. `.ci/run` installs the Debian packages that the project uses.
 
 Build the netlists, the layout and the address sequencer:
 
@@ -72,7 +72,7 @@ The project needs the `signoff` tool. It judges the layouts, netlists and benche
 | folder | holds |
 |---|---|
 | `design/` | the parameter file, `column8.params` |
-| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, ngspice runner, device tables, mismatch law, junction data, pocket geometry, netlist writer, fault copies, noise contributions) |
+| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, SPICE expression reader, physical constants, ngspice runner, device tables, mismatch law, junction data, pocket geometry, placement arithmetic, netlist writer, fault copies, noise contributions, pixel model, and the sizing search with its plan, margins, ranking, worker pool and ngspice check) |
 | `bin/` | the `hipla` command |
 | `cells/` | schematics written by `bin/hipla netlist` |
 | `layout/` | the Magic generator and the guard-ring check |

@@ -83,7 +83,7 @@ Every bench instantiates `column8` as `xdut`, drives IBIAS with `{ibias}` from V
 
 `source_max` is the highest follower source of a deselected pixel, dummies included, at 10 nA on pixel 3 and 500 pA elsewhere, and `source_room` is VDD less that level. The project row `source_room` requires it to stay above zero, because a source above VDD forward-biases the pocket junction.
 
-The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is the worst start of a 17.5 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), and the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two.
+The settle bench starts from the DC operating point with pixel 3 selected, so pixel 4 starts as a pixel deselected for ever, which is worse than the 17.5 ms that a pixel stays deselected in each 20 ms scan. At 0.1 us SEL3 falls and SEL4 rises within 10 ns. The first transient has pixel 3 at 50 nA and pixel 4 at 500 pA (`t_to_dim`), and the second swaps the currents (`t_to_bright`). An `.op` in the final select state gives the final COL level, and each settle time is the last time COL is more than 2 mV off that level, counted from the select edge. `t_settle` is the worse of the two.
 
 Each direction first runs a 30 us window with a maximum step of 50 ns. Where the column has not settled within the first 15 us of it, the direction runs again over a 150 us window with a maximum step of 500 ns. That window reads a settle time of tens of microseconds within 0.1 % (the comparison with the former deck by `tclsh doc/studies/settle_step.tcl OLD NEW` in `doc/studies/settle_step.md`, added to this guide at 3aa8bc6). A run prints no `t_settle` and fails when the column is still more than 2 mV off at the end of the long window, or when a transient reaches 2500 time points before its end. The count (`stop after` in the control block) stops a transient whose time step has collapsed, where a limit in seconds would depend on the machine. The study behind the windows and the early select edge is in `doc/studies/settle_step.md`.
 
