@@ -31,6 +31,13 @@ proc ::layout::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Paint placed rectangles, a layer and a key each
+proc ::layout::rects {place args} {
+    foreach {layer key} $args {
+        rect $layer {*}[dict get $place $key]
+    }
+}
+
 proc ::layout::clear {layer x1 y1 x2 y2} {
     place_box $x1 $y1 $x2 $y2
     erase $layer

@@ -4,67 +4,48 @@
 # The dummy ties SEL to GND inside the cell.
 proc ::layout::pixel {name place dummy} {
     start_cell $name
-    set pitch_x [dict get $place pitch_x]
-    set pitch_y [dict get $place pitch_y]
-    lassign [dict get $place vdd_rail] vdd_y1 vdd_y2
-    lassign [dict get $place gnd_rail] gnd_y1 gnd_y2
-    lassign [dict get $place gnd_strap] strap_x1 strap_x2
-    lassign [dict get $place col_track] col_x1 col_x2
 
     # Draw the supply rails
-    rect metal1 0 $vdd_y1 $pitch_x $vdd_y2
-    rect metal1 0 $gnd_y1 $pitch_x $gnd_y2
+    rects $place metal1 vdd_rail_box metal1 gnd_rail_box
 
     # Draw the diode and ring
     rect ndiode {*}[dict get $place diode]
     tap_ring psd psc {*}[dict get $place ring] [dict get $place ring_width]
 
     # Tie the ring to GND
-    rect metal1 {*}[dict get $place ring_tie]
-    rect metal3 $strap_x1 0 $strap_x2 $pitch_y
+    rects $place metal1 ring_tie metal3 gnd_strap_box
     metal1_to_metal3 {*}[dict get $place gnd_join]
 
     # Place the load
     nfet XML [dict get $place load]
-    rect locali {*}[dict get $place load_bridge]
-    rect metal1 {*}[dict get $place load_drain_tie]
+    rects $place locali load_bridge metal1 load_drain_tie
 
     # Place the follower's pocket
-    rect dnwell {*}[dict get $place deep_well]
-    rect nwell {*}[dict get $place well]
+    rects $place dnwell deep_well nwell well
     clear nwell {*}[dict get $place hole]
     rect pwell {*}[dict get $place hole]
     nfet XMF [dict get $place follower]
 
     # Strap VDD over the pocket
     # The metal3 strap also shields the pocket from light.
-    lassign [dict get $place vdd_strap] vdd_x1 vdd_x2
-    rect metal3 $vdd_x1 0 $vdd_x2 $pitch_y
+    rect metal3 {*}[dict get $place vdd_strap_box]
     metal1_to_metal3 {*}[dict get $place vdd_join]
 
     # Run VLOAD and VKEEP in metal3
-    lassign [dict get $place vload_track] vload_x1 vload_x2
-    lassign [dict get $place vkeep_track] vkeep_x1 vkeep_x2
-    rect metal3 $vload_x1 0 $vload_x2 $pitch_y
-    rect metal3 $vkeep_x1 0 $vkeep_x2 $pitch_y
+    rects $place metal3 vload_box metal3 vkeep_box
     metal1_to_metal3 {*}[dict get $place vload_join]
 
     # Tie the n-well to VDD
     tap_strip nsd nsc {*}[dict get $place well_tap]
-    rect metal1 {*}[dict get $place well_tap_tie]
-    rect metal1 {*}[dict get $place follower_drain_tie]
+    rects $place metal1 well_tap_tie metal1 follower_drain_tie
 
     # Tie the follower's source
-    rect mcon {*}[dict get $place body_contact]
-    rect metal1 {*}[dict get $place body_strap]
+    rects $place mcon body_contact metal1 body_strap
 
     # Route PD
     rect metal1 {*}[dict get $place follower_gate]
     via1 {*}[dict get $place follower_via]
-    rect ndic {*}[dict get $place diode_contact]
-    rect locali {*}[dict get $place diode_pad]
-    rect mcon {*}[dict get $place diode_mcon]
-    rect metal1 {*}[dict get $place diode_pad]
+    rects $place ndic diode_contact locali diode_pad mcon diode_mcon metal1 diode_pad
     via1 {*}[dict get $place diode_via]
     rect metal1 {*}[dict get $place load_source_pad]
     via1 {*}[dict get $place load_via]
@@ -73,23 +54,19 @@ proc ::layout::pixel {name place dummy} {
     # Place the switch and keeper
     nfet XMS [dict get $place select]
     nfet XMK [dict get $place keeper]
-    rect metal1 {*}[dict get $place keeper_source_tie]
-    rect mcon {*}[dict get $place keeper_ring_contact]
-    rect metal1 {*}[dict get $place keeper_rail_tie]
+    rects $place metal1 keeper_source_tie mcon keeper_ring_contact metal1 keeper_rail_tie
     metal1_to_metal3 {*}[dict get $place vkeep_join]
 
     # Route S
-    rect metal1 {*}[dict get $place s_route]
-    rect metal1 {*}[dict get $place s_bar]
+    rects $place metal1 s_route metal1 s_bar
 
     # Join the switch to COL
     rect metal1 {*}[dict get $place col_tie]
     via1 {*}[dict get $place col_via]
-    rect metal2 $col_x1 0 $col_x2 $pitch_y
+    rect metal2 {*}[dict get $place col_box]
 
     # Tie the switch's ring
-    rect mcon {*}[dict get $place select_ring_contact]
-    rect metal1 {*}[dict get $place select_ring_tie]
+    rects $place mcon select_ring_contact metal1 select_ring_tie
 
     # Route SEL
     rect metal1 {*}[dict get $place select_gate]

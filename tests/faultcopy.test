@@ -5,7 +5,6 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
-package require hipla::toml
 package require hipla::faultcopy
 
 configure -verbose {start pass skip body error}
@@ -14,30 +13,6 @@ configure {*}$argv
 proc case {name} {
     return [file join $::root tests cases $name]
 }
-
-# Read TOML
-test toml-1.1 {a missing file fails and is named} -body {
-    ::hipla::toml::read [case nothing_here.toml]
-} -returnCodes error -match glob -result {cannot read */nothing_here.toml: *}
-
-test toml-1.2 {a syntax error fails and is named} -body {
-    ::hipla::toml::read [case fault_garbled.toml]
-} -returnCodes error -match glob -result {cannot read */fault_garbled.toml: TOML syntax error*}
-
-test toml-1.3 {the committed configuration reads with its fault list} -body {
-    set data [::hipla::toml::read [file join $root signoff column8.toml]]
-    set fault [lindex [dict get $data fault] 0]
-    list [dict get $data include] [dict get $fault name] [dict get $fault patch]
-} -result {signoff/column8.limits.toml follower_min_area tests/faults/follower_min_area.patch}
-
-test toml-1.4 {a missing python3 fails} -setup {
-    set path $env(PATH)
-    set env(PATH) ""
-} -body {
-    ::hipla::toml::read [file join $root signoff column8.toml]
-} -cleanup {
-    set env(PATH) $path
-} -returnCodes error -match glob -result {cannot read */column8.toml: *python3*}
 
 # Read the fault list
 test faultcopy-1.1 {every fault is read, in order, past other tables} -body {

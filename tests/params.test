@@ -102,6 +102,16 @@ test params-5.3 {a zero bias current fails} -body {
     ::hipla::params::read [case zero_ibias]
 } -returnCodes error -match glob -result {*key 'ibias' must be a positive number*}
 
+test params-5.4 {a width with a leading zero fails, because Tcl reads 010 as 8} -body {
+    set text [string map {{load {w 14 l 1}} {load {w 014 l 1}}} [::hipla::spice::slurp [file join $root design column8.params]]]
+    ::hipla::params::parse $text
+} -returnCodes error -match glob -result {*key 'load.w' must be a positive number, got '014'}
+
+test params-5.5 {a width past the double range fails, and the largest plain values pass} -body {
+    list [::hipla::params::positive 1e400] [::hipla::params::positive 1e299] [::hipla::params::positive 0.42] \
+        [::hipla::params::positive 10.5] [::hipla::params::positive 0] [::hipla::params::positive 0x10]
+} -result {0 1 1 1 0 0}
+
 # Check the mirror ratio
 test params-6.1 {a zero mirror ratio fails} -body {
     ::hipla::params::read [case ratio_zero]

@@ -144,12 +144,17 @@ proc ::hipla::params::check_unique {source prefix pairs} {
     }
 }
 
-# Accept plain positive decimals only, because Tcl reads NaN, Inf and hex as numbers.
 proc ::hipla::params::check_number {source key value} {
-    set decimal {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $decimal $value] || $value <= 0} {
+    if {![positive $value]} {
         error "$source: key '$key' must be a positive number, got '$value'"
     }
+}
+
+# Accept a plain positive decimal
+# Tcl also reads NaN, Inf, hex, binary and 010 (as 8) as numbers, and 1e400 as Inf.
+proc ::hipla::params::positive {value} {
+    set decimal {^\+?([1-9][0-9]*|0|[0-9]+\.[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    return [expr {[regexp $decimal $value] && $value > 0 && $value < 1e300}]
 }
 
 # Write a parameter file with the sizes alone

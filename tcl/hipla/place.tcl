@@ -23,7 +23,6 @@ proc ::hipla::place::check {params groups} {
     if {[catch {dict size $params}]} {
         throw {HIPLA PLACE INPUT} "place: the parameters are not a dict"
     }
-    set decimal {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach group $groups {
         if {![dict exists $schema $group]} {
             error "place: unknown group '$group'"
@@ -32,7 +31,7 @@ proc ::hipla::place::check {params groups} {
             if {[catch {dict get $params $group $field} value]} {
                 throw {HIPLA PLACE INPUT} "place: missing key '$group.$field'"
             }
-            if {![regexp $decimal $value] || $value <= 0} {
+            if {![::hipla::params::positive $value]} {
                 throw {HIPLA PLACE INPUT} "place: key '$group.$field' must be a positive number, got '$value'"
             }
             if {$field eq "ratio" && ![regexp {^[1-9][0-9]*$} $value]} {
@@ -102,10 +101,6 @@ proc ::hipla::place::shape {device part} {
         ring {
             # Give the tap's centre lines
             return [list [expr {$x - $ring}] [expr {$y - $ring_y}] [expr {$x + $ring}] [expr {$y + $ring_y}]]
-        }
-        well {
-            return [list [expr {$x - $half_l - 0.98}] [expr {$y - $half_w - 0.895}] \
-                [expr {$x + $half_l + 0.98}] [expr {$y + $half_w + 0.895}]]
         }
         default {
             error "place: unknown nfet part '$part'"
@@ -348,6 +343,16 @@ proc ::hipla::place::pixel {name params} {
         COL [box $col_x1 [expr {$pitch_y - 0.4}] $col_x2 $pitch_y] \
         PD [box [expr {$diode_via_x + 0.4}] [expr {$pd_y - 0.2}] [expr {$diode_via_x + 0.8}] [expr {$pd_y + 0.2}]] \
         S [box $s_x1 [expr {$s_mid - 0.2}] $s_x2 [expr {$s_mid + 0.2}]]]
+
+    # Span the cell with rails and tracks
+    lassign [dict get $place vdd_strap] vdd_x1 vdd_x2
+    dict set place vdd_rail_box [list 0 $vdd_y1 $pitch_x $vdd_y2]
+    dict set place gnd_rail_box [list 0 $gnd_y1 $pitch_x $gnd_y2]
+    dict set place gnd_strap_box [list $strap_x1 0 $strap_x2 $pitch_y]
+    dict set place vdd_strap_box [list $vdd_x1 0 $vdd_x2 $pitch_y]
+    dict set place vload_box [list $vload_x1 0 $vload_x2 $pitch_y]
+    dict set place vkeep_box [list $vkeep_x1 0 $vkeep_x2 $pitch_y]
+    dict set place col_box [list $col_x1 0 $col_x2 $pitch_y]
 
     # Keep the column's points
     dict set place pd_point [list [expr {$diode_via_x + 0.6}] $pd_y]

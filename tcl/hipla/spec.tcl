@@ -4,18 +4,23 @@ package require hipla::toml
 
 namespace eval ::hipla::spec {
     variable kits {sky130}
+
+    # Accept plain decimals only, because the JSON step drops the TOML type and
+    # Tcl also reads NaN, Inf, hex, binary and octal (0o10 and 010) as numbers.
+    variable decimal {^[-+]?([1-9][0-9]*|0|[0-9]+\.[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Read a limits file
 proc ::hipla::spec::read {path} {
     variable kits
+    variable decimal
     if {[catch {::hipla::toml::read $path} data]} {
         error "spec: $data"
     }
 
     # Require the kit, corners and rows
     foreach key {kit corner spec} {
-        if {![dict exists $data $key]} {
+        if {![dict exists $data $key] || [dict get $data $key] eq {}} {
             error "spec: $path has no $key"
         }
     }
@@ -27,6 +32,9 @@ proc ::hipla::spec::read {path} {
     # Check every corner's fields
     set names {}
     foreach corner [dict get $data corner] {
+        if {[catch {dict size $corner}]} {
+            error "spec: a corner in $path is not a table"
+        }
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 error "spec: a corner in $path has no $key"
@@ -41,7 +49,7 @@ proc ::hipla::spec::read {path} {
             error "spec: corner '$name' in $path has the unknown process '[dict get $corner process]'"
         }
         foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
+            if {![regexp $decimal [dict get $corner $key]]} {
                 error "spec: corner '$name' in $path has a $key that is not a number"
             }
         }
@@ -50,6 +58,22 @@ proc ::hipla::spec::read {path} {
                 error "spec: corner '$name' in $path has $key '[dict get $corner $key]'"
             }
         }
+    }
+
+    # Check every row's name
+    set names {}
+    foreach row [dict get $data spec] {
+        if {[catch {dict size $row}]} {
+            error "spec: a row in $path is not a table"
+        }
+        if {![dict exists $row name]} {
+            error "spec: a row in $path has no name"
+        }
+        set name [dict get $row name]
+        if {$name in $names} {
+            error "spec: row '$name' is given twice in $path"
+        }
+        lappend names $name
     }
     return $data
 }

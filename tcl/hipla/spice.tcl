@@ -3,6 +3,10 @@
 namespace eval ::hipla::spice {
     variable seed 1
 
+    # Accept plain decimals only, because Tcl also reads NaN, Inf, hex, binary
+    # and octal (0o10 and 010) as numbers.
+    variable decimal {^[-+]?([1-9][0-9]*|0|[0-9]+\.[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
     # Cap the iterations of the DC point and DC sweeps, so that a run past them fails.
     variable limits {itl1 200 itl2 100}
 
@@ -21,8 +25,15 @@ namespace eval ::hipla::spice {
 
 # Read a whole file
 proc ::hipla::spice::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
+    if {[catch {open $path r} channel options]} {
+        set reason [lindex [dict get $options -errorcode] end]
+        error "spice: cannot read $path: $reason"
+    }
+    if {[catch {read $channel} text options]} {
+        close $channel
+        set reason [lindex [dict get $options -errorcode] end]
+        error "spice: cannot read $path: $reason"
+    }
     close $channel
     return $text
 }
@@ -32,6 +43,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
     variable seed
     variable limits
     variable fatal
+    variable decimal
 
     # Set the seed as an option, because mismatch is drawn while the deck is
     # read, and run on one thread.
@@ -75,8 +87,11 @@ proc ::hipla::spice::run {folder deck {required {}}} {
             }
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![regexp $decimal $value]} {
                 error "spice: figure $name is '$value' in $log"
+            }
+            if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+                error "spice: figure $name is '[dict get $figures $name]' and then '$value' in $log"
             }
             dict set figures $name $value
         }
@@ -91,6 +106,7 @@ proc ::hipla::spice::run {folder deck {required {}}} {
 
 # Read a wr_vecnames wrdata file
 proc ::hipla::spice::read_data {path} {
+    variable decimal
     if {![file isfile $path]} {
         error "spice: no data file $path"
     }
@@ -98,6 +114,9 @@ proc ::hipla::spice::read_data {path} {
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $names] == 0 || [string is double -strict [lindex $names 0]]} {
         error "spice: $path has no vector names"
+    }
+    if {[llength $lines] < 2} {
+        error "spice: $path has vector names and no rows"
     }
     set rows {}
     set number 1
@@ -108,7 +127,7 @@ proc ::hipla::spice::read_data {path} {
             error "spice: line $number of $path has [llength $row] values for [llength $names] vectors"
         }
         foreach value $row {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf|x} $value]} {
+            if {![regexp $decimal $value]} {
                 error "spice: line $number of $path has the value '$value'"
             }
         }

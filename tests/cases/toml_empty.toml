@@ -1,0 +1,1 @@
+# A document with nothing but this comment

@@ -1,0 +1,2 @@
+# An infinite float, which JSON cannot carry either
+temp = -inf

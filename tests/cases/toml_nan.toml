@@ -1,0 +1,2 @@
+# A float that JSON cannot carry
+vdd = nan

@@ -1,0 +1,3 @@
+# A key given twice with unequal values
+min = 45
+min = 20

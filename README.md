@@ -18,11 +18,11 @@ Build the device tables of the PDK (nfet_01v8 at each committed device size and 
 
     make -j8 tables
 
-The sizing search reads the whole size grid instead, 1521 tables of 13 widths and 13 lengths at nine corner points (2.1 GB). `make size` builds it first, which takes about 25 minutes on 8 cores, or you can build it on its own:
+The sizing search reads the whole size grid instead, 1521 tables of 13 widths and 13 lengths at nine corner points (2.1 GB). `make size` builds it first, or you can build it on its own (16 minutes on 8 cores with `make -j8 grid` at 28ec993, with other jobs sharing the machine):
 
     make -j8 grid
 
-Size the column from the limits file (15 to 40 minutes on 8 cores once the grid is built), which rewrites `design/column8.params`:
+Size the column from the limits file, which rewrites `design/column8.params`. Once the grid is built, `bin/hipla size` took 672 s on 8 cores at cb618e1, 457 s of it in the search, and up to 7.9 GB of memory (`doc/studies/sizing.md`):
 
     make size
 

@@ -274,7 +274,7 @@ signoff's faults check judges only the named row on a patched copy. `bin/hipla f
 
 ## Re-sizing the column
 
-You re-size the column with `bin/hipla size` (or `make size`), which rewrites `design/column8.params`. CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it.
+You re-size the column with `bin/hipla size` (or `make size`), which rewrites `design/column8.params`. CI does not run the search, because it takes longer than the rest of CI together, so `design/column8.params` is committed as the search wrote it. The search runs the pixel model on one thread a core (`-jobs N`, the core count by default). With the grid built, `bin/hipla size` took 672 s on 8 cores at cb618e1, of which 457 s were the search and the rest the ngspice checks, and it held up to 7.9 GB of memory (`/usr/bin/time -v`, `doc/studies/sizing.md`).
 
 The search starts from the hand-picked sizes of the first layout (ML 10 / 1, MF 4 / 1, MS 4 / 0.15, MK 0.42 / 8, mirror 10 / 2, 2 uA) and moves one axis at a time, in steps of two and then one ladder place. A margin is the distance to the limit as a share of the limit. Every row with samples is held at the model's figure plus three sigma of mismatch. Slopes are scaled by 0.999 and settling times by 1.041 for the model's measured error, and the keeper must carry 10 to 50 nA at every corner. The model does not predict supply rejection, so MS keeps at least 4 / 0.15 um, and the load and the follower keep L of at least 1 um, because short devices let the ripple through their drains. These bounds are the search's axes in `tcl/hipla/size.tcl`. Note that the parameter file's own note names only MS's bound for supply rejection, and not the load's and follower's length bounds.
 

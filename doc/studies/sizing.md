@@ -19,3 +19,16 @@ The model reads the local slope within 0.7 % of the bench. Against `signoff sim 
 ## Model errors
 
 The error band of each figure and the runs behind it are in `doc/studies/column8_history.md` (Model errors of the pixel model). The comment over `errors` in `tcl/hipla/size.tcl` at 28ec993 named the extracted sign-off `signoff run signoff/column8.toml -v` at 765d44f against `bin/hipla margins` on the same sizes.
+
+## Worker pool
+
+The search ran its model jobs on a pool of `tclsh` worker processes that read jobs on a pipe until 28ec993. A free worker took a job at a corner whose tables it had read already, where one waited. The search now runs them on the Thread package's `tpool`, which hands each job to whichever thread is free, so every thread reads the tables of every corner it meets. The table below compares the two with `/usr/bin/time -v tclsh bin/hipla size` on 8 cores, with the 1521 grid tables built. The search time runs from the start to the first check folder (`build/size/check1`). Each run wrote a `design/column8.params` that is byte-identical to the committed file.
+
+| run | tree | wall | search | user CPU | largest resident set |
+|---|---|---|---|---|---|
+| first pair, pipes | 28ec993 | 709 s | 492 s | 4668 s | 0.98 GB |
+| first pair, threads | f9ca900 | 606 s | 365 s | 4131 s | 7.9 GB |
+| second pair, pipes | 28ec993 | 663 s | 455 s | 4300 s | 0.92 GB |
+| second pair, threads | cb618e1 | 672 s | 457 s | 4484 s | 7.9 GB |
+
+The wall time is the figure that `bin/hipla size` prints. Other jobs shared the machine during the first run with pipes (a load average near 8 besides the search), so the first pair overstates the gain. The second pair ran one after the other with a single test process beside them. On that pair the thread pool takes 1.4 % longer, well inside the 10 % that would justify keeping the table affinity, so the search keeps `tpool`. The resident set of the pipe pool is that of its largest single process, while the thread pool's is the whole search in one process. The pipe pool's total over its eight workers was not measured.
