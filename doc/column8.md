@@ -129,7 +129,7 @@ A run fails in any of these cases:
 - a window is shorter than 2 ms after blanking (two bins to the nearest other tone) or longer than 85.3 ms (so 2048 points still reach 12 kHz),
 - a time step inside a window exceeds a twentieth of the highest tone's period.
 
-Linear resampling reads a tone about 1 % low at 20 points a period, and the bench's 2 us step gives 50. The 1 % figure came in at ce5aa21 with no command, so it is not traced to a run.
+Linear resampling reads a tone 0.82 % low at 20 points a period and 0.13 % low at 50, which the bench's 2 us step gives (a 2 mV, 5 kHz tone through the script's `judge`, with the script and the table in `doc/studies/benches.md`).
 
 ### Signing off
 
@@ -154,6 +154,8 @@ Run a single test file with `tclsh tests/NAME.test`, or all of them with `make t
 `tests/noise.test` runs the noise bench's own subcircuit alone at 10 nA and tt and reads 5.6607e-14 A/rtHz at 1 and 10 kHz, against 5.6607e-14 A/rtHz for 2qI (added at dfc0333). It also runs the noise bench on the schematic at tt and 10 nA and holds the white noise of the photocurrent and of the load within 5 % of their hand values, which `doc/studies/column8_history.md` derives.
 
 `tests/junction.test` holds the pocket card against the diode equation and the hand calculations given in Devices.
+
+The sizing package has a suite for each module. `tests/rank.test` covers the margins and the ranking, with each pick in both orders. `tests/plan.test` and `tests/margins.test` hold the held figures and margins against hand calculations, and `tests/pool.test` runs jobs on the thread pool. `tests/verify.test` reads the `spec/values.csv` cases in `tests/cases/verify_values*.csv`. `tests/place.test` puts every fit check on either side of its limit and holds the pitch against the `SIZE` line of `lef/column8.lef`. `tests/size.test` runs the search on stand-ins for the model.
 
 `tests/guard_ring.test` draws its planted layouts into `build/guard_ring/` and requires the guard-ring check to fail on each of these:
 

@@ -32,7 +32,7 @@ The scan bench (`bench/scan.sp`) clocks the sequencer with a sine and stops its 
 
 ## Scan tone search step
 
-`bench/scan_tones.tcl` refuses a window whose time step is over a twentieth of the highest tone's period, because linear resampling reads a tone low, and more so at coarser steps. The comment gave this as "1 % low at 20 points a period" and named no command, and `doc/column8.md` gives the same figure without one. The following script reads a 2 mV, 5 kHz tone on a 0.5 V level through the script's own `judge` procedure at three steps:
+`bench/scan_tones.tcl` refuses a window whose time step is over a twentieth of the highest tone's period, because linear resampling reads a tone low, and more so at coarser steps. The comment gave this as "1 % low at 20 points a period" and named no command, and `doc/column8.md` gave the same figure at 28ec993 without one. The following script reads a 2 mV, 5 kHz tone on a 0.5 V level through the script's own `judge` procedure at three steps:
 
 ```tcl
 source bench/scan_tones.tcl
