@@ -97,4 +97,10 @@ test verify-10.7 {a row whose worst is asked but has no value fails} -body {
     ::hipla::verify::worst {} bandwidth min
 } -returnCodes error -result {size: row bandwidth has no value}
 
+test verify-10.8 {a bench whose rows all have zero limits is judged by the exit code alone} -body {
+    set values {source_room {{866.9 tt mV}}}
+    list [::hipla::verify::judge $values $limits {source_room} 0 {}] \
+        [::hipla::verify::judge $values $limits {source_room} 1 "run 2 failed"]
+} -result {{} {{signoff sim failed: run 2 failed}}}
+
 cleanupTests

@@ -122,7 +122,7 @@ proc ::hipla::verify::entries {values limits names {plan {}}} {
         }
     }
     if {[llength $entries] == 0} {
-        error "size: no row with a relative margin was met in ngspice"
+        throw {HIPLA VERIFY EMPTY} "size: no row with a relative margin was met in ngspice"
     }
     return $entries
 }
@@ -140,8 +140,12 @@ proc ::hipla::verify::judge {values limits names code output} {
         }
     }
     set past {}
+    set checked {}
     if {[llength $present] > 0} {
-        foreach entry [entries $values $limits $present] {
+        try {
+            set checked [entries $values $limits $present]
+        } trap {HIPLA VERIFY EMPTY} {} {}
+        foreach entry $checked {
             if {[dict get $entry margin] >= 0} continue
             dict with entry {}
             set word [expr {$bound eq "min" ? "at least" : "at most"}]
