@@ -1,19 +1,15 @@
 # Specification reader
 
 package require hipla::toml
+package require hipla::spice
 
 namespace eval ::hipla::spec {
     variable kits {sky130}
-
-    # Accept plain decimals only, because the JSON step drops the TOML type and
-    # Tcl also reads NaN, Inf, hex, binary and octal (0o10 and 010) as numbers.
-    variable decimal {^[-+]?([1-9][0-9]*|0|[0-9]+\.[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Read a limits file
 proc ::hipla::spec::read {path} {
     variable kits
-    variable decimal
     if {[catch {::hipla::toml::read $path} data]} {
         error "spec: $data"
     }
@@ -49,7 +45,7 @@ proc ::hipla::spec::read {path} {
             error "spec: corner '$name' in $path has the unknown process '[dict get $corner process]'"
         }
         foreach key {vdd temp} {
-            if {![regexp $decimal [dict get $corner $key]]} {
+            if {![regexp $::hipla::spice::decimal [dict get $corner $key]]} {
                 error "spec: corner '$name' in $path has a $key that is not a number"
             }
         }
