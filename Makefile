@@ -3,7 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = logpixel logpixel_dummy column_bias column8
-NETLISTS = $(addprefix cells/,$(addsuffix .spice,$(CELLS))) signoff/column8.param signoff/pocket.spice
+NETLISTS = $(addprefix cells/,$(addsuffix .spice,$(CELLS))) signoff/column8.param signoff/pocket.spice \
+	cells/tia.spice signoff/tia.param
 GDS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .PHONY: all netlist layout rtl test test-rtl signoff cpu clean
@@ -13,9 +14,9 @@ all: netlist layout rtl
 # Write the netlists
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: design/column8.params tcl/hipla/params.tcl tcl/hipla/netlist.tcl tcl/hipla/pocket.tcl tcl/hipla/junction.tcl \
-		tcl/hipla/expr.tcl tcl/hipla/constants.tcl bin/hipla
-	bin/hipla netlist design/column8.params
+$(NETLISTS) &: design/column8.params design/tia.params tcl/hipla/params.tcl tcl/hipla/netlist.tcl \
+		tcl/hipla/pocket.tcl tcl/hipla/junction.tcl tcl/hipla/expr.tcl tcl/hipla/constants.tcl tcl/hipla/tia.tcl bin/hipla
+	bin/hipla netlist
 
 # Draw the layouts
 layout: $(GDS)
@@ -44,9 +45,10 @@ test-rtl:
 test: tables rtl test-rtl
 	tclsh tests/all.tcl
 
-# Sign off the column
+# Sign off the column and the front-end
 signoff: all
 	signoff run signoff/column8.toml
+	signoff run signoff/tia.toml
 
 # Time the last sign-off's runs
 # Skip the predict bench, because signoff starts it with settings that its run
@@ -82,6 +84,17 @@ build/tables/%.txt: $(TABLE_SOURCES)
 
 size: grid
 	bin/hipla size
+
+# Size the front-end on its ladders' tables
+TIA_TABLES := $(shell tclsh bin/hipla tables -tia -list)
+
+.PHONY: tia tia-tables
+
+tia-tables: $(TIA_TABLES)
+	@bin/hipla tables -tia -check $(TIA_TABLES)
+
+tia: tia-tables
+	bin/hipla tia
 
 # Set up the mismatch runs
 MC500_BENCHES = dc ac settle

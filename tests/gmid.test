@@ -407,7 +407,7 @@ test gmid-4.6 {the build list check finds a table left out} -body {
 } -returnCodes error -match glob -result "hipla: tables: the list leaves out build/tables/[lindex [::hipla::gmid::committed $params] 0]"
 
 test gmid-4.7 {the build list check finds a table added} -body {
-    set list [lmap name [::hipla::gmid::committed $params] {file join build tables $name}]
+    set list [split [exec tclsh [file join $root bin hipla] tables -list] \n]
     exec tclsh [file join $root bin hipla] tables -check {*}$list build/tables/gmid_nfet_01v8_tt_w1_l8.txt
 } -returnCodes error -match glob -result {hipla: tables: the list adds build/tables/gmid_nfet_01v8_tt_w1_l8.txt, which the committed sizes do not need}
 

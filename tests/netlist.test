@@ -80,6 +80,9 @@ proc size_check {params folder} {
     set mismatches {}
     foreach path [lsort [glob -directory [file join $folder cells] *.spice]] {
         set cell [file rootname [file tail $path]]
+
+        # Leave the front-end to its own suite
+        if {$cell eq "tia"} continue
         foreach instance [instances [slurp $path]] {
             lassign $instance name model settings
             switch -- $model {
@@ -261,7 +264,7 @@ test netlist-4.1 {committed files match a fresh netlist} -body {
 
 test netlist-4.2 {the committed cells are exactly the generated ones} -body {
     lsort [lmap path [glob -directory [file join $root cells] *.spice] {file tail $path}]
-} -result {column8.spice column_bias.spice logpixel.spice logpixel_dummy.spice}
+} -result {column8.spice column_bias.spice logpixel.spice logpixel_dummy.spice tia.spice}
 
 test netlist-4.3 {every generated file names its generator on its first line} -body {
     set unnamed {}

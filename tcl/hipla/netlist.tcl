@@ -10,6 +10,9 @@ namespace eval ::hipla::netlist {
     variable nfet sky130_fd_pr__nfet_01v8
     variable diode sky130_fd_pr__diode_pw2nd_05v5
     variable pixels 8
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable resistor sky130_fd_pr__res_xhigh_po_0p35
+    variable capacitor sky130_fd_pr__cap_mim_m3_1
 }
 
 # Format without trailing noise
@@ -94,6 +97,75 @@ proc ::hipla::netlist::column8 {params source} {
     lappend lines "XBIAS GND IBIAS COL column_bias"
     lappend lines ".ends column8"
     return "[header $source][join $lines \n]\n"
+}
+
+proc ::hipla::netlist::tia_device {params name type d g s b role {m 1}} {
+    set size [dict get $params $role]
+    set line "X$name $d $g $s $b $type w=[num [dict get $size w]] l=[num [dict get $size l]]"
+    if {$m != 1} {
+        append line " m=$m"
+    }
+    return $line
+}
+
+# Write the front-end
+# The opamp's inverting input is PD, and the reference REF drives the other.
+proc ::hipla::netlist::tia {params source} {
+    variable nfet
+    variable pfet
+    variable diode
+    variable resistor
+    variable capacitor
+    set width [dict get $params photodiode width]
+    set height [dict get $params photodiode height]
+    set lines [list ".subckt tia VDD GND IBIAS OUT"]
+
+    # Bias and reference
+    lappend lines [tia_device $params MB0 $nfet IBIAS IBIAS GND GND bias]
+    lappend lines [tia_device $params MB1 $nfet PB IBIAS GND GND bias]
+    lappend lines [tia_device $params MPB $pfet PB PB VDD VDD pbias]
+    lappend lines [tia_device $params MPR $pfet REF PB VDD VDD pbias]
+    lappend lines [tia_device $params MREF $nfet REF REF GND GND reference]
+
+    # First stage
+    lappend lines [tia_device $params MT $nfet TAIL IBIAS GND GND bias [dict get $params tail m]]
+    lappend lines [tia_device $params M1 $nfet N1 PD TAIL GND input]
+    lappend lines [tia_device $params M2 $nfet N2 REF TAIL GND input]
+    lappend lines [tia_device $params M3 $pfet N1 N1 VDD VDD mirror]
+    lappend lines [tia_device $params M4 $pfet N2 N1 VDD VDD mirror]
+
+    # Second stage
+    lappend lines [tia_device $params M6 $pfet OUT N2 VDD VDD mirror [dict get $params output m]]
+    lappend lines [tia_device $params M7 $nfet OUT IBIAS GND GND bias [dict get $params sink m]]
+    set side [num [dict get $params compensation side]]
+    lappend lines "XCC N2 OUT $capacitor w=$side l=$side"
+
+    # Feedback and photodiode
+    set feedback [dict get $params feedback]
+    lappend lines "XRF OUT PD GND $resistor l=[num [dict get $feedback l]]"
+    set side [num [dict get $feedback side]]
+    lappend lines "XCF OUT PD $capacitor w=$side l=$side"
+    lappend lines "XD GND PD $diode area=[num [expr {$width * $height}]] perim=[num [expr {2.0 * ($width + $height)}]]"
+    lappend lines ".ends tia"
+    return "[header $source][join $lines \n]\n"
+}
+
+proc ::hipla::netlist::tia_params {params source} {
+    return "[header $source].param ibias = [num [dict get $params ibias]]\n"
+}
+
+# Write the front-end's files
+proc ::hipla::netlist::write_tia {params source root} {
+    set outputs [dict create cells/tia.spice [tia $params $source] signoff/tia.param [tia_params $params $source]]
+    dict for {path text} $outputs {
+        set target [file join $root $path]
+        file mkdir [file dirname $target]
+        set channel [open $target w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "netlist: wrote $path"
+    }
+    return [dict keys $outputs]
 }
 
 # Write the bench parameters

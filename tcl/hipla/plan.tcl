@@ -38,8 +38,17 @@ namespace eval ::hipla::plan {
 
 # Build the search plan
 # A point is a corner, or a corner at a row's temperature (ss_hot_t45) or supply.
-proc ::hipla::plan::build {spec} {
-    variable figures
+# Options name another block's figures, the swept keys that its model takes at
+# every point, and its constraint figures.
+proc ::hipla::plan::build {spec {options {}}} {
+    set defaults [dict create figures $::hipla::plan::figures sweeps {} constraints {headroom keeper}]
+    foreach key [dict keys $options] {
+        if {![dict exists $defaults $key]} {
+            error "size: unknown plan option '$key'"
+        }
+    }
+    set options [dict merge $defaults $options]
+    set known [dict get $options figures]
     set names [::hipla::spec::corner_names $spec]
     set rows {}
     set points {}
@@ -51,13 +60,13 @@ proc ::hipla::plan::build {spec} {
             lappend skipped $name
             continue
         }
-        if {![dict exists $figures $figure]} {
+        if {![dict exists $known $figure]} {
             lappend skipped $name
             continue
         }
 
         # Check the row
-        lassign [dict get $figures $figure] model scale unit
+        lassign [dict get $known $figure] model scale unit
         if {![dict exists $row unit] || [dict get $row unit] ne $unit} {
             error "size: row $name gives its limit in '[expr {[dict exists $row unit] ? [dict get $row unit] : {}}]',\
                 and the model predicts $figure in $unit"
@@ -91,7 +100,7 @@ proc ::hipla::plan::build {spec} {
         }
         set at [expr {[dict exists $row at] ? [dict get $row at] : {}}]
         dict for {key value} $at {
-            if {$key ni {temp vdd}} {
+            if {$key ni [concat temp vdd [dict get $options sweeps]]} {
                 error "size: row $name sweeps '$key', which the model does not"
             }
         }
@@ -142,7 +151,7 @@ proc ::hipla::plan::build {spec} {
             dict set points $name [dict create label $name tables $name \
                 corner [::hipla::spec::corner $spec $name] figures {}]
         }
-        dict set points $name figures [concat [dict get $points $name figures] headroom keeper]
+        dict set points $name figures [concat [dict get $points $name figures] [dict get $options constraints]]
     }
     return [dict create rows $rows points $points skipped $skipped corners $names]
 }
@@ -193,8 +202,10 @@ proc ::hipla::plan::hold {row value sigma} {
 }
 
 # Scale an error band
-proc ::hipla::plan::error_band {figure held limit} {
-    variable errors
+proc ::hipla::plan::error_band {figure held limit {errors {}}} {
+    if {$errors eq {}} {
+        set errors $::hipla::plan::errors
+    }
     if {![dict exists $errors $figure]} {
         error "size: no model error is known for the figure $figure"
     }

@@ -91,7 +91,7 @@ proc ::hipla::verify::worst {values name bound} {
 
 # Build margin entries
 # Skip a zero limit, which has no relative margin.
-proc ::hipla::verify::entries {values limits names {plan {}}} {
+proc ::hipla::verify::entries {values limits names {plan {}} {errors {}}} {
     set figures {}
     if {$plan ne {}} {
         foreach row [dict get $plan rows] {
@@ -114,7 +114,7 @@ proc ::hipla::verify::entries {values limits names {plan {}}} {
             lassign [worst $values $name $bound] value where unit
             set band 0.0
             if {[dict exists $figures $name]} {
-                set band [::hipla::plan::error_band [dict get $figures $name] $value $limit]
+                set band [::hipla::plan::error_band [dict get $figures $name] $value $limit $errors]
             }
             lappend entries [dict create row $name corner ngspice figure $value held $value \
                 margin [::hipla::rank::margin $value $bound $limit] bound $bound limit $limit unit $unit \
@@ -166,48 +166,63 @@ proc ::hipla::verify::judge {values limits names code output} {
 }
 
 # Check a candidate in a project copy
+# Options name the block's parameter file and its text, the commands that build
+# the copy, the cells they must draw and the benches to run.
 proc ::hipla::verify::run {params folder args} {
     variable root
     variable benches
-    set options [dict merge [dict create -config signoff/column8.toml -jobs 8 -report puts \
-        -generator "bin/hipla size"] $args]
+    set defaults [dict create -config signoff/column8.toml -jobs 8 -report puts -generator "bin/hipla size" \
+        -file design/column8.params -text {} -benches $benches \
+        -build [list [list [info nameofexecutable] bin/hipla netlist] {make layout}] \
+        -cells {logpixel logpixel_dummy column_bias column8}]
+    foreach key [dict keys $args] {
+        if {![dict exists $defaults $key]} {
+            error "size: unknown check option '$key'"
+        }
+    }
+    set options [dict merge $defaults $args]
     set report [dict get $options -report]
     set config [dict get $options -config]
+    set text [dict get $options -text]
+    if {$text eq {}} {
+        set text [::hipla::params::sizes_text $params "# Candidate of [dict get $options -generator]"]
+    }
 
     # Copy the project
     file delete -force $folder
     file mkdir $folder
     exec git -C $root archive HEAD | tar -x -C $folder
-    set channel [open [file join $folder design column8.params] w]
-    puts -nonewline $channel [::hipla::params::sizes_text $params "# Candidate of [dict get $options -generator]"]
+    set channel [open [file join $folder [dict get $options -file]] w]
+    puts -nonewline $channel $text
     close $channel
 
-    # Build netlist and layout
+    # Build the copy
     set here [pwd]
     cd $folder
     set failed [catch {
-        exec [info nameofexecutable] bin/hipla netlist 2>@1
-        exec make layout 2>@1
+        foreach command [dict get $options -build] {
+            exec {*}$command 2>@1
+        }
     } message]
     cd $here
     if {$failed} {
         return [dict create passed 0 runs 0 reasons [list "the copy does not build: [lindex [split $message \n] end]"] \
             values {} limits {}]
     }
-    foreach cell {logpixel logpixel_dummy column_bias column8} {
+    foreach cell [dict get $options -cells] {
         if {![file isfile [file join $folder build gds $cell.gds]]} {
             return [dict create passed 0 runs 0 reasons [list "make layout wrote no $cell.gds"] \
                 values {} limits {}]
         }
     }
-    {*}$report "size: the copy in [file tail $folder] builds its netlist and layout"
+    {*}$report "size: the copy in [file tail $folder] builds"
 
     # Run the benches
     set limits [limits $folder $config]
     set runs 0
     set reasons {}
     set values {}
-    foreach bench $benches {
+    foreach bench [dict get $options -benches] {
         set out build/verify/$bench
         cd $folder
         set code [catch {exec signoff sim $config $bench --schematic -j [dict get $options -jobs] \
@@ -232,9 +247,9 @@ proc ::hipla::verify::run {params folder args} {
 
 # Score a passed check
 # Count every row the benches printed, not only the ones they decide.
-proc ::hipla::verify::checked {entry check plan} {
+proc ::hipla::verify::checked {entry check plan {errors {}}} {
     set values [dict get $check values]
-    set entries [entries $values [dict get $check limits] [dict keys $values] $plan]
+    set entries [entries $values [dict get $check limits] [dict keys $values] $plan $errors]
     set worst [::hipla::rank::least $entries]
     set least [dict create least [dict get $worst margin] row [dict get $worst row] value [dict get $worst figure]]
     return [dict merge $entry [dict create checked $least ngspice [::hipla::rank::score $entries]]]
