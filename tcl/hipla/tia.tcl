@@ -90,6 +90,22 @@ namespace eval ::hipla::tia {
     }
 
     variable halvings 40
+
+    # Start from the first hand-drawn sizes
+    variable start {
+        photodiode {width 20 height 20}
+        bias {w 2 l 4}
+        tail {m 1}
+        sink {m 3}
+        pbias {w 4 l 4}
+        reference {w 2 l 8}
+        input {w 10 l 1}
+        mirror {w 4 l 4}
+        output {m 6}
+        compensation {side 22}
+        feedback {r 9e6 l 1220 c 3.5e-13 side 13}
+        ibias 1e-6
+    }
 }
 
 # Read the parameters
@@ -1063,21 +1079,27 @@ proc ::hipla::tia::text {params header notes entries} {
 }
 
 # Size, check and write
-# Options: -limits FILE, -config FILE, -params FILE (read as the start and
-# written at the end), -tables FOLDER, -jobs N, -check 0 or 1 and -report
-# COMMAND. Nothing is written unless the search and the check both succeed.
+# Options: -limits FILE, -config FILE, -params FILE (written at the end),
+# -start FILE (the built-in start by default), -tables FOLDER, -jobs N,
+# -check 0 or 1 and -report COMMAND. Nothing is written unless the search and
+# the check both succeed.
 proc ::hipla::tia::run {args} {
     variable root
     variable generator
+    variable start
     set options [dict merge [dict create -limits [file join $root signoff tia.limits.toml] \
-        -config signoff/tia.toml -params [file join $root design tia.params] \
+        -config signoff/tia.toml -params [file join $root design tia.params] -start {} \
         -tables [file join $root build tables] -jobs 1 -check 1 -report puts] $args]
-    if {[dict size $options] != 7} {
+    if {[dict size $options] != 8} {
         error "tia: unknown option in '$args'"
     }
     set report [dict get $options -report]
     set spec [::hipla::spec::read [dict get $options -limits]]
-    set params [read_params [dict get $options -params]]
+    if {[dict get $options -start] eq {}} {
+        set params [parse $start "the built-in start"]
+    } else {
+        set params [read_params [dict get $options -start]]
+    }
     set tables [dict get $options -tables]
 
     # Check the ladders' tables
