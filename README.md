@@ -1,6 +1,6 @@
 # Hipla
 
-Hipla sizes, draws and signs off logarithmic photodiode pixels and their column read-out on SKY130. The first block is `column8`, a column of eight log pixels between two dummy pixels, with its current-mirror column bias. Its first user is a line-scan laser Doppler blood-flow imager, where the pixels' fixed-pattern noise must stay well under the Doppler signal.
+Hipla sizes, draws and signs off logarithmic photodiode pixels and their column read-out on SKY130. The first block is `column8`, a column of eight log pixels between two dummy pixels, with its current-mirror column bias. The second is `tia`, an opamp transimpedance front-end with its own photodiode, sized and signed off at schematic level in this release (`doc/tia.md`). Its first user is a line-scan laser Doppler blood-flow imager, where the pixels' fixed-pattern noise must stay well under the Doppler signal.
 
 ## Setting up and running
 
@@ -14,7 +14,7 @@ The sequencer (`rtl/sequencer.v`) is compiled by Verilator through ngspice's `vl
 
     make rtl test-rtl
 
-Build the device tables of the PDK (nfet_01v8 at each committed device size and corner point, into `build/tables/`) with one ngspice job a table:
+Build the device tables of the PDK (nfet_01v8 and pfet_01v8 at each committed device size of both blocks and each corner point, into `build/tables/`) with one ngspice job a table:
 
     make -j8 tables
 
@@ -25,6 +25,14 @@ The sizing search reads the whole size grid instead, 1521 tables of 13 widths an
 Size the column from the limits file, which rewrites `design/column8.params`. Once the grid is built, `bin/hipla size` took 672 s on 8 cores at cb618e1, 457 s of it in the search, and up to 7.9 GB of memory (`doc/studies/sizing.md`):
 
     make size
+
+Size the front-end from its limits file, which rewrites `design/tia.params` after an ngspice check of the chosen sizes. `make tia` builds the tables of its size ladders first (`doc/tia.md` gives the run time):
+
+    make tia
+
+Print the front-end model's figures at every corner, with R_f as ngspice simulates it and as the kit's card gives it:
+
+    bin/hipla tia-predict
 
 Print the pixel model's figure and margin of every row at every corner for the committed sizes, or for another parameter file:
 
@@ -51,7 +59,7 @@ Compare the scan bench's tone of the 500 pA pixel with the small-signal gain of 
 
     tclsh doc/studies/scan_gain.tcl -schematic tt 0
 
-Sign the column off:
+Sign the column and the front-end off:
 
     make signoff
 
@@ -65,14 +73,14 @@ Neither signoff nor ngspice logs the CPU time of a run. The times that ngspice p
 
 ## Sign-off
 
-The project needs the `signoff` tool. It judges the layouts, netlists and benches that the project builds against the locked specification in `signoff/column8.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has open items, and each of them is listed with its reason in `signoff/pending`.
+The project needs the `signoff` tool. It judges the layouts, netlists and benches that the project builds against the locked specifications in `signoff/column8.limits.toml` and `signoff/tia.limits.toml`. The front-end has no layout yet, so signoff holds its schematic to every row (`ROW/schematic`) and the layout rows stay pending. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has open items, and each of them is listed with its reason in `signoff/pending`.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| `design/` | the parameter file, `column8.params` |
-| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, SPICE expression reader, physical constants, ngspice runner, device tables, mismatch law, junction data, pocket geometry, placement arithmetic, netlist writer, fault copies, noise contributions, pixel model, and the sizing search with its plan, margins, ranking, worker pool and ngspice check) |
+| `design/` | the parameter files, `column8.params` and `tia.params` |
+| `tcl/hipla/` | the Tcl package (parameter, TOML and specification readers, PDK corners, SPICE expression reader, physical constants, ngspice runner, device tables, mismatch law, junction data, feedback resistor and MIM data, pocket geometry, placement arithmetic, netlist writer, fault copies, noise contributions, pixel model, the sizing search with its plan, margins, ranking, worker pool and ngspice check, and the front-end's model and sizing) |
 | `bin/` | the `hipla` command |
 | `cells/` | schematics written by `bin/hipla netlist` |
 | `layout/` | the Magic generator and the guard-ring check |
@@ -81,4 +89,4 @@ The project needs the `signoff` tool. It judges the layouts, netlists and benche
 | `lef/` | the LEF abstract of `column8`, written by the layout generator |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest suites and their inputs |
-| `doc/` | the column's user guide (`column8.md`), the design review and its studies |
+| `doc/` | the user guides of the column (`column8.md`) and the front-end (`tia.md`), the design review and its studies |
