@@ -174,6 +174,32 @@ test tia-4.4 {the greater of two bandwidth limits counts, in either order} -body
     list [::hipla::tia::bandwidth_limit $first] [::hipla::tia::bandwidth_limit $second]
 } -result {{30000.0 b} {30000.0 b}}
 
+# Take the worse view both ways
+# By the card R_f is the larger at ss_cold and the smaller at ff_hot, so the
+# worse bandwidth comes from a different view at each.
+test tia-4.5 {the measured bandwidth is the card's at ss_cold and ngspice's view at ff_hot} -body {
+    set result {}
+    foreach name {ss_cold ff_hot} {
+        set point [dict create corner [corner $name] figures {bandwidth}]
+        set measured [dict get [::hipla::tia::measure $params $point $tables] bandwidth value]
+        set views {}
+        foreach tc {1 0} {
+            set model [::hipla::tia::model $params [corner $name] -tables $tables -tc $tc]
+            set network [::hipla::tia::network $model [::hipla::tia::operating $model 10e-9]]
+            lappend views [dict get [::hipla::tia::response $network] f3db]
+        }
+        puts [format "tia: %s bandwidth by the card %.2f kHz, without the coefficient %.2f kHz, measured %.2f kHz" \
+            $name [expr {[lindex $views 0] / 1e3}] [expr {[lindex $views 1] / 1e3}] [expr {$measured / 1e3}]]
+        lappend result [lsearch -exact $views $measured]
+    }
+    set result
+} -result {0 1}
+
+test tia-4.6 {the span's shortest resistor is set at ss_cold by the card} -body {
+    lassign [::hipla::tia::resistor_length $params $spec $tables] length worst
+    list $length [lrange $worst 0 1]
+} -result [list [dict get $params feedback l] {ss_cold 1}]
+
 # Refuse an infeasible specification
 # The copy asks 2000 kHz, and the span's R_f would need a feedback capacitor
 # smaller than the smallest MIM.
@@ -333,5 +359,16 @@ test tia-8.1 {the dc bench's linearity matches a hand straight-line fit of its f
     list [expr {$bench < 1e-3 && $hand < 1e-3}] [expr {$bent_hand > 0.1}] \
         [expr {abs($bent_bench / $bent_hand - 1) < 0.01}]
 } -result {1 1 1}
+
+# Refuse a predict run outside signoff
+test tia-9.1 {the predict bench fails without signoff's settings} -body {
+    exec env -u SIGNOFF_CORNER tclsh [file join $root bench tia_predict.tcl]
+} -returnCodes error -result {tia_predict: SIGNOFF_CORNER is not set; signoff sets it when it runs this bench}
+
+test tia-9.2 {the predict bench fails on a missing netlist} -body {
+    exec env SIGNOFF_CORNER=tt SIGNOFF_DIR=[fresh predict] SIGNOFF_HEADER=[file join $root signoff tia.param] \
+        SIGNOFF_NETLIST=[file join $run nothing.spice] SIGNOFF_IPH=10n SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
+        tclsh [file join $root bench tia_predict.tcl]
+} -returnCodes error -match glob -result {tia_predict: no file *nothing.spice}
 
 cleanupTests
