@@ -7,19 +7,8 @@ package require hipla::spec
 package require hipla::spice
 package require hipla::pixel
 
-proc fail {message} {
-    puts stderr "predict: $message"
-    exit 1
-}
-
-# Read one of signoff's settings
-proc setting {name} {
-    set key SIGNOFF_$name
-    if {![info exists ::env($key)] || $::env($key) eq {}} {
-        fail "$key is not set; signoff sets it when it runs this bench"
-    }
-    return $::env($key)
-}
+set bench predict
+source [file join $root bench settings.tcl]
 
 # Name the eight follower sources
 proc source_nodes {netlist} {
@@ -39,25 +28,9 @@ proc source_nodes {netlist} {
 }
 
 # Read what signoff gives
-set corner_name [setting CORNER]
-set folder [setting DIR]
-set header [setting HEADER]
-set netlist [setting NETLIST]
-if {[catch {
-    set iph [::hipla::pixel::number [setting IPH]]
-    set vdd [::hipla::pixel::number [setting VDD]]
-    set temp [::hipla::pixel::number [setting TEMP]]
-} message]} {
-    fail $message
-}
-if {$iph <= 0} {
-    fail "the photocurrent $iph A is not positive"
-}
-foreach path [list $header $netlist] {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-}
+set point [point]
+dict with point {}
+set corner_name $corner
 puts "predict: $corner_name, [setting IPH] ([format %g $iph] A), VDD $vdd V, $temp C"
 
 # Predict with the model

@@ -489,7 +489,7 @@ test pixel-9.7 {the bench fails when a table is missing} -body {
     # Copy the project without tables
     set copy [file join $folder project]
     file mkdir [file join $copy bench] [file join $copy build tables]
-    foreach name {predict.tcl predict_column.sp} {
+    foreach name {predict.tcl predict_column.sp settings.tcl} {
         file copy [file join $root bench $name] [file join $copy bench]
     }
     foreach name {tcl signoff design} {

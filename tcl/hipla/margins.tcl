@@ -125,19 +125,7 @@ proc ::hipla::margins::job {params point tables} {
 # Build the margin table
 proc ::hipla::margins::table {plan results} {
     variable keeper_window
-    set entries {}
-    foreach row [dict get $plan rows] {
-        dict with row {}
-        foreach pair $points {
-            lassign $pair key label
-            set figures [dict get $results $key $figure]
-            set value [expr {[dict get $figures value] * $scale}]
-            set held [::hipla::plan::hold $row $value [dict get $figures sigma]]
-            lappend entries [dict create row $name corner $label figure $value held $held \
-                margin [::hipla::rank::margin $held $bound $limit] bound $bound limit $limit unit $unit \
-                kind row band [::hipla::plan::error_band $figure $held $limit]]
-        }
-    }
+    set entries [::hipla::plan::entries $plan $results]
 
     # Add the constraints
     lassign $keeper_window keeper_low keeper_high

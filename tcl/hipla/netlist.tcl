@@ -156,7 +156,12 @@ proc ::hipla::netlist::tia_params {params source} {
 
 # Write the front-end's files
 proc ::hipla::netlist::write_tia {params source root} {
-    set outputs [dict create cells/tia.spice [tia $params $source] signoff/tia.param [tia_params $params $source]]
+    write_files [dict create cells/tia.spice [tia $params $source] signoff/tia.param [tia_params $params $source]] \
+        $root
+}
+
+# Write files under the root
+proc ::hipla::netlist::write_files {outputs root} {
     dict for {path text} $outputs {
         set target [file join $root $path]
         file mkdir [file dirname $target]
@@ -194,15 +199,7 @@ proc ::hipla::netlist::write_all {params source root} {
         cells/column8.spice [column8 $params $source] \
         signoff/column8.param [bench_params $params $source] \
         signoff/pocket.spice [pocket_model [::hipla::kit::root]]]
-    dict for {path text} $outputs {
-        set target [file join $root $path]
-        file mkdir [file dirname $target]
-        set channel [open $target w]
-        puts -nonewline $channel $text
-        close $channel
-        puts "netlist: wrote $path"
-    }
-    return [dict keys $outputs]
+    return [write_files $outputs $root]
 }
 
 package provide hipla::netlist 0.1

@@ -33,8 +33,24 @@ proc ::hipla::params::read {path} {
 # Parse and check the text
 proc ::hipla::params::parse {text {source "params"}} {
     variable schema
+    variable optional
+    set body [checked $text $source $schema $optional]
 
-    # Drop comment lines
+    # Require a whole mirror ratio
+    set ratio [dict get $body mirror ratio]
+    if {![regexp {^[1-9][0-9]*$} $ratio]} {
+        error "$source: key 'mirror.ratio' must be a whole number, got '$ratio'"
+    }
+
+    if {[dict exists $body predicted]} {
+        check_predicted $source [dict get $body predicted]
+    }
+    return $body
+}
+
+# Check a parameter dict against a schema
+# Each key of the schema lists its numeric fields, or none for a plain number.
+proc ::hipla::params::checked {text source schema optional} {
     set body {}
     foreach line [split $text \n] {
         if {[string match "#*" [string trim $line]]} continue
@@ -46,7 +62,6 @@ proc ::hipla::params::parse {text {source "params"}} {
     check_unique $source "" $body
 
     # Check keys in both directions
-    variable optional
     dict for {key value} $body {
         if {![dict exists $schema $key] && $key ni $optional} {
             error "$source: unknown key '$key'"
@@ -76,16 +91,6 @@ proc ::hipla::params::parse {text {source "params"}} {
             }
             check_number $source $key.$field [dict get $value $field]
         }
-    }
-
-    # Require a whole mirror ratio
-    set ratio [dict get $body mirror ratio]
-    if {![regexp {^[1-9][0-9]*$} $ratio]} {
-        error "$source: key 'mirror.ratio' must be a whole number, got '$ratio'"
-    }
-
-    if {[dict exists $body predicted]} {
-        check_predicted $source [dict get $body predicted]
     }
     return $body
 }

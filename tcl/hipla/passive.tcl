@@ -231,6 +231,20 @@ proc ::hipla::passive::resistor_element {circuit scope instance} {
         where $where template $template behavioural $behavioural] $terms]
 }
 
+# Read a subcircuit's one capacitor
+proc ::hipla::passive::capacitor_line {circuit name path} {
+    set elements [dict get $circuit instances]
+    if {[llength $elements] != 1} {
+        error "passive: $name in $path holds [llength $elements] elements, not one capacitor"
+    }
+    lassign [lindex $elements 0] words pairs where
+    if {![string match c* [lindex $words 0]] || [llength $words] != 3 || [dict keys $pairs] ne {c}} {
+        error "passive: cannot read the capacitor line at $where"
+    }
+    lassign [dict get $pairs c] value location
+    return [list $value $location $where]
+}
+
 # Read the substrate capacitors
 # Each instance's w and l are expanded in the resistor's scope and put in for
 # the capacitor subcircuit's own, and m multiplies the instance.
@@ -262,15 +276,7 @@ proc ::hipla::passive::substrate_template {path scope instances} {
             error "passive: the line at $where does not give both w and l"
         }
 
-        set capacitors [dict get $circuit instances]
-        if {[llength $capacitors] != 1} {
-            error "passive: $subckt in $path holds [llength $capacitors] elements, not one capacitor"
-        }
-        lassign [lindex $capacitors 0] words pairs place
-        if {![string match c* [lindex $words 0]] || [llength $words] != 3 || [dict keys $pairs] ne {c}} {
-            error "passive: cannot read the capacitor line at $place"
-        }
-        lassign [dict get $pairs c] value location
+        lassign [capacitor_line $circuit $subckt $path] value location
         set capacitance [expand $inner $value $location c $sizes]
         lappend terms "($multiplier) * ($capacitance)"
     }
@@ -399,15 +405,7 @@ proc ::hipla::passive::read_capacitor {kit corner files paths} {
     set circuit [reading {::hipla::expr::subckt $path $capacitor_name}]
     set scope [list [dict get $circuit parameters] $globals]
 
-    set elements [dict get $circuit instances]
-    if {[llength $elements] != 1} {
-        error "passive: $capacitor_name in $path holds [llength $elements] elements, not one capacitor"
-    }
-    lassign [lindex $elements 0] words pairs where
-    if {![string match c* [lindex $words 0]] || [llength $words] != 3 || [dict keys $pairs] ne {c}} {
-        error "passive: cannot read the capacitor line at $where"
-    }
-    lassign [dict get $pairs c] value location
+    lassign [capacitor_line $circuit $capacitor_name $path] value location where
     set template [expand $scope $value $location c $seeds]
     if {[regexp {<![vi]>} $template]} {
         error "passive: the capacitor at $where depends on a node voltage"

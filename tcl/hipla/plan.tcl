@@ -2,6 +2,7 @@
 
 package require hipla::spec
 package require hipla::gmid
+package require hipla::rank
 
 namespace eval ::hipla::plan {
     # Map the predicted figures
@@ -210,6 +211,25 @@ proc ::hipla::plan::error_band {figure held limit {errors {}}} {
         error "size: no model error is known for the figure $figure"
     }
     return [expr {[dict get $errors $figure] * abs($held) / abs($limit)}]
+}
+
+# List the rows' margin entries
+# Results hold each point's figures as a value and a sigma in SI units.
+proc ::hipla::plan::entries {plan results {errors {}}} {
+    set entries {}
+    foreach row [dict get $plan rows] {
+        dict with row {}
+        foreach pair $points {
+            lassign $pair key label
+            set figures [dict get $results $key $figure]
+            set value [expr {[dict get $figures value] * $scale}]
+            set held [hold $row $value [dict get $figures sigma]]
+            lappend entries [dict create row $name corner $label figure $value held $held \
+                margin [::hipla::rank::margin $held $bound $limit] bound $bound limit $limit unit $unit \
+                kind row band [error_band $figure $held $limit $errors]]
+        }
+    }
+    return $entries
 }
 
 package provide hipla::plan 0.1

@@ -2,6 +2,7 @@
 
 package require hipla::spec
 package require hipla::kit
+package require hipla::spice
 package require hipla::gmid
 package require hipla::mismatch
 package require hipla::junction
@@ -114,54 +115,13 @@ proc ::hipla::tia::read_params {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "tia: cannot read $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [parse $text $path]
+    return [parse [::hipla::spice::slurp $path] $path]
 }
 
 proc ::hipla::tia::parse {text {source "tia params"}} {
     variable schema
     variable optional
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match "#*" [string trim $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body} message]} {
-        error "$source: not a Tcl dict ($message)"
-    }
-    ::hipla::params::check_unique $source "" $body
-    dict for {key value} $body {
-        if {![dict exists $schema $key] && $key ni $optional} {
-            error "$source: unknown key '$key'"
-        }
-    }
-    dict for {key fields} $schema {
-        if {![dict exists $body $key]} {
-            error "$source: missing key '$key'"
-        }
-        set value [dict get $body $key]
-        if {[llength $fields] == 0} {
-            ::hipla::params::check_number $source $key $value
-            continue
-        }
-        if {[catch {dict size $value}]} {
-            error "$source: key '$key' is not a dict of [join $fields {, }]"
-        }
-        ::hipla::params::check_unique $source $key. $value
-        dict for {field number} $value {
-            if {$field ni $fields} {
-                error "$source: unknown key '$key.$field'"
-            }
-        }
-        foreach field $fields {
-            if {![dict exists $value $field]} {
-                error "$source: missing key '$key.$field'"
-            }
-            ::hipla::params::check_number $source $key.$field [dict get $value $field]
-        }
-    }
+    set body [::hipla::params::checked $text $source $schema $optional]
     foreach key {tail sink output} {
         if {![regexp {^[1-9][0-9]*$} [dict get $body $key m]]} {
             error "$source: key '$key.m' must be a whole number, got '[dict get $body $key m]'"
@@ -885,20 +845,7 @@ proc ::hipla::tia::job {params point tables} {
 # Build the margin table
 proc ::hipla::tia::table {plan results} {
     variable errors
-    set entries {}
-    foreach row [dict get $plan rows] {
-        dict with row {}
-        foreach pair $points {
-            lassign $pair key label
-            set figures [dict get $results $key $figure]
-            set value [expr {[dict get $figures value] * $scale}]
-            set held [::hipla::plan::hold $row $value [dict get $figures sigma]]
-            set margin [expr {$limit == 0 ? 1.0 : [::hipla::rank::margin $held $bound $limit]}]
-            lappend entries [dict create row $name corner $label figure $value held $held margin $margin \
-                bound $bound limit $limit unit $unit kind row \
-                band [::hipla::plan::error_band $figure $held $limit $errors]]
-        }
-    }
+    set entries [::hipla::plan::entries $plan $results $errors]
 
     # Add the span constraint
     foreach name [dict get $plan corners] {
