@@ -214,6 +214,15 @@ test tia-5.1 {limits that no feedback pair can meet fail naming the row and leav
     list $code [string match "tia: no feedback pair meets row bandwidth*" $message] [expr {[slurp $copy] eq $before}]
 } -result {1 1 1}
 
+# Hold the smallest MIM
+# At the committed R_f a 680 kHz row still leaves a 2 um side, and 685 kHz
+# does not.
+test tia-5.2 {a bandwidth row just past the smallest MIM fails and one just inside holds} -body {
+    set inside [::hipla::tia::capacitor_side $params $spec $tables {680e3 bandwidth}]
+    set code [catch {::hipla::tia::capacitor_side $params $spec $tables {685e3 bandwidth}} message]
+    list $inside $code [string match "tia: no feedback pair meets row bandwidth*" $message]
+} -result {2.0 1 1}
+
 # Check tables against ngspice
 proc operating_point {device width length vgs vds vsb} {
     set sign [dict get $::hipla::gmid::polarity $device]

@@ -110,9 +110,7 @@ proc ::hipla::passive::reading {script} {
 }
 
 # List the files a read needs
-# The capacitor models are not among the expression reader's keys, so their
-# entry is taken from the kit's corner list and kept out of the reader's
-# overrides.
+# The expression reader has no key for the capacitor models.
 proc ::hipla::passive::paths {kit corner files} {
     if {[catch {dict size $files}]} {
         error "passive: the files '$files' are not a dict"
@@ -246,8 +244,6 @@ proc ::hipla::passive::capacitor_line {circuit name path} {
 }
 
 # Read the substrate capacitors
-# Each instance's w and l are expanded in the resistor's scope and put in for
-# the capacitor subcircuit's own, and m multiplies the instance.
 proc ::hipla::passive::substrate_template {path scope instances} {
     variable seeds
     set terms {}
@@ -287,9 +283,7 @@ proc ::hipla::passive::substrate_template {path scope instances} {
 }
 
 # Read the xhigh_po resistor
-# Options: -files DICT of kit files to read in place of the kit's own (the
-# keys of ::hipla::expr::corner_files and capacitors). An answer is kept
-# while every kit file it read stays unchanged.
+# -files names kit files to read in place of the kit's own.
 proc ::hipla::passive::resistor {kit corner args} {
     set options [options $args {-files {}}]
     check_corner $corner
@@ -382,7 +376,6 @@ proc ::hipla::passive::read_resistor {kit corner files paths} {
 }
 
 # Read the MIM capacitor
-# Options as for resistor.
 proc ::hipla::passive::capacitor {kit corner args} {
     set options [options $args {-files {}}]
     check_corner $corner
@@ -444,8 +437,6 @@ proc ::hipla::passive::elements {resistor w l} {
 }
 
 # Scale an element for temperature
-# With -tc 0 only what ngspice applies is kept, so a behavioural element
-# stays at its tnom value.
 proc ::hipla::passive::scale {element value temp coefficients} {
     if {!$coefficients && [dict get $element behavioural]} {
         return $value
@@ -469,9 +460,8 @@ proc ::hipla::passive::check_coefficients {value} {
     return $value
 }
 
-# Find the resistance in Ohm
-# The two heads and the body are taken at zero bias. -tc 1 applies every
-# card's tc1 and tc2 about its tnom, -tc 0 only those ngspice applies.
+# Find the resistance at zero bias
+# -tc 0 keeps only the coefficients that ngspice applies.
 proc ::hipla::passive::resistance {resistor w l temp args} {
     set options [options $args {-tc 1}]
     check_kind $resistor resistor
@@ -494,8 +484,7 @@ proc ::hipla::passive::resistance {resistor w l temp args} {
 }
 
 # Find a size for a target
-# The value must rise with the size. The search doubles out from 1 um, halves
-# back to a low bound and then halves the bracket down to 1e-13 of the size.
+# The value must rise with the size.
 proc ::hipla::passive::solve {command target size subject} {
     variable shortest
     variable longest
@@ -532,7 +521,7 @@ proc ::hipla::passive::solve {command target size subject} {
     return [expr {($low + $high) / 2}]
 }
 
-# Find the length for a resistance
+# Find a resistor's length
 proc ::hipla::passive::length {resistor w target temp args} {
     set options [options $args {-tc 1}]
     check_kind $resistor resistor
@@ -549,8 +538,7 @@ proc ::hipla::passive::length {resistor w target temp args} {
     return $length
 }
 
-# Find the substrate capacitance in F
-# Both ends are included.
+# Sum both ends' substrate capacitance
 proc ::hipla::passive::substrate {resistor w l} {
     check_kind $resistor resistor
     check_positive W $w um
@@ -590,7 +578,7 @@ proc ::hipla::passive::capacitance {capacitor w l} {
     return $value
 }
 
-# Find the square side for a capacitance
+# Find a capacitor's side
 proc ::hipla::passive::side {capacitor target} {
     check_kind $capacitor capacitor
     check_positive target $target F

@@ -50,7 +50,7 @@ namespace eval ::hipla::tia {
     # Match the ac bench's sweep
     variable sweep {10.0 100e6 50}
 
-    # Map the rows the model predicts
+    # Map the predicted rows
     variable figures {
         tia_ac.f3db      {bandwidth 1e-3 kHz}
         tia_ac.peaking   {peaking 1.0 dB}
@@ -59,28 +59,26 @@ namespace eval ::hipla::tia {
     }
 
     # Set the model's error bands
-    # The bandwidth band is the predict row's goal; the others come from the
-    # runs in doc/tia.md.
+    # The bandwidth band is the predict row's 5 % goal, above the 2.1 % seen.
+    # The fpn band is the standard error of a 40-sample sigma, which is far
+    # above the model's own error, and the supply band is the 0.7 % seen.
     variable errors {
         bandwidth 0.05
         peaking   0.0
-        fpn       0.16
-        supply    0.02
+        fpn       0.11
+        supply    0.01
     }
 
-    # Keep the output this far below its pfet's saturation edge at 50 nA
+    # Keep 50 mV under the output edge
     variable span_reserve 0.05
 
-    # Set the slowest feedback pole above the bandwidth row
-    # The margin covers the model's error, the loop's own poles and the MIM's
-    # step.
+    # Place the slowest feedback pole
     variable pole_reserve 1.5
 
-    # Step the feedback pair
-    variable resistor_step 0.25e6
+    # Step the feedback capacitor's side
     variable capacitor_step 0.25
 
-    # Hold sizes on the search's ladders
+    # Ladder the searched sizes
     variable ladders {
         input     {{5 1} {10 1} {10 2} {20 2}}
         mirror    {{2 4} {4 4} {4 8}}
@@ -92,7 +90,7 @@ namespace eval ::hipla::tia {
 
     variable halvings 40
 
-    # Start from the first hand-drawn sizes
+    # Start from hand-drawn sizes
     variable start {
         photodiode {width 20 height 20}
         bias {w 2 l 4}
@@ -147,7 +145,7 @@ proc ::hipla::tia::sizes {params} {
     return $result
 }
 
-# Name the tables a parameter set needs
+# Name a candidate's tables
 proc ::hipla::tia::tables {params spec} {
     set names {}
     foreach corner [::hipla::spec::corner_names $spec] {
@@ -160,7 +158,7 @@ proc ::hipla::tia::tables {params spec} {
     return $names
 }
 
-# Name the tables the ladders need
+# Name the ladders' tables
 proc ::hipla::tia::ladder_tables {params spec} {
     variable ladders
     set needed [tables $params $spec]
@@ -182,9 +180,8 @@ proc ::hipla::tia::ladder_tables {params spec} {
 # Build the model
 
 # Set up a corner
-# Options: -tables FOLDER, -kit PATH and -tc 1 or 0. With -tc 0 the feedback
-# resistor has no temperature coefficient, as ngspice simulates the kit's
-# xhigh_po body.
+# With -tc 0 R_f has no temperature coefficient, as ngspice simulates the
+# kit's xhigh_po body.
 proc ::hipla::tia::model {params corner args} {
     variable roles
     variable resistor_width
@@ -236,8 +233,7 @@ proc ::hipla::tia::model {params corner args} {
 }
 
 # Read a role's point
-# A pfet takes source-referred voltages (V_SG, V_SD, V_BS). Multiples scale
-# the currents, conductances and capacitances.
+# A pfet takes source-referred voltages (V_SG, V_SD, V_BS).
 proc ::hipla::tia::device {model role vgs vds vsb {m 1} {only {}}} {
     variable roles
     set device [dict get $roles $role]
@@ -258,7 +254,7 @@ proc ::hipla::tia::current {model role vgs vds vsb {m 1}} {
     return [dict get [device $model $role $vgs $vds $vsb $m id] id]
 }
 
-# Bisect a rising function for zero
+# Bisect a rising function
 proc ::hipla::tia::bisect {function low high what} {
     variable halvings
     set at_low [{*}$function $low]
@@ -282,7 +278,7 @@ proc ::hipla::tia::diode_gap {model role target vds_free vsb vgs} {
     return [expr {[dict get [device $model $role $vgs $vds $vsb 1 id] id] - $target}]
 }
 
-# Solve a gate for a current
+# Solve a gate voltage
 # With no drain voltage given, the device is diode-connected.
 proc ::hipla::tia::gate {model role target {vds {}} {vsb 0.0} {m 1}} {
     set top [expr {min(1.8, [dict get $model vdd] + 0.15)}]
@@ -298,8 +294,8 @@ proc ::hipla::tia::tail_gap {model vref vn1 half vtail} {
 # Solve operating points
 
 # Solve the bias branches
-# Each branch is solved again with the drain voltage it reaches, three passes
-# in all, because the slaves' currents follow their own drain voltages.
+# Each slave's current follows its own drain voltage, so every branch is
+# solved three times.
 proc ::hipla::tia::bias {model} {
     set p [dict get $model params]
     set vdd [dict get $model vdd]
@@ -336,7 +332,7 @@ proc ::hipla::tia::bias {model} {
         vtail $vtail vn1 $vn1 vsg3 $vsg3]
 }
 
-# Solve the output at a photocurrent
+# Solve the output
 # The loop holds PD at the reference, so the output is the reference plus the
 # photocurrent and the photodiode's dark current times R_f.
 proc ::hipla::tia::operating {model iph {bias {}}} {
@@ -367,9 +363,7 @@ proc ::hipla::tia::supply {model point} {
         + [dict get $point ioutput]}]
 }
 
-# Find the span's room
-# The room is what is left below the output pfet's saturation edge, taken as
-# 2 I_D / g_m, at 50 nA.
+# Find the output's room
 proc ::hipla::tia::room {model point} {
     set p [dict get $model params]
     set vdd [dict get $model vdd]
@@ -447,9 +441,8 @@ proc ::hipla::tia::solve {matrix rhs} {
 }
 
 # Stamp the small-signal circuit
-# Nodes are PD, N1, N2, OUT and TAIL; the reference, the bias gates and both
-# rails are at signal ground. Each element is a conductance or capacitance
-# between two nodes (0 for ground), and each transistor a controlled source.
+# Nodes are PD, N1, N2, OUT and TAIL, numbered from 1. The reference, the
+# bias gates and both rails are node 0, signal ground.
 proc ::hipla::tia::network {model point} {
     variable load
     set p [dict get $model params]
@@ -465,7 +458,7 @@ proc ::hipla::tia::network {model point} {
     set tail [device $model bias [dict get $point vb] [expr {max(0.05, $vtail)}] 0.0 [dict get $p tail m]]
     set sink [device $model bias [dict get $point vb] [expr {max(0.05, min($vout, 1.8))}] 0.0 [dict get $p sink m]]
 
-    # List transistors as drain, gate, source and values
+    # List drain, gate and source
     set transistors [list \
         [list 2 1 5 $input 1] [list 3 0 5 $input 1] \
         [list 2 2 0 $mirror 0] [list 3 2 0 $mirror 0] \
@@ -481,13 +474,13 @@ proc ::hipla::tia::network {model point} {
         pd_cap $pd_cap]
 }
 
-# Find the transimpedance at a frequency
+# Find the transimpedance
 proc ::hipla::tia::impedance {network frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set n 5
     set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
 
-    # Add one admittance between two nodes
+    # Add one admittance
     set add {{matrix a b re im} {
         foreach {i j sign} [list $a $a 1 $b $b 1 $a $b -1 $b $a -1] {
             if {$i == 0 || $j == 0} continue
@@ -515,7 +508,7 @@ proc ::hipla::tia::impedance {network frequency} {
         set matrix [apply $add $matrix $g $d 0.0 [expr {$omega * $cgd}]]
         set matrix [apply $add $matrix $g 0 0.0 [expr {$omega * $cgb}]]
 
-        # Add the controlled current from drain to source
+        # Add the drain current
         foreach {node sign} [list $d 1 $s -1] {
             if {$node == 0} continue
             foreach {control value} [list $g $gm $s [expr {-$gm - $gmb}]] {
@@ -532,12 +525,9 @@ proc ::hipla::tia::impedance {network frequency} {
     return [expr {hypot($re, $im)}]
 }
 
-# Read the response
-# The bandwidth is found on the ac bench's grid and then bisected in log
-# frequency; the peaking is the grid's greatest gain over the first point's.
+# Read the ac response
 proc ::hipla::tia::response {network} {
     variable sweep
-    variable halvings
     lassign $sweep start stop per_decade
     set count [expr {int(round(log10($stop / $start) * $per_decade))}]
     set first [impedance $network $start]
@@ -572,10 +562,8 @@ proc ::hipla::tia::response {network} {
 }
 
 # Sum the mismatch
-# The input offset is the pair's and the mirror's thresholds and current
-# factors referred to the input. The output at 10 nA adds the reference's
-# spread, which its own threshold and its feeding current's mirrors set, and
-# the feedback resistor's body mismatch.
+# The output at 10 nA adds the reference's spread and R_f's body mismatch to
+# the input offset.
 proc ::hipla::tia::spread {model point} {
     variable roles
     variable resistor_width
@@ -620,7 +608,7 @@ proc ::hipla::tia::spread {model point} {
         fpn [expr {sqrt($offset + $vref_spread + $drop ** 2)}]]
 }
 
-# Predict every figure at a corner
+# Predict a corner's figures
 proc ::hipla::tia::predict {model} {
     variable currents
     variable span_current
@@ -651,9 +639,7 @@ proc ::hipla::tia::predict {model} {
 
 # Size the front-end
 
-# Read the worst feedback view
-# Each figure is taken at R_f with the card's temperature coefficient and at
-# R_f without it, as ngspice simulates it, and the worse of the two counts.
+# Model both views of R_f
 proc ::hipla::tia::views {params corner tables} {
     set views {}
     foreach tc {1 0} {
@@ -663,8 +649,6 @@ proc ::hipla::tia::views {params corner tables} {
 }
 
 # Bound the feedback resistor
-# The output at 50 nA must stay the reserve below the output pfet's edge at
-# every corner, in both views of R_f.
 proc ::hipla::tia::resistor_length {params spec tables} {
     variable span_current
     variable span_reserve
@@ -680,9 +664,7 @@ proc ::hipla::tia::resistor_length {params spec tables} {
             set dark [::hipla::junction::current [dict get $model photodiode] [dict get $model diode_area] \
                 [dict get $model diode_perim] $vref [dict get $model temp]]
 
-            # Find the output pfet's edge near the top
-            # The edge moves with the drain voltage, so it is found again at
-            # the room it leaves, three passes in all.
+            # Find the output's edge
             set vsd 0.2
             for {set pass 0} {$pass < 3} {incr pass} {
                 set sink [current $model bias [dict get $bias vb] [expr {$vdd - $vsd}] 0.0 [dict get $params sink m]]
@@ -716,8 +698,6 @@ proc ::hipla::tia::resistor_length {params spec tables} {
 }
 
 # Size the feedback capacitor
-# The slowest feedback pole over the corners and both views of R_f sits at the
-# bandwidth row's limit times the pole reserve.
 proc ::hipla::tia::capacitor_side {params spec tables bandwidth} {
     variable pole_reserve
     variable capacitor_step
@@ -858,8 +838,7 @@ proc ::hipla::tia::table {plan results} {
     return $entries
 }
 
-# Run jobs on the pool or here
-# Jobs are pairs of an id and a command; the pool runs them when it is started.
+# Run jobs
 proc ::hipla::tia::jobs {jobs} {
     if {[::hipla::pool::size] > 0} {
         return [::hipla::pool::run $jobs]
@@ -872,7 +851,7 @@ proc ::hipla::tia::jobs {jobs} {
     return $answers
 }
 
-# Size a candidate's feedback as a pool job
+# Size feedback as a job
 proc ::hipla::tia::feedback_job {params spec tables} {
     if {[catch {feedback $params $spec $tables} result]} {
         return [list fail [string map {\n " "} $result]]
@@ -881,8 +860,6 @@ proc ::hipla::tia::feedback_job {params spec tables} {
 }
 
 # Score candidates
-# Each candidate's feedback pair is sized first, and then every candidate is
-# measured at every plan point, all on the pool.
 proc ::hipla::tia::evaluate {candidates spec plan tables} {
     set jobs {}
     set index 0
@@ -936,8 +913,6 @@ proc ::hipla::tia::evaluate {candidates spec plan tables} {
 }
 
 # Walk the ladders
-# Each pass tries every step of one ladder at a time with the others held,
-# sets the feedback pair for each candidate, and keeps the first-ranked.
 proc ::hipla::tia::search {params spec tables report} {
     variable ladders
     set plan [plan $spec]
@@ -1026,10 +1001,7 @@ proc ::hipla::tia::text {params header notes entries} {
 }
 
 # Size, check and write
-# Options: -limits FILE, -config FILE, -params FILE (written at the end),
-# -start FILE (the built-in start by default), -tables FOLDER, -jobs N,
-# -check 0 or 1 and -report COMMAND. Nothing is written unless the search and
-# the check both succeed.
+# Nothing is written unless the search and the ngspice check both succeed.
 proc ::hipla::tia::run {args} {
     variable root
     variable generator
