@@ -209,7 +209,7 @@ test tia-5.1 {limits that no feedback pair can meet fail naming the row and leav
     file copy [file join $root design tia.params] $copy
     set before [slurp $copy]
     set code [catch {::hipla::tia::run -limits [file join $cases tia_infeasible.limits.toml] -params $copy \
-        -jobs 1 -check 0 -report {apply {{line} {}}}} message]
+        -start $copy -jobs 1 -check 0 -report {apply {{line} {}}}} message]
     puts "tia: $message"
     list $code [string match "tia: no feedback pair meets row bandwidth*" $message] [expr {[slurp $copy] eq $before}]
 } -result {1 1 1}

@@ -1021,6 +1021,11 @@ proc ::hipla::tia::run {args} {
     }
     set tables [dict get $options -tables]
 
+    # Size the start's feedback pair
+    # A specification that no feedback pair meets stops here, before the
+    # ladders' tables are needed.
+    set params [feedback $params $spec $tables]
+
     # Check the ladders' tables
     set needed [ladder_tables $params $spec]
     set missing [lmap name $needed {
