@@ -27,13 +27,13 @@ every corner, and C_f so that the slowest feedback pole lies at 1.5 times
 the bandwidth row, each in both views of R_f: with the card's temperature
 coefficient, and as ngspice simulates it without one (``doc/tia.md``). The
 chosen pair is 10.11 MOhm and 333 fF at tt. By the card it reaches
-13.80 MOhm and a 32.7 kHz bandwidth at ss_cold, with 50.4 mV of room at
+13.80 MOhm and a 32.8 kHz bandwidth at ss_cold, with 50.4 mV of room at
 50 nA. Covered by ``tests/tia.test`` (tia-2.2, the chosen pair meets the
 bandwidth and the span at ss_cold by the card; tia-2.1, the model's pole
 against a hand calculation at ss_cold; tia-5.1, limits that no feedback pair
 meets stop the run and leave the parameters as they were) and by the rows
 ``bandwidth_extremes/schematic`` and ``linearity/schematic`` of ``signoff
-run signoff/tia.toml`` (38.83 kHz and 6.2e-5 % at ss_cold at 9ae77cb).
+run signoff/tia.toml`` (38.91 kHz and 7.0e-5 % at ss_cold at b87940a).
 ngspice cannot show the card's corner itself, because it drops the xhigh_po
 body's tc1 and tc2 (``tests/passive.test``, passive-4.3), so the tool's
 test is the only check of it.
@@ -49,7 +49,7 @@ files by ``tcl/hipla/passive.tcl``. Covered by ``tests/passive.test``
 (passive-1.1, xhigh_po reads 2300 Ohm/sq at ss_hot, 1700 at ff_cold and
 2000 at tt; passive-1.2, the MIM reads its high area and edge terms at
 ss_cold and its nominal ones at tt) and by the row ``predict_bandwidth/schematic`` of ``signoff run
-signoff/tia.toml``, whose worst error is 2.136 % (ff_hot, 500 pA, 9ae77cb).
+signoff/tia.toml``, whose worst error is 1.391 % (ff_hot, 500 pA, b87940a).
 
 R3 is handled by two fault entries with one patch,
 ``tests/faults/photodiode_4x.patch``, which draws a 40 x 40 um diode at a
@@ -288,9 +288,9 @@ the predict rows, whose worst errors on the extracted column fell from
 6.95 % (slope) and 6.20 % (bandwidth) with the W = 1 um tables to 1.13 %
 and 1.07 % on the same sizes (``signoff sim signoff/column8.toml predict``).
 The runs that set the model's error of each figure are in
-``doc/studies/column8_history.md``. The front-end adds 20 tables, nfet and
+``doc/studies/column8_history.md``. The front-end adds 25 tables, nfet and
 pfet at its five committed sizes and five corners, so ``make tables`` builds
-65, and ``make tia-tables`` builds the 55 of its size ladders. Its pfet
+70, and ``make tia-tables`` builds the 55 of its size ladders. Its pfet
 lookups at the committed sizes are covered by ``tests/tia.test`` (tia-6.1,
 the mirror and the pfet bias against ngspice operating points at tt, within
-0.05 %).
+0.07 %).

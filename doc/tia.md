@@ -19,7 +19,7 @@ The photodiode node PD is internal. Benches light it with a current source from 
 | MB1, MPB | feed of the pfet diode PB | nfet 2 / 4, pfet 4 / 4 |
 | MPR, MREF | the reference: a pfet source into a diode-connected nfet | pfet 4 / 4, nfet 4 / 8 |
 | MT | tail, one unit of the bias master | 2 / 4 |
-| M1, M2 | nfet input pair, PD on M1 and REF on M2 | 10 / 2 |
+| M1, M2 | nfet input pair, PD on M1 and REF on M2 | 5 / 1 |
 | M3, M4 | pfet mirror load | 4 / 8 |
 | M6 | pfet output stage, four mirror units | 4 / 8, m = 4 |
 | M7 | nfet output sink, two bias units | 2 / 4, m = 2 |
@@ -27,7 +27,7 @@ The photodiode node PD is internal. Benches light it with a current source from 
 | XRF | feedback resistor, OUT to PD | 0.35 x 1377 (10.11 MOhm at 27 C) |
 | XCF | feedback MIM, OUT to PD | 12.75 x 12.75 (333 fF at tt) |
 
-The reference is one diode-connected nfet, the shortest chain there is, because each further device in the chain adds about 0.5 V to the reference and takes it from the output span. The reference sits at 613 mV (ff_hot) to 704 mV (ss_cold), which is also the photodiode's reverse bias. The input pair is nfet, because a pfet_01v8 needs 1.0 to 1.2 V of V_SG at these currents, so a pfet pair would need the reference below 0.3 V at 1.62 V. The front-end draws 5.94 to 5.99 uA from VDD, the 1 uA bias included.
+The reference is one diode-connected nfet, the shortest chain there is, because each further device in the chain adds about 0.5 V to the reference and takes it from the output span. The reference sits at 613 mV (ff_hot) to 704 mV (ss_cold), which is also the photodiode's reverse bias. The input pair is nfet, because a pfet_01v8 needs 1.0 to 1.2 V of V_SG at these currents, so a pfet pair would need the reference below 0.3 V at 1.62 V. The front-end draws 5.90 to 5.94 uA from VDD, the 1 uA bias included.
 
 The sizes are the output of `bin/hipla tia` and are kept in `design/tia.params`. `bin/hipla netlist` writes `cells/tia.spice` and `signoff/tia.param` from it.
 
@@ -39,7 +39,7 @@ The tool therefore sizes for both views. Every figure it predicts is the worse o
 
 ## Sizing
 
-`make tia` builds the tables of the size ladders and runs `bin/hipla tia`, which starts from the first hand-drawn sizes and writes `design/tia.params`. At 9d07b87 it evaluated 25 candidates and took 196 s on 8 cores (14.0 CPU-min), the ngspice check included.
+`make tia` builds the tables of the size ladders and runs `bin/hipla tia`, which starts from the first hand-drawn sizes and writes `design/tia.params`. At 2d45058, `bin/hipla tia -jobs 4` evaluated 27 candidates and took 221 s (11.3 CPU-min), the ngspice check included.
 
 For each candidate the feedback pair is set first:
 
@@ -47,6 +47,8 @@ For each candidate the feedback pair is set first:
 2. C_f is the largest square MIM, on a 0.25 um step, whose pole with R_f lies at 1.5 times the bandwidth row's 20 kHz at every corner and in both views. The margin covers the model's error, the loop's own poles and the MIM's step.
 
 The search then walks ladders of the input pair (5 / 1 to 20 / 2), the mirror (2 / 4 to 4 / 8), the reference (1 / 4 to 4 / 8), the output stage (m = 4, 6, 8), the sink (m = 2, 3, 4) and the Miller capacitor (16, 22 and 30 um sides), one ladder at a time, for up to three passes. Each candidate is scored at every point of the plan that `hipla::plan` builds from `signoff/tia.limits.toml`, with the output's room as a constraint, and candidates are admitted and ranked by `hipla::rank` as for the column. The jobs run on `hipla::pool`'s threads. The first-ranked candidate is checked by `hipla::verify` in a copy of the project with `signoff sim` of the ac, dc and supply benches at their rows' own samples, and the file is written only after that check passes.
+
+The least margin is the supply row's at every candidate, so the ranking chose the 5 / 1 um input pair, which leaves 0.03 uA more of it, over the 10 / 2 um pair, which held the output sigma at 2.79 mV and the stretch offset row at 1.07 mV at 9ae77cb. Stretch rows gate nothing and carry no weight in the search.
 
 A specification that no feedback pair can meet stops the run with the row's name and writes nothing. With the bandwidth rows at 2000 kHz (`tests/cases/tia_infeasible.limits.toml`) the run stops at the feedback pair:
 
@@ -56,40 +58,40 @@ A specification that no feedback pair can meet stops the run with the row's name
 
 `hipla::tia` solves the bias branches, the reference, the tail and the output stage from the device tables at each device's own W and L, and the photodiode's capacitance and dark current from `hipla::junction`. The small-signal circuit has five nodes (PD, N1, N2, OUT and TAIL) with each transistor's g_m, g_ds, g_mb and gate capacitances, R_f with its poly-to-substrate capacitance, C_f, the Miller MIM, the photodiode and the 10 pF load. It is solved on the ac bench's own grid (10 Hz to 100 MHz, 50 points a decade) for the bandwidth and the peaking. The output's spread over mismatch adds the input offset (the pair's and the mirror's thresholds and current factors, from the kit's mismatch law), the reference's own threshold and its feeding mirrors, and the body mismatch of R_f.
 
-The closed-loop bandwidth lies above the feedback pole, by 15 % at tt and up to 60 % at ff_hot by the card, because the opamp's loop gain near the pole is finite and lifts the response without peaking. The model holds that lift, since it solves the whole loop.
+The closed-loop bandwidth lies above the feedback pole, by 15 % at tt and up to 52 % at ff_hot by the card, because the opamp's loop gain near the pole is finite and lifts the response without peaking. The model holds that lift, since it solves the whole loop.
 
 | figure | model | ngspice | run |
 |---|---|---|---|
-| bandwidth at 10 nA, tt | 54.40 kHz | 53.73 kHz | predict row, 9ae77cb |
-| bandwidth error, worst of 15 points | | 2.14 % (ff_hot, 500 pA) | `predict_bandwidth/schematic` |
-| output sigma at 10 nA, tt | 2.80 mV | 2.79 mV (40 samples) | `fpn/schematic` |
-| input offset sigma, tt | 1.276 mV | 1.131 mV (200 samples), 1.066 mV (40 samples) | tia-7.1, `offset/schematic` |
-| supply current, ss_hot at 1.8 V | 5.95 uA | 5.99 uA | `supply/schematic` |
+| bandwidth at 10 nA, tt | 54.02 kHz | 53.97 kHz | `predict_bandwidth/schematic`, b87940a |
+| bandwidth error, worst of 15 points | | 1.39 % (ff_hot, 500 pA) | `predict_bandwidth/schematic`, b87940a |
+| output sigma at 10 nA, tt | 3.46 mV | 3.00 mV (40 samples) | `fpn/schematic`, b87940a |
+| input offset sigma, tt | 2.40 mV | 2.17 mV (200 samples), 2.25 mV (40 samples) | tia-7.1, `offset/schematic` |
+| supply current, ss_hot at 1.8 V | 5.91 uA | 5.94 uA | `supply/schematic`, b87940a |
 
-The offset law reads 13 % high against the 200-sample Monte Carlo of the opamp alone, within the test's 15 %.
+The offset law reads 10.5 % high against the 200-sample Monte Carlo of the opamp alone, within the test's 15 %, and the output sigma 15 % high against the 40 samples of the sign-off.
 
 ## Sign-off
 
 `signoff run signoff/tia.toml` holds the schematic to every row as `ROW/schematic`, because the configuration gives no layout. Every binding row is met at every corner. The layout rows stand in `signoff/pending` as `tia:spec:ROW`, and the front-end's DRC, LVS and extraction are held open by `hipla:next:tia_layout`, since signoff reports them as not applicable while the layout is empty.
 
-Figures of `signoff run signoff/tia.toml -v -j 4` at 9ae77cb, each the worst over its row's points:
+Figures of `signoff run signoff/tia.toml -v -j 4` at b87940a, each the worst over its row's points:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| bandwidth | at least 20 kHz | 53.34 kHz | tt, 40 samples (53.34 to 55.29) |
-| bandwidth_extremes | at least 20 kHz | 38.83 kHz | ss_cold, 40 samples each (ss_hot 40.70, ff_cold 71.73, ff_hot 80.46) |
+| bandwidth | at least 20 kHz | 53.26 kHz | tt, 40 samples (53.26 to 55.15) |
+| bandwidth_extremes | at least 20 kHz | 38.91 kHz | ss_cold, 40 samples each (ss_hot 40.66, ff_cold 71.69, ff_hot 79.58) |
 | peaking | at most 1 dB | 0 dB | every corner at 500 pA, 10 nA and 50 nA |
-| linearity | at most 1 % | 6.2e-5 % | ss_cold |
-| fpn | at most 8 mV | 2.786 mV | tt, sigma of 40 samples |
-| fpn_extremes | at most 8 mV | 2.823 mV | ff_hot (ss_hot 2.815, ss_cold 2.742, ff_cold 2.754) |
-| supply | at most 10 uA | 5.991 uA | ss_hot at 1.8 V |
-| predict_bandwidth | at most 25 % | 2.136 % | ff_hot, 500 pA |
-| offset (stretch) | at most 3 mV | 1.066 mV | tt, sigma of 40 samples |
-| noise (stretch) | at most 300 uV | 38.30 uV | ss_hot (30.9 to 38.3 over the corners) |
+| linearity | at most 1 % | 7.0e-5 % | ss_cold |
+| fpn | at most 8 mV | 2.999 mV | tt, sigma of 40 samples |
+| fpn_extremes | at most 8 mV | 3.026 mV | ss_hot (ff_hot 3.026, ss_cold 2.968, ff_cold 2.970) |
+| supply | at most 10 uA | 5.939 uA | ff_hot at 1.8 V |
+| predict_bandwidth | at most 25 % | 1.391 % | ff_hot, 500 pA |
+| offset (stretch) | at most 3 mV | 2.246 mV | tt, sigma of 40 samples |
+| noise (stretch) | at most 300 uV | 48.80 uV | ss_hot (40.9 to 48.8 over the corners) |
 
 The noise bench integrates ngspice's output noise from 1 to 10 kHz at 10 nA. The photocurrent source is noiseless in ngspice, so the 10 nA shot noise (about 54 uV from 1 to 10 kHz at 10.1 MOhm, by hand) is not in the figure.
 
-The run took 112 s on 4 jobs and 5.9 CPU-min, which is what the front-end adds to CI's sign-off.
+The run took 58 s on 4 jobs and 3.5 CPU-min.
 
 ## Second methods
 
@@ -97,8 +99,8 @@ The run took 112 s on 4 jobs and 5.9 CPU-min, which is what the front-end adds t
 |---|---|---|---|
 | feedback pole at ss_cold | 1 / (2 pi R_f C_f) with 2300 Ohm/sq, the card's coefficients and 2.23 fF/um2 by hand | 30.62 kHz both | tia-2.1 |
 | R_f and the MIM at ss_cold and tt | single-resistor and single-MIM ngspice runs | within 0.5 % | passive-4.1 to passive-4.6 |
-| input offset sigma | 200-sample Monte Carlo of the opamp alone, one deck | model 1.276 mV, samples 1.131 mV | tia-7.1 |
-| linearity | least-squares line through the dc bench's five points in Tcl | 0.3209 % and 0.3206 % at 1.3 V | tia-8.1 |
-| pfet table lookups | single ngspice operating points at the committed sizes | within 0.05 % | tia-6.1 |
+| input offset sigma | 200-sample Monte Carlo of the opamp alone, one deck | model 2.400 mV, samples 2.172 mV | tia-7.1 |
+| linearity | least-squares line through the dc bench's five points in Tcl | 0.2882 % and 0.2886 % at 1.3 V | tia-8.1 |
+| pfet table lookups | single ngspice operating points at the committed sizes | within 0.07 % | tia-6.1 |
 
 Run them with `tclsh tests/tia.test` and `tclsh tests/passive.test`.
