@@ -59,9 +59,8 @@ namespace eval ::hipla::tia {
     }
 
     # Set the model's error bands
-    # The bandwidth band is the predict row's 5 % goal, above the 2.1 % seen.
-    # The fpn band is the standard error of a 40-sample sigma, which is far
-    # above the model's own error, and the supply band is the 0.7 % seen.
+    # Bandwidth takes the predict row's 5 % goal, fpn the 11 % standard error
+    # of a 40-sample sigma, and supply 1 %, above the 0.5 to 0.7 % seen.
     variable errors {
         bandwidth 0.05
         peaking   0.0
@@ -576,7 +575,6 @@ proc ::hipla::tia::spread {model point} {
         dict set laws $role [::hipla::mismatch::sigma $device [dict get $p $role w] [dict get $p $role l] \
             -kit $kit -corner $corner]
     }
-    set vdd [dict get $model vdd]
     set vref [dict get $point vref]
     set vtail [dict get $point vtail]
     set half [expr {[dict get $point itail] / 2.0}]
@@ -590,7 +588,6 @@ proc ::hipla::tia::spread {model point} {
         + 2.0 * ($half / $gm1) ** 2 * ([dict get $laws input beta] ** 2 + [dict get $laws mirror beta] ** 2)}]
 
     # Spread the reference
-    set ibias [dict get $p ibias]
     set master [device $model bias [dict get $point vb] [dict get $point vb] 0.0]
     set pfet [device $model pbias [dict get $point vsg_pb] [dict get $point vsg_pb] 0.0]
     set reference [device $model reference $vref $vref 0.0]
@@ -612,6 +609,7 @@ proc ::hipla::tia::spread {model point} {
 proc ::hipla::tia::predict {model} {
     variable currents
     variable span_current
+    variable fpn_current
     set bias [bias $model]
     set result [dict create bandwidth {} peaking {} vref [dict get $bias vref]]
     foreach iph $currents {
@@ -626,7 +624,7 @@ proc ::hipla::tia::predict {model} {
             dict set result supply [supply $model $point]
             dict set result span [expr {[dict get $point vout] - [dict get $bias vref]}]
         }
-        if {$iph == $::hipla::tia::fpn_current} {
+        if {$iph == $fpn_current} {
             dict set result spread [spread $model $point]
             dict set result pd_cap [dict get $network pd_cap]
         }
@@ -653,7 +651,6 @@ proc ::hipla::tia::resistor_length {params spec tables} {
     variable span_current
     variable span_reserve
     variable resistor_width
-    set lengths {}
     set worst {}
     foreach name [::hipla::spec::corner_names $spec] {
         set corner [::hipla::spec::corner $spec $name]
@@ -682,7 +679,6 @@ proc ::hipla::tia::resistor_length {params spec tables} {
             }
             set length [::hipla::passive::length [dict get $model resistor] $resistor_width $target \
                 [dict get $corner temp] -tc $tc]
-            lappend lengths $length
             if {$worst eq {} || $length < [lindex $worst 0]} {
                 set worst [list $length $name $tc $target]
             }
