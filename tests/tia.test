@@ -223,6 +223,33 @@ test tia-5.2 {a bandwidth row just past the smallest MIM fails and one just insi
     list $inside $code [string match "tia: no feedback pair meets row bandwidth*" $message]
 } -result {2.0 1 1}
 
+# Raise the span reserve
+# A larger reserve shrinks the room at ss_cold by the card until the resistor
+# falls under its 10 um floor at 0.745 V and the room is gone at 0.75 V.
+proc with_reserve {reserve} {
+    set kept $::hipla::tia::span_reserve
+    set ::hipla::tia::span_reserve $reserve
+    try {
+        catch {::hipla::tia::resistor_length $::params $::spec $::tables} result
+    } finally {
+        set ::hipla::tia::span_reserve $kept
+    }
+    return $result
+}
+
+test tia-5.3 {a span just past the 10 um shortest resistor fails and one just inside holds} -body {
+    set inside [with_reserve 0.74]
+    set past [with_reserve 0.745]
+    puts "tia: reserve 0.74 V gives [lindex $inside 0] um; 0.745 V gives: $past"
+    list [expr {[lindex $inside 0] >= 10}] [string match "tia: no R_f meets row linearity*10 um shortest*" $past]
+} -result {1 1}
+
+test tia-5.4 {a reserve that leaves no room at all fails naming the row} -body {
+    set past [with_reserve 0.75]
+    puts "tia: reserve 0.75 V gives: $past"
+    string match "tia: no R_f meets row linearity: at ss_cold *leave no room*" $past
+} -result 1
+
 # Check tables against ngspice
 proc operating_point {device width length vgs vds vsb} {
     set sign [dict get $::hipla::gmid::polarity $device]

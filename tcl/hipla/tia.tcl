@@ -673,9 +673,9 @@ proc ::hipla::tia::resistor_length {params spec tables} {
             set room [expr {$vdd - $edge - $span_reserve - $vref}]
             set target [expr {$room / ($span_current + $dark)}]
             if {$room <= 0} {
-                error [format "tia: no R_f meets row linearity: at %s the reference sits at %.3f V and the\
-                    output pfet needs %.3f V below the %.2f V supply, which leaves no room for the span" \
-                    $name $vref $edge $vdd]
+                error [format "tia: no R_f meets row linearity: at %s the reference at %.3f V, the output\
+                    pfet's edge of %.3f V and the %.3f V reserve leave no room under the %.2f V supply" \
+                    $name $vref $edge $span_reserve $vdd]
             }
             set length [::hipla::passive::length [dict get $model resistor] $resistor_width $target \
                 [dict get $corner temp] -tc $tc]
