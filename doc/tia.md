@@ -62,11 +62,11 @@ The closed-loop bandwidth lies above the feedback pole, by 15 % at tt and up to 
 
 | figure | model | ngspice | run |
 |---|---|---|---|
-| bandwidth at 10 nA, tt | 54.02 kHz | 53.97 kHz | `predict_bandwidth/schematic`, b87940a |
-| bandwidth error, worst of 15 points | | 1.39 % (ff_hot, 500 pA) | `predict_bandwidth/schematic`, b87940a |
-| output sigma at 10 nA, tt | 3.46 mV | 3.00 mV (40 samples) | `fpn/schematic`, b87940a |
+| bandwidth at 10 nA, tt | 54.02 kHz | 53.97 kHz | `predict_bandwidth/schematic`, a175c69 |
+| bandwidth error, worst of 15 points | | 1.39 % (ff_hot, 500 pA) | `predict_bandwidth/schematic`, a175c69 |
+| output sigma at 10 nA, tt | 3.46 mV | 3.00 mV (40 samples) | `fpn/schematic`, a175c69 |
 | input offset sigma, tt | 2.40 mV | 2.17 mV (200 samples), 2.25 mV (40 samples) | tia-7.1, `offset/schematic` |
-| supply current, ss_hot at 1.8 V | 5.91 uA | 5.94 uA | `supply/schematic`, b87940a |
+| supply current, ff_hot at 1.8 V | 5.914 uA | 5.939 uA | `supply/schematic`, a175c69 |
 
 The offset law reads 10.5 % high against the 200-sample Monte Carlo of the opamp alone, within the test's 15 %, and the output sigma 15 % high against the 40 samples of the sign-off.
 
@@ -74,7 +74,7 @@ The offset law reads 10.5 % high against the 200-sample Monte Carlo of the opamp
 
 `signoff run signoff/tia.toml` holds the schematic to every row as `ROW/schematic`, because the configuration gives no layout. Every binding row is met at every corner. The layout rows stand in `signoff/pending` as `tia:spec:ROW`, and the front-end's DRC, LVS and extraction are held open by `hipla:next:tia_layout`, since signoff reports them as not applicable while the layout is empty.
 
-Figures of `signoff run signoff/tia.toml -v -j 4` at b87940a, each the worst over its row's points:
+Figures of `signoff run signoff/tia.toml -v -j 6` at a175c69, each the worst over its row's points:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -87,11 +87,11 @@ Figures of `signoff run signoff/tia.toml -v -j 4` at b87940a, each the worst ove
 | supply | at most 10 uA | 5.939 uA | ff_hot at 1.8 V |
 | predict_bandwidth | at most 25 % | 1.391 % | ff_hot, 500 pA |
 | offset (stretch) | at most 3 mV | 2.246 mV | tt, sigma of 40 samples |
-| noise (stretch) | at most 300 uV | 48.80 uV | ss_hot (40.9 to 48.8 over the corners) |
+| noise (stretch) | at most 300 uV | 78.90 uV | ss_hot (61.7 to 78.9 over the corners) |
 
-The noise bench integrates ngspice's output noise from 1 to 10 kHz at 10 nA. The photocurrent source is noiseless in ngspice, so the 10 nA shot noise (about 54 uV from 1 to 10 kHz at 10.1 MOhm, by hand) is not in the figure.
+The noise bench integrates ngspice's output noise from 1 to 10 kHz at 10 nA. The photocurrent's shot noise enters through a forward diode, as in the column's noise bench. By hand it is sqrt(2 q I) R_f, 0.575 uV/sqrt(Hz) at tt and 54.6 uV over the band, and with the 44.2 uV of the bench without it (b87940a) it sums to 70.2 uV, against the 69.9 uV measured at tt.
 
-The run took 58 s on 4 jobs and 3.5 CPU-min.
+The run took 63 s on 6 jobs (5.4 CPU-min). In the 2-core clean-clone CI at 64ae48c the front-end's spec check took 160 s.
 
 ## Second methods
 
