@@ -117,11 +117,9 @@ test tia-2.3 {without the coefficient R_f at ss_cold is its tt figure times 2300
 } -result 1
 
 # Check the small-signal solver
-# A network of R and C alone, with no transistor, has its pole at 1 / (2 pi R C).
 test tia-3.1 {a bare RC network falls by 3 dB at 1 / (2 pi R C)} -body {
-    set network [dict create transistors {} conductances {4 0 1e-7 1 4 1e-3} capacitances {4 0 1e-12} \
-        pd_cap 0]
-    dict set network conductances {4 0 1e-7 1 4 1e-3 2 0 1 3 0 1 5 0 1}
+    set network [dict create transistors {} conductances {4 0 1e-7 1 4 1e-3 2 0 1 3 0 1 5 0 1} \
+        capacitances {4 0 1e-12} pd_cap 0]
     set response [::hipla::tia::response $network]
     set hand [expr {1.0 / (2 * acos(-1) * 1e7 * 1e-12)}]
     list [expr {abs([dict get $response f3db] / $hand - 1) < 1e-3}] [format %.3f [dict get $response peaking]]
@@ -266,7 +264,6 @@ proc operating_point {device width length vgs vds vsb} {
 }
 
 # Read the pfets at their own points
-# Each pfet is read at the gate voltage the model solves for it at tt.
 test tia-6.1 {the pfet tables at the committed sizes agree with ngspice operating points within 3 %} -body {
     set model [::hipla::tia::model $params [corner tt] -tables $tables]
     set point [::hipla::tia::operating $model 10e-9]
@@ -331,7 +328,7 @@ test tia-7.1 {the model's offset sigma agrees with a 200-sample Monte Carlo of t
 } -result {200 1}
 
 # Check the linearity figure
-# The dc bench's five points are fitted again here by least squares.
+# Fit the five points again
 proc hand_linearity {points} {
     set xs {}
     for {set k 0} {$k < 5} {incr k} {
@@ -396,7 +393,7 @@ test tia-8.1 {the dc bench's linearity matches a hand straight-line fit of its f
         [expr {abs($bent_bench / $bent_hand - 1) < 0.01}]
 } -result {1 1 1}
 
-# Refuse a predict run outside signoff
+# Refuse a bare predict run
 test tia-9.1 {the predict bench fails without signoff's settings} -body {
     exec env -u SIGNOFF_CORNER tclsh [file join $root bench tia_predict.tcl]
 } -returnCodes error -result {tia_predict: SIGNOFF_CORNER is not set; signoff sets it when it runs this bench}
