@@ -408,7 +408,7 @@ proc ::hipla::expr::corner_files {kit corner {files {}}} {
     }
     set loaded [::hipla::kit::corner_files $kit $corner]
     set paths [dict create lib [file join [::hipla::kit::combined $kit] sky130.lib.spice]]
-    foreach key {fet res cap global diodes fets resistors} {
+    foreach key {fet res cap global diodes fets resistors capacitors} {
         dict set paths $key [dict get $loaded $key]
     }
     dict for {key path} $files {

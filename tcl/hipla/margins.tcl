@@ -133,14 +133,11 @@ proc ::hipla::margins::table {plan results} {
         set headroom [dict get $results $name headroom]
         set vcol [expr {[dict get $headroom value] * 1e3}]
         set need [expr {[dict get $headroom limit] * 1e3}]
-        lappend entries [dict create row headroom corner $name figure $vcol held $vcol \
-            margin [::hipla::rank::margin $vcol min $need] bound min limit $need unit mV kind constraint]
+        lappend entries [::hipla::plan::constraint headroom $name $vcol min $need mV]
         set keeper [dict get $results $name keeper]
         foreach {row bound limit side} [list keeper_low min $keeper_low low keeper_high max $keeper_high high] {
             set value [expr {[dict get $keeper $side] * 1e9}]
-            lappend entries [dict create row $row corner $name figure $value held $value \
-                margin [::hipla::rank::margin $value $bound [expr {$limit * 1e9}]] bound $bound \
-                limit [expr {$limit * 1e9}] unit nA kind constraint]
+            lappend entries [::hipla::plan::constraint $row $name $value $bound [expr {$limit * 1e9}] nA]
         }
     }
     return $entries

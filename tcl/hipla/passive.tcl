@@ -110,17 +110,11 @@ proc ::hipla::passive::reading {script} {
 }
 
 # List the files a read needs
-# The expression reader has no key for the capacitor models.
 proc ::hipla::passive::paths {kit corner files} {
     if {[catch {dict size $files}]} {
         error "passive: the files '$files' are not a dict"
     }
-    set paths [reading {::hipla::expr::corner_files $kit $corner [dict remove $files capacitors]}]
-    dict set paths capacitors [dict get [::hipla::kit::corner_files $kit $corner] capacitors]
-    if {[dict exists $files capacitors]} {
-        dict set paths capacitors [dict get $files capacitors]
-    }
-    return $paths
+    return [reading {::hipla::expr::corner_files $kit $corner $files}]
 }
 
 # Read globals, mismatch on
@@ -282,19 +276,23 @@ proc ::hipla::passive::substrate_template {path scope instances} {
     return [join $terms " + "]
 }
 
-# Read the xhigh_po resistor
+# Read a device kept by its files
 # -files names kit files to read in place of the kit's own.
-proc ::hipla::passive::resistor {kit corner args} {
-    set options [options $args {-files {}}]
+proc ::hipla::passive::kept {kind kit corner arguments keys} {
+    set options [options $arguments {-files {}}]
     check_corner $corner
     set files [dict get $options -files]
     set paths [paths $kit $corner $files]
     lassign [::hipla::kit::passives $corner] res cap
-    set read [lmap key {lib fet res cap global resistors capacitors} {dict get $paths $key}]
+    set read [lmap key $keys {dict get $paths $key}]
     ::hipla::kit::cached ::hipla::passive::answers \
-        [list resistor $kit [dict get $corner process] $res $cap $files] $read {
-        read_resistor $kit $corner $files $paths
-    }
+        [list $kind $kit [dict get $corner process] $res $cap $files] $read \
+        [list read_$kind $kit $corner $files $paths]
+}
+
+# Read the xhigh_po resistor
+proc ::hipla::passive::resistor {kit corner args} {
+    kept resistor $kit $corner $args {lib fet res cap global resistors capacitors}
 }
 
 proc ::hipla::passive::read_resistor {kit corner files paths} {
@@ -377,16 +375,7 @@ proc ::hipla::passive::read_resistor {kit corner files paths} {
 
 # Read the MIM capacitor
 proc ::hipla::passive::capacitor {kit corner args} {
-    set options [options $args {-files {}}]
-    check_corner $corner
-    set files [dict get $options -files]
-    set paths [paths $kit $corner $files]
-    lassign [::hipla::kit::passives $corner] res cap
-    set read [lmap key {lib fet res cap global capacitors} {dict get $paths $key}]
-    ::hipla::kit::cached ::hipla::passive::answers \
-        [list capacitor $kit [dict get $corner process] $res $cap $files] $read {
-        read_capacitor $kit $corner $files $paths
-    }
+    kept capacitor $kit $corner $args {lib fet res cap global capacitors}
 }
 
 proc ::hipla::passive::read_capacitor {kit corner files paths} {

@@ -232,4 +232,10 @@ proc ::hipla::plan::entries {plan results {errors {}}} {
     return $entries
 }
 
+# Make a constraint's margin entry
+proc ::hipla::plan::constraint {row corner value bound limit unit} {
+    return [dict create row $row corner $corner figure $value held $value \
+        margin [::hipla::rank::margin $value $bound $limit] bound $bound limit $limit unit $unit kind constraint]
+}
+
 package provide hipla::plan 0.1

@@ -828,8 +828,7 @@ proc ::hipla::tia::table {plan results} {
         set room [dict get $results $name room]
         set value [expr {[dict get $room value] * 1e3}]
         set need [expr {[dict get $room limit] * 1e3}]
-        lappend entries [dict create row room corner $name figure $value held $value \
-            margin [::hipla::rank::margin $value min $need] bound min limit $need unit mV kind constraint]
+        lappend entries [::hipla::plan::constraint room $name $value min $need mV]
     }
     return $entries
 }
